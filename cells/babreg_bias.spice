@@ -22,6 +22,7 @@ XMK KICK NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8
 
 * current outputs
 XMEA IB_EA NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XM1, 2 uA
+XMEA2 IB_EA NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second copy, 4 uA halves the mirrors' thermal noise power
 XMSRE IB_SRE NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XM1, 2 uA
 
 .ends babreg_bias

@@ -4,22 +4,22 @@
 * bias stack on IB
 XMB yb IB ybs VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode of the bias diode, its gate sets the PMOS cascode bias
 XMBB ybs yb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ weak inversion, mirror reference for tail and pull-up
-XRB yb IB VSS sky130_fd_pr__res_high_po w=0.35 l=125 $ 0.25 V at 2 uA keeps the PMOS mirrors saturated
+XRB yb IB VSS sky130_fd_pr__res_high_po w=0.35 l=62.5 $ 0.25 V at 4 uA keeps the PMOS mirrors saturated
 
 * tail
-XMT1 tails yb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 2 uA per copy
-XMT2 tails yb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ second copy, 4 uA tail
+XMT1 tails yb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 uA per copy
+XMT2 tails yb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ second copy, 8 uA tail
 XMTC tail IB tails VIN sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ cascode, so the tail stays at twice the bias current over VIN
 
 * NMOS cascode bias
-XMBN nbn yb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1 uA into the NMOS stack
-XRBN nbn ybn VSS sky130_fd_pr__res_high_po w=0.35 l=250 $ 0.25 V at 1 uA keeps the NMOS mirrors saturated
+XMBN nbn yb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 uA into the NMOS stack
+XRBN nbn ybn VSS sky130_fd_pr__res_high_po w=0.35 l=125 $ 0.25 V at 2 uA keeps the NMOS mirrors saturated
 XMBNC ybn nbn xbn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of XMN1C at half the current
 XMBNB xbn ybn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of XMN1 at half the current
 
 * input pair
-XM1 a1 VP tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ weak inversion, area for flicker noise
-XM2 a2 VN tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ matched to XM1
+XM1 a1 VP tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 $ weak inversion, 10 um fingers, area for flicker noise
+XM2 a2 VN tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 $ matched to XM1
 
 * pull-down mirror from VP side
 XMN1C a1 nbn s1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode matches the output's drain bias
