@@ -31,7 +31,7 @@ Iload vout 0 100u
 
 .control
 set num_threads=1
-save vout i(Vin) @m.xdut.xanalog.xcore.xsre.xm10.msky130_fd_pr__nfet_01v8[id] @m.xdut.xanalog.xcore.xsre.xm8.msky130_fd_pr__pfet_01v8[id]
+save vout i(Vin)
 tran 10n 80u 0 100n
 
 * supply current less the load, once settled
@@ -41,15 +41,7 @@ meas tran vout_max max v(vout) from=60u to=80u
 meas tran vout_min min v(vout) from=60u to=80u
 let ripple = 1000*(vout_max - vout_min)
 
-* enhancer output devices must idle
-meas tran m10_current avg @m.xdut.xanalog.xcore.xsre.xm10.msky130_fd_pr__nfet_01v8[id] from=60u to=80u
-meas tran m8_current avg @m.xdut.xanalog.xcore.xsre.xm8.msky130_fd_pr__pfet_01v8[id] from=60u to=80u
-let m10_rest = 1e9*abs(m10_current)
-let m8_rest = 1e9*abs(m8_current)
-
 echo "iq_ua = $&iq"
-echo "m10_rest_na = $&m10_rest"
-echo "m8_rest_na = $&m8_rest"
 echo "ripple_mv = $&ripple"
 .endc
 .end

@@ -53,16 +53,63 @@ alter Iprobe acmag = 1
 ac dec 40 10 1G
 let ti = (1 - i(Vprobe))/i(Vprobe)
 
-* combine, then read the crossover
+* combine the two injections
 let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
-meas ac f_unity when loop_db=0 fall=1
-meas ac phase_unity find loop_deg at=f_unity
+let freq = real(frequency)
 meas ac gain_dc find loop_db at=10
-let pm = 180 + phase_unity
-echo "pm_deg = $&pm"
-echo "unity_hz = $&f_unity"
+
+* scan every 0 dB crossing for the worst margin and the last crossover
+* Rz can leave a plateau near 0 dB, so the loop may cross more than once.
+let points = length(loop_db)
+let pm = 1000
+let f_unity = 0
+let crossings = 0
+let k = 1
+while k < points
+  let before = loop_db[k-1]
+  let after = loop_db[k]
+  if before*after <= 0
+    if before ne after
+      let frac = before/(before - after)
+      let phase = loop_deg[k-1] + frac*(loop_deg[k] - loop_deg[k-1])
+      let margin = 180 + phase
+      if margin < pm
+        let pm = margin
+      end
+      let f_unity = freq[k-1]*exp(frac*ln(freq[k]/freq[k-1]))
+      let crossings = crossings + 1
+    end
+  end
+  let k = k + 1
+end
+
+* gain margin where the phase first reaches -180 degrees
+* Without such a point below 1 GHz the figure is the loop's attenuation at
+* 1 GHz, a lower bound.
+let gm = -loop_db[points-1]
+let k = 1
+let found = 0
+while k < points
+  if found = 0
+    if loop_deg[k] <= -180
+      let frac = (loop_deg[k-1] + 180)/(loop_deg[k-1] - loop_deg[k])
+      let gm = -(loop_db[k-1] + frac*(loop_db[k] - loop_db[k-1]))
+      let found = 1
+    end
+  end
+  let k = k + 1
+end
+
+if crossings = 0
+  echo "no 0 dB crossing between 10 Hz and 1 GHz"
+else
+  echo "pm_deg = $&pm"
+  echo "unity_hz = $&f_unity"
+  echo "crossings = $&crossings"
+  echo "gain_margin_db = $&gm"
+end
 echo "dc_gain_db = $&gain_dc"
 .endc
 .end

@@ -1,27 +1,41 @@
-babreg from power-up through the trim search and a load step
+babreg from power-up through the trim search, the fuse handover and a load step
 
 .include cells/babreg.spice
 .model babreg_trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/babreg_trim.vvp"] delay=300p
 
-* supply ramp in 50 us, reference, tester target half a step high
+.param ref_low = -0.04
+
+* supply ramp in 50 us, reference 4 % low, tester target half a step high
+* With the reference low, the nominal code gives VOUT 4 % low, so only a
+* search that runs reaches the band.
 Vin vin_source 0 pwl(0 0 50u {vdd})
 Rin vin_source vin 0.2
-Vref vref_source 0 {vref}
+Vref vref_source 0 {vref*(1 + ref_low)}
 Rref vref_source vref 100
 Vtrim vtarget_source 0 {vtarget*1.001875}
 Rtrim vtarget_source vtrim 1k
 Cpad vtrim 0 2p
 
-* tester: 200 kHz clock, reset held until 70 us, then the search
-Vclk clk_source 0 pulse(0 {vdd} 2.5u 5n 5n 2.495u 5u)
+* tester: 200 kHz clock until 150 us, reset held until 70 us, TRIM_EN high 50 us to 160 us
+Vclk clk_free 0 pulse(0 {vdd} 2.5u 5n 5n 2.495u 5u)
+Bclk clk_source 0 v = v(clk_free)*(time < 150u ? 1 : 0)
 Rclk clk_source clk 50
 Cclk clk 0 1p
-Ven trim_en 0 pwl(0 0 50u {vdd})
+Ven en_source 0 pwl(0 0 50u 0 50.005u {vdd} 160u {vdd} 160.005u 0)
+Ren en_source trim_en 50
 Vrst rst_source 0 pwl(0 0 70u 0 70.005u {vdd})
 Rrst rst_source rst_n 50
-Vfuse fuse 0 0
 
-Xdut vin 0 vout vref vtrim clk trim_en rst_n fuse fuse fuse fuse fuse
+* fuses blown from the search result
+* Each FUSE_CODE pin follows TRIM_CODE through a 10 kohm fuse model, so the
+* handover uses whatever code the search left.
+Rfuse4 code4 fuse4 10k
+Rfuse3 code3 fuse3 10k
+Rfuse2 code2 fuse2 10k
+Rfuse1 code1 fuse1 10k
+Rfuse0 code0 fuse0 10k
+
+Xdut vin 0 vout vref vtrim clk trim_en rst_n fuse4 fuse3 fuse2 fuse1 fuse0
 + code4 code3 code2 code1 code0 done babreg
 
 * rail decoupling, 100 pF of MIM
@@ -30,27 +44,55 @@ Xrail2 vout 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
 Xrail3 vout 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
 Xrail4 vout 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
 
-* load: 100 uA resistive through power-up, 1 mA for the search, then
-* 100 uA, 10 mA, 100 uA and back to 1 mA
+* load: 100 uA resistive through power-up, 1 mA for the search and the
+* handover, then 100 uA, 10 mA, 100 uA and back to 1 mA
 * An ideal current load would pull an unpowered rail far below ground, so the
 * current part of the load only starts once VIN is up.
 Rload vout 0 15k
-Iload vout 0 pwl(0 0 55u 0 55.5u 0.9m 150u 0.9m 150.5u 0 170u 0 170.5u 9.9m 190u 9.9m 190.5u 0 210u 0 210.5u 0.9m 240u 0.9m)
+Iload vout 0 pwl(0 0 55u 0 55.5u 0.9m 185u 0.9m 185.5u 0 205u 0 205.5u 9.9m 225u 9.9m 225.5u 0 245u 0 245.5u 0.9m 275u 0.9m)
 
 .control
 set num_threads=1
-save vout done
-tran 10n 240u 0 100n
+save vout vref vtrim done code4 code3 code2 code1 code0 trim_en
+tran 10n 275u 0 100n
 
+* search result, read before the handover
 meas tran done_at when v(done)=0.9 rise=1
-meas tran vout_trimmed avg v(vout) from=230u to=240u
-meas tran vout_light avg v(vout) from=165u to=170u
-meas tran vout_low min v(vout) from=170u to=190u
-let error = 100*abs(vout_trimmed - 1.5)/1.5
+meas tran vout_searched avg v(vout) from=145u to=150u
+meas tran bit4 find v(code4) at=150u
+meas tran bit3 find v(code3) at=150u
+meas tran bit2 find v(code2) at=150u
+meas tran bit1 find v(code1) at=150u
+meas tran bit0 find v(code0) at=150u
+let code = -16*(bit4 gt 0.9) + 8*(bit3 gt 0.9) + 4*(bit2 gt 0.9) + 2*(bit1 gt 0.9) + (bit0 gt 0.9)
+
+* code that the search must reach: the lowest k whose VOUT stays at or below the target
+* The nominal code gives 1.5 V at a 0.9 V reference, and each step is 0.375 %.
+meas tran reference avg v(vref) from=100u to=150u
+meas tran target avg v(vtrim) from=100u to=150u
+let nominal = 1.5*reference/0.9
+let expected = ceil((1 - target/nominal)/0.00375)
+let code_error = abs(code - expected)
+
+* after the handover to the fuses
+meas tran vout_fused avg v(vout) from=175u to=185u
+meas tran vout_light avg v(vout) from=200u to=205u
+meas tran vout_low min v(vout) from=205u to=225u
+meas tran vout_final avg v(vout) from=265u to=275u
+
+let done_us = 1e6*(done_at - 70u)
+let search_error = 100*abs(vout_searched - 1.5)/1.5
+let handover_mv = 1000*abs(vout_fused - vout_searched)
 let undershoot = 1000*(vout_light - vout_low)
-let done_us = 1e6*done_at
-echo "vout_error_pct = $&error"
-echo "undershoot_mv = $&undershoot"
+let error = 100*abs(vout_final - 1.5)/1.5
+
 echo "done_us = $&done_us"
+echo "trim_code = $&code"
+echo "expected_code = $&expected"
+echo "code_error = $&code_error"
+echo "search_error_pct = $&search_error"
+echo "handover_mv = $&handover_mv"
+echo "undershoot_mv = $&undershoot"
+echo "vout_error_pct = $&error"
 .endc
 .end

@@ -15,6 +15,9 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 MODELS = PDK / "libs.tech" / "combined"
 CELLS = PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
+# the kit's ngspice set-up, without which BSIM mishandles nf
+KIT_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
 BOLTZMANN = 1.380649e-23
 RAIL_FARAD = 4 * 2e-15 * (111.65 + 0.15) ** 2
 
@@ -48,7 +51,7 @@ def run_bench(bench, fixture, params):
     text = (ROOT / bench).read_text()
     title, body = text.split("\n", 1)
     if fixture:
-        body = body.replace(".include cells/babreg.spice", f".include {CASES / fixture}")
+        body = re.sub(r"^\.include cells/\S+$", f".include {CASES / fixture}", body, count=1, flags=re.M)
     body = body.replace("$ROOT", str(ROOT))
     values = {"vdd": 1.8, "vref": 0.9, "vtarget": 1.5, **params}
     param_lines = "\n".join(f".param {key}={value}" for key, value in values.items())
@@ -57,6 +60,7 @@ def run_bench(bench, fixture, params):
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "run.sp"
         path.write_text(deck)
+        (Path(folder) / ".spiceinit").write_text(KIT_INIT)
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder,
                                 capture_output=True, text=True, timeout=600)
     figures = {}
@@ -71,19 +75,44 @@ def run_bench(bench, fixture, params):
     return figures
 
 
-def two_pole_margin():
-    gate = lambda w: 1e6 / (1 + 1j * w * 1e6 * 10e-12)
-    load = 1 / (1 / 1e3 + 1 / 10e3)
-    drive = lambda w: load / (1 + 1j * w * load * RAIL_FARAD)
-    loop = lambda w: 0.5 * 100e-6 * gate(w) * 10e-3 * drive(w)
-    low, high = 1e3, 1e10
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if abs(loop(middle)) > 1:
-            low = middle
-        else:
-            high = middle
-    return 180 + math.degrees(math.atan2(loop(low).imag, loop(low).real))
+def loop_figures(tank_henry=None):
+    """Worst phase margin, last crossover, crossing count and gain margin of the test loop."""
+    def loop(frequency):
+        s = 2j * math.pi * frequency
+        gate = 1 / (1 / 1e6 + s * 10e-12)
+        if tank_henry:
+            gate += 1 / (1 / 30e3 + 1 / (s * tank_henry) + s * 1e-12)
+        load = 1 / (1 / 1e3 + 1 / 10e3)
+        drive = load / (1 + s * load * RAIL_FARAD)
+        return 0.5 * 100e-6 * gate * 10e-3 * drive
+
+    points = [10 * 10 ** (k / 20000) for k in range(160001)]
+    gains, phases, unwrapped = [], [], 0.0
+    for frequency in points:
+        value = loop(frequency)
+        angle = math.degrees(math.atan2(value.imag, value.real))
+        if phases:
+            while angle - phases[-1] > 180:
+                angle -= 360
+            while angle - phases[-1] < -180:
+                angle += 360
+        phases.append(angle)
+        gains.append(20 * math.log10(abs(value)))
+    margins, unity = [], None
+    for k in range(1, len(points)):
+        if gains[k - 1] * gains[k] <= 0 and gains[k - 1] != gains[k]:
+            margins.append(180 + phases[k])
+            unity = points[k]
+    gain_margin = -gains[-1]
+    for k in range(len(points)):
+        if phases[k] <= -180:
+            gain_margin = -gains[k]
+            break
+    return min(margins), unity, len(margins), gain_margin
+
+
+def tank_henry(resonance):
+    return 1 / ((2 * math.pi * resonance) ** 2 * 1e-12)
 
 
 def resistor_noise():
@@ -93,6 +122,10 @@ def resistor_noise():
     power = density * corner * (math.atan(1e5 / corner) - math.atan(10 / corner))
     return 1e6 * math.sqrt(power)
 
+
+TWO_POLE = loop_figures()
+TANK_LATE = loop_figures(tank_henry(10e6))
+TANK_EARLY = loop_figures(tank_henry(20e6))
 
 # deck, fixture, parameters, expected figures as (value, tolerance), or None
 # for a figure that a broken run must not print, or (name of another figure,
@@ -104,7 +137,14 @@ CASES_TABLE = [
     ("benches/load_step.sp", "step_ringing_light.spice", {}, {"settle_spread_mv": (30, 0.5)}),
     ("benches/load_step.sp", "macro_missing.spice", {},
      {"undershoot_mv": None, "overshoot_mv": None, "settle_spread_mv": None}),
-    ("benches/loop.sp", "loop_known.spice", {"iload": "1m"}, {"pm_deg": (two_pole_margin(), 1)}),
+    ("benches/loop.sp", "loop_known.spice", {"iload": "1m"},
+     {"pm_deg": (TWO_POLE[0], 1), "unity_hz": (TWO_POLE[1], 0.03 * TWO_POLE[1]), "crossings": (1, 0),
+      "gain_margin_db": (TWO_POLE[3], 0.5)}),
+    ("benches/loop.sp", "loop_tank.spice", {"iload": "1m", "tank_l": tank_henry(10e6)},
+     {"pm_deg": (TANK_LATE[0], 1), "unity_hz": (TANK_LATE[1], 0.03 * TANK_LATE[1]), "crossings": (3, 0),
+      "gain_margin_db": (TANK_LATE[3], 0.5)}),
+    ("benches/loop.sp", "loop_tank.spice", {"iload": "1m", "tank_l": tank_henry(20e6)},
+     {"pm_deg": (TANK_EARLY[0], 1), "unity_hz": (TANK_EARLY[1], 0.03 * TANK_EARLY[1]), "crossings": (3, 0)}),
     ("benches/loop.sp", "loop_no_gain.spice", {"iload": "1m"}, {"pm_deg": None}),
     ("benches/noise.sp", "noise_resistor.spice", {}, {"vn_uvrms": (resistor_noise(), 0.02 * resistor_noise())}),
     ("benches/psrr.sp", "psrr_divider.spice", {}, {"psrr_db": (40.0, 0.1)}),
@@ -121,10 +161,15 @@ CASES_TABLE = [
     ("benches/trim.sp", "trim_low.spice", {"ref_error": -0.04},
      {"vout_error_pct": (0.6, 0.01), "untrimmed_error_pct": (4.0, 0.01), "trim_code": (6, 0),
       "done_us": (90, 0.1)}),
-    ("benches/whole.sp", "trim_high.spice", {}, {"vout_error_pct": (0.6, 0.01)}),
+    ("benches/whole.sp", "trim_high.spice", {},
+     {"vout_error_pct": (0.6, 0.01), "done_us": (12, 0.1), "trim_code": (-5, 0), "expected_code": (-11, 0),
+      "code_error": (6, 0)}),
     ("benches/comparator.sp", "comparator_plus2.spice", {}, {"offset_mv": (2.0, 0.1)}),
     ("benches/comparator.sp", "comparator_minus3.spice", {}, {"offset_mv": (-3.0, 0.1)}),
     ("benches/comparator.sp", "comparator_stuck.spice", {}, {"offset_mv": None}),
+    ("benches/sre.sp", "sre_known.spice", {},
+     {"pulldown_margin_mv": (30, 1), "pullup_margin_mv": (25, 1)}),
+    ("benches/sre.sp", "sre_stuck.spice", {}, {"pulldown_margin_mv": None, "pullup_margin_mv": None}),
     ("tests/cases/poly_noise.sp", None, {}, {"poly_noise_uvrms": ("thermal_noise_uvrms", 0.02)}),
     ("benches/whole.sp", "macro_missing.spice", {}, {"vout_error_pct": None}),
 ]

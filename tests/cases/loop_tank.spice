@@ -1,0 +1,32 @@
+* loop with a resonant gate load that crosses 0 dB three times
+* As the two-pole loop, with a tank of 30 kohm, 1 pF and tank_l in series
+* with the gate's 1 Mohm and 10 pF.
+.subckt babreg_bias VIN VSS IB_EA IB_SRE
+Rea IB_EA VSS 1Meg
+Rsre IB_SRE VSS 1Meg
+.ends
+.subckt babreg_refdiv VREF VSS VR1 VR2
+Rtop VREF VR1 1k
+Rbottom VR1 VSS 2k
+Rvr2 VREF VR2 1
+.ends
+.subckt babreg_divider VIN VSS VOUT VFB VFB1 D4 D3 D2 D1 D0
+Rload VOUT VSS 10k
+Ehalf VFB VSS VOUT VSS 0.5
+Ethree VFB1 VSS VOUT VSS 0.75
+.ends
+.subckt babreg_core VIN VSS GATE VOUT VR1 VFB VR2 VFB1 IB_EA IB_SRE
+Gerror VSS GATE VFB VR1 100u
+Rgate GATE tank 1Meg
+Cgate GATE tank 10p
+Rtank tank VSS 30k
+Ltank tank VSS {tank_l}
+Ctank tank VSS 1p
+.ends
+.subckt babreg_pass VIN GATE VOUT
+Gpass VOUT 0 GATE 0 10m
+Rout VOUT 0 1k
+.ends
+.subckt babreg_cmp VIN VSS INP INN STROBE OUT
+Rout OUT VSS 1Meg
+.ends
