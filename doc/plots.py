@@ -14,7 +14,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests"))
-from run_tests import typical_header  # noqa: E402
+from run_tests import KIT_INIT, typical_header  # noqa: E402
 
 CELLS = ["babreg_core", "babreg_pass", "babreg_divider", "babreg_refdiv", "babreg_bias", "babreg_cmp"]
 
@@ -33,6 +33,7 @@ def simulate(bench, params, vectors, folder):
     head, tail = body.rsplit(".end", 1)
     deck = Path(folder) / f"{bench}.cir"
     deck.write_text(f"{title}\n{typical_header()}\n{param_lines}\n{head}.end{tail}")
+    (Path(folder) / ".spiceinit").write_text(KIT_INIT)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     if result.returncode != 0 or not data.exists():
         sys.exit(f"{bench} failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
@@ -78,16 +79,20 @@ def trim_search(folder):
     print("simulating power-up, trim search and load step", flush=True)
     columns = simulate("whole.sp", {}, ["v(vout)", "v(done)"], folder)
     time = columns[:, 0] * 1e6
-    supply = np.interp(time, [0, 50, 240], [0, 1.8, 1.8])
+    supply = np.interp(time, [0, 50, 275], [0, 1.8, 1.8])
     figure, axis = plt.subplots(figsize=(6, 3))
     axis.plot(time, supply, lw=1, label="VIN")
     axis.plot(time, columns[:, 1], lw=1, label="VOUT")
     axis.plot(time, columns[:, 3], lw=1, label="TRIM_DONE")
+    axis.axvline(70, color="grey", lw=0.5)
+    axis.axvline(160, color="grey", lw=0.5)
+    axis.text(71, 1.92, "RST_N high", fontsize=7)
+    axis.text(161, 1.92, "TRIM_EN low", fontsize=7)
     axis.set_ylim(1.3, 2.0)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
     axis.legend(fontsize=8)
-    axis.set_title("Power-up, trim search and load step at tt")
+    axis.set_title("Power-up, search with VREF 4 % low, fuse handover and load step at tt")
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "whole.png", dpi=90)
 

@@ -170,6 +170,7 @@ CASES_TABLE = [
     ("benches/sre.sp", "sre_known.spice", {},
      {"pulldown_margin_mv": (30, 1), "pullup_margin_mv": (25, 1)}),
     ("benches/sre.sp", "sre_stuck.spice", {}, {"pulldown_margin_mv": None, "pullup_margin_mv": None}),
+    ("tests/cases/finger_scaling.sp", None, {}, {"nfet_ratio": (4.0, 0.01), "pass_ratio": (200.0, 0.2)}),
     ("tests/cases/poly_noise.sp", None, {}, {"poly_noise_uvrms": ("thermal_noise_uvrms", 0.02)}),
     ("benches/whole.sp", "macro_missing.spice", {}, {"vout_error_pct": None}),
 ]

@@ -22,7 +22,7 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 
 **Chattering during the load ramp.** With M10 at 60 times M9 and M8 at 50 times M7, the enhancer closed a fast loop with the gate and rail capacitance and VOUT ran a limit cycle of about 150 mV at 20 MHz to 45 MHz. The ratios are now about 6 and 20. The smaller M10 also gave less undershoot (121 mV against 150 mV), because the boost is no longer wasted in the limit cycle.
 
-**Multi-finger devices do not scale with nf.** At l=2 and 0.65 V of gate drive, w=2 carries 1.21 uA, w=4 nf=2 carries 2.15 uA and w=8 nf=4 carries 5.50 uA, because the kit's model bins follow the finger width. This distorted the branch rest margins. Every bias and margin mirror of the enhancer is now built from single-finger unit instances. A nfet_01v8 with w=6 l=2 nf=3 also stops ngspice with a negative Pclm.
+**Multi-finger devices seemed not to scale with nf.** The enhancer's first block benches ran ngspice without the kit's initialisation (`set ngbehavior=hsa`), under which BSIM mishandles nf: w=8 nf=4 carried 4.53 times a w=2 l=2 unit at 0.65 V of gate drive, and a nfet_01v8 with w=6 l=2 nf=3 stopped ngspice with a negative Pclm. Under the kit's set-up the same copy carries exactly 4.00 times the unit and the 200-finger pass device exactly 200 times a 5 um finger (measurement test on tests/cases/finger_scaling.sp). Every own simulation (measurement tests, plots, attempts) now writes the kit's .spiceinit. The enhancer keeps its single-finger units because the layout interleaves them.
 
 **Margin estimated from the triode voltage.** A rest margin worked out from the voltage at X with the weak-inversion triode law read 1.55 where the measured current ratio was 2.05, because M3 and M6 sit in moderate inversion. The margin is now measured as a ratio of currents with X and Y split.
 

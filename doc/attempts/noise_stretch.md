@@ -1,0 +1,20 @@
+# Output noise against the 40 uVrms stretch
+
+The specification's stretch row holds output noise to 40 uVrms from 10 Hz to 100 kHz at 1 mA, reference excluded, at tt and ss. The limit row (80 uVrms) is met. Each attempt below was run with `signoff sim signoff/babreg.toml noise --corner tt` (and `--corner ss` where given) on the schematic, with the cell change named. Before the attempts the error amplifier had a 4 uA tail (2 uA bias), a w=80 nf=8 input pair and w=6 l=12 NMOS mirror units, and the output noise was 54.6 uVrms at tt and 53.4 uVrms at ss.
+
+At tt the noise of the error amplifier dominated: the channel thermal noise of its mirrors (XM6, XM7, XMN1, XMN2, each 17 uVrms to 20 uVrms at VOUT), then the input pair (18 uVrms each, three quarters of it flicker noise), then the two upper resistors of the reference divider (9.5 uVrms each).
+
+## Attempts
+
+| # | Change | tt (uVrms) | ss (uVrms) | Cost | Kept |
+|---|---|---|---|---|---|
+| 1 | NMOS mirror units w=6 l=12 to w=3 l=20 (same area, lower gm per current) | 56.0 | not run | none | no, worse; the cause was not analysed further, and l=20 is the longest bin of nfet_01v8_lvt |
+| 2 | Error amplifier bias doubled to 4 uA (tail 8 uA), sizes unchanged | 48.0 | not run | about 6 uA of quiescent current | folded into 3 |
+| 3 | As 2, input pair doubled to w=160 nf=16 (10 um fingers) | 44.7 | not run | pair area doubled | yes |
+| 3a | As 3, the two bias resistors of the amplifier halved so its cascodes keep 0.25 V at the doubled current | 44.0 | 42.6 | none | yes, the design now |
+
+Doubling the bias current halves the thermal noise power of every mirror referred to the input, and doubling the pair area halves its flicker noise power, which together take about 10 uVrms off. With attempt 3a the loop keeps 59.2 degrees at 10 mA (tt), 69.9 degrees at 1 mA (ss) and 58.3 degrees at 10 mA (ff), and the quiescent current over 10 mismatch samples at tt is 41.9 uA to 53.7 uA against the 80 uA limit (`signoff sim signoff/babreg.toml loop --corner X` and `iq --corner tt`).
+
+## Where the rest lies
+
+At 44 uVrms the remaining noise is spread over the mirrors (thermal), the pair (flicker) and the reference divider. Reaching 40 uVrms needs about 20 % less noise power. Doubling the bias once more would cost another 12 uA of quiescent current and move the mirror poles and the 10 mA crossover, and the pair's area is fixed by the drawn core. The reference divider's Thevenin resistance is the remaining lever that costs no quiescent current, because the divider draws from VREF.
