@@ -18,7 +18,7 @@ $(VVP): $(RTL)
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: test whole divider
+.PHONY: test whole divider crossings
 
 # regenerate the divider netlist from its script
 divider:
@@ -31,3 +31,7 @@ whole: rtl
 # every test and the sign-off
 test: rtl
 	bash tests/check.sh
+
+# range crossings, outside CI; writes doc/crossings.md
+crossings: rtl
+	python3 crossings/run.py 4
