@@ -21,7 +21,7 @@ The plan of babreg was reviewed before design by reading the requirements and th
      - The enhancer amplifier, compared against a 6 mV trigger, turned the pull-down branch on at rest in 10 % to 20 % of parts, so M10 outsank the error amplifier and an uncompensated loop took over.
      - risks quiescent current, phase margin, undershoot
      - M4 has its own rest bias and each branch keeps a rest margin near 1.9 (1.45 at 4 sigma of branch mismatch). The amplifier feeds M4's bias diode at DC (see S2 and S3).
-     - ``iq`` bench over 10 mismatch samples, printing M8 and M10 rest currents and VOUT ripple
+     - ``sre`` bench over 10 mismatch samples, rows m10_rest, m8_rest and the enhancer's rest margins
    * - R3
      - A comparator search truncates, so the error is 0 to -1 step rather than half a step, and kickback onto the VTRIM pad adds a fixed 4 mV.
      - risks trim accuracy
@@ -86,4 +86,24 @@ The plan of babreg was reviewed before design by reading the requirements and th
      - Up to 2 uA of M10 rest current must be supplied through the error amplifier's transconductance, costing up to 39 mV of VOUT and most of the trim range.
      - risks trim range
      - The rest margins keep M10 below 1 nA at rest over mismatch, far inside the 0.1 uA that the trim range allows.
-     - ``iq`` bench, rows m10_rest and m8_rest over 10 mismatch samples
+     - ``sre`` bench, rows m10_rest and m8_rest over 10 mismatch samples
+   * - C3
+     - At VREF 0.9 V the nominal code already gives 1.4985 V, so a search that never ran passed the whole-circuit row, and the fuse handover never ran on transistors.
+     - risks whole, trim
+     - The whole-circuit bench runs with VREF 4 % low, checks TRIM_DONE and the searched code against the code that the divider law gives, then stops TRIM_CLK, drives FUSE_CODE from TRIM_CODE, drops TRIM_EN, and takes a load step and the final VOUT on the fused code. Held once with RST_N low, the run fails because TRIM_DONE never rises (``signoff sim signoff/babreg.toml whole --corner tt`` on a copy of the bench).
+     - ``whole`` bench at tt, rows whole, whole_done, whole_code and whole_undershoot
+   * - C6
+     - At 10 mA the loop crosses 0 dB near 47 MHz on a plateau set by Rz, and the bench read only the first crossing.
+     - risks phase margin on the extracted core
+     - The loop bench scans every 0 dB crossing and prints the worst margin as pm_deg, with the last crossover, the number of crossings and the gain margin. Its measurement tests include a loop that crosses three times, once with the worst margin first and once last.
+     - ``loop`` bench, rows phase_margin, gain_margin and phase_margin_mismatch (10 samples at 10 mA)
+   * - C8
+     - Output noise 54.6 uVrms against the 40 uVrms stretch, led by the error amplifier.
+     - stretch
+     - The amplifier's bias was doubled and its pair's area doubled, which gives 44.0 uVrms at tt and 42.6 uVrms at ss. The attempts are recorded in doc/attempts/noise_stretch.md, and the stretch row stays listed as missed.
+     - ``noise`` bench at tt and ss, row noise_stretch
+   * - C9
+     - Runs outside sign-off used ngspice without the kit's ``set ngbehavior=hsa``, under which multi-finger devices did not scale with nf.
+     - risks every figure taken outside sign-off
+     - The measurement tests and the plot script write the kit's .spiceinit into their run folders. Under it w=8 nf=4 carries 4.00 times a w=2 unit and the 200-finger pass device 200 times one finger. The failure note, the enhancer's header comment and the open item on finger scaling are corrected, and the plots are rerun.
+     - measurement test on tests/cases/finger_scaling.sp; ``pass`` bench, row pass_drive, every corner
