@@ -29,5 +29,14 @@ whole: rtl
 	signoff sim signoff/babreg.toml whole --corner tt
 
 # every test and the sign-off
-test: rtl
+test: rtl layout
 	bash tests/check.sh
+
+.PHONY: layout
+
+# draw the core from its script into build/layout
+layout:
+	@mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/babreg_core.tcl > $(BUILD)/layout/magic.log 2>&1 || (tail -20 $(BUILD)/layout/magic.log; exit 1)
+	@grep -q "Generating output for cell babreg_core" $(BUILD)/layout/magic.log || (tail -20 $(BUILD)/layout/magic.log; exit 1)
+	@echo "wrote $(BUILD)/layout/babreg_core.mag and .gds"

@@ -1,8 +1,9 @@
 * babreg slew-rate enhancer
 .subckt babreg_sre VIN VSS VOUT GATE VR2 VFB1 IB
 
-* Multi-finger kit devices do not scale with nf (a w=8 nf=4 copy of a w=2 l=2 unit carries
-* 4.5 times its current), so every bias and margin mirror is built from single-finger units.
+* Multi-finger kit devices scale exactly with nf under the PDK's initialisation
+* (set ngbehavior=hsa). The bias and margin mirrors are still built from single-finger
+* units, so that the layout can interleave them in one row.
 * The M10 and M8 output ratios need no accuracy and are approximate.
 
 * bias from the IB pin
@@ -13,7 +14,11 @@ XMB2 VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 XMB3 G4 VB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA rest bias of M4
 
 * output high-pass
-XC3 VOUT VH sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, ten times the gate load on VH
+* C3 is four equal MIM units, because the PDK generator draws at most 30 x 30 um
+XC3A VOUT VH sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 2 pF in four units, ten times the gate load on VH
+XC3B VOUT VH sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ unit 2 of C3
+XC3C VOUT VH sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ unit 3 of C3
+XC3D VOUT VH sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ unit 4 of C3
 XR5A VB VR5 VSS sky130_fd_pr__res_high_po w=0.35 l=125 $ 250 kohm with C3 puts the corner near 320 kHz
 XR5B VR5 VH VSS sky130_fd_pr__res_high_po w=0.35 l=125 $ second half of R5
 

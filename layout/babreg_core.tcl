@@ -1,0 +1,555 @@
+# babreg core layout
+
+# Devices come from the PDK generators, each in its own cell. Every row has its
+# source and drain channel below and its gate channel above: terminals drop to
+# metal2 tracks on metal1 stubs, and metal3 spines on the left join the tracks
+# of each net. The MIM columns sit left of the spines on metal4 straps.
+
+file mkdir build/layout
+cd build/layout
+foreach old [glob -nocomplain *.mag *.gds] { file delete $old }
+load babreg_core
+snap internal
+
+set gtp [dict create n 0.275 nl 0.275 p 0.32 pl 0.32]
+set model [dict create n sky130_fd_pr__nfet_01v8 nl sky130_fd_pr__nfet_01v8_lvt \
+    p sky130_fd_pr__pfet_01v8 pl sky130_fd_pr__pfet_01v8_lvt]
+
+set pitch 0.6
+set tracks [dict create]
+set spine_w [dict create]
+set spine_x [dict create]
+
+# paint helpers, in um on the 5 nm grid
+proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc via {n x y} {
+    set half [dict get {1 0.13 2 0.14 3 0.16} $n]
+    box values [grid [expr {$x - $half}]]um [grid [expr {$y - $half}]]um \
+        [grid [expr {$x + $half}]]um [grid [expr {$y + $half}]]um
+    sky130::via${n}_draw
+}
+
+proc label_at {name layer x y {port 0}} {
+    box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um \
+        [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
+    label $name c $layer
+    if {$port} { port make }
+}
+
+# generate a device cell once and place it with its origin at x y
+proc device_cell {name type params} {
+    if {[lsearch [cellname list allcells] $name] < 0} {
+        cellname create $name
+        pushstack $name
+        sky130::${type}_draw [dict merge [sky130::${type}_defaults] $params]
+        popstack
+    }
+}
+
+proc place {cell x y} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    getcell $cell child 0 0
+}
+
+# record a terminal for the channel below or above
+proc terminal {side net x y} {
+    global row_terms
+    lappend row_terms [list $side $net $x $y]
+}
+
+# MOS with gate contacts on top only; yb is the bottom of its diffusion
+proc mos {kind w l nf nets x yb} {
+    global gtp model
+    lassign $nets drain gate source
+    set cell [string map {. p} "${kind}_${w}_${l}_${nf}"]
+    device_cell $cell [dict get $model $kind] \
+        [list w $w l $l nf $nf guard 0 botc 0 topc 1]
+    set g [dict get $gtp $kind]
+    set p [expr {$l + 0.29}]
+    place $cell $x [expr {$yb + $w / 2.0 + ($g + 0.035) / 2.0}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [expr {$k % 2 ? $source : $drain}]
+        terminal sd $net [expr {$x + ($k - $nf / 2.0) * $p}] $yb
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        terminal gate $gate [expr {$x + ($k + 0.5 - $nf / 2.0) * $p}] \
+            [expr {$yb + $w + $g}]
+    }
+    return [expr {$nf * $p + 0.29}]
+}
+
+# body tie: a contact column with metal1 over it
+proc tap {kind net x yb h} {
+    set y1 [expr {$yb + 0.2}]
+    set y2 [expr {$yb + $h - 0.2}]
+    rect [expr {$kind eq "n" ? "nsc" : "psc"}] [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    rect li [expr {$x - 0.085}] [expr {$y1 - 0.08}] [expr {$x + 0.085}] [expr {$y2 + 0.08}]
+    rect [expr {$kind eq "n" ? "nsd" : "psd"}] [expr {$x - 0.085}] [expr {$y1 - 0.12}] \
+        [expr {$x + 0.085}] [expr {$y2 + 0.12}]
+    box values [grid [expr {$x - 0.085}]]um [grid $y1]um [grid [expr {$x + 0.085}]]um [grid $y2]um
+    sky130::mcon_draw vert
+    terminal sd $net $x [expr {$y1 - 0.06}]
+}
+
+# res_high_po 0.35 as straight segments in series, both ends at the bottom
+proc resistor {segments l nets x yb} {
+    set cell [string map {. p} "r_${l}"]
+    device_cell $cell sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $l guard 0]
+    set height [expr {$l + 4.16}]
+    set step 1.2
+    for {set k 0} {$k < $segments} {incr k} {
+        set xs [expr {$x + $k * $step}]
+        place $cell $xs [expr {$yb + $height / 2.0}]
+        # join alternate heads on li
+        if {$k > 0} {
+            set y [expr {$k % 2 ? $yb + $height - 1.8 : $yb + 0.3}]
+            rect li [expr {$xs - $step + 0.175}] $y [expr {$xs - 0.175}] [expr {$y + 1.5}]
+        }
+    }
+    foreach net $nets xs [list $x [expr {$x + ($segments - 1) * $step}]] {
+        rect li [expr {$xs - 0.175}] [expr {$yb - 1.2}] [expr {$xs + 0.175}] $yb
+        box values [grid [expr {$xs - 0.085}]]um [grid [expr {$yb - 1.0}]]um \
+            [grid [expr {$xs + 0.085}]]um [grid [expr {$yb - 0.2}]]um
+        sky130::mcon_draw vert
+        terminal sd $net $xs [expr {$yb - 1.06}]
+    }
+    return [expr {($segments - 1) * $step + 0.35}]
+}
+
+# draw the channels of one row: stubs, vias and tracks
+proc channels {sd_top gate_bottom} {
+    global row_terms tracks pitch
+    set ytop $gate_bottom
+    foreach side {sd gate} {
+        set nets {}
+        foreach t $row_terms {
+            lassign $t s net
+            if {$s eq $side && [lsearch $nets $net] < 0} { lappend nets $net }
+        }
+        set i 0
+        foreach net $nets {
+            if {$side eq "sd"} {
+                set y [expr {$sd_top - 0.8 - $i * $pitch}]
+            } else {
+                set y [expr {$gate_bottom + 0.8 + $i * $pitch}]
+            }
+            set ytop [expr {max($ytop, $y + 0.5)}]
+            set xmin 1e9
+            set xmax -1e9
+            foreach t $row_terms {
+                lassign $t s n x yt
+                if {$s ne $side || $n ne $net} continue
+                rect m1 [expr {$x - 0.13}] [expr {min($y, $yt)}] [expr {$x + 0.13}] [expr {max($y, $yt)}]
+                via 1 $x $y
+                set xmin [expr {min($xmin, $x)}]
+                set xmax [expr {max($xmax, $x)}]
+            }
+            dict lappend tracks $net [list $y $xmin $xmax]
+            incr i
+        }
+    }
+    # one row of devices between its two channels
+proc build_row {kind bulk items {ring 0}} {
+    global ycursor xstart pitch row_terms nwells
+
+    # count the source and drain nets to size the channel below
+    set nets [list $bulk]
+    set height 0
+    set drop 0
+    foreach item $items {
+        lassign $item what
+        if {$what eq "tap"} continue
+        if {$what eq "mos"} {
+            lassign $item - - w - - pins
+            set ends [list [lindex $pins 0] [lindex $pins 2]]
+            set height [expr {max($height, $w)}]
+        } else {
+            lassign $item - - l ends
+            set height [expr {max($height, $l + 4.16)}]
+            set drop 1.3
+        }
+        foreach net $ends {
+            if {[lsearch $nets $net] < 0} { lappend nets $net }
+        }
+    }
+    set margin [expr {$ring ? 1.0 : 0.0}]
+    set depth [expr {0.8 + [llength $nets] * $pitch + $drop + $margin}]
+    set yb [expr {$ycursor + $depth + 0.6}]
+
+    # place the devices left to right
+    set tie [expr {$kind eq "p" ? "n" : "p"}]
+    set space [expr {$drop > 0 ? 1.0 : 0.6}]
+    set x $xstart
+    if {!$ring} {
+        tap $tie $bulk $x $yb $height
+        set x [expr {$x + 0.2 + $space}]
+    }
+    foreach item $items {
+        lassign $item what
+        if {$what eq "tap"} {
+            tap $tie $bulk [expr {$x + 0.2}] $yb $height
+            set x [expr {$x + 1.0}]
+            continue
+        }
+        if {$what eq "mos"} {
+            lassign $item - type w l nf pins
+            set width [expr {$nf * ($l + 0.29) + 0.29}]
+            mos $type $w $l $nf $pins [expr {$x + $width / 2.0}] $yb
+        } else {
+            lassign $item - segments l ends
+            set width [resistor $segments $l $ends [expr {$x + 0.175}] $yb]
+        }
+        set x [expr {$x + $width + 0.6}]
+    }
+    set xend [expr {$x - 0.6}]
+    if {!$ring} {
+        tap $tie $bulk [expr {$xend + $space}] $yb $height
+        set xend [expr {$xend + $space}]
+    }
+
+    # gate pads sit above the tallest diffusion
+    set pads [expr {$yb + $height + 0.5}]
+    set sd_top [expr {$yb - $drop}]
+
+    if {$ring} {
+        # guard ring on the bulk net, tied at both lower corners
+        set x1 [expr {$xstart - 0.8}]
+        set x2 [expr {$xend + 0.8}]
+        set y1 [expr {$yb - 0.8}]
+        set y2 [expr {$pads + 0.6}]
+        box values [grid [expr {($x1 + $x2) / 2.0}]]um [grid [expr {($y1 + $y2) / 2.0}]]um \
+            [grid [expr {($x1 + $x2) / 2.0}]]um [grid [expr {($y1 + $y2) / 2.0}]]um
+        sky130::guard_ring [grid [expr {$x2 - $x1}]] [grid [expr {$y2 - $y1}]] \
+            [dict merge $sky130::ruleset {plus_diff_type nsd plus_contact_type nsc sub_type nwell}]
+        foreach xt [list $x1 $x2] {
+            box values [grid [expr {$xt - 0.085}]]um [grid [expr {$y1 - 0.085}]]um \
+                [grid [expr {$xt + 0.085}]]um [grid [expr {$y1 + 0.085}]]um
+            sky130::mcon_draw vert
+            terminal sd $bulk $xt [expr {$y1 - 0.145}]
+        }
+        set sd_top [expr {$y1 - 0.4}]
+        set pads [expr {$y2 + 0.4}]
+    } elseif {$kind eq "p"} {
+        rect nwell [expr {$xstart - 0.6}] [expr {$yb - 0.6}] [expr {$xend + 0.6}] [expr {$yb + $height + 0.6}]
+    }
+
+    set ycursor [channels $sd_top $pads]
+}
+
+set row_terms {}
+set xstart 0.0
+set ycursor 0.0
+    return $ytop
+}
+
+# depth of the source and drain channel under a row
+proc sd_depth {} {
+    global row_terms pitch
+    set nets {}
+    foreach t $row_terms {
+        lassign $t s net
+        if {$s eq "sd" && [lsearch $nets $net] < 0} { lappend nets $net }
+    }
+    return [expr {0.8 + [llength $nets] * $pitch}]
+}
+
+# one row of devices between its two channels
+proc build_row {kind bulk items {ring 0}} {
+    global ycursor xstart pitch row_terms nwells
+
+    # count the source and drain nets to size the channel below
+    set nets [list $bulk]
+    set height 0
+    set drop 0
+    foreach item $items {
+        lassign $item what
+        if {$what eq "tap"} continue
+        if {$what eq "mos"} {
+            lassign $item - - w - - pins
+            set ends [list [lindex $pins 0] [lindex $pins 2]]
+            set height [expr {max($height, $w)}]
+        } else {
+            lassign $item - - l ends
+            set height [expr {max($height, $l + 4.16)}]
+            set drop 1.3
+        }
+        foreach net $ends {
+            if {[lsearch $nets $net] < 0} { lappend nets $net }
+        }
+    }
+    set margin [expr {$ring ? 1.0 : 0.0}]
+    set depth [expr {0.8 + [llength $nets] * $pitch + $drop + $margin}]
+    set yb [expr {$ycursor + $depth + 0.6}]
+
+    # place the devices left to right
+    set tie [expr {$kind eq "p" ? "n" : "p"}]
+    set space [expr {$drop > 0 ? 1.0 : 0.6}]
+    set x $xstart
+    if {!$ring} {
+        tap $tie $bulk $x $yb $height
+        set x [expr {$x + 0.2 + $space}]
+    }
+    foreach item $items {
+        lassign $item what
+        if {$what eq "tap"} {
+            tap $tie $bulk [expr {$x + 0.2}] $yb $height
+            set x [expr {$x + 1.0}]
+            continue
+        }
+        if {$what eq "mos"} {
+            lassign $item - type w l nf pins
+            set width [expr {$nf * ($l + 0.29) + 0.29}]
+            mos $type $w $l $nf $pins [expr {$x + $width / 2.0}] $yb
+        } else {
+            lassign $item - segments l ends
+            set width [resistor $segments $l $ends [expr {$x + 0.175}] $yb]
+        }
+        set x [expr {$x + $width + 0.6}]
+    }
+    set xend [expr {$x - 0.6}]
+    if {!$ring} {
+        tap $tie $bulk [expr {$xend + $space}] $yb $height
+        set xend [expr {$xend + $space}]
+    }
+
+    # gate pads sit above the tallest diffusion
+    set pads [expr {$yb + $height + 0.5}]
+    set sd_top [expr {$yb - $drop}]
+
+    if {$ring} {
+        # guard ring on the bulk net, tied at both lower corners
+        set x1 [expr {$xstart - 0.8}]
+        set x2 [expr {$xend + 0.8}]
+        set y1 [expr {$yb - 0.8}]
+        set y2 [expr {$pads + 0.6}]
+        box values [grid [expr {($x1 + $x2) / 2.0}]]um [grid [expr {($y1 + $y2) / 2.0}]]um \
+            [grid [expr {($x1 + $x2) / 2.0}]]um [grid [expr {($y1 + $y2) / 2.0}]]um
+        sky130::guard_ring [grid [expr {$x2 - $x1}]] [grid [expr {$y2 - $y1}]] \
+            [dict merge $sky130::ruleset {plus_diff_type nsd plus_contact_type nsc sub_type nwell}]
+        foreach xt [list $x1 $x2] {
+            box values [grid [expr {$xt - 0.085}]]um [grid [expr {$y1 - 0.085}]]um \
+                [grid [expr {$xt + 0.085}]]um [grid [expr {$y1 + 0.085}]]um
+            sky130::mcon_draw vert
+            terminal sd $bulk $xt [expr {$y1 - 0.145}]
+        }
+        set sd_top [expr {$y1 - 0.4}]
+        set pads [expr {$y2 + 0.4}]
+    } elseif {$kind eq "p"} {
+        rect nwell [expr {$xstart - 0.6}] [expr {$yb - 0.6}] [expr {$xend + 0.6}] [expr {$yb + $height + 0.6}]
+    }
+
+    set ycursor [channels $sd_top $pads]
+}
+
+set row_terms {}
+set xstart 0.0
+set ycursor 0.0
+
+# error amplifier: output mirror units, l = 12
+build_row n VSS {
+    {mos nl 6 12 1 {s5 a1 VSS}}
+    {mos nl 6 12 1 {s2 a2 VSS}}
+    {tap}
+    {mos nl 6 12 1 {s1 a1 VSS}}
+    {mos nl 6 12 1 {s6 a2 VSS}}
+    {tap}
+    {mos nl 6 12 1 {s5 a1 VSS}}
+    {mos nl 3 12 1 {xbn ybn VSS}}
+}
+
+# error amplifier: NMOS cascodes
+build_row n VSS {
+    {mos nl 8 2 1 {a1 nbn s1}}
+    {mos nl 8 2 1 {a2 nbn s2}}
+    {mos nl 8 2 2 {GATE nbn s5}}
+    {mos nl 8 2 1 {a3 nbn s6}}
+    {mos nl 4 2 1 {ybn nbn xbn}}
+}
+
+# bias and compensation resistors
+build_row n VSS {
+    {res 2 2 {GATE mid}}
+    {res 4 15.625 {yb IB_EA}}
+    {res 8 15.625 {nbn ybn}}
+    {res 16 15.625 {VB VH}}
+}
+
+# error amplifier: PMOS mirrors, tail copies around their reference
+build_row p VIN {
+    {mos pl 24 1.5 1 {tails yb VIN}}
+    {mos pl 24 1.5 1 {ybs yb VIN}}
+    {mos pl 24 1.5 1 {tails yb VIN}}
+    {mos pl 12 1.5 1 {nbn yb VIN}}
+    {mos pl 24 1.5 1 {t8 a3 VIN}}
+    {mos pl 24 1.5 1 {t7 a3 VIN}}
+    {mos pl 24 1.5 1 {t8 a3 VIN}}
+}
+
+# error amplifier: PMOS cascodes
+build_row p VIN {
+    {mos pl 24 1.5 1 {yb IB_EA ybs}}
+    {mos pl 24 1.5 2 {tail IB_EA tails}}
+    {mos pl 24 1.5 1 {a3 IB_EA t7}}
+    {mos pl 24 1.5 2 {GATE IB_EA t8}}
+}
+
+# error amplifier input pair, ABBA with dummies
+set units [list {mos pl 10 0.5 1 {tail tail tail}}]
+for {set k 0} {$k < 8} {incr k} {
+    lappend units {mos pl 10 0.5 1 {a1 VFB tail}} {mos pl 10 0.5 1 {a2 VR1 tail}} \
+        {mos pl 10 0.5 1 {a2 VR1 tail}} {mos pl 10 0.5 1 {a1 VFB tail}}
+}
+lappend units {mos pl 10 0.5 1 {tail tail tail}}
+build_row p tail $units 1
+
+# enhancer: NMOS units on VH and VB, the OTA's 3:2:1 mirror, output
+build_row n VSS {
+    {mos n 2 2 1 {X VH VSS}}
+    {mos n 2 2 1 {X VH VSS}}
+    {mos n 2 2 1 {VB VB VSS}}
+    {mos n 2 2 1 {X VH VSS}}
+    {mos n 2 2 1 {Y VH VSS}}
+    {mos n 2 2 1 {X VH VSS}}
+    {mos n 2 2 1 {G4 VB VSS}}
+    {mos n 2 2 1 {X VH VSS}}
+    {tap}
+    {mos n 2 2 1 {W W VSS}}
+    {mos n 2 2 1 {Z W VSS}}
+    {mos n 2 2 1 {W W VSS}}
+    {mos n 2 2 1 {Z Z VSS}}
+    {mos n 2 2 1 {G4 Z VSS}}
+    {mos n 2 2 1 {Z W VSS}}
+    {mos n 2 2 1 {W W VSS}}
+    {tap}
+    {mos n 1 0.25 1 {X X VSS}}
+    {mos n 6 0.25 1 {GATE X VSS}}
+}
+
+# enhancer: PMOS units on IB and G4, output
+build_row p VIN {
+    {mos p 4 2 1 {IB_SRE IB_SRE VIN}}
+    {mos p 4 2 1 {Y IB_SRE VIN}}
+    {mos p 4 2 1 {T IB_SRE VIN}}
+    {mos p 4 2 1 {VB IB_SRE VIN}}
+    {mos p 4 2 1 {T IB_SRE VIN}}
+    {mos p 4 2 1 {Y IB_SRE VIN}}
+    {mos p 4 2 1 {IB_SRE IB_SRE VIN}}
+    {tap}
+    {mos p 4 2 1 {X G4 VIN}}
+    {mos p 4 2 1 {G4 G4 VIN}}
+    {mos p 4 2 1 {X G4 VIN}}
+    {mos p 2 0.25 1 {Y Y VIN}}
+    {mos p 10 0.25 1 {GATE Y VIN}}
+    {mos p 10 0.25 1 {GATE Y VIN}}
+    {mos p 10 0.25 1 {GATE Y VIN}}
+    {mos p 10 0.25 1 {GATE Y VIN}}
+}
+
+# enhancer OTA pair, ABBA with dummies
+build_row p T {
+    {mos pl 10 1 1 {T T T}}
+    {mos pl 10 1 1 {Z VFB1 T}}
+    {mos pl 10 1 1 {W VR2 T}}
+    {mos pl 10 1 1 {W VR2 T}}
+    {mos pl 10 1 1 {Z VFB1 T}}
+    {mos pl 10 1 1 {T T T}}
+} 1
+
+# MIM columns: Cc above C3, each split into four equal units
+set cap_step 1.6
+set cap_units [dict create Cc {29.5 mid VOUT} C3 {16 VOUT VH}]
+set spine_ports {VOUT VIN VSS GATE VR1 VFB VR2 VFB1 IB_EA IB_SRE}
+set order {VOUT mid VH GATE VSS VIN}
+foreach net [lsort [dict keys $tracks]] {
+    if {[lsearch $order $net] < 0} { lappend order $net }
+}
+
+# nets that leave their channel get a spine
+set spine_nets {}
+foreach net $order {
+    if {![dict exists $tracks $net]} { dict set tracks $net {} }
+    if {[lsearch $spine_ports $net] >= 0 || [llength [dict get $tracks $net]] > 1 \
+            || $net eq "mid" || $net eq "VH"} {
+        lappend spine_nets $net
+    }
+}
+set widths [dict create GATE 2.0 VIN 1.0 VSS 1.0]
+set total 0.0
+foreach net $spine_nets {
+    set w [expr {[dict exists $widths $net] ? [dict get $widths $net] : 0.4}]
+    set total [expr {$total + $w + 0.6}]
+}
+set x [expr {$xstart - 1.0 - $total}]
+set spine_left $x
+foreach net $spine_nets {
+    set w [expr {[dict exists $widths $net] ? [dict get $widths $net] : 0.4}]
+    dict set spine_x $net [grid [expr {$x + $w / 2.0}]]
+    dict set spine_w $net $w
+    set x [expr {$x + $w + 0.6}]
+}
+
+# place the capacitor columns and run metal4 straps to the spines
+set straps [dict create]
+set ybase 0.0
+foreach name {C3 Cc} {
+    lassign [dict get $cap_units $name] side top bottom
+    device_cell cap_$name sky130_fd_pr__cap_mim_m3_1 [list w $side l $side nx 1 ny 4]
+    set xc [expr {$spine_left - 3.0 - $side / 2.0 - 0.93}]
+    set half [expr {2.0 * ($side + $cap_step)}]
+    set yc [expr {$ybase + 2.0 + $half}]
+    place cap_$name $xc $yc
+    set xtop [expr {$xc - 0.73}]
+    set xbottom [expr {$xc + $side / 2.0 + 0.67}]
+    # top plate leaves from the north end, bottom plate from the south end
+    foreach {net xs yend dir} [list $top $xtop [expr {$yc + $half}] 1 \
+            $bottom $xbottom [expr {$yc - $half}] -1] {
+        set ys [expr {$yend + $dir * 1.5}]
+        rect m4 [expr {$xs - 0.5}] [expr {min($yend, $ys) - 0.5}] [expr {$xs + 0.5}] [expr {max($yend, $ys) + 0.5}]
+        rect m4 [expr {$xs - 0.5}] [expr {$ys - 0.5}] [expr {[dict get $spine_x $net] + 0.5}] [expr {$ys + 0.5}]
+        via 3 [dict get $spine_x $net] $ys
+        dict lappend straps $net $ys
+    }
+    set ybase [expr {$yc + $half + 2.0}]
+}
+
+# tracks, spines and their vias
+set ybottom -3.0
+foreach net $order {
+    set ys {}
+    foreach t [dict get $tracks $net] {
+        lassign $t y xmin xmax
+        lappend ys $y
+        if {[dict exists $spine_x $net]} {
+            set xmin [dict get $spine_x $net]
+            via 2 $xmin $y
+        }
+        rect m2 [expr {$xmin - 0.19}] [expr {$y - 0.19}] [expr {$xmax + 0.19}] [expr {$y + 0.19}]
+    }
+    if {![dict exists $spine_x $net]} continue
+    if {[dict exists $straps $net]} { lappend ys {*}[dict get $straps $net] }
+    if {[lsearch $spine_ports $net] >= 0} { lappend ys $ybottom }
+    set xs [dict get $spine_x $net]
+    set half [expr {[dict get $spine_w $net] / 2.0}]
+    rect m3 [expr {$xs - $half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+        [expr {$xs + $half}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+}
+
+# port labels at the foot of each spine, probe labels on X and Y
+foreach net $spine_ports {
+    label_at $net m3 [dict get $spine_x $net] $ybottom 1
+}
+foreach net {X Y} {
+    label_at $net m3 [dict get $spine_x $net] [lindex [dict get $tracks $net] 0 0]
+}
+
+# write the views
+select top cell
+writeall force
+gds write babreg_core
+quit -noprompt
