@@ -40,3 +40,9 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/babreg_core.tcl > $(BUILD)/layout/magic.log 2>&1 || (tail -20 $(BUILD)/layout/magic.log; exit 1)
 	@grep -q "Generating output for cell babreg_core" $(BUILD)/layout/magic.log || (tail -20 $(BUILD)/layout/magic.log; exit 1)
 	@echo "wrote $(BUILD)/layout/babreg_core.mag and .gds"
+
+.PHONY: plot
+
+# plot of the drawn core for the documents
+plot: layout
+	$(PYTHON_EXE) doc/layout_plot.py

@@ -1,10 +1,5 @@
 # babreg core layout
 
-# Devices come from the PDK generators, each in its own cell. Every row has its
-# source and drain channel below and its gate channel above: terminals drop to
-# metal2 tracks on metal1 stubs, and metal3 spines on the left join the tracks
-# of each net. The MIM columns sit left of the spines on metal4 straps.
-
 file mkdir build/layout
 cd build/layout
 foreach old [glob -nocomplain *.mag *.gds] { file delete $old }
@@ -122,6 +117,9 @@ proc resistor {segments l nets x yb} {
     return [expr {($segments - 1) * $step + 0.35}]
 }
 
+# Every row has its source and drain channel below and its gate channel above.
+# Terminals drop to metal2 tracks on metal1 stubs, and metal3 spines on the left
+# join the tracks of each net, so no two nets share a wire on any layer.
 # draw the channels of one row: stubs, vias and tracks
 proc channels {sd_top gate_bottom} {
     global row_terms tracks pitch
@@ -240,6 +238,7 @@ proc build_row {kind bulk items {ring 0}} {
     }
 
     set ycursor [channels $sd_top $pads]
+    puts "placed [llength $items] items at y = [format %.2f $yb] um"
 }
 
 set row_terms {}
@@ -345,6 +344,7 @@ proc build_row {kind bulk items {ring 0}} {
     }
 
     set ycursor [channels $sd_top $pads]
+    puts "placed [llength $items] items at y = [format %.2f $yb] um"
 }
 
 set row_terms {}
@@ -465,79 +465,116 @@ build_row p T {
 set cap_step 1.6
 set cap_units [dict create Cc {29.5 mid VOUT} C3 {16 VOUT VH}]
 set spine_ports {VOUT VIN VSS GATE VR1 VFB VR2 VFB1 IB_EA IB_SRE}
-set order {VOUT mid VH GATE VSS VIN}
+set ybottom -3.0
+
+# stack the columns and note where each plate's strap runs
+set straps [dict create]
+set caps {}
+set ybase 0.0
+foreach name {C3 Cc} {
+    lassign [dict get $cap_units $name] side top bottom
+    set half [expr {2.0 * ($side + $cap_step)}]
+    set yc [expr {$ybase + 2.0 + $half}]
+    dict lappend straps $top [expr {$yc + $half + 1.5}]
+    dict lappend straps $bottom [expr {$yc - $half - 1.5}]
+    lappend caps [list $name $side $top $bottom $yc $half]
+    set ybase [expr {$yc + $half + 2.0}]
+}
+
+# span of every net that leaves its channel
+set order {VOUT mid VH VSS GATE VIN}
 foreach net [lsort [dict keys $tracks]] {
     if {[lsearch $order $net] < 0} { lappend order $net }
 }
-
-# nets that leave their channel get a spine
-set spine_nets {}
+set spans [dict create]
 foreach net $order {
-    if {![dict exists $tracks $net]} { dict set tracks $net {} }
-    if {[lsearch $spine_ports $net] >= 0 || [llength [dict get $tracks $net]] > 1 \
-            || $net eq "mid" || $net eq "VH"} {
-        lappend spine_nets $net
+    set ys {}
+    if {[dict exists $tracks $net]} {
+        foreach t [dict get $tracks $net] { lappend ys [lindex $t 0] }
+    }
+    if {[dict exists $straps $net]} { lappend ys {*}[dict get $straps $net] }
+    if {[lsearch $spine_ports $net] >= 0} { lappend ys $ybottom }
+    if {[llength $ys] > 1} {
+        dict set spans $net [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
     }
 }
+
+# share a spine column between nets whose spans do not overlap
 set widths [dict create GATE 2.0 VIN 1.0 VSS 1.0]
+set columns {}
+foreach net $order {
+    if {![dict exists $spans $net]} continue
+    lassign [dict get $spans $net] y1 y2
+    set found -1
+    if {![dict exists $widths $net] && [lsearch {VOUT mid VH} $net] < 0} {
+        for {set c 0} {$c < [llength $columns]} {incr c} {
+            lassign [lindex $columns $c] shared used
+            if {!$shared} continue
+            set free 1
+            foreach span $used {
+                if {$y1 < [lindex $span 1] + 1.5 && $y2 > [lindex $span 0] - 1.5} { set free 0 }
+            }
+            if {$free} { set found $c; break }
+        }
+    }
+    if {$found < 0} {
+        set shared [expr {![dict exists $widths $net] && [lsearch {VOUT mid VH} $net] < 0}]
+        lappend columns [list $shared {} {}]
+        set found [expr {[llength $columns] - 1}]
+    }
+    lassign [lindex $columns $found] shared used members
+    lset columns $found [list $shared [concat $used [list [list $y1 $y2]]] [concat $members $net]]
+}
 set total 0.0
-foreach net $spine_nets {
+foreach column $columns {
+    set net [lindex $column 2 0]
     set w [expr {[dict exists $widths $net] ? [dict get $widths $net] : 0.4}]
     set total [expr {$total + $w + 0.6}]
 }
 set x [expr {$xstart - 1.0 - $total}]
 set spine_left $x
-foreach net $spine_nets {
+foreach column $columns {
+    set net [lindex $column 2 0]
     set w [expr {[dict exists $widths $net] ? [dict get $widths $net] : 0.4}]
-    dict set spine_x $net [grid [expr {$x + $w / 2.0}]]
-    dict set spine_w $net $w
+    foreach member [lindex $column 2] {
+        dict set spine_x $member [grid [expr {$x + $w / 2.0}]]
+        dict set spine_w $member $w
+    }
     set x [expr {$x + $w + 0.6}]
 }
 
 # place the capacitor columns and run metal4 straps to the spines
-set straps [dict create]
-set ybase 0.0
-foreach name {C3 Cc} {
-    lassign [dict get $cap_units $name] side top bottom
+foreach cap $caps {
+    lassign $cap name side top bottom yc half
     device_cell cap_$name sky130_fd_pr__cap_mim_m3_1 [list w $side l $side nx 1 ny 4]
     set xc [expr {$spine_left - 3.0 - $side / 2.0 - 0.93}]
-    set half [expr {2.0 * ($side + $cap_step)}]
-    set yc [expr {$ybase + 2.0 + $half}]
     place cap_$name $xc $yc
-    set xtop [expr {$xc - 0.73}]
-    set xbottom [expr {$xc + $side / 2.0 + 0.67}]
     # top plate leaves from the north end, bottom plate from the south end
-    foreach {net xs yend dir} [list $top $xtop [expr {$yc + $half}] 1 \
-            $bottom $xbottom [expr {$yc - $half}] -1] {
+    foreach {net xs yend dir} [list $top [expr {$xc - 0.73}] [expr {$yc + $half}] 1 \
+            $bottom [expr {$xc + $side / 2.0 + 0.67}] [expr {$yc - $half}] -1] {
         set ys [expr {$yend + $dir * 1.5}]
         rect m4 [expr {$xs - 0.5}] [expr {min($yend, $ys) - 0.5}] [expr {$xs + 0.5}] [expr {max($yend, $ys) + 0.5}]
         rect m4 [expr {$xs - 0.5}] [expr {$ys - 0.5}] [expr {[dict get $spine_x $net] + 0.5}] [expr {$ys + 0.5}]
         via 3 [dict get $spine_x $net] $ys
-        dict lappend straps $net $ys
     }
-    set ybase [expr {$yc + $half + 2.0}]
 }
 
 # tracks, spines and their vias
-set ybottom -3.0
 foreach net $order {
-    set ys {}
+    if {![dict exists $tracks $net]} continue
     foreach t [dict get $tracks $net] {
         lassign $t y xmin xmax
-        lappend ys $y
         if {[dict exists $spine_x $net]} {
             set xmin [dict get $spine_x $net]
             via 2 $xmin $y
         }
         rect m2 [expr {$xmin - 0.19}] [expr {$y - 0.19}] [expr {$xmax + 0.19}] [expr {$y + 0.19}]
     }
-    if {![dict exists $spine_x $net]} continue
-    if {[dict exists $straps $net]} { lappend ys {*}[dict get $straps $net] }
-    if {[lsearch $spine_ports $net] >= 0} { lappend ys $ybottom }
+}
+dict for {net span} $spans {
     set xs [dict get $spine_x $net]
     set half [expr {[dict get $spine_w $net] / 2.0}]
-    rect m3 [expr {$xs - $half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
-        [expr {$xs + $half}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    rect m3 [expr {$xs - $half}] [expr {[lindex $span 0] - 0.2}] [expr {$xs + $half}] [expr {[lindex $span 1] + 0.2}]
 }
 
 # port labels at the foot of each spine, probe labels on X and Y
@@ -549,6 +586,7 @@ foreach net {X Y} {
 }
 
 # write the views
+puts "writing babreg_core.mag and babreg_core.gds in [pwd]"
 select top cell
 writeall force
 gds write babreg_core
