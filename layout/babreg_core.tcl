@@ -6,6 +6,7 @@ foreach old [glob -nocomplain *.mag *.gds] { file delete $old }
 load babreg_core
 snap internal
 
+# gate to poly contact centre of each generator, which sets where its pads land
 set gtp [dict create n 0.275 nl 0.275 p 0.32 pl 0.32]
 set model [dict create n sky130_fd_pr__nfet_01v8 nl sky130_fd_pr__nfet_01v8_lvt \
     p sky130_fd_pr__pfet_01v8 pl sky130_fd_pr__pfet_01v8_lvt]
@@ -67,6 +68,8 @@ proc mos {kind w l nf nets x yb} {
         [list w $w l $l nf $nf guard 0 botc 0 topc 1]
     set g [dict get $gtp $kind]
     set p [expr {$l + 0.29}]
+    # The generator centres its bounding box, which with pads on top only
+    # sits (g + 0.035) / 2 above the middle of the diffusion.
     place $cell $x [expr {$yb + $w / 2.0 + ($g + 0.035) / 2.0}]
     for {set k 0} {$k <= $nf} {incr k} {
         set net [expr {$k % 2 ? $source : $drain}]
