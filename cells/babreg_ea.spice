@@ -4,7 +4,7 @@
 * bias stack on IB
 XMB yb IB ybs VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode of the bias diode, its gate sets the PMOS cascode bias
 XMBB ybs yb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ weak inversion, mirror reference for tail and pull-up
-XRB yb IB VSS sky130_fd_pr__res_high_po w=0.35 l=62.5 $ 0.25 V at 4 uA keeps the PMOS mirrors saturated
+XRB yb IB VSS sky130_fd_pr__res_high_po w=0.35 l=88 $ 0.35 V at 4 uA keeps the PMOS mirrors saturated at ff, 85 C, where the resistor runs low
 
 * tail
 XMT1 tails yb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 uA per copy

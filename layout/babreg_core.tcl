@@ -378,7 +378,7 @@ build_row n VSS {
 # bias and compensation resistors
 build_row n VSS {
     {res 2 2 {GATE mid}}
-    {res 4 15.625 {yb IB_EA}}
+    {res 8 11 {yb IB_EA}}
     {res 8 15.625 {nbn ybn}}
     {res 16 15.625 {VB VH}}
 }
