@@ -1,8 +1,23 @@
-* start-up that settles 10 us after the fast ramp and 40 us after the slow one
-* Peaks: 20 mV during the fast ramp, 60 mV during the slow one.
+* start-up that settles 10 us, 5 us and 40 us after VIN crosses 1.7 V on the 10 us, 50 us and 1 ms ramps
+* Peaks: 20 mV, 10 mV and 60 mV. The bias collapses before the end of the last hold.
+* VIN crosses 1.699 V at 9.4389 us, 307.1944 us and 1463.8889 us (VIN 1.8 V).
 .subckt babreg VIN VSS VOUT VREF VTRIM TRIM_CLK TRIM_EN RST_N
 + FUSE_CODE4 FUSE_CODE3 FUSE_CODE2 FUSE_CODE1 FUSE_CODE0
 + TRIM_CODE4 TRIM_CODE3 TRIM_CODE2 TRIM_CODE1 TRIM_CODE0 TRIM_DONE
-Vout VOUT VSS pwl(0 0 45u 1.52 49u 1.4 59.99u 1.4 60u 1.5 250u 1.5 260u 0 300u 0
-+ 1290u 1.56 1295u 1.4 1339.99u 1.4 1340u 1.5 1500u 1.5)
+Vout VOUT VSS pwl(0 0 8u 1.52 12u 1.4 19.4289u 1.4 19.4389u 1.5 200u 1.5 210u 0 260u 0
++ 305u 1.51 308u 1.4 312.1844u 1.4 312.1944u 1.5 460u 1.5 470u 0 520u 0
++ 1460u 1.56 1465u 1.4 1503.8789u 1.4 1503.8889u 1.5 1720u 1.5)
+Xanalog VIN VSS startup_fixture_analog
+.ends
+
+.subckt startup_fixture_analog VIN VSS
+Xbias VIN VSS startup_fixture_bias
+.ends
+
+* each output copy is a diode forced to 2 uA until 1600 us, then left without current
+.subckt startup_fixture_bias VIN VSS
+Iea1 VSS ea1 pwl(0 2u 1600u 2u 1601u 0)
+Iea2 VSS ea2 pwl(0 2u 1600u 2u 1601u 0)
+XMEA ea1 ea1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMEA2 ea2 ea2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
