@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of babreg was reviewed before design by reading the requirements and the plan, working concrete cases through it by hand (R1 to R11). A second reading of the plan raised four more cases (S1 to S4). Each row gives the failing case as it was found, its severity, the fix or the reason for none, and the bench or run that covers it now. Rows marked open stand in ``signoff/pending``. Figures in the fix column that no sign-off bench prints (switch-path resistance, amplifier gain, branch margins) come from block benches run while each block was brought up, at the corner named. Those benches are not kept in the project, and ``signoff/pending`` lists them.
+The plan of babreg was reviewed before design by reading the requirements and the plan, working concrete cases through it by hand (R1 to R11). A second reading of the plan raised four more cases (S1 to S4). Each row gives the failing case as it was found, its severity, the fix or the reason for none, and the bench or run that covers it now. Rows marked open stand in ``signoff/pending``. The design as built was read again after the first circuit landed (C1 to C9), and each of those rows names the bench that now covers its fix. Figures of the R rows that no sign-off bench printed at the time come from the first bring-up. The block benches in benches/ (bias, bias_restart, core_gain, ea_swing, sre, pass, divider, comparator) now print them at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -87,6 +87,16 @@ The plan of babreg was reviewed before design by reading the requirements and th
      - risks trim range
      - The rest margins keep M10 below 1 nA at rest over mismatch, far inside the 0.1 uA that the trim range allows.
      - ``sre`` bench, rows m10_rest and m8_rest over 10 mismatch samples
+   * - C1
+     - Held at zero current and released with VIN steady, the bias stayed off for 2 ms at tt and ss, because it started only from a VIN edge.
+     - blocks start-up
+     - A start-up branch senses the zero state continuously and is switched off by a copy of the running current. It restarts in 0.6 us at tt, 0.75 us at ss and 0.58 us at ff and draws at most 0.13 nA once running. The cell it replaced stayed off for the whole 220 us window at tt and ss.
+     - ``bias_restart`` bench, row bias_restart (at most 20 us); ``bias`` bench, rows bias_ea, bias_sre and startup_branch, every corner
+   * - C2
+     - The start-up row could not fail: its band followed the bench's own late average and opened only when the ramp ended.
+     - risks start-up
+     - The band is 1 % around 1.5 V, timed from VIN crossing 1.7 V, over 10 us, 50 us and 1 ms ramps, with the bias current checked at the end of each hold and the start-up overshoot bounded. With VREF at 0.6 V the rail settles at 1.0 V and the bench reads 256 us, where the old bench read 0 us.
+     - ``startup`` bench, rows startup, startup_overshoot and startup_bias, every corner
    * - C3
      - At VREF 0.9 V the nominal code already gives 1.4985 V, so a search that never ran passed the whole-circuit row, and the fuse handover never ran on transistors.
      - risks whole, trim
@@ -97,6 +107,11 @@ The plan of babreg was reviewed before design by reading the requirements and th
      - risks phase margin on the extracted core
      - The loop bench scans every 0 dB crossing and prints the worst margin as pm_deg, with the last crossover, the number of crossings and the gain margin. Its measurement tests include a loop that crosses three times, once with the worst margin first and once last.
      - ``loop`` bench, rows phase_margin, gain_margin and phase_margin_mismatch (10 samples at 10 mA)
+   * - C7
+     - The figures quoted for the amplifier's gain, the divider's switch paths, the enhancer's rest margins and the bias currents came from block benches that were not kept.
+     - risks every claim built on them
+     - Each block's shortest bench is kept with its rows. The amplifier's gain at 10 mA fell to 1123 at ff on the extracted core after its bias was doubled, so its PMOS cascode drop was raised to 0.35 V (2399 at ff). The enhancer's margins are measured as the fall or rise of VH before an output device passes 1 uA.
+     - ``core_gain``, ``ea_swing``, ``sre``, ``pass``, ``divider`` and ``bias`` benches, every corner, and 10 mismatch samples for the enhancer's margins; the crossings in doc/crossings.md
    * - C8
      - Output noise 54.6 uVrms against the 40 uVrms stretch, led by the error amplifier.
      - stretch

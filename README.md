@@ -19,7 +19,7 @@ bias (constant gm, start-up) --> error amplifier, enhancer
 
 ## Results
 
-Each figure below comes from the transistor schematic in ngspice with the SKY130 models, judged by `signoff`. Figures at the slow and fast corners are in [doc/results.md](doc/results.md), and the datasheet is [doc/datasheet.md](doc/datasheet.md).
+The core (error amplifier, compensation and slew-rate enhancer) is drawn by layout/babreg_core.tcl in Magic from the PDK's device generators, and every bench simulates its capacitance extraction. The pass device, divider, reference divider, bias and comparator are simulated as schematics with junction areas and estimated wire loads. Each figure below is judged by `signoff`. Figures at the slow and fast corners are in [doc/results.md](doc/results.md), and the datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 <!-- results:start -->
 Typical corner (tt, 27 C), schematic with junction areas and estimated wire loads. Run: signoff run signoff/babreg.toml, inputs 11032d438303. Written by doc/results.py.
@@ -43,7 +43,7 @@ The stretch goal of 150 mV undershoot is met at every corner. The stretch goal o
 
 ## Set-up
 
-You need the `chip` machine image: ngspice 45 with d_cosim and Icarus, Icarus Verilog, Python 3, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`. The project needs `signoff`, the project's sign-off command. Only a run that ends in `SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`, because the rows in `signoff/pending` are still open.
+You need ngspice with d_cosim, Icarus Verilog, Magic and netgen, KLayout's Python module (for the layout plot), Python 3, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`. The project needs `signoff`, the project's sign-off command. Only a run that ends in `SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`, because the rows in `signoff/pending` are still open.
 
 Run the whole circuit at the typical corner, from power-up through the trim search and a load step:
 
@@ -57,7 +57,7 @@ Run every test and the sign-off, as CI does:
 make test
 ```
 
-The results tables are written by `python3 doc/results.py` from the last sign-off run, and the plots by `python3 doc/plots.py`, which needs matplotlib (`pip install matplotlib`).
+`make layout` draws the core into build/layout, and `make test` does so first. The results tables are written by `python3 doc/results.py` from the last sign-off run, the plots by `python3 doc/plots.py`, which needs matplotlib (`pip install matplotlib`), and doc/layout.png by `make plot`. `make crossings` runs each block's shortest bench at the crossings of the operating range and writes doc/crossings.md.
 
 ## Testbenches
 

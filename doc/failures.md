@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while bringing babreg up, with its cause and the fix that is now in the design. Figures are from schematic simulation at tt unless a corner is named. Most come from block benches run while each block was brought up, which are not kept in the project. The sign-off benches measure the whole macro.
+Each entry is a failure met while bringing babreg up, with its cause and the fix that is now in the design. Figures are from simulation at tt unless a corner is named. Entries of the first bring-up quote block benches that were not kept; the block benches now in benches/ (bias, bias_restart, core_gain, ea_swing, sre, pass, divider, comparator) rerun those figures at every corner.
 
 ## Error amplifier
 
@@ -15,6 +15,12 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 **Pass gate above the amplifier's swing at ff.** At ff, 85 C, 1.98 V and 100 uA the pass device needs its gate at VIN - 0.35 V, not the VIN - 0.55 V of the plan, because 1 mm of pfet_01v8 carries 100 uA at 0.35 V there. The first amplifier reached only VIN - 0.33 V, leaving 33 dB of loop gain. With the PMOS mirror in weak inversion it reaches VIN - 0.18 V and keeps 57 dB.
 
 **Tail off by a ratio slip.** The bias diode was widened without its tail copies, which halved the tail. Both were resized together, and a tail cascode was added because the uncascoded tail ran 18 % above its ratio.
+
+**Gain below 1500 at ff, 85 C.** With the bias doubled for noise, the PMOS output mirror XM8A/B ran at 0.2 V drain-source voltage at ff, where the resistor that sets the cascode bias runs low, and the gain at 10 mA fell to 1010 on the schematic and 1123 on the extracted core (`signoff sim signoff/babreg_core.toml core_gain --corner ff`). XRB now drops 0.35 V instead of 0.25 V, which gives 2399 at ff and 6466 at tt, and the output still reaches VIN - 0.16 V at ff (row ea_swing_high).
+
+## Bias
+
+**No restart with VIN steady.** The beta multiplier started only from a VIN edge through a MIM kick. Held at zero current and released with VIN steady, it stayed off for the whole 220 us window of the bias_restart bench at tt and ss, and restarted after 37 us at ff. A start-up branch now senses the zero state continuously (a long pfet stack charges a sense node while NG sits at VSS) and is switched off by a copy of the running current. It restarts in 0.6 us to 1.1 us and draws at most 0.13 nA once running.
 
 ## Slew-rate enhancer
 
@@ -36,7 +42,24 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 
 **A latch glitch read as a decision.** Taking the first rising crossing of OUT caught a brief pulse while the latch resolved, and one mismatch sample read -11.95 mV instead of +0.55 mV. The isolating inverters switch near 0.4 V so the dip of the losing node never reaches OUT, and the offset bench reads the latched decision late in each strobe.
 
+## Layout
+
+**Snake resistors extracted at the wrong length.** The kit's snake option for res_high_po extracted 62.5 um as 59 um to 60 um and 125 um as 98 um to 114 um, so LVS could not match the sizes. Every resistor of the core is drawn as straight segments in series.
+
+**A stale cell placed twice.** A second run of the layout script loaded the previous babreg_core.mag and placed every device twice. The script now deletes its old views before it starts.
+
+**Latch-up and resistor spacing.** The first drawing had short end taps and a tap too close to a resistor (LU.2, LU.3 and poly.9). The taps are now full row height, long rows have taps inside them, and taps keep 1 um from resistors.
+
+**An odd number of resistor segments.** Drawn in seven segments, XRB had one end at the top of its row, where no wire reaches, and LVS found an extra resistor net. It is now eight segments of 11 um (88 um).
+
 ## Testbenches and tools
+
+**Start-up row that could not fail.** The start-up bench took its 1 % band around its own late average and opened it only when the ramp ended, so a rail that settled at a wrong level read 0 us. The band is now around 1.5 V, timed from VIN crossing 1.7 V, over 10 us, 50 us and 1 ms ramps. With VREF at 0.6 V the rail settles at 1.0 V and the bench reads 256 us (`signoff sim signoff/babreg.toml startup --corner tt --at vref=0.6`).
+
+**Whole-circuit row blind to the search.** At VREF 0.9 V the nominal code already gave 1.4985 V, so a search that never ran passed. The bench now runs with VREF 4 % low and checks the searched code and TRIM_DONE. With RST_N held low it fails, because TRIM_DONE never rises.
+
+**Rz at a tenth of its length is no fault.** A planted fault with the nulling resistor at 0.4 um instead of 4 um left at least 55 degrees of phase margin at every load and corner on the schematic, so the loop does not depend on Rz as closely as its first sizing assumed. The planted compensation fault is a Miller capacitor unit typed as 9.5 um for 29.5 um, which the phase_margin row catches.
+
 
 **Ideal load pulled the unpowered rail below ground.** In the first whole-circuit run the 1 mA load was an ideal current source from t = 0, so during the supply ramp it drove VOUT to -5.8 V. VOUT was still rising when the search began, the first two decisions were taken on a low VOUT, and the trimmed output ended 3.3 % high. The whole-circuit and start-up benches now load the rail with a 15 kohm resistor (100 uA at 1.5 V) through power-up and add the current steps only once VIN is up.
 
