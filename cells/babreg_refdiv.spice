@@ -3,17 +3,17 @@
 .subckt babreg_refdiv VREF VSS VR1 VR2
 
 * upper third
-XRT1 VREF NT VSS sky130_fd_pr__res_high_po w=1 l=60.3 $ 20 kohm unit, 120 kohm string draws 7.5 uA
-XRT2 NT VR1 VSS sky130_fd_pr__res_high_po w=1 l=60.3 $ same unit, heads scale with the body
+XRT1 VREF NT VSS sky130_fd_pr__res_high_po w=1.41 l=85.635 $ 20 kohm unit, 120 kohm string draws 7.5 uA
+XRT2 NT VR1 VSS sky130_fd_pr__res_high_po w=1.41 l=85.635 $ same unit, so heads and body track
 
 * lower two thirds
-XRB1 VR1 NB1 VSS sky130_fd_pr__res_high_po w=1 l=60.3 $ same unit, 27 kohm seen from VR1
-XRB2 NB1 NB2 VSS sky130_fd_pr__res_high_po w=1 l=60.3 $ same unit
-XRB3 NB2 NB3 VSS sky130_fd_pr__res_high_po w=1 l=60.3 $ same unit
-XRB4 NB3 VSS VSS sky130_fd_pr__res_high_po w=1 l=60.3 $ same unit
+XRB1 VR1 NB1 VSS sky130_fd_pr__res_high_po w=1.41 l=85.635 $ same unit, 26.7 kohm seen from VR1
+XRB2 NB1 NB2 VSS sky130_fd_pr__res_high_po w=1.41 l=85.635 $ same unit
+XRB3 NB2 NB3 VSS sky130_fd_pr__res_high_po w=1.41 l=85.635 $ same unit
+XRB4 NB3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=85.635 $ same unit
 
 * full-scale tap
 * VR2 feeds gates only and carries no DC current, so it equals VREF.
-XRF VREF VR2 VSS sky130_fd_pr__res_high_po w=1 l=60.3 $ same unit, separates the two reference nets
+XRF VREF VR2 VSS sky130_fd_pr__res_high_po w=1.41 l=85.635 $ same unit, separates the two reference nets
 
 .ends babreg_refdiv
