@@ -3,8 +3,8 @@
 .subckt babreg_cmp VIN VSS INP INN STROBE OUT
 
 * input low-pass
-XRP INP INPF VSS sky130_fd_pr__res_high_po w=0.5 l=60 $ 40 kohm, 40 ns with XCP, kickback settles in 0.3 us
-XRN INN INNF VSS sky130_fd_pr__res_high_po w=0.5 l=60 $ same as XRP, so kickback is common
+XRP INP INPF VSS sky130_fd_pr__res_high_po w=0.69 l=85.4 $ 40 kohm, 40 ns with XCP, kickback settles in 0.3 us
+XRN INN INNF VSS sky130_fd_pr__res_high_po w=0.69 l=85.4 $ same as XRP, so kickback is common
 XCP INPF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against kickback of a few fC
 XCN INNF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ same as XCP
 
@@ -12,8 +12,8 @@ XCN INNF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ same as XCP
 XM0 TAIL STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak tail, so the pair gains before the latch fires
 
 * input pair
-XM1 DA INPF TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ 8 um2 for 2.5 mV offset sigma
-XM2 DB INNF TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ same as XM1
+XM1 DA INPF TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48 $ 20 um2 for 1.8 mV sigma over 30 samples
+XM2 DB INNF TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48 $ same as XM1
 
 * regenerative latch
 XM3 XA XB DA VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long L for matching, offset divided by pair gain
