@@ -31,6 +31,7 @@ Ib 0 vfb1 dc 0
 set num_threads=1
 let worst_a = 0
 let worst_b = 0
+let failures = 0
 
 * set the rail so that the selected bank A tap sits at VR1 of the shifted reference
 * The loop holds the tap at VR1 whatever the code, so the switches see 2/3 of VREF
@@ -57,6 +58,9 @@ foreach code 0 15 31
     alter Vout dc = $&rail
 
     * step each test current and take the drop from tap to output
+    * A path that cannot be measured keeps the value -1 and voids the run.
+    set path_a = -1
+    set path_b = -1
     alter Ib dc = 0
     dc Ia -1u 1u 1u
     let drop = v(vfb) - v(xdut.ta$code)
@@ -75,6 +79,12 @@ foreach code 0 15 31
     echo "code $code, reference shift $shift: bank A $path_a kohm at $tap_a V, bank B $path_b kohm at $tap_b V"
 
     * keep the worst
+    if $path_a <= 0
+      let failures = failures + 1
+    end
+    if $path_b <= 0
+      let failures = failures + 1
+    end
     if $path_a > worst_a
       let worst_a = $path_a
     end
@@ -85,12 +95,17 @@ foreach code 0 15 31
   end
 end
 
-let worst = worst_a
-if worst_b > worst
-  let worst = worst_b
+* print only a complete set
+if failures > 0
+  echo "$&failures paths could not be measured, no figure printed"
+else
+  let worst = worst_a
+  if worst_b > worst
+    let worst = worst_b
+  end
+  echo "path_a_kohm = $&worst_a"
+  echo "path_b_kohm = $&worst_b"
+  echo "path_kohm = $&worst"
 end
-echo "path_a_kohm = $&worst_a"
-echo "path_b_kohm = $&worst_b"
-echo "path_kohm = $&worst"
 .endc
 .end
