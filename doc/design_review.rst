@@ -102,6 +102,16 @@ The plan of babreg was reviewed before design by reading the requirements and th
      - risks whole, trim
      - The whole-circuit bench runs with VREF 4 % low, checks TRIM_DONE and the searched code against the code that the divider law gives, then stops TRIM_CLK, drives FUSE_CODE from TRIM_CODE, drops TRIM_EN, and takes a load step and the final VOUT on the fused code. Held once with RST_N low, the run fails because TRIM_DONE never rises (``signoff sim signoff/babreg.toml whole --corner tt`` on a copy of the bench).
      - ``whole`` bench at tt, rows whole, whole_done, whole_code and whole_undershoot
+   * - C4
+     - The divider (3 um), the reference divider (1 um), the bias resistor and the comparator's filters (0.5 um) used res_high_po widths that the PDK cannot draw.
+     - risks trim, regulation, quiescent current once drawn
+     - Every res_high_po is at 0.35, 0.69, 1.41 or 2.85 um with refitted lengths. cells/gen_divider.py checks every tap ratio at tt, ss and ff from -20 C to 85 C (worst 5.5e-4) and writes no netlist past 1e-3. The trim error at ss is 0.002 % at +4 % and 0.135 % at -4 %.
+     - ``trim`` bench at -4 % and +4 %, every corner; ``divider`` bench, row divider_switch (6.34 kohm worst, at ss); ``iq`` at tt
+   * - C5
+     - Comparator offset sigma 2.14 mV over 30 samples, whose 95 % upper bound is above 2.5 mV.
+     - risks comparator_offset
+     - The input pair went from 8 um2 to 20 um2, which gives a 30-sample sigma of 1.36 mV.
+     - ``comparator`` bench, row comparator_offset, 30 samples
    * - C6
      - At 10 mA the loop crosses 0 dB near 47 MHz on a plateau set by Rz, and the bench read only the first crossing.
      - risks phase margin on the extracted core
@@ -115,7 +125,7 @@ The plan of babreg was reviewed before design by reading the requirements and th
    * - C8
      - Output noise 54.6 uVrms against the 40 uVrms stretch, led by the error amplifier.
      - stretch
-     - The amplifier's bias was doubled and its pair's area doubled, which gives 44.0 uVrms at tt and 42.6 uVrms at ss. The attempts are recorded in doc/attempts/noise_stretch.md, and the stretch row stays listed as missed.
+     - The amplifier's bias was doubled and its pair's area doubled, which gives 44.0 uVrms at tt and 42.6 uVrms at ss. A reference divider four times lower in impedance gave 41.6 uVrms and 40.3 uVrms but loads VREF with 30 uA, three times its budget, and was not kept. The attempts are recorded in doc/attempts/noise_stretch.md, and the stretch row stays listed as missed.
      - ``noise`` bench at tt and ss, row noise_stretch
    * - C9
      - Runs outside sign-off used ngspice without the kit's ``set ngbehavior=hsa``, under which multi-finger devices did not scale with nf.

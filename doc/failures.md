@@ -36,7 +36,11 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 
 ## Divider and comparator
 
-**Divider ratios drifting over corners.** The first string mixed 1 um wide 5 kohm units with 3 um tap steps. It was exact at tt but 0.12 % off at ss and ff, because the contact (head) resistance of res_high_po takes a different share in each kind of resistor and moves apart from the body over corners. Every resistor of the string is now 3 um wide and near 300 ohm, which holds the ratio error to 0.010 %.
+**Divider ratios drifting over corners.** The first string mixed 1 um wide 5 kohm units with 3 um tap steps. It was exact at tt but 0.12 % off at ss and ff, because the contact (head) resistance of res_high_po takes a different share in each kind of resistor and moves apart from the body over corners. Every resistor of the string is now 2.85 um wide (a width the PDK draws) and near 300 ohm. cells/gen_divider.py checks every tap ratio at tt, ss and ff and at -20 C, 27 C and 85 C, and the worst error is 5.5e-4 (ff, -20 C), almost all of it a common gain error.
+
+**Resistor widths the PDK cannot draw.** The divider used 3 um, the reference divider 1 um, and the bias resistor and the comparator's filters 0.5 um, but res_high_po exists only at 0.35, 0.69, 1.41, 2.85 and 5.73 um. The divider is now 2.85 um, the reference divider seven 20 kohm units at 1.41 um, the filters and the bias resistor 0.69 um, with lengths refitted. A first ratio tolerance of 2.5e-4 failed away from the sign-off temperatures, because the heads have no temperature coefficient and the tap steps differ by up to 12 %. The script now holds the ratios to 1e-3, a quarter of a trim step.
+
+**Comparator offset sigma above its target.** Over 30 samples the offset sigma was 2.14 mV, whose 95 % upper bound is above the 2.5 mV limit. The input pair went from 8 um2 to 20 um2 (w=20 l=1 nf=4), which gives 1.36 mV, with the latch unchanged (`signoff sim signoff/babreg.toml comparator --corner tt --samples 30`).
 
 **Comparator hysteresis and erratic decisions.** The first StrongARM decided anywhere between -12 mV and +9 mV. The NAND latch inputs loaded XA and XB by the state held in the latch, and the strong tail finished deciding in about 2 ns. Each latch node now drives one low-threshold inverter ahead of the NAND latch, and the tail is a weak 1/4 device so the pair integrates before the latch fires.
 
@@ -62,6 +66,8 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 
 
 **Ideal load pulled the unpowered rail below ground.** In the first whole-circuit run the 1 mA load was an ideal current source from t = 0, so during the supply ramp it drove VOUT to -5.8 V. VOUT was still rising when the search began, the first two decisions were taken on a low VOUT, and the trimmed output ended 3.3 % high. The whole-circuit and start-up benches now load the rail with a 15 kohm resistor (100 uA at 1.5 V) through power-up and add the current steps only once VIN is up.
+
+**Divider bench read with a missing tap.** A missing tap node left the previous code's value in place, and the switch-path bench printed a full set of figures. Each path now starts at -1 and any path left there voids the run (fixture divider_no_tap.spice).
 
 **Set-reset latch flipping under the default step control.** In the comparator bench the NAND latch was seen to flip for a few nanoseconds with both inputs idle, a numerical artefact. The comparator bench integrates with Gear and `trtol=1`.
 

@@ -15,6 +15,14 @@ At tt the noise of the error amplifier dominated: the channel thermal noise of i
 
 Doubling the bias current halves the thermal noise power of every mirror referred to the input, and doubling the pair area halves its flicker noise power, which together take about 10 uVrms off. With attempt 3a the loop keeps 59.2 degrees at 10 mA (tt), 69.9 degrees at 1 mA (ss) and 58.3 degrees at 10 mA (ff), and the quiescent current over 10 mismatch samples at tt is 41.9 uA to 53.7 uA against the 80 uA limit (`signoff sim signoff/babreg.toml loop --corner X` and `iq --corner tt`).
 
+A fourth attempt lowered the reference divider's Thevenin resistance at VR1 from 26.7 kohm to 6.7 kohm (seven 5 kohm units, 30 uA from VREF):
+
+| # | Change | tt (uVrms) | ss (uVrms) | Cost | Kept |
+|---|---|---|---|---|---|
+| 4 | As 3a with the amplifier's PMOS cascode drop at 0.25 V, reference divider of seven 5 kohm units | 41.6 | 40.3 | 30 uA from VREF instead of 7.5 uA | no |
+
+It takes 2.4 uVrms off but still misses 40 uVrms at both corners. It loads VREF with 30 uA against the 10 uA that the architecture's port table allows, and through the bench's 100 ohm reference source it moves the untrimmed VOUT from 1.4985 V to 1.4948 V. The reference divider stays at 20 kohm units.
+
 ## Where the rest lies
 
 At 44 uVrms the remaining noise is spread over the mirrors (thermal), the pair (flicker) and the reference divider. Reaching 40 uVrms needs about 20 % less noise power. Doubling the bias once more would cost another 12 uA of quiescent current and move the mirror poles and the 10 mA crossover, and the pair's area is fixed by the drawn core. The reference divider's Thevenin resistance is the remaining lever that costs no quiescent current, because the divider draws from VREF.
