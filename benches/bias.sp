@@ -9,7 +9,7 @@ Xdut vin 0 ib_ea ib_sre babreg_bias
 Vea_meter ea_load ib_ea 0
 XMB yb ea_load ybs vin sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMBB ybs yb vin vin sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XRB yb ea_load 0 sky130_fd_pr__res_high_po w=0.35 l=62.5
+XRB yb ea_load 0 sky130_fd_pr__res_high_po w=0.35 l=88
 
 * enhancer bias diode on IB_SRE, as in the core
 Vsre_meter sre_load ib_sre 0

@@ -9,7 +9,7 @@ Xdut vin 0 ib_ea ib_sre babreg_bias
 Vea_meter ea_load ib_ea 0
 XMB yb ea_load ybs vin sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMBB ybs yb vin vin sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XRB yb ea_load 0 sky130_fd_pr__res_high_po w=0.35 l=62.5
+XRB yb ea_load 0 sky130_fd_pr__res_high_po w=0.35 l=88
 
 * enhancer bias diode on IB_SRE, as in the core
 Vsre_meter sre_load ib_sre 0
@@ -21,6 +21,10 @@ Vclamp clamp 0 pwl(0 0 60u 0 60.01u 1 80u 1 80.01u 0)
 Sng xdut.ng 0 clamp 0 clamp_switch
 Spg vin xdut.pg clamp 0 clamp_switch
 .model clamp_switch sw vt=0.5 vh=0 ron=10 roff=1e15
+
+* Gear integration, because trapezoidal ringing after the clamp's edges reads as
+* an unsettled current on the meters
+.option method=gear
 
 .control
 set num_threads=1

@@ -36,8 +36,8 @@ XM6 s6 a2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 
 
 * pull-up mirror
 XM7C a3 IB t7 VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same density as XMB
-XM7 t7 a3 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ lvt keeps a3 high enough for XM6C at ss, -20 C
+XM7 t7 a3 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ lvt keeps a3 high enough for XM6C at ss, -20 C, l=3 for output resistance at the top of the swing
 XM8C GATE IB t8 VIN sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ output cascode, twice XM7C
-XM8A t8 a3 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ output source, 1:2 from two copies
-XM8B t8 a3 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ second copy
+XM8A t8 a3 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ output source, 1:2 from two copies
+XM8B t8 a3 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ second copy
 .ends babreg_ea

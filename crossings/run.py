@@ -13,6 +13,9 @@ CONFIG = "crossings/babreg_crossings.toml"
 CORNERS = ["ss_cold_low", "ff_hot_low", "ff_cold_high", "ss_passives_low", "ff_passives_high"]
 
 # shortest bench of each block, and whether the block sees VREF
+# The start-up band follows the untrimmed rail, 1.5 V x VREF / 0.9, so that
+# bench also gets vtarget with each reference.
+FOLLOWS_REFERENCE = {"startup"}
 BENCHES = [
     ("bias", "bias", False),
     ("bias", "bias_restart", False),
@@ -36,6 +39,8 @@ def run(job):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
     if reference is not None:
         command += ["--at", f"vref={reference}"]
+        if bench in FOLLOWS_REFERENCE:
+            command += ["--at", f"vtarget={1.5 * reference / 0.9:.4f}"]
     print("running " + " ".join(command[2:]), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
     rows = []
@@ -69,7 +74,8 @@ def main():
         "Each block's shortest bench is run once at the crossings of the specification's ranges that no sign-off corner covers, "
         "and with VREF 4 % low (0.864 V) and 4 % high (0.936 V) where the block sees it. "
         "The crossings are defined in crossings/babreg_crossings.toml. A row's own conditions (for example VIN 1.7 V for the undershoot) "
-        "take precedence over the crossing's supply.",
+        "take precedence over the crossing's supply. The start-up band is taken around the untrimmed rail, 1.5 V x VREF / 0.9, "
+        "because no trim acts during power-up.",
         "",
         "| Crossing | VREF | Block | Bench | Row | Result | Figure |",
         "|---|---|---|---|---|---|---|",

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 # babreg datasheet plots at the typical corner
+# Writes doc/load_step.png, doc/loop_gain.png and doc/whole.png.
 
 import subprocess
 import sys
@@ -16,14 +17,22 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests"))
 from run_tests import KIT_INIT, typical_header  # noqa: E402
 
+EXTRACTED = ROOT / "build" / "extracted" / "babreg_core.spice"
 CELLS = ["babreg_core", "babreg_pass", "babreg_divider", "babreg_refdiv", "babreg_bias", "babreg_cmp"]
+
+
+def cell_netlist(name):
+    """The drawn core's extraction, the schematic for every other block."""
+    if name == "babreg_core":
+        return EXTRACTED
+    return ROOT / "cells" / f"{name}.spice"
 
 
 def simulate(bench, params, vectors, folder):
     """Run a bench on the macro at tt and return the columns that wrdata wrote."""
     text = (ROOT / "benches" / bench).read_text()
     title, body = text.split("\n", 1)
-    includes = "\n".join(f".include {ROOT / 'cells' / name}.spice" for name in CELLS)
+    includes = "\n".join(f".include {cell_netlist(name)}" for name in CELLS)
     body = body.replace(".include cells/babreg.spice", f"{includes}\n.include {ROOT / 'cells' / 'babreg.spice'}")
     body = body.replace("$ROOT", str(ROOT))
     data = Path(folder) / f"{bench}.txt"
@@ -52,7 +61,7 @@ def load_step(folder):
     bottom.set_ylabel("load (mA)")
     bottom.set_xlabel("time (us)")
     top.set_xlim(35, 95)
-    top.set_title("Load step at tt, VIN 1.7 V, 100 pF")
+    top.set_title("Load step at tt, VIN 1.7 V, 100 pF, extracted core")
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "load_step.png", dpi=90)
 
@@ -70,7 +79,7 @@ def loop_gain(folder):
     magnitude.legend(fontsize=8)
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
-    magnitude.set_title("Loop gain at VOUT (Tian), tt")
+    magnitude.set_title("Loop gain at VOUT (Tian), tt, extracted core")
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "loop_gain.png", dpi=90)
 
@@ -92,12 +101,17 @@ def trim_search(folder):
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
     axis.legend(fontsize=8)
-    axis.set_title("Power-up, search with VREF 4 % low, fuse handover and load step at tt")
+    axis.set_title("Power-up, search at VREF -4 %, fuses, load step (tt, extracted)")
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "whole.png", dpi=90)
 
 
 def main():
+    print("extracting the drawn core", flush=True)
+    subprocess.run(["make", "layout"], cwd=ROOT, check=True)
+    subprocess.run(["signoff", "extract", "signoff/babreg.toml", "babreg_core"], cwd=ROOT, check=True)
+    if not EXTRACTED.exists():
+        sys.exit(f"no extracted core at {EXTRACTED}")
     with tempfile.TemporaryDirectory() as folder:
         load_step(folder)
         loop_gain(folder)

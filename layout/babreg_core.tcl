@@ -389,9 +389,9 @@ build_row p VIN {
     {mos pl 24 1.5 1 {ybs yb VIN}}
     {mos pl 24 1.5 1 {tails yb VIN}}
     {mos pl 12 1.5 1 {nbn yb VIN}}
-    {mos pl 24 1.5 1 {t8 a3 VIN}}
-    {mos pl 24 1.5 1 {t7 a3 VIN}}
-    {mos pl 24 1.5 1 {t8 a3 VIN}}
+    {mos pl 48 3 1 {t8 a3 VIN}}
+    {mos pl 48 3 1 {t7 a3 VIN}}
+    {mos pl 48 3 1 {t8 a3 VIN}}
 }
 
 # error amplifier: PMOS cascodes
