@@ -16,7 +16,7 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 
 **Tail off by a ratio slip.** The bias diode was widened without its tail copies, which halved the tail. Both were resized together, and a tail cascode was added because the uncascoded tail ran 18 % above its ratio.
 
-**Gain below 1500 at ff, 85 C.** With the bias doubled for noise, the PMOS output mirror XM8A/B ran at 0.2 V drain-source voltage at ff, where the resistor that sets the cascode bias runs low, and the gain at 10 mA fell to 1010 on the schematic and 1123 on the extracted core (`signoff sim signoff/babreg_core.toml core_gain --corner ff`). XRB now drops 0.35 V instead of 0.25 V, which gives 2399 at ff and 6466 at tt, and the output still reaches VIN - 0.16 V at ff (row ea_swing_high).
+**Gain below 1500 at ff, 85 C.** With the bias doubled for noise, the PMOS output mirror XM8A/B ran at 0.2 V drain-source voltage at ff, where the resistor that sets the cascode bias runs low, and the gain at 10 mA fell to 1010 on the schematic and 1123 on the extracted core (`signoff sim signoff/babreg_core.toml core_gain --corner ff`). Raising XRB's drop to 0.35 V alone gave 2399 at ff, but it took headroom from the top of the swing, where the pass gate sits at light load. At the crossing of ff, 85 C, VIN 1.7 V with VREF 4 % low the regulation row then read 1.05 % (0.57 % with the old drop), and at the ff corner 0.68 % instead of 0.32 %. The PMOS mirror XM7, XM8A and XM8B now have l=3 (w=48, the same current density) with the 0.35 V drop, which gives 3477 at ff on the extracted core and 0.58 % at that crossing on the schematic.
 
 ## Bias
 
@@ -68,6 +68,8 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 **Ideal load pulled the unpowered rail below ground.** In the first whole-circuit run the 1 mA load was an ideal current source from t = 0, so during the supply ramp it drove VOUT to -5.8 V. VOUT was still rising when the search began, the first two decisions were taken on a low VOUT, and the trimmed output ended 3.3 % high. The whole-circuit and start-up benches now load the rail with a 15 kohm resistor (100 uA at 1.5 V) through power-up and add the current steps only once VIN is up.
 
 **Divider bench read with a missing tap.** A missing tap node left the previous code's value in place, and the switch-path bench printed a full set of figures. Each path now starts at -1 and any path left there voids the run (fixture divider_no_tap.spice).
+
+**Trapezoidal ringing read as a slow restart.** At the crossing of ff, -20 C, VIN 1.98 V the bias restart bench read 68 us and then 220 us, with the bias devices' currents back at their running values within 1 us. The meter currents rang from step to step after the clamp's edges under trapezoidal integration, and the 10 % band caught the ringing. The restart bench now integrates with Gear and reads 0.47 us there.
 
 **Set-reset latch flipping under the default step control.** In the comparator bench the NAND latch was seen to flip for a few nanoseconds with both inputs idle, a numerical artefact. The comparator bench integrates with Gear and `trtol=1`.
 

@@ -15,6 +15,8 @@ At tt the noise of the error amplifier dominated: the channel thermal noise of i
 
 Doubling the bias current halves the thermal noise power of every mirror referred to the input, and doubling the pair area halves its flicker noise power, which together take about 10 uVrms off. With attempt 3a the loop keeps 59.2 degrees at 10 mA (tt), 69.9 degrees at 1 mA (ss) and 58.3 degrees at 10 mA (ff), and the quiescent current over 10 mismatch samples at tt is 41.9 uA to 53.7 uA against the 80 uA limit (`signoff sim signoff/babreg.toml loop --corner X` and `iq --corner tt`).
 
+The amplifier's PMOS mirror was later lengthened to l=3 and its cascode drop raised to 0.35 V for gain at ff, which brings the schematic to 42.8 uVrms at tt (`signoff sim signoff/babreg.toml noise --corner tt --schematic`). The figures on the extracted core are in the results.
+
 A fourth attempt lowered the reference divider's Thevenin resistance at VR1 from 26.7 kohm to 6.7 kohm (seven 5 kohm units, 30 uA from VREF):
 
 | # | Change | tt (uVrms) | ss (uVrms) | Cost | Kept |
