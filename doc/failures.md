@@ -16,7 +16,7 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 
 **Tail off by a ratio slip.** The bias diode was widened without its tail copies, which halved the tail. Both were resized together, and a tail cascode was added because the uncascoded tail ran 18 % above its ratio.
 
-**Gain below 1500 at ff, 85 C.** With the bias doubled for noise, the PMOS output mirror XM8A/B ran at 0.2 V drain-source voltage at ff, where the resistor that sets the cascode bias runs low, and the gain at 10 mA fell to 1010 on the schematic and 1123 on the extracted core (`signoff sim signoff/babreg_core.toml core_gain --corner ff`). Raising XRB's drop to 0.35 V alone gave 2399 at ff, but it took headroom from the top of the swing, where the pass gate sits at light load. At the crossing of ff, 85 C, VIN 1.7 V with VREF 4 % low the regulation row then read 1.05 % (0.57 % with the old drop), and at the ff corner 0.68 % instead of 0.32 %. The PMOS mirror XM7, XM8A and XM8B now have l=3 (w=48, the same current density) with the 0.35 V drop, which gives 3477 at ff on the extracted core and 0.58 % at that crossing on the schematic.
+**Gain below 1500 at ff, 85 C.** With the bias doubled for noise, the PMOS output mirror XM8A/B ran at 0.2 V drain-source voltage at ff, where the resistor that sets the cascode bias runs low, and the gain at 10 mA fell to 1010 on the schematic and 1123 on the extracted core (`signoff sim signoff/babreg_core.toml core_gain --corner ff`). Raising XRB's drop to 0.35 V alone gave 2399 at ff, but it took headroom from the top of the swing, where the pass gate sits at light load. At the crossing of ff, 85 C, VIN 1.7 V with VREF 4 % low the regulation row then read 1.05 % (0.57 % with the old drop), and at the ff corner 0.68 % instead of 0.32 %. The PMOS mirror XM7, XM8A and XM8B now have l=3 (w=48, the same current density) with the 0.35 V drop, which gives 3477 at ff on the extracted core and 0.64 % at that crossing (doc/crossings.md). That case is now the row regulation_reference_off.
 
 ## Bias
 
