@@ -39,7 +39,7 @@ Typical corner (tt, 27 C), schematic with junction areas and estimated wire load
 | Start-up settling, 50 us and 1 ms ramps | at most 100 | 0 | us |
 <!-- results:end -->
 
-The stretch goal of 150 mV undershoot is met at every corner. The stretch goal of 40 uVrms noise is not. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+The stretch goal of 150 mV undershoot is met at every sign-off corner and missed at two range crossings (doc/crossings.md). The stretch goal of 40 uVrms noise is not met (doc/attempts/noise_stretch.md). What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
@@ -69,7 +69,9 @@ Each bench instantiates the macro as it is built from the kit's devices, with th
 |---|---|
 | `cells/` | One SPICE subcircuit per block, and `babreg.spice` at the top. `babreg_divider.spice` is typed out by `gen_divider.py`. |
 | `rtl/` | The trim logic in SystemVerilog. `make` compiles it for ngspice's d_cosim. |
-| `benches/` | One ngspice testbench per row of the specification. |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list. |
-| `tests/` | Known-answer tests of the benches' measurements, with their cases in `tests/cases/`. |
-| `doc/` | Datasheet, results, design review and failure log. |
+| `benches/` | The ngspice testbenches of the specification's rows and each block's shortest bench. |
+| `layout/` | The Magic script that draws the core. |
+| `signoff/` | The sign-off configurations of the macro and of the drawn core, the locked limits and the pending list. |
+| `crossings/` | The range crossings that `make crossings` runs. |
+| `tests/` | Known-answer tests of the benches' measurements, with their cases in `tests/cases/`, and the planted faults in `tests/faults/`. |
+| `doc/` | Datasheet, results, crossings, design review, failure log and recorded attempts. |

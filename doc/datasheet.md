@@ -76,6 +76,8 @@ While TRIM_EN is low the comparator is never strobed and draws only leakage.
 
 ## Notes
 
-- The bias starts from a rising VIN through a capacitive kick, for ramps from 10 us to 1 ms. Its start-up branch draws only leakage once the loop runs, and it is not restarted if the reference collapses while VIN stays steady.
+- The bias starts from any VIN ramp from 10 us to 1 ms and from its zero-current state with VIN steady, within 1.1 us at every corner, because its start-up branch senses that state continuously. The branch draws only leakage once the loop runs.
 - The bias current follows the constant-gm law, so it is lower at ss and higher at ff. Every sign-off bench simulates the bias block itself, with that spread at its corner.
-- The core (error amplifier, compensation and enhancer) is not drawn yet, so every figure here is from the schematic with estimated wire loads.
+- The core (error amplifier, compensation and enhancer) is drawn, and every figure here is simulated on its capacitance extraction. The pass device, divider, reference divider, bias and comparator are schematics with estimated wire loads.
+
+![Drawn core](layout.png)
