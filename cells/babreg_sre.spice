@@ -15,10 +15,10 @@ XMB3 G4 VB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 
 * output high-pass
 * C3 is four equal MIM units, because the PDK generator draws at most 30 x 30 um
-XC3A VOUT VH sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 2 pF in four units, ten times the gate load on VH
-XC3B VOUT VH sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ unit 2 of C3
-XC3C VOUT VH sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ unit 3 of C3
-XC3D VOUT VH sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ unit 4 of C3
+XC3A VH VOUT sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 2 pF in four units, ten times the gate load on VH, bottom plate on the driven VOUT
+XC3B VH VOUT sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ unit 2 of C3
+XC3C VH VOUT sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ unit 3 of C3
+XC3D VH VOUT sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ unit 4 of C3
 XR5A VB VR5 VSS sky130_fd_pr__res_high_po w=0.35 l=125 $ 250 kohm with C3 puts the corner near 320 kHz
 XR5B VR5 VH VSS sky130_fd_pr__res_high_po w=0.35 l=125 $ second half of R5
 

@@ -310,7 +310,12 @@ lappend units {mos pl 10 0.5 1 {tail tail tail}}
 build_row p tail $units 1
 
 # enhancer: NMOS units on VH and VB, the OTA's 3:2:1 mirror, output
+# M9 and M10 sit next to the spines, because every femtofarad of wiring on X
+# slows the pull-down burst.
 build_row n VSS {
+    {mos n 1 0.25 1 {X X VSS}}
+    {mos n 6 0.25 1 {GATE X VSS}}
+    {tap}
     {mos n 2 2 1 {X VH VSS}}
     {mos n 2 2 1 {X VH VSS}}
     {mos n 2 2 1 {VB VB VSS}}
@@ -327,13 +332,14 @@ build_row n VSS {
     {mos n 2 2 1 {G4 Z VSS}}
     {mos n 2 2 1 {Z W VSS}}
     {mos n 2 2 1 {W W VSS}}
-    {tap}
-    {mos n 1 0.25 1 {X X VSS}}
-    {mos n 6 0.25 1 {GATE X VSS}}
 }
 
 # enhancer: PMOS units on IB and G4, output
 build_row p VIN {
+    {mos p 4 2 1 {X G4 VIN}}
+    {mos p 4 2 1 {G4 G4 VIN}}
+    {mos p 4 2 1 {X G4 VIN}}
+    {tap}
     {mos p 4 2 1 {IB_SRE IB_SRE VIN}}
     {mos p 4 2 1 {Y IB_SRE VIN}}
     {mos p 4 2 1 {T IB_SRE VIN}}
@@ -342,9 +348,6 @@ build_row p VIN {
     {mos p 4 2 1 {Y IB_SRE VIN}}
     {mos p 4 2 1 {IB_SRE IB_SRE VIN}}
     {tap}
-    {mos p 4 2 1 {X G4 VIN}}
-    {mos p 4 2 1 {G4 G4 VIN}}
-    {mos p 4 2 1 {X G4 VIN}}
     {mos p 2 0.25 1 {Y Y VIN}}
     {mos p 10 0.25 1 {GATE Y VIN}}
     {mos p 10 0.25 1 {GATE Y VIN}}
@@ -364,11 +367,12 @@ build_row p T {
 
 # MIM columns: Cc above C3, each split into four equal units
 set cap_step 1.6
-set cap_units [dict create Cc {29.5 mid VOUT} C3 {16 VOUT VH}]
+set cap_units [dict create Cc {29.5 mid VOUT} C3 {16 VH VOUT}]
 set spine_ports {VOUT VIN VSS GATE VR1 VFB VR2 VFB1 IB_EA IB_SRE}
 set ybottom -3.0
 
 # stack the columns and note where each plate's strap runs
+# The gap keeps the straps of facing plates on different nets apart.
 set straps [dict create]
 set caps {}
 set ybase 0.0
@@ -379,7 +383,7 @@ foreach name {C3 Cc} {
     dict lappend straps $top [expr {$yc + $half + 1.5}]
     dict lappend straps $bottom [expr {$yc - $half - 1.5}]
     lappend caps [list $name $side $top $bottom $yc $half]
-    set ybase [expr {$yc + $half + 2.0}]
+    set ybase [expr {$yc + $half + 4.0}]
 }
 
 # span of every net that leaves its channel

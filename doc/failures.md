@@ -54,6 +54,8 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 
 **Latch-up and resistor spacing.** The first drawing had short end taps and a tap too close to a resistor (LU.2, LU.3 and poly.9). The taps are now full row height, long rows have taps inside them, and taps keep 1 um from resistors.
 
+**Wiring on X slowed the pull-down burst.** On the first extracted core the undershoot at tt rose from 118 mV (schematic) to 154 mV, above the 150 mV stretch goal. Removing the wiring capacitance of one net at a time from the extraction showed that 37 fF on X, the gate of M10, cost 34 mV, because X is charged by the few microamperes of the sense branch. M9 and M10 now sit at the left end of their row, next to the spines, and the M4 units at the left of theirs, which takes X to 23 fF and the undershoot to 146 mV at tt, 141 mV at ss and 148 mV at ff (`signoff sim signoff/babreg.toml load_step --corner X`).
+
 **An odd number of resistor segments.** Drawn in seven segments, XRB had one end at the top of its row, where no wire reaches, and LVS found an extra resistor net. It is now eight segments of 11 um (88 um).
 
 ## Testbenches and tools

@@ -1,0 +1,28 @@
+# Undershoot on the extracted core against the 150 mV stretch
+
+The specification's stretch row holds the undershoot of a 100 uA to 10 mA step in 0.5 us to 150 mV. On the schematic the undershoot is 118 mV at tt. On the first extracted core it was 154.2 mV at tt, 145.9 mV at ss and 158.5 mV at ff (`signoff run signoff/babreg.toml`), so the stretch row was missed at tt and ff. The limit row (250 mV) was met.
+
+## Finding the cause
+
+The extracted netlist of the core was simulated with the load-step bench at tt with the wiring capacitance of chosen nets removed (plain ngspice with the PDK's set-up, the other blocks as schematics):
+
+| Wiring kept | Undershoot (mV) |
+|---|---|
+| all | 154.3 |
+| none | 118.7 |
+| all but the enhancer's nets | 120.1 |
+| all but the amplifier's nets | 154.3 |
+| all but GATE | 150.2 |
+| all but X | 120.1 |
+| all but Y, VH, G4, Z or W | 147.6 to 154.0 |
+
+X, the gate of the pull-down output M10, carried 37 fF of wiring, which doubles its load, and the sense branch charges it with a few microamperes.
+
+## Attempts
+
+| # | Change | tt (mV) | ss (mV) | ff (mV) | Kept |
+|---|---|---|---|---|---|
+| 1 | C3 drawn with its bottom plate on VOUT instead of VH | 154.3 | not run | not run | yes, the bottom plate's parasitic belongs on the driven node, though it moved nothing |
+| 2 | M9 and M10 moved to the left end of their row, next to the spines, and the M4 units to the left end of theirs (X wiring 37 fF to 23 fF) | 145.9 | 140.9 | 148.0 | yes |
+
+Each figure is from `signoff sim signoff/babreg.toml load_step --corner X` on the extracted core. The stretch row is met at every sign-off corner with 2 mV to 9 mV to spare, and doc/crossings.md gives the figures at the range crossings.
