@@ -22,10 +22,15 @@ Each block's shortest bench is run once at the crossings of the specification's 
 | ff_passives_high | 0.9 V | bias | `bias` | bias_sre | met | 1.97009 uA (at least 1.25, at most 3.25) at ff_passives_high |
 | ff_passives_high | 0.9 V | bias | `bias` | startup_branch | met | 0.506844 nA (at most 100) at ff_passives_high |
 | ss_cold_low | 0.9 V | bias | `bias_restart` | bias_restart | met | 0.575506 us (at most 20) at ss_cold_low |
+| ss_cold_low | 0.9 V | bias | `bias_restart` | bias_restart_cold | met | 0.64816 us (at most 20) at ss_cold_low temp=-20 vdd=1.98 |
 | ff_hot_low | 0.9 V | bias | `bias_restart` | bias_restart | met | 0.431763 us (at most 20) at ff_hot_low |
+| ff_hot_low | 0.9 V | bias | `bias_restart` | bias_restart_cold | met | 0.469409 us (at most 20) at ff_hot_low temp=-20 vdd=1.98 |
 | ff_cold_high | 0.9 V | bias | `bias_restart` | bias_restart | met | 0.469409 us (at most 20) at ff_cold_high |
+| ff_cold_high | 0.9 V | bias | `bias_restart` | bias_restart_cold | met | 0.469409 us (at most 20) at ff_cold_high temp=-20 vdd=1.98 |
 | ss_passives_low | 0.9 V | bias | `bias_restart` | bias_restart | met | 0.515432 us (at most 20) at ss_passives_low |
+| ss_passives_low | 0.9 V | bias | `bias_restart` | bias_restart_cold | met | 0.571032 us (at most 20) at ss_passives_low temp=-20 vdd=1.98 |
 | ff_passives_high | 0.9 V | bias | `bias_restart` | bias_restart | met | 0.63661 us (at most 20) at ff_passives_high |
+| ff_passives_high | 0.9 V | bias | `bias_restart` | bias_restart_cold | met | 0.602638 us (at most 20) at ff_passives_high temp=-20 vdd=1.98 |
 | ss_cold_low | 0.9 V | error amplifier | `core_gain` | ea_gain | met | 8073.91 V/V (at least 1500) at ss_cold_low |
 | ss_cold_low | 0.864 V | error amplifier | `core_gain` | ea_gain | met | 8402.66 V/V (at least 1500) at ss_cold_low vref=0.864 |
 | ss_cold_low | 0.936 V | error amplifier | `core_gain` | ea_gain | met | 6635.37 V/V (at least 1500) at ss_cold_low vref=0.936 |
@@ -146,187 +151,188 @@ Each block's shortest bench is run once at the crossings of the specification's 
 | ff_cold_high | 0.9 V | comparator | `comparator` | comparator_offset | met | 1.260127 mV (at most 2.5) at ff_cold_high, sigma of 30 samples |
 | ss_passives_low | 0.9 V | comparator | `comparator` | comparator_offset | met | 1.464872 mV (at most 2.5) at ss_passives_low, sigma of 30 samples |
 | ff_passives_high | 0.9 V | comparator | `comparator` | comparator_offset | met | 1.393763 mV (at most 2.5) at ff_passives_high, sigma of 30 samples |
-| ss_cold_low | 0.9 V | macro | `loop` | phase_margin | met | 66.7092 deg (at least 45) at ss_cold_low iload=1m; 3 values from 66.709 to 86.689 |
-| ss_cold_low | 0.9 V | macro | `loop` | gain_margin | met | 53.3309 dB (at least 10) at ss_cold_low iload=10m; 3 values from 53.331 to 64.036 |
-| ss_cold_low | 0.9 V | macro | `loop` | phase_margin_mismatch | met | 81.7123 deg (at least 45) at ss_cold_low iload=10m sample 2; 10 values from 81.712 to 87.591 |
-| ss_cold_low | 0.864 V | macro | `loop` | phase_margin | met | 59.2226 deg (at least 45) at ss_cold_low iload=10m vref=0.864; 3 values from 59.223 to 70.047 |
-| ss_cold_low | 0.864 V | macro | `loop` | gain_margin | met | 52.0749 dB (at least 10) at ss_cold_low iload=10m vref=0.864; 3 values from 52.075 to 63.954 |
-| ss_cold_low | 0.864 V | macro | `loop` | phase_margin_mismatch | met | 58.0468 deg (at least 45) at ss_cold_low iload=10m vref=0.864 sample 2; 10 values from 58.047 to 59.42 |
-| ss_cold_low | 0.936 V | macro | `loop` | phase_margin | met | 69.5371 deg (at least 45) at ss_cold_low iload=1m vref=0.936; 3 values from 69.537 to 100.12 |
-| ss_cold_low | 0.936 V | macro | `loop` | gain_margin | met | 56.525 dB (at least 10) at ss_cold_low iload=10m vref=0.936; 3 values from 56.525 to 64.262 |
-| ss_cold_low | 0.936 V | macro | `loop` | phase_margin_mismatch | met | 97.5278 deg (at least 45) at ss_cold_low iload=10m vref=0.936 sample 9; 10 values from 97.528 to 106.86 |
-| ff_hot_low | 0.9 V | macro | `loop` | phase_margin | met | 79.8032 deg (at least 45) at ff_hot_low iload=1m; 3 values from 79.803 to 120.25 |
-| ff_hot_low | 0.9 V | macro | `loop` | gain_margin | met | 54.1753 dB (at least 10) at ff_hot_low iload=10m; 3 values from 54.175 to 65.306 |
-| ff_hot_low | 0.9 V | macro | `loop` | phase_margin_mismatch | met | 112.287 deg (at least 45) at ff_hot_low iload=10m sample 6; 10 values from 112.29 to 123.67 |
-| ff_hot_low | 0.864 V | macro | `loop` | phase_margin | met | 77.1158 deg (at least 45) at ff_hot_low iload=10m vref=0.864; 3 values from 77.116 to 97.165 |
-| ff_hot_low | 0.864 V | macro | `loop` | gain_margin | met | 52.6636 dB (at least 10) at ff_hot_low iload=10m vref=0.864; 3 values from 52.664 to 65.232 |
-| ff_hot_low | 0.864 V | macro | `loop` | phase_margin_mismatch | met | 73.4139 deg (at least 45) at ff_hot_low iload=10m vref=0.864 sample 6; 10 values from 73.414 to 78.631 |
-| ff_hot_low | 0.936 V | macro | `loop` | phase_margin | met | 84.8634 deg (at least 45) at ff_hot_low iload=1m vref=0.936; 3 values from 84.863 to 109.05 |
-| ff_hot_low | 0.936 V | macro | `loop` | gain_margin | met | 57.138 dB (at least 10) at ff_hot_low iload=10m vref=0.936; 3 values from 57.138 to 65.572 |
-| ff_hot_low | 0.936 V | macro | `loop` | phase_margin_mismatch | met | 107.24 deg (at least 45) at ff_hot_low iload=10m vref=0.936 sample 7; 10 values from 107.24 to 112.3 |
-| ff_cold_high | 0.9 V | macro | `loop` | phase_margin | met | 56.6561 deg (at least 45) at ff_cold_high iload=10m; 3 values from 56.656 to 72.416 |
-| ff_cold_high | 0.9 V | macro | `loop` | gain_margin | met | 49.5722 dB (at least 10) at ff_cold_high iload=10m; 3 values from 49.572 to 62.378 |
-| ff_cold_high | 0.9 V | macro | `loop` | phase_margin_mismatch | met | 56.5893 deg (at least 45) at ff_cold_high iload=10m sample 1; 10 values from 56.589 to 56.723 |
-| ff_cold_high | 0.864 V | macro | `loop` | phase_margin | met | 55.9126 deg (at least 45) at ff_cold_high iload=10m vref=0.864; 3 values from 55.913 to 72.288 |
-| ff_cold_high | 0.864 V | macro | `loop` | gain_margin | met | 49.5275 dB (at least 10) at ff_cold_high iload=10m vref=0.864; 3 values from 49.528 to 62.38 |
-| ff_cold_high | 0.864 V | macro | `loop` | phase_margin_mismatch | met | 55.8445 deg (at least 45) at ff_cold_high iload=10m vref=0.864 sample 1; 10 values from 55.844 to 55.995 |
-| ff_cold_high | 0.936 V | macro | `loop` | phase_margin | met | 57.7248 deg (at least 45) at ff_cold_high iload=10m vref=0.936; 3 values from 57.725 to 72.582 |
-| ff_cold_high | 0.936 V | macro | `loop` | gain_margin | met | 49.6405 dB (at least 10) at ff_cold_high iload=10m vref=0.936; 3 values from 49.641 to 62.38 |
-| ff_cold_high | 0.936 V | macro | `loop` | phase_margin_mismatch | met | 57.6243 deg (at least 45) at ff_cold_high iload=10m vref=0.936 sample 2; 10 values from 57.624 to 57.787 |
-| ss_passives_low | 0.9 V | macro | `loop` | phase_margin | met | 55.5054 deg (at least 45) at ss_passives_low iload=100u; 3 values from 55.505 to 87.07 |
-| ss_passives_low | 0.9 V | macro | `loop` | gain_margin | met | 51.0456 dB (at least 10) at ss_passives_low iload=10m; 3 values from 51.046 to 61.733 |
-| ss_passives_low | 0.9 V | macro | `loop` | phase_margin_mismatch | met | 82.0126 deg (at least 45) at ss_passives_low iload=10m sample 2; 10 values from 82.013 to 87.982 |
-| ss_passives_low | 0.864 V | macro | `loop` | phase_margin | met | 55.3236 deg (at least 45) at ss_passives_low iload=100u vref=0.864; 3 values from 55.324 to 67.304 |
-| ss_passives_low | 0.864 V | macro | `loop` | gain_margin | met | 49.7943 dB (at least 10) at ss_passives_low iload=10m vref=0.864; 3 values from 49.794 to 61.652 |
-| ss_passives_low | 0.864 V | macro | `loop` | phase_margin_mismatch | met | 58.66 deg (at least 45) at ss_passives_low iload=10m vref=0.864 sample 2; 10 values from 58.66 to 60.015 |
-| ss_passives_low | 0.936 V | macro | `loop` | phase_margin | met | 56.0616 deg (at least 45) at ss_passives_low iload=100u vref=0.936; 3 values from 56.062 to 94.499 |
-| ss_passives_low | 0.936 V | macro | `loop` | gain_margin | met | 54.2432 dB (at least 10) at ss_passives_low iload=10m vref=0.936; 3 values from 54.243 to 61.957 |
-| ss_passives_low | 0.936 V | macro | `loop` | phase_margin_mismatch | met | 91.8039 deg (at least 45) at ss_passives_low iload=10m vref=0.936 sample 9; 10 values from 91.804 to 100.72 |
-| ff_passives_high | 0.9 V | macro | `loop` | phase_margin | met | 56.0952 deg (at least 45) at ff_passives_high iload=10m; 3 values from 56.095 to 88.537 |
-| ff_passives_high | 0.9 V | macro | `loop` | gain_margin | met | 56.0037 dB (at least 10) at ff_passives_high iload=10m; 3 values from 56.004 to 69.456 |
-| ff_passives_high | 0.9 V | macro | `loop` | phase_margin_mismatch | met | 55.977 deg (at least 45) at ff_passives_high iload=10m sample 1; 10 values from 55.977 to 56.135 |
-| ff_passives_high | 0.864 V | macro | `loop` | phase_margin | met | 55.1124 deg (at least 45) at ff_passives_high iload=10m vref=0.864; 3 values from 55.112 to 92.579 |
-| ff_passives_high | 0.864 V | macro | `loop` | gain_margin | met | 55.9536 dB (at least 10) at ff_passives_high iload=10m vref=0.864; 3 values from 55.954 to 69.459 |
-| ff_passives_high | 0.864 V | macro | `loop` | phase_margin_mismatch | met | 54.9876 deg (at least 45) at ff_passives_high iload=10m vref=0.864 sample 1; 10 values from 54.988 to 55.186 |
-| ff_passives_high | 0.936 V | macro | `loop` | phase_margin | met | 57.598 deg (at least 45) at ff_passives_high iload=10m vref=0.936; 3 values from 57.598 to 82.96 |
-| ff_passives_high | 0.936 V | macro | `loop` | gain_margin | met | 56.0853 dB (at least 10) at ff_passives_high iload=10m vref=0.936; 3 values from 56.085 to 69.457 |
-| ff_passives_high | 0.936 V | macro | `loop` | phase_margin_mismatch | met | 57.4577 deg (at least 45) at ff_passives_high iload=10m vref=0.936 sample 2; 10 values from 57.458 to 57.617 |
-| ss_cold_low | 0.9 V | macro | `load_step` | undershoot | met | 140.816 mV (at most 250) at ss_cold_low vdd=1.7 |
-| ss_cold_low | 0.9 V | macro | `load_step` | undershoot_stretch | met | 140.816 mV (at most 150) at ss_cold_low vdd=1.7 |
-| ss_cold_low | 0.9 V | macro | `load_step` | overshoot | met | 111.757 mV (at most 250) at ss_cold_low vdd=1.7; 2 values from 109.07 to 111.76 |
+| ss_cold_low | 0.9 V | macro | `loop` | phase_margin | met | 66.7738 deg (at least 45) at ss_cold_low iload=1m; 3 values from 66.774 to 86.662 |
+| ss_cold_low | 0.9 V | macro | `loop` | gain_margin | met | 53.2791 dB (at least 10) at ss_cold_low iload=10m; 3 values from 53.279 to 63.979 |
+| ss_cold_low | 0.9 V | macro | `loop` | phase_margin_mismatch | met | 79.1129 deg (at least 45) at ss_cold_low iload=10m sample 8; 10 values from 79.113 to 91.576 |
+| ss_cold_low | 0.864 V | macro | `loop` | phase_margin | met | 59.2362 deg (at least 45) at ss_cold_low iload=10m vref=0.864; 3 values from 59.236 to 70.265 |
+| ss_cold_low | 0.864 V | macro | `loop` | gain_margin | met | 52.0225 dB (at least 10) at ss_cold_low iload=10m vref=0.864; 3 values from 52.023 to 63.897 |
+| ss_cold_low | 0.864 V | macro | `loop` | phase_margin_mismatch | met | 57.511 deg (at least 45) at ss_cold_low iload=10m vref=0.864 sample 8; 10 values from 57.511 to 60.473 |
+| ss_cold_low | 0.936 V | macro | `loop` | phase_margin | met | 69.5956 deg (at least 45) at ss_cold_low iload=1m vref=0.936; 3 values from 69.596 to 100.21 |
+| ss_cold_low | 0.936 V | macro | `loop` | gain_margin | met | 56.4733 dB (at least 10) at ss_cold_low iload=10m vref=0.936; 3 values from 56.473 to 64.205 |
+| ss_cold_low | 0.936 V | macro | `loop` | phase_margin_mismatch | met | 98.0033 deg (at least 45) at ss_cold_low iload=10m vref=0.936 sample 9; 10 values from 98.003 to 108.82 |
+| ff_hot_low | 0.9 V | macro | `loop` | phase_margin | met | 79.838 deg (at least 45) at ff_hot_low iload=1m; 3 values from 79.838 to 120.14 |
+| ff_hot_low | 0.9 V | macro | `loop` | gain_margin | met | 54.1231 dB (at least 10) at ff_hot_low iload=10m; 3 values from 54.123 to 65.249 |
+| ff_hot_low | 0.9 V | macro | `loop` | phase_margin_mismatch | met | 109.415 deg (at least 45) at ff_hot_low iload=10m sample 8; 10 values from 109.42 to 127.36 |
+| ff_hot_low | 0.864 V | macro | `loop` | phase_margin | met | 77.0697 deg (at least 45) at ff_hot_low iload=10m vref=0.864; 3 values from 77.07 to 97.17 |
+| ff_hot_low | 0.864 V | macro | `loop` | gain_margin | met | 52.6109 dB (at least 10) at ff_hot_low iload=10m vref=0.864; 3 values from 52.611 to 65.175 |
+| ff_hot_low | 0.864 V | macro | `loop` | phase_margin_mismatch | met | 73.3891 deg (at least 45) at ff_hot_low iload=10m vref=0.864 sample 1; 10 values from 73.389 to 79.139 |
+| ff_hot_low | 0.936 V | macro | `loop` | phase_margin | met | 84.8868 deg (at least 45) at ff_hot_low iload=1m vref=0.936; 3 values from 84.887 to 109.1 |
+| ff_hot_low | 0.936 V | macro | `loop` | gain_margin | met | 57.0851 dB (at least 10) at ff_hot_low iload=10m vref=0.936; 3 values from 57.085 to 65.514 |
+| ff_hot_low | 0.936 V | macro | `loop` | phase_margin_mismatch | met | 105.792 deg (at least 45) at ff_hot_low iload=10m vref=0.936 sample 10; 10 values from 105.79 to 113.53 |
+| ff_cold_high | 0.9 V | macro | `loop` | phase_margin | met | 56.6519 deg (at least 45) at ff_cold_high iload=10m; 3 values from 56.652 to 72.457 |
+| ff_cold_high | 0.9 V | macro | `loop` | gain_margin | met | 49.5207 dB (at least 10) at ff_cold_high iload=10m; 3 values from 49.521 to 62.324 |
+| ff_cold_high | 0.9 V | macro | `loop` | phase_margin_mismatch | met | 56.5385 deg (at least 45) at ff_cold_high iload=10m sample 1; 10 values from 56.538 to 56.748 |
+| ff_cold_high | 0.864 V | macro | `loop` | phase_margin | met | 55.9089 deg (at least 45) at ff_cold_high iload=10m vref=0.864; 3 values from 55.909 to 72.33 |
+| ff_cold_high | 0.864 V | macro | `loop` | gain_margin | met | 49.4759 dB (at least 10) at ff_cold_high iload=10m vref=0.864; 3 values from 49.476 to 62.325 |
+| ff_cold_high | 0.864 V | macro | `loop` | phase_margin_mismatch | met | 55.8085 deg (at least 45) at ff_cold_high iload=10m vref=0.864 sample 1; 10 values from 55.809 to 55.997 |
+| ff_cold_high | 0.936 V | macro | `loop` | phase_margin | met | 57.7201 deg (at least 45) at ff_cold_high iload=10m vref=0.936; 3 values from 57.72 to 72.623 |
+| ff_cold_high | 0.936 V | macro | `loop` | gain_margin | met | 49.589 dB (at least 10) at ff_cold_high iload=10m vref=0.936; 3 values from 49.589 to 62.326 |
+| ff_cold_high | 0.936 V | macro | `loop` | phase_margin_mismatch | met | 57.5951 deg (at least 45) at ff_cold_high iload=10m vref=0.936 sample 1; 10 values from 57.595 to 57.837 |
+| ss_passives_low | 0.9 V | macro | `loop` | phase_margin | met | 55.7525 deg (at least 45) at ss_passives_low iload=100u; 3 values from 55.752 to 87.043 |
+| ss_passives_low | 0.9 V | macro | `loop` | gain_margin | met | 50.9964 dB (at least 10) at ss_passives_low iload=10m; 3 values from 50.996 to 61.678 |
+| ss_passives_low | 0.9 V | macro | `loop` | phase_margin_mismatch | met | 79.5116 deg (at least 45) at ss_passives_low iload=10m sample 8; 10 values from 79.512 to 91.969 |
+| ss_passives_low | 0.864 V | macro | `loop` | phase_margin | met | 55.5577 deg (at least 45) at ss_passives_low iload=100u vref=0.864; 3 values from 55.558 to 67.364 |
+| ss_passives_low | 0.864 V | macro | `loop` | gain_margin | met | 49.7445 dB (at least 10) at ss_passives_low iload=10m vref=0.864; 3 values from 49.745 to 61.597 |
+| ss_passives_low | 0.864 V | macro | `loop` | phase_margin_mismatch | met | 58.1616 deg (at least 45) at ss_passives_low iload=10m vref=0.864 sample 8; 10 values from 58.162 to 61.055 |
+| ss_passives_low | 0.936 V | macro | `loop` | phase_margin | met | 56.3186 deg (at least 45) at ss_passives_low iload=100u vref=0.936; 3 values from 56.319 to 94.585 |
+| ss_passives_low | 0.936 V | macro | `loop` | gain_margin | met | 54.1945 dB (at least 10) at ss_passives_low iload=10m vref=0.936; 3 values from 54.194 to 61.902 |
+| ss_passives_low | 0.936 V | macro | `loop` | phase_margin_mismatch | met | 92.1639 deg (at least 45) at ss_passives_low iload=10m vref=0.936 sample 9; 10 values from 92.164 to 102.36 |
+| ff_passives_high | 0.9 V | macro | `loop` | phase_margin | met | 56.0994 deg (at least 45) at ff_passives_high iload=10m; 3 values from 56.099 to 88.578 |
+| ff_passives_high | 0.9 V | macro | `loop` | gain_margin | met | 55.9429 dB (at least 10) at ff_passives_high iload=10m; 3 values from 55.943 to 69.391 |
+| ff_passives_high | 0.9 V | macro | `loop` | phase_margin_mismatch | met | 55.924 deg (at least 45) at ff_passives_high iload=10m sample 1; 10 values from 55.924 to 56.162 |
+| ff_passives_high | 0.864 V | macro | `loop` | phase_margin | met | 55.1164 deg (at least 45) at ff_passives_high iload=10m vref=0.864; 3 values from 55.116 to 92.596 |
+| ff_passives_high | 0.864 V | macro | `loop` | gain_margin | met | 55.8927 dB (at least 10) at ff_passives_high iload=10m vref=0.864; 3 values from 55.893 to 69.394 |
+| ff_passives_high | 0.864 V | macro | `loop` | phase_margin_mismatch | met | 54.9553 deg (at least 45) at ff_passives_high iload=10m vref=0.864 sample 1; 10 values from 54.955 to 55.163 |
+| ff_passives_high | 0.936 V | macro | `loop` | phase_margin | met | 57.6018 deg (at least 45) at ff_passives_high iload=10m vref=0.936; 3 values from 57.602 to 83.035 |
+| ff_passives_high | 0.936 V | macro | `loop` | gain_margin | met | 56.0246 dB (at least 10) at ff_passives_high iload=10m vref=0.936; 3 values from 56.025 to 69.392 |
+| ff_passives_high | 0.936 V | macro | `loop` | phase_margin_mismatch | met | 57.3843 deg (at least 45) at ff_passives_high iload=10m vref=0.936 sample 1; 10 values from 57.384 to 57.744 |
+| ss_cold_low | 0.9 V | macro | `load_step` | undershoot | met | 135.298 mV (at most 250) at ss_cold_low vdd=1.7 |
+| ss_cold_low | 0.9 V | macro | `load_step` | undershoot_stretch | met | 135.298 mV (at most 150) at ss_cold_low vdd=1.7 |
+| ss_cold_low | 0.9 V | macro | `load_step` | overshoot | met | 111.565 mV (at most 250) at ss_cold_low vdd=1.7; 2 values from 108.95 to 111.56 |
 | ss_cold_low | 0.9 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ss_cold_low vdd=1.7; 2 values from 0 to 0 |
-| ss_cold_low | 0.9 V | macro | `load_step` | undershoot_mismatch | met | 148.18 mV (at most 250) at ss_cold_low vdd=1.7 sample 8; 10 values from 136.68 to 148.18 |
+| ss_cold_low | 0.9 V | macro | `load_step` | undershoot_mismatch | met | 143.809 mV (at most 250) at ss_cold_low vdd=1.7 sample 2; 10 values from 126.1 to 143.81 |
 | ss_cold_low | 0.9 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ss_cold_low vdd=1.7 sample 1; 10 values from 0 to 0 |
-| ss_cold_low | 0.864 V | macro | `load_step` | undershoot | met | 141.429 mV (at most 250) at ss_cold_low vdd=1.7 vref=0.864 |
-| ss_cold_low | 0.864 V | macro | `load_step` | undershoot_stretch | met | 141.429 mV (at most 150) at ss_cold_low vdd=1.7 vref=0.864 |
-| ss_cold_low | 0.864 V | macro | `load_step` | overshoot | met | 111.723 mV (at most 250) at ss_cold_low vdd=1.7 vref=0.864; 2 values from 109.2 to 111.72 |
+| ss_cold_low | 0.864 V | macro | `load_step` | undershoot | met | 135.948 mV (at most 250) at ss_cold_low vdd=1.7 vref=0.864 |
+| ss_cold_low | 0.864 V | macro | `load_step` | undershoot_stretch | met | 135.948 mV (at most 150) at ss_cold_low vdd=1.7 vref=0.864 |
+| ss_cold_low | 0.864 V | macro | `load_step` | overshoot | met | 111.552 mV (at most 250) at ss_cold_low vdd=1.7 vref=0.864; 2 values from 108.93 to 111.55 |
 | ss_cold_low | 0.864 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ss_cold_low vdd=1.7 vref=0.864; 2 values from 0 to 0 |
-| ss_cold_low | 0.864 V | macro | `load_step` | undershoot_mismatch | met | 148.779 mV (at most 250) at ss_cold_low vdd=1.7 vref=0.864 sample 8; 10 values from 136.4 to 148.78 |
+| ss_cold_low | 0.864 V | macro | `load_step` | undershoot_mismatch | met | 143.633 mV (at most 250) at ss_cold_low vdd=1.7 vref=0.864 sample 2; 10 values from 125.75 to 143.63 |
 | ss_cold_low | 0.864 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ss_cold_low vdd=1.7 vref=0.864 sample 1; 10 values from 0 to 0 |
-| ss_cold_low | 0.936 V | macro | `load_step` | undershoot | met | 140.735 mV (at most 250) at ss_cold_low vdd=1.7 vref=0.936 |
-| ss_cold_low | 0.936 V | macro | `load_step` | undershoot_stretch | met | 140.735 mV (at most 150) at ss_cold_low vdd=1.7 vref=0.936 |
-| ss_cold_low | 0.936 V | macro | `load_step` | overshoot | met | 111.639 mV (at most 250) at ss_cold_low vdd=1.7 vref=0.936; 2 values from 108.98 to 111.64 |
+| ss_cold_low | 0.936 V | macro | `load_step` | undershoot | met | 135.355 mV (at most 250) at ss_cold_low vdd=1.7 vref=0.936 |
+| ss_cold_low | 0.936 V | macro | `load_step` | undershoot_stretch | met | 135.355 mV (at most 150) at ss_cold_low vdd=1.7 vref=0.936 |
+| ss_cold_low | 0.936 V | macro | `load_step` | overshoot | met | 111.379 mV (at most 250) at ss_cold_low vdd=1.7 vref=0.936; 2 values from 108.53 to 111.38 |
 | ss_cold_low | 0.936 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ss_cold_low vdd=1.7 vref=0.936; 2 values from 0 to 0 |
-| ss_cold_low | 0.936 V | macro | `load_step` | undershoot_mismatch | met | 147.764 mV (at most 250) at ss_cold_low vdd=1.7 vref=0.936 sample 8; 10 values from 136.28 to 147.76 |
+| ss_cold_low | 0.936 V | macro | `load_step` | undershoot_mismatch | met | 143.4 mV (at most 250) at ss_cold_low vdd=1.7 vref=0.936 sample 2; 10 values from 125.72 to 143.4 |
 | ss_cold_low | 0.936 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ss_cold_low vdd=1.7 vref=0.936 sample 1; 10 values from 0 to 0 |
-| ff_hot_low | 0.9 V | macro | `load_step` | undershoot | met | 158.466 mV (at most 250) at ff_hot_low vdd=1.7 |
-| ff_hot_low | 0.9 V | macro | `load_step` | undershoot_stretch | missed | 158.466 mV (at most 150) at ff_hot_low vdd=1.7 |
-| ff_hot_low | 0.9 V | macro | `load_step` | overshoot | met | 151.186 mV (at most 250) at ff_hot_low vdd=1.98; 2 values from 149.66 to 151.19 |
+| ff_hot_low | 0.9 V | macro | `load_step` | undershoot | met | 148.021 mV (at most 250) at ff_hot_low vdd=1.7 |
+| ff_hot_low | 0.9 V | macro | `load_step` | undershoot_stretch | met | 148.021 mV (at most 150) at ff_hot_low vdd=1.7 |
+| ff_hot_low | 0.9 V | macro | `load_step` | overshoot | met | 150.544 mV (at most 250) at ff_hot_low vdd=1.98; 2 values from 149.25 to 150.54 |
 | ff_hot_low | 0.9 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ff_hot_low vdd=1.7; 2 values from 0 to 0 |
-| ff_hot_low | 0.9 V | macro | `load_step` | undershoot_mismatch | met | 168.304 mV (at most 250) at ff_hot_low vdd=1.7 sample 5; 10 values from 143.09 to 168.3 |
+| ff_hot_low | 0.9 V | macro | `load_step` | undershoot_mismatch | met | 160.249 mV (at most 250) at ff_hot_low vdd=1.7 sample 2; 10 values from 138.32 to 160.25 |
 | ff_hot_low | 0.9 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ff_hot_low vdd=1.7 sample 1; 10 values from 0 to 0 |
-| ff_hot_low | 0.864 V | macro | `load_step` | undershoot | met | 160.107 mV (at most 250) at ff_hot_low vdd=1.7 vref=0.864 |
-| ff_hot_low | 0.864 V | macro | `load_step` | undershoot_stretch | missed | 160.107 mV (at most 150) at ff_hot_low vdd=1.7 vref=0.864 |
-| ff_hot_low | 0.864 V | macro | `load_step` | overshoot | met | 153.108 mV (at most 250) at ff_hot_low vdd=1.98 vref=0.864; 2 values from 152.99 to 153.11 |
+| ff_hot_low | 0.864 V | macro | `load_step` | undershoot | met | 150.292 mV (at most 250) at ff_hot_low vdd=1.7 vref=0.864 |
+| ff_hot_low | 0.864 V | macro | `load_step` | undershoot_stretch | missed | 150.292 mV (at most 150) at ff_hot_low vdd=1.7 vref=0.864 |
+| ff_hot_low | 0.864 V | macro | `load_step` | overshoot | met | 152.636 mV (at most 250) at ff_hot_low vdd=1.98 vref=0.864; 2 values from 152.57 to 152.64 |
 | ff_hot_low | 0.864 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ff_hot_low vdd=1.7 vref=0.864; 2 values from 0 to 0 |
-| ff_hot_low | 0.864 V | macro | `load_step` | undershoot_mismatch | met | 170.69 mV (at most 250) at ff_hot_low vdd=1.7 vref=0.864 sample 5; 10 values from 138.51 to 170.69 |
+| ff_hot_low | 0.864 V | macro | `load_step` | undershoot_mismatch | met | 162.335 mV (at most 250) at ff_hot_low vdd=1.7 vref=0.864 sample 2; 10 values from 138.49 to 162.34 |
 | ff_hot_low | 0.864 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ff_hot_low vdd=1.7 vref=0.864 sample 1; 10 values from 0 to 0 |
-| ff_hot_low | 0.936 V | macro | `load_step` | undershoot | met | 158.482 mV (at most 250) at ff_hot_low vdd=1.7 vref=0.936 |
-| ff_hot_low | 0.936 V | macro | `load_step` | undershoot_stretch | missed | 158.482 mV (at most 150) at ff_hot_low vdd=1.7 vref=0.936 |
-| ff_hot_low | 0.936 V | macro | `load_step` | overshoot | met | 148.981 mV (at most 250) at ff_hot_low vdd=1.98 vref=0.936; 2 values from 133.97 to 148.98 |
+| ff_hot_low | 0.936 V | macro | `load_step` | undershoot | met | 149.741 mV (at most 250) at ff_hot_low vdd=1.7 vref=0.936 |
+| ff_hot_low | 0.936 V | macro | `load_step` | undershoot_stretch | met | 149.741 mV (at most 150) at ff_hot_low vdd=1.7 vref=0.936 |
+| ff_hot_low | 0.936 V | macro | `load_step` | overshoot | met | 148.592 mV (at most 250) at ff_hot_low vdd=1.98 vref=0.936; 2 values from 133.84 to 148.59 |
 | ff_hot_low | 0.936 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ff_hot_low vdd=1.7 vref=0.936; 2 values from 0 to 0 |
-| ff_hot_low | 0.936 V | macro | `load_step` | undershoot_mismatch | met | 168.193 mV (at most 250) at ff_hot_low vdd=1.7 vref=0.936 sample 5; 10 values from 144.51 to 168.19 |
+| ff_hot_low | 0.936 V | macro | `load_step` | undershoot_mismatch | met | 159.384 mV (at most 250) at ff_hot_low vdd=1.7 vref=0.936 sample 2; 10 values from 138.8 to 159.38 |
 | ff_hot_low | 0.936 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ff_hot_low vdd=1.7 vref=0.936 sample 1; 10 values from 0 to 0 |
-| ff_cold_high | 0.9 V | macro | `load_step` | undershoot | met | 125.97 mV (at most 250) at ff_cold_high vdd=1.7 |
-| ff_cold_high | 0.9 V | macro | `load_step` | undershoot_stretch | met | 125.97 mV (at most 150) at ff_cold_high vdd=1.7 |
-| ff_cold_high | 0.9 V | macro | `load_step` | overshoot | met | 113.996 mV (at most 250) at ff_cold_high vdd=1.7; 2 values from 109.97 to 114 |
+| ff_cold_high | 0.9 V | macro | `load_step` | undershoot | met | 120.523 mV (at most 250) at ff_cold_high vdd=1.7 |
+| ff_cold_high | 0.9 V | macro | `load_step` | undershoot_stretch | met | 120.523 mV (at most 150) at ff_cold_high vdd=1.7 |
+| ff_cold_high | 0.9 V | macro | `load_step` | overshoot | met | 113.659 mV (at most 250) at ff_cold_high vdd=1.7; 2 values from 109.61 to 113.66 |
 | ff_cold_high | 0.9 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ff_cold_high vdd=1.7; 2 values from 0 to 0 |
-| ff_cold_high | 0.9 V | macro | `load_step` | undershoot_mismatch | met | 130.79 mV (at most 250) at ff_cold_high vdd=1.7 sample 8; 10 values from 119.71 to 130.79 |
+| ff_cold_high | 0.9 V | macro | `load_step` | undershoot_mismatch | met | 127.09 mV (at most 250) at ff_cold_high vdd=1.7 sample 2; 10 values from 112.33 to 127.09 |
 | ff_cold_high | 0.9 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ff_cold_high vdd=1.7 sample 1; 10 values from 0 to 0 |
-| ff_cold_high | 0.864 V | macro | `load_step` | undershoot | met | 125.457 mV (at most 250) at ff_cold_high vdd=1.7 vref=0.864 |
-| ff_cold_high | 0.864 V | macro | `load_step` | undershoot_stretch | met | 125.457 mV (at most 150) at ff_cold_high vdd=1.7 vref=0.864 |
-| ff_cold_high | 0.864 V | macro | `load_step` | overshoot | met | 114.015 mV (at most 250) at ff_cold_high vdd=1.7 vref=0.864; 2 values from 109.76 to 114.02 |
+| ff_cold_high | 0.864 V | macro | `load_step` | undershoot | met | 120.573 mV (at most 250) at ff_cold_high vdd=1.7 vref=0.864 |
+| ff_cold_high | 0.864 V | macro | `load_step` | undershoot_stretch | met | 120.573 mV (at most 150) at ff_cold_high vdd=1.7 vref=0.864 |
+| ff_cold_high | 0.864 V | macro | `load_step` | overshoot | met | 113.343 mV (at most 250) at ff_cold_high vdd=1.7 vref=0.864; 2 values from 109.64 to 113.34 |
 | ff_cold_high | 0.864 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ff_cold_high vdd=1.7 vref=0.864; 2 values from 0 to 0 |
-| ff_cold_high | 0.864 V | macro | `load_step` | undershoot_mismatch | met | 131.409 mV (at most 250) at ff_cold_high vdd=1.7 vref=0.864 sample 5; 10 values from 119.27 to 131.41 |
+| ff_cold_high | 0.864 V | macro | `load_step` | undershoot_mismatch | met | 127.634 mV (at most 250) at ff_cold_high vdd=1.7 vref=0.864 sample 2; 10 values from 112.03 to 127.63 |
 | ff_cold_high | 0.864 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ff_cold_high vdd=1.7 vref=0.864 sample 1; 10 values from 0 to 0 |
-| ff_cold_high | 0.936 V | macro | `load_step` | undershoot | met | 124.706 mV (at most 250) at ff_cold_high vdd=1.7 vref=0.936 |
-| ff_cold_high | 0.936 V | macro | `load_step` | undershoot_stretch | met | 124.706 mV (at most 150) at ff_cold_high vdd=1.7 vref=0.936 |
-| ff_cold_high | 0.936 V | macro | `load_step` | overshoot | met | 112.369 mV (at most 250) at ff_cold_high vdd=1.7 vref=0.936; 2 values from 110.55 to 112.37 |
+| ff_cold_high | 0.936 V | macro | `load_step` | undershoot | met | 119.204 mV (at most 250) at ff_cold_high vdd=1.7 vref=0.936 |
+| ff_cold_high | 0.936 V | macro | `load_step` | undershoot_stretch | met | 119.204 mV (at most 150) at ff_cold_high vdd=1.7 vref=0.936 |
+| ff_cold_high | 0.936 V | macro | `load_step` | overshoot | met | 111.92 mV (at most 250) at ff_cold_high vdd=1.7 vref=0.936; 2 values from 110.18 to 111.92 |
 | ff_cold_high | 0.936 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ff_cold_high vdd=1.7 vref=0.936; 2 values from 0 to 0 |
-| ff_cold_high | 0.936 V | macro | `load_step` | undershoot_mismatch | met | 130.497 mV (at most 250) at ff_cold_high vdd=1.7 vref=0.936 sample 8; 10 values from 118.63 to 130.5 |
+| ff_cold_high | 0.936 V | macro | `load_step` | undershoot_mismatch | met | 126.376 mV (at most 250) at ff_cold_high vdd=1.7 vref=0.936 sample 2; 10 values from 112.08 to 126.38 |
 | ff_cold_high | 0.936 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ff_cold_high vdd=1.7 vref=0.936 sample 1; 10 values from 0 to 0 |
-| ss_passives_low | 0.9 V | macro | `load_step` | undershoot | met | 135.489 mV (at most 250) at ss_passives_low vdd=1.7 |
-| ss_passives_low | 0.9 V | macro | `load_step` | undershoot_stretch | met | 135.489 mV (at most 150) at ss_passives_low vdd=1.7 |
-| ss_passives_low | 0.9 V | macro | `load_step` | overshoot | met | 129.615 mV (at most 250) at ss_passives_low vdd=1.98; 2 values from 116.71 to 129.62 |
+| ss_passives_low | 0.9 V | macro | `load_step` | undershoot | met | 129.491 mV (at most 250) at ss_passives_low vdd=1.7 |
+| ss_passives_low | 0.9 V | macro | `load_step` | undershoot_stretch | met | 129.491 mV (at most 150) at ss_passives_low vdd=1.7 |
+| ss_passives_low | 0.9 V | macro | `load_step` | overshoot | met | 132.403 mV (at most 250) at ss_passives_low vdd=1.98; 2 values from 116.35 to 132.4 |
 | ss_passives_low | 0.9 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ss_passives_low vdd=1.7; 2 values from 0 to 0 |
-| ss_passives_low | 0.9 V | macro | `load_step` | undershoot_mismatch | met | 142.065 mV (at most 250) at ss_passives_low vdd=1.7 sample 8; 10 values from 129.12 to 142.06 |
+| ss_passives_low | 0.9 V | macro | `load_step` | undershoot_mismatch | met | 137.462 mV (at most 250) at ss_passives_low vdd=1.7 sample 2; 10 values from 120.08 to 137.46 |
 | ss_passives_low | 0.9 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ss_passives_low vdd=1.7 sample 1; 10 values from 0 to 0 |
-| ss_passives_low | 0.864 V | macro | `load_step` | undershoot | met | 135.408 mV (at most 250) at ss_passives_low vdd=1.7 vref=0.864 |
-| ss_passives_low | 0.864 V | macro | `load_step` | undershoot_stretch | met | 135.408 mV (at most 150) at ss_passives_low vdd=1.7 vref=0.864 |
-| ss_passives_low | 0.864 V | macro | `load_step` | overshoot | met | 129.86 mV (at most 250) at ss_passives_low vdd=1.98 vref=0.864; 2 values from 119.14 to 129.86 |
+| ss_passives_low | 0.864 V | macro | `load_step` | undershoot | met | 129.456 mV (at most 250) at ss_passives_low vdd=1.7 vref=0.864 |
+| ss_passives_low | 0.864 V | macro | `load_step` | undershoot_stretch | met | 129.456 mV (at most 150) at ss_passives_low vdd=1.7 vref=0.864 |
+| ss_passives_low | 0.864 V | macro | `load_step` | overshoot | met | 132.759 mV (at most 250) at ss_passives_low vdd=1.98 vref=0.864; 2 values from 121.2 to 132.76 |
 | ss_passives_low | 0.864 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ss_passives_low vdd=1.7 vref=0.864; 2 values from 0 to 0 |
-| ss_passives_low | 0.864 V | macro | `load_step` | undershoot_mismatch | met | 140.883 mV (at most 250) at ss_passives_low vdd=1.7 vref=0.864 sample 8; 10 values from 129.83 to 140.88 |
+| ss_passives_low | 0.864 V | macro | `load_step` | undershoot_mismatch | met | 137.41 mV (at most 250) at ss_passives_low vdd=1.7 vref=0.864 sample 2; 10 values from 119.3 to 137.41 |
 | ss_passives_low | 0.864 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ss_passives_low vdd=1.7 vref=0.864 sample 1; 10 values from 0 to 0 |
-| ss_passives_low | 0.936 V | macro | `load_step` | undershoot | met | 135.341 mV (at most 250) at ss_passives_low vdd=1.7 vref=0.936 |
-| ss_passives_low | 0.936 V | macro | `load_step` | undershoot_stretch | met | 135.341 mV (at most 150) at ss_passives_low vdd=1.7 vref=0.936 |
-| ss_passives_low | 0.936 V | macro | `load_step` | overshoot | met | 127.747 mV (at most 250) at ss_passives_low vdd=1.98 vref=0.936; 2 values from 116.66 to 127.75 |
+| ss_passives_low | 0.936 V | macro | `load_step` | undershoot | met | 129.206 mV (at most 250) at ss_passives_low vdd=1.7 vref=0.936 |
+| ss_passives_low | 0.936 V | macro | `load_step` | undershoot_stretch | met | 129.206 mV (at most 150) at ss_passives_low vdd=1.7 vref=0.936 |
+| ss_passives_low | 0.936 V | macro | `load_step` | overshoot | met | 131.262 mV (at most 250) at ss_passives_low vdd=1.98 vref=0.936; 2 values from 116.44 to 131.26 |
 | ss_passives_low | 0.936 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ss_passives_low vdd=1.7 vref=0.936; 2 values from 0 to 0 |
-| ss_passives_low | 0.936 V | macro | `load_step` | undershoot_mismatch | met | 142.353 mV (at most 250) at ss_passives_low vdd=1.7 vref=0.936 sample 8; 10 values from 129.36 to 142.35 |
+| ss_passives_low | 0.936 V | macro | `load_step` | undershoot_mismatch | met | 136.916 mV (at most 250) at ss_passives_low vdd=1.7 vref=0.936 sample 2; 10 values from 119.81 to 136.92 |
 | ss_passives_low | 0.936 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ss_passives_low vdd=1.7 vref=0.936 sample 1; 10 values from 0 to 0 |
-| ff_passives_high | 0.9 V | macro | `load_step` | undershoot | met | 170.947 mV (at most 250) at ff_passives_high vdd=1.7 |
-| ff_passives_high | 0.9 V | macro | `load_step` | undershoot_stretch | missed | 170.947 mV (at most 150) at ff_passives_high vdd=1.7 |
-| ff_passives_high | 0.9 V | macro | `load_step` | overshoot | met | 132.943 mV (at most 250) at ff_passives_high vdd=1.7; 2 values from 131.84 to 132.94 |
+| ff_passives_high | 0.9 V | macro | `load_step` | undershoot | met | 162.801 mV (at most 250) at ff_passives_high vdd=1.7 |
+| ff_passives_high | 0.9 V | macro | `load_step` | undershoot_stretch | missed | 162.801 mV (at most 150) at ff_passives_high vdd=1.7 |
+| ff_passives_high | 0.9 V | macro | `load_step` | overshoot | met | 132.538 mV (at most 250) at ff_passives_high vdd=1.7; 2 values from 131.97 to 132.54 |
 | ff_passives_high | 0.9 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ff_passives_high vdd=1.7; 2 values from 0 to 0 |
-| ff_passives_high | 0.9 V | macro | `load_step` | undershoot_mismatch | met | 181.668 mV (at most 250) at ff_passives_high vdd=1.7 sample 5; 10 values from 158.88 to 181.67 |
+| ff_passives_high | 0.9 V | macro | `load_step` | undershoot_mismatch | met | 176.375 mV (at most 250) at ff_passives_high vdd=1.7 sample 2; 10 values from 148.74 to 176.38 |
 | ff_passives_high | 0.9 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ff_passives_high vdd=1.7 sample 1; 10 values from 0 to 0 |
-| ff_passives_high | 0.864 V | macro | `load_step` | undershoot | met | 171.165 mV (at most 250) at ff_passives_high vdd=1.7 vref=0.864 |
-| ff_passives_high | 0.864 V | macro | `load_step` | undershoot_stretch | missed | 171.165 mV (at most 150) at ff_passives_high vdd=1.7 vref=0.864 |
-| ff_passives_high | 0.864 V | macro | `load_step` | overshoot | met | 134.138 mV (at most 250) at ff_passives_high vdd=1.7 vref=0.864; 2 values from 133.42 to 134.14 |
+| ff_passives_high | 0.864 V | macro | `load_step` | undershoot | met | 162.637 mV (at most 250) at ff_passives_high vdd=1.7 vref=0.864 |
+| ff_passives_high | 0.864 V | macro | `load_step` | undershoot_stretch | missed | 162.637 mV (at most 150) at ff_passives_high vdd=1.7 vref=0.864 |
+| ff_passives_high | 0.864 V | macro | `load_step` | overshoot | met | 133.742 mV (at most 250) at ff_passives_high vdd=1.7 vref=0.864; 2 values from 133.06 to 133.74 |
 | ff_passives_high | 0.864 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ff_passives_high vdd=1.7 vref=0.864; 2 values from 0 to 0 |
-| ff_passives_high | 0.864 V | macro | `load_step` | undershoot_mismatch | met | 182.222 mV (at most 250) at ff_passives_high vdd=1.7 vref=0.864 sample 5; 10 values from 155.41 to 182.22 |
+| ff_passives_high | 0.864 V | macro | `load_step` | undershoot_mismatch | met | 177.543 mV (at most 250) at ff_passives_high vdd=1.7 vref=0.864 sample 2; 10 values from 147.13 to 177.54 |
 | ff_passives_high | 0.864 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ff_passives_high vdd=1.7 vref=0.864 sample 1; 10 values from 0 to 0 |
-| ff_passives_high | 0.936 V | macro | `load_step` | undershoot | met | 171.843 mV (at most 250) at ff_passives_high vdd=1.7 vref=0.936 |
-| ff_passives_high | 0.936 V | macro | `load_step` | undershoot_stretch | missed | 171.843 mV (at most 150) at ff_passives_high vdd=1.7 vref=0.936 |
-| ff_passives_high | 0.936 V | macro | `load_step` | overshoot | met | 130.567 mV (at most 250) at ff_passives_high vdd=1.98 vref=0.936; 2 values from 125.67 to 130.57 |
+| ff_passives_high | 0.936 V | macro | `load_step` | undershoot | met | 161.631 mV (at most 250) at ff_passives_high vdd=1.7 vref=0.936 |
+| ff_passives_high | 0.936 V | macro | `load_step` | undershoot_stretch | missed | 161.631 mV (at most 150) at ff_passives_high vdd=1.7 vref=0.936 |
+| ff_passives_high | 0.936 V | macro | `load_step` | overshoot | met | 130.717 mV (at most 250) at ff_passives_high vdd=1.98 vref=0.936; 2 values from 125.47 to 130.72 |
 | ff_passives_high | 0.936 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ff_passives_high vdd=1.7 vref=0.936; 2 values from 0 to 0 |
-| ff_passives_high | 0.936 V | macro | `load_step` | undershoot_mismatch | met | 181.578 mV (at most 250) at ff_passives_high vdd=1.7 vref=0.936 sample 5; 10 values from 160.1 to 181.58 |
+| ff_passives_high | 0.936 V | macro | `load_step` | undershoot_mismatch | met | 174.425 mV (at most 250) at ff_passives_high vdd=1.7 vref=0.936 sample 2; 10 values from 149.27 to 174.43 |
 | ff_passives_high | 0.936 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ff_passives_high vdd=1.7 vref=0.936 sample 1; 10 values from 0 to 0 |
-| ss_cold_low | 0.9 V | macro | `startup` | startup | met | 46.1693 us (at most 100) at ss_cold_low |
-| ss_cold_low | 0.9 V | macro | `startup` | startup_overshoot | met | 64.301 mV (at most 150) at ss_cold_low |
+| ss_cold_low | 0.9 V | macro | `startup` | startup | met | 46.0631 us (at most 100) at ss_cold_low |
+| ss_cold_low | 0.9 V | macro | `startup` | startup_overshoot | met | 64.222 mV (at most 150) at ss_cold_low |
 | ss_cold_low | 0.9 V | macro | `startup` | startup_bias | met | 3.45266 uA (at least 2.5) at ss_cold_low |
-| ss_cold_low | 0.864 V | macro | `startup` | startup | met | 45.4727 us (at most 100) at ss_cold_low vref=0.864 vtarget=1.44 |
-| ss_cold_low | 0.864 V | macro | `startup` | startup_overshoot | met | 59.836 mV (at most 150) at ss_cold_low vref=0.864 vtarget=1.44 |
+| ss_cold_low | 0.864 V | macro | `startup` | startup | met | 45.6349 us (at most 100) at ss_cold_low vref=0.864 vtarget=1.44 |
+| ss_cold_low | 0.864 V | macro | `startup` | startup_overshoot | met | 59.72 mV (at most 150) at ss_cold_low vref=0.864 vtarget=1.44 |
 | ss_cold_low | 0.864 V | macro | `startup` | startup_bias | met | 3.45266 uA (at least 2.5) at ss_cold_low vref=0.864 vtarget=1.44 |
-| ss_cold_low | 0.936 V | macro | `startup` | startup | met | 46.5217 us (at most 100) at ss_cold_low vref=0.936 vtarget=1.56 |
-| ss_cold_low | 0.936 V | macro | `startup` | startup_overshoot | met | 68.012 mV (at most 150) at ss_cold_low vref=0.936 vtarget=1.56 |
+| ss_cold_low | 0.936 V | macro | `startup` | startup | met | 46.7005 us (at most 100) at ss_cold_low vref=0.936 vtarget=1.56 |
+| ss_cold_low | 0.936 V | macro | `startup` | startup_overshoot | met | 68.141 mV (at most 150) at ss_cold_low vref=0.936 vtarget=1.56 |
 | ss_cold_low | 0.936 V | macro | `startup` | startup_bias | met | 3.45266 uA (at least 2.5) at ss_cold_low vref=0.936 vtarget=1.56 |
-| ff_hot_low | 0.9 V | macro | `startup` | startup | met | 5.56057 us (at most 100) at ff_hot_low |
-| ff_hot_low | 0.9 V | macro | `startup` | startup_overshoot | met | 106.923 mV (at most 150) at ff_hot_low |
+| ff_hot_low | 0.9 V | macro | `startup` | startup | met | 5.61428 us (at most 100) at ff_hot_low |
+| ff_hot_low | 0.9 V | macro | `startup` | startup_overshoot | met | 106.406 mV (at most 150) at ff_hot_low |
 | ff_hot_low | 0.9 V | macro | `startup` | startup_bias | met | 5.42723 uA (at least 2.5) at ff_hot_low |
-| ff_hot_low | 0.864 V | macro | `startup` | startup | met | 5.38673 us (at most 100) at ff_hot_low vref=0.864 vtarget=1.44 |
-| ff_hot_low | 0.864 V | macro | `startup` | startup_overshoot | met | 114.754 mV (at most 150) at ff_hot_low vref=0.864 vtarget=1.44 |
+| ff_hot_low | 0.864 V | macro | `startup` | startup | met | 5.41705 us (at most 100) at ff_hot_low vref=0.864 vtarget=1.44 |
+| ff_hot_low | 0.864 V | macro | `startup` | startup_overshoot | met | 114.728 mV (at most 150) at ff_hot_low vref=0.864 vtarget=1.44 |
 | ff_hot_low | 0.864 V | macro | `startup` | startup_bias | met | 5.42723 uA (at least 2.5) at ff_hot_low vref=0.864 vtarget=1.44 |
-| ff_hot_low | 0.936 V | macro | `startup` | startup | met | 5.84827 us (at most 100) at ff_hot_low vref=0.936 vtarget=1.56 |
-| ff_hot_low | 0.936 V | macro | `startup` | startup_overshoot | met | 99.984 mV (at most 150) at ff_hot_low vref=0.936 vtarget=1.56 |
+| ff_hot_low | 0.936 V | macro | `startup` | startup | met | 5.8644 us (at most 100) at ff_hot_low vref=0.936 vtarget=1.56 |
+| ff_hot_low | 0.936 V | macro | `startup` | startup_overshoot | met | 100.099 mV (at most 150) at ff_hot_low vref=0.936 vtarget=1.56 |
 | ff_hot_low | 0.936 V | macro | `startup` | startup_bias | met | 5.42723 uA (at least 2.5) at ff_hot_low vref=0.936 vtarget=1.56 |
-| ff_cold_high | 0.9 V | macro | `startup` | startup | met | 7.70172 us (at most 100) at ff_cold_high |
-| ff_cold_high | 0.9 V | macro | `startup` | startup_overshoot | met | 11.187 mV (at most 150) at ff_cold_high |
+| ff_cold_high | 0.9 V | macro | `startup` | startup | met | 7.76626 us (at most 100) at ff_cold_high |
+| ff_cold_high | 0.9 V | macro | `startup` | startup_overshoot | met | 11.173 mV (at most 150) at ff_cold_high |
 | ff_cold_high | 0.9 V | macro | `startup` | startup_bias | met | 4.44393 uA (at least 2.5) at ff_cold_high |
-| ff_cold_high | 0.864 V | macro | `startup` | startup | met | 7.1776 us (at most 100) at ff_cold_high vref=0.864 vtarget=1.44 |
-| ff_cold_high | 0.864 V | macro | `startup` | startup_overshoot | met | 10.172 mV (at most 150) at ff_cold_high vref=0.864 vtarget=1.44 |
+| ff_cold_high | 0.864 V | macro | `startup` | startup | met | 7.25774 us (at most 100) at ff_cold_high vref=0.864 vtarget=1.44 |
+| ff_cold_high | 0.864 V | macro | `startup` | startup_overshoot | met | 10.163 mV (at most 150) at ff_cold_high vref=0.864 vtarget=1.44 |
 | ff_cold_high | 0.864 V | macro | `startup` | startup_bias | met | 4.44393 uA (at least 2.5) at ff_cold_high vref=0.864 vtarget=1.44 |
-| ff_cold_high | 0.936 V | macro | `startup` | startup | met | 7.91226 us (at most 100) at ff_cold_high vref=0.936 vtarget=1.56 |
-| ff_cold_high | 0.936 V | macro | `startup` | startup_overshoot | met | 12.118 mV (at most 150) at ff_cold_high vref=0.936 vtarget=1.56 |
+| ff_cold_high | 0.936 V | macro | `startup` | startup | met | 8.08332 us (at most 100) at ff_cold_high vref=0.936 vtarget=1.56 |
+| ff_cold_high | 0.936 V | macro | `startup` | startup_overshoot | met | 12.111 mV (at most 150) at ff_cold_high vref=0.936 vtarget=1.56 |
 | ff_cold_high | 0.936 V | macro | `startup` | startup_bias | met | 4.44393 uA (at least 2.5) at ff_cold_high vref=0.936 vtarget=1.56 |
-| ss_passives_low | 0.9 V | macro | `startup` | startup | met | 43.9267 us (at most 100) at ss_passives_low |
-| ss_passives_low | 0.9 V | macro | `startup` | startup_overshoot | met | 54.062 mV (at most 150) at ss_passives_low |
+| ss_passives_low | 0.9 V | macro | `startup` | startup | met | 43.9162 us (at most 100) at ss_passives_low |
+| ss_passives_low | 0.9 V | macro | `startup` | startup_overshoot | met | 54.104 mV (at most 150) at ss_passives_low |
 | ss_passives_low | 0.9 V | macro | `startup` | startup_bias | met | 4.23205 uA (at least 2.5) at ss_passives_low |
-| ss_passives_low | 0.864 V | macro | `startup` | startup | met | 43.5149 us (at most 100) at ss_passives_low vref=0.864 vtarget=1.44 |
-| ss_passives_low | 0.864 V | macro | `startup` | startup_overshoot | met | 50.036 mV (at most 150) at ss_passives_low vref=0.864 vtarget=1.44 |
+| ss_passives_low | 0.864 V | macro | `startup` | startup | met | 43.5159 us (at most 100) at ss_passives_low vref=0.864 vtarget=1.44 |
+| ss_passives_low | 0.864 V | macro | `startup` | startup_overshoot | met | 50.037 mV (at most 150) at ss_passives_low vref=0.864 vtarget=1.44 |
 | ss_passives_low | 0.864 V | macro | `startup` | startup_bias | met | 4.23205 uA (at least 2.5) at ss_passives_low vref=0.864 vtarget=1.44 |
-| ss_passives_low | 0.936 V | macro | `startup` | startup | met | 44.2342 us (at most 100) at ss_passives_low vref=0.936 vtarget=1.56 |
-| ss_passives_low | 0.936 V | macro | `startup` | startup_overshoot | met | 57.636 mV (at most 150) at ss_passives_low vref=0.936 vtarget=1.56 |
+| ss_passives_low | 0.936 V | macro | `startup` | startup | met | 44.2785 us (at most 100) at ss_passives_low vref=0.936 vtarget=1.56 |
+| ss_passives_low | 0.936 V | macro | `startup` | startup_overshoot | met | 57.657 mV (at most 150) at ss_passives_low vref=0.936 vtarget=1.56 |
 | ss_passives_low | 0.936 V | macro | `startup` | startup_bias | met | 4.23205 uA (at least 2.5) at ss_passives_low vref=0.936 vtarget=1.56 |
-| ff_passives_high | 0.9 V | macro | `startup` | startup | met | 11.2675 us (at most 100) at ff_passives_high |
-| ff_passives_high | 0.9 V | macro | `startup` | startup_overshoot | met | 127.397 mV (at most 150) at ff_passives_high |
+| ff_passives_high | 0.9 V | macro | `startup` | startup | met | 11.3191 us (at most 100) at ff_passives_high |
+| ff_passives_high | 0.9 V | macro | `startup` | startup_overshoot | met | 126.656 mV (at most 150) at ff_passives_high |
 | ff_passives_high | 0.9 V | macro | `startup` | startup_bias | met | 3.97096 uA (at least 2.5) at ff_passives_high |
-| ff_passives_high | 0.864 V | macro | `startup` | startup | met | 10.9896 us (at most 100) at ff_passives_high vref=0.864 vtarget=1.44 |
-| ff_passives_high | 0.864 V | macro | `startup` | startup_overshoot | met | 132.047 mV (at most 150) at ff_passives_high vref=0.864 vtarget=1.44 |
+| ff_passives_high | 0.864 V | macro | `startup` | startup | met | 11.0794 us (at most 100) at ff_passives_high vref=0.864 vtarget=1.44 |
+| ff_passives_high | 0.864 V | macro | `startup` | startup_overshoot | met | 132.145 mV (at most 150) at ff_passives_high vref=0.864 vtarget=1.44 |
 | ff_passives_high | 0.864 V | macro | `startup` | startup_bias | met | 3.97096 uA (at least 2.5) at ff_passives_high vref=0.864 vtarget=1.44 |
-| ff_passives_high | 0.936 V | macro | `startup` | startup | met | 11.6629 us (at most 100) at ff_passives_high vref=0.936 vtarget=1.56 |
-| ff_passives_high | 0.936 V | macro | `startup` | startup_overshoot | met | 123.824 mV (at most 150) at ff_passives_high vref=0.936 vtarget=1.56 |
+| ff_passives_high | 0.936 V | macro | `startup` | startup | met | 11.7068 us (at most 100) at ff_passives_high vref=0.936 vtarget=1.56 |
+| ff_passives_high | 0.936 V | macro | `startup` | startup_overshoot | met | 124.104 mV (at most 150) at ff_passives_high vref=0.936 vtarget=1.56 |
 | ff_passives_high | 0.936 V | macro | `startup` | startup_bias | met | 3.97096 uA (at least 2.5) at ff_passives_high vref=0.936 vtarget=1.56 |
 | ss_cold_low | 0.9 V | macro | `regulation` | regulation | met | 0.00436617 pct (at most 1) at ss_cold_low |
+| ss_cold_low | 0.9 V | macro | `regulation` | regulation_reference_off | met | 0.00485809 pct (at most 1) at ss_cold_low vdd=1.7 vref=0.936; 2 values from 0.0043781 to 0.0048581 |
 | ss_cold_low | 0.864 V | macro | `regulation` | regulation | met | 0.00437807 pct (at most 1) at ss_cold_low vref=0.864 |
 | ss_cold_low | 0.864 V | macro | `regulation` | regulation_reference_off | met | 0.00437807 pct (at most 1) at ss_cold_low vdd=1.7 vref=0.864 |
 | ss_cold_low | 0.936 V | macro | `regulation` | regulation | met | 0.00485809 pct (at most 1) at ss_cold_low vref=0.936 |
@@ -338,11 +344,11 @@ Each block's shortest bench is run once at the crossings of the specification's 
 | ff_hot_low | 0.936 V | macro | `regulation` | regulation | met | 0.241374 pct (at most 1) at ff_hot_low vref=0.936 |
 | ff_hot_low | 0.936 V | macro | `regulation` | regulation_reference_off | met | 0.241374 pct (at most 1) at ff_hot_low vdd=1.7 vref=0.936 |
 | ff_cold_high | 0.9 V | macro | `regulation` | regulation | met | 0.00538501 pct (at most 1) at ff_cold_high |
-| ff_cold_high | 0.9 V | macro | `regulation` | regulation_reference_off | met | 0.00416909 pct (at most 1) at ff_cold_high vdd=1.7 vref=0.936; 2 values from 0.0040124 to 0.0041691 |
+| ff_cold_high | 0.9 V | macro | `regulation` | regulation_reference_off | met | 0.00416908 pct (at most 1) at ff_cold_high vdd=1.7 vref=0.936; 2 values from 0.0040124 to 0.0041691 |
 | ff_cold_high | 0.864 V | macro | `regulation` | regulation | met | 0.00550847 pct (at most 1) at ff_cold_high vref=0.864 |
 | ff_cold_high | 0.864 V | macro | `regulation` | regulation_reference_off | met | 0.00401243 pct (at most 1) at ff_cold_high vdd=1.7 vref=0.864 |
-| ff_cold_high | 0.936 V | macro | `regulation` | regulation | met | 0.00560607 pct (at most 1) at ff_cold_high vref=0.936 |
-| ff_cold_high | 0.936 V | macro | `regulation` | regulation_reference_off | met | 0.00416909 pct (at most 1) at ff_cold_high vdd=1.7 vref=0.936 |
+| ff_cold_high | 0.936 V | macro | `regulation` | regulation | met | 0.00560606 pct (at most 1) at ff_cold_high vref=0.936 |
+| ff_cold_high | 0.936 V | macro | `regulation` | regulation_reference_off | met | 0.00416908 pct (at most 1) at ff_cold_high vdd=1.7 vref=0.936 |
 | ss_passives_low | 0.9 V | macro | `regulation` | regulation | met | 0.00422864 pct (at most 1) at ss_passives_low |
 | ss_passives_low | 0.9 V | macro | `regulation` | regulation_reference_off | met | 0.0047709 pct (at most 1) at ss_passives_low vdd=1.7 vref=0.936; 2 values from 0.004226 to 0.0047709 |
 | ss_passives_low | 0.864 V | macro | `regulation` | regulation | met | 0.00422601 pct (at most 1) at ss_passives_low vref=0.864 |
@@ -361,4 +367,4 @@ Each block's shortest bench is run once at the crossings of the specification's 
 | ss_passives_low | 0.9 V | macro | `trim` | trim_accuracy | met | 0.1492 pct (at most 1) at ss_passives_low ref_error=-0.04; 2 values from 0.054333 to 0.1492 |
 | ff_passives_high | 0.9 V | macro | `trim` | trim_accuracy | met | 0.047 pct (at most 1) at ff_passives_high ref_error=-0.04; 2 values from 0.0394 to 0.047 |
 
-6 results missed or did not run.
+4 results missed or did not run.

@@ -25,4 +25,4 @@ X, the gate of the pull-down output M10, carried 37 fF of wiring, which doubles 
 | 1 | C3 drawn with its bottom plate on VOUT instead of VH | 154.3 | not run | not run | yes, the bottom plate's parasitic belongs on the driven node, though it moved nothing |
 | 2 | M9 and M10 moved to the left end of their row, next to the spines, and the M4 units to the left end of theirs (X wiring 37 fF to 23 fF) | 145.9 | 140.9 | 148.0 | yes |
 
-Each figure is from `signoff sim signoff/babreg.toml load_step --corner X` on the extracted core. The stretch row is met at every sign-off corner with 2 mV to 9 mV to spare, and doc/crossings.md gives the figures at the range crossings.
+Each figure is from `signoff sim signoff/babreg.toml load_step --corner X` on the extracted core. The stretch row is met at every sign-off corner with 2 mV to 9 mV to spare. At the range crossings (doc/crossings.md) it is missed with ff devices at 85 C and res and cap high (162.8 mV) and, by 0.3 mV, at ff, 85 C, VIN 1.7 V with VREF 4 % low.
