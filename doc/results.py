@@ -37,6 +37,9 @@ ROWS = [
 SOURCE = "extracted core (capacitance only) with the other blocks as schematics"
 ENHANCER_ROWS = ("m10_rest", "m8_rest", "enhancer_pulldown_margin", "enhancer_pullup_margin",
                  "enhancer_pulldown_mismatch", "enhancer_pullup_mismatch")
+# rows whose benches hold no part of the core
+SCHEMATIC_ROWS = ("bias_restart", "bias_restart_cold", "bias_ea", "bias_sre", "startup_branch", "pass_drive",
+                  "divider_switch", "comparator_offset")
 ENHANCER_SOURCE = "enhancer schematic (DC figures, which a capacitance-only extraction leaves unchanged)"
 
 
@@ -117,12 +120,17 @@ def main():
     ]
     for row, records in figures.items():
         for record in records:
+            netlist = record.get("netlist")
             if row in ENHANCER_ROWS:
                 source = ENHANCER_SOURCE
-            elif record.get("netlist") == "layout":
+            elif row in SCHEMATIC_ROWS:
+                source = "schematic"
+            elif netlist in ("layout", "configured"):
                 source = "extracted core"
+            elif netlist == "schematic":
+                source = "extracted core, other blocks schematic"
             else:
-                source = record.get("netlist") or "not given by the run"
+                sys.exit(f"row {row} gives no netlist in the run")
             out.append(f"| {row} | {record['where']} | {float(record['value']):.4g} | {record['unit']} | {source} |")
     RESULTS.write_text("\n".join(out) + "\n")
     print(f"done, verdict of that run: {verdict}")

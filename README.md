@@ -22,25 +22,25 @@ bias (constant gm, start-up) --> error amplifier, enhancer
 The core (error amplifier, compensation and slew-rate enhancer) is drawn by layout/babreg_core.tcl in Magic from the PDK's device generators, and every bench simulates its capacitance extraction. The pass device, divider, reference divider, bias and comparator are simulated as schematics with junction areas and estimated wire loads. Each figure below is judged by `signoff`. Figures at the slow and fast corners are in [doc/results.md](doc/results.md), and the datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 <!-- results:start -->
-Typical corner (tt, 27 C), extracted core (capacitance only) with the other blocks as schematics, junction areas and estimated wire loads. Run: signoff run signoff/babreg.toml, inputs bee719f719b5. Written by doc/results.py.
+Typical corner (tt, 27 C), extracted core (capacitance only) with the other blocks as schematics, junction areas and estimated wire loads. Run: signoff run signoff/babreg.toml, inputs 4b8d279dbf01. Written by doc/results.py.
 
 | Row | Limit | tt | Unit |
 |---|---|---|---|
-| Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V | at most 250 | 154.2 | mV |
-| Overshoot, 10 mA to 100 uA in 0.5 us | at most 250 | 121.6 | mV |
-| Phase margin at 100 uA, 1 mA, 10 mA | at least 45 | 58.68 | deg |
+| Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V | at most 250 | 145.9 | mV |
+| Overshoot, 10 mA to 100 uA in 0.5 us | at most 250 | 121.3 | mV |
+| Phase margin at 100 uA, 1 mA, 10 mA | at least 45 | 58.7 | deg |
 | Output noise, 10 Hz to 100 kHz, 1 mA | at most 80 | 42.81 | uVrms |
 | VOUT error after trim, reference -4 % and +4 % | at most 1 | 0.1289 | pct |
 | Comparator offset sigma, 30 samples | at most 2.5 | 1.362 | mV |
-| PSRR at 1 kHz, 10 mA, VIN 1.8 V | at least 40 | 64.85 | dB |
-| Quiescent current at 100 uA, 10 samples | at most 80 | 54.39 | uA |
+| PSRR at 1 kHz, 10 mA, VIN 1.8 V | at least 40 | 64.87 | dB |
+| Quiescent current at 100 uA, 10 samples | at most 80 | 54.65 | uA |
 | Whole circuit, VOUT error after trim at 1 mA | at most 1 | 0.1289 | pct |
 | Line and load regulation | at most 1 | 0.004677 | pct |
-| Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps | at most 100 | 9.404 | us |
-| Start-up overshoot, worst ramp | at most 150 | 12.64 | mV |
+| Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps | at most 100 | 9.489 | us |
+| Start-up overshoot, worst ramp | at most 150 | 12.63 | mV |
 | Bias restart from zero current, VIN steady | at most 20 | 0.5911 | us |
 | Error amplifier DC gain at 10 mA | at least 1500 | 9829 | V/V |
-| Loop gain margin, 100 uA to 10 mA | at least 10 | 52.88 | dB |
+| Loop gain margin, 100 uA to 10 mA | at least 10 | 52.83 | dB |
 <!-- results:end -->
 
 The stretch goal of 150 mV undershoot is met at every sign-off corner and missed at two range crossings (doc/crossings.md). The stretch goal of 40 uVrms noise is not met (doc/attempts/noise_stretch.md). What is not met or not built yet is listed in `signoff/pending`, which CI prints.

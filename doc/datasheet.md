@@ -33,25 +33,25 @@ babreg is a 1.5 V low-dropout regulator hard macro on SKY130 for digital and clo
 The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low). The load step runs at VIN 1.7 V at every corner, and the overshoot also at 1.98 V.
 
 <!-- results:start -->
-Worst value at each corner, extracted core (capacitance only) with the other blocks as schematics. Run: signoff run signoff/babreg.toml, inputs bee719f719b5. Written by doc/results.py.
+Worst value at each corner, extracted core (capacitance only) with the other blocks as schematics. Run: signoff run signoff/babreg.toml, inputs 4b8d279dbf01. Written by doc/results.py.
 
 | Row | Limit | tt | ss | ff | Unit |
 |---|---|---|---|---|---|
-| Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V | at most 250 | 154.2 | 145.9 | 158.5 | mV |
-| Overshoot, 10 mA to 100 uA in 0.5 us | at most 250 | 121.6 | 108 | 151.2 | mV |
-| Phase margin at 100 uA, 1 mA, 10 mA | at least 45 | 58.68 | 65.73 | 57.42 | deg |
+| Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V | at most 250 | 145.9 | 140.9 | 148 | mV |
+| Overshoot, 10 mA to 100 uA in 0.5 us | at most 250 | 121.3 | 108.1 | 150.5 | mV |
+| Phase margin at 100 uA, 1 mA, 10 mA | at least 45 | 58.7 | 65.8 | 57.42 | deg |
 | Output noise, 10 Hz to 100 kHz, 1 mA | at most 80 | 42.81 | 41.53 | not run | uVrms |
 | VOUT error after trim, reference -4 % and +4 % | at most 1 | 0.1289 | 0.1219 | 0.1629 | pct |
 | Comparator offset sigma, 30 samples | at most 2.5 | 1.362 | not run | not run | mV |
-| PSRR at 1 kHz, 10 mA, VIN 1.8 V | at least 40 | 64.85 | 62.93 | 49.92 | dB |
-| Quiescent current at 100 uA, 10 samples | at most 80 | 54.39 | not run | not run | uA |
+| PSRR at 1 kHz, 10 mA, VIN 1.8 V | at least 40 | 64.87 | 62.95 | 49.92 | dB |
+| Quiescent current at 100 uA, 10 samples | at most 80 | 54.65 | not run | not run | uA |
 | Whole circuit, VOUT error after trim at 1 mA | at most 1 | 0.1289 | not run | not run | pct |
 | Line and load regulation | at most 1 | 0.004677 | 0.004487 | 0.4039 | pct |
-| Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps | at most 100 | 9.404 | 48.67 | 5.86 | us |
-| Start-up overshoot, worst ramp | at most 150 | 12.64 | 74.04 | 112.8 | mV |
+| Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps | at most 100 | 9.489 | 48.73 | 5.929 | us |
+| Start-up overshoot, worst ramp | at most 150 | 12.63 | 73.75 | 112.6 | mV |
 | Bias restart from zero current, VIN steady | at most 20 | 0.5911 | 0.6661 | 0.5121 | us |
 | Error amplifier DC gain at 10 mA | at least 1500 | 9829 | 8104 | 3477 | V/V |
-| Loop gain margin, 100 uA to 10 mA | at least 10 | 52.88 | 55.32 | 51.73 | dB |
+| Loop gain margin, 100 uA to 10 mA | at least 10 | 52.83 | 55.27 | 51.68 | dB |
 <!-- results:end -->
 
 A row marked not run is held by the specification at fewer corners: noise at tt and ss, the comparator offset, quiescent current and the whole-circuit run at tt. The figures of every run at every corner are in [results.md](results.md).
