@@ -10,7 +10,10 @@ Vvr2 vr2 0 {vref}
 XMP out gate vin vin sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=200
 + ad=145 as=146.45 pd=1058 ps=1068.58
 Iload out 0 {iload}
-Cout out 0 100p
+Xrail1 out 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
+Xrail2 out 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
+Xrail3 out 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
+Xrail4 out 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
 
 * bias currents sunk by NMOS copies, as the bias cell's outputs do
 Iref vin ng 2u

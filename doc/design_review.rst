@@ -120,7 +120,7 @@ The plan of babreg was reviewed before design by reading the requirements and th
    * - C7
      - The figures quoted for the amplifier's gain, the divider's switch paths, the enhancer's rest margins and the bias currents came from block benches that were not kept.
      - risks every claim built on them
-     - Each block's shortest bench is kept with its rows. The amplifier's gain at 10 mA fell to 1123 at ff on the extracted core after its bias was doubled, so its PMOS cascode drop was raised to 0.35 V and its PMOS mirror lengthened to l=3, which gives 3477 at ff and keeps the regulation row at the range crossings. The enhancer's margins are measured as the fall or rise of VH before an output device passes 1 uA.
+     - Each block's shortest bench is kept with its rows. The amplifier's gain at 10 mA fell to 1123 at ff on the extracted core after its bias was doubled, so its PMOS cascode drop was raised to 0.35 V and its PMOS mirror lengthened to l=3, which gives 3477 at ff and keeps the regulation row at the range crossings. The enhancer's margins are measured as the fall or rise of VH before an output device passes 1 uA. Each new bench was broken once on a copy: the pass device at a tenth of its fingers gives 2.0 mA against 15 mA at ss (pass_drive), the output cascode XM8C gated from yb instead of IB leaves 1.88 V of headroom at ff (ea_swing_high), the amplifier before its repair gives 1123 at ff (ea_gain), and the measurement tests run each bench on circuits with known answers.
      - ``core_gain``, ``ea_swing``, ``sre``, ``pass``, ``divider`` and ``bias`` benches, every corner, and 10 mismatch samples for the enhancer's margins; the crossings in doc/crossings.md
    * - C8
      - Output noise 54.6 uVrms against the 40 uVrms stretch, led by the error amplifier.
