@@ -24,5 +24,11 @@ X, the gate of the pull-down output M10, carried 37 fF of wiring, which doubles 
 |---|---|---|---|---|---|
 | 1 | C3 drawn with its bottom plate on VOUT instead of VH | 154.3 | not run | not run | yes, the bottom plate's parasitic belongs on the driven node, though it moved nothing |
 | 2 | M9 and M10 moved to the left end of their row, next to the spines, and the M4 units to the left end of theirs (X wiring 37 fF to 23 fF) | 145.9 | 140.9 | 148.0 | yes |
+| 3 | M10 widened from 6 um to 8 um in schematic and layout, for more pull-down current per volt on X | 147.6 | not run | not run | no, see below |
 
 Each figure is from `signoff sim signoff/babreg.toml load_step --corner X` on the extracted core. The stretch row is met at every sign-off corner with 2 mV to 9 mV to spare. At the range crossings (doc/crossings.md) it is missed with ff devices at 85 C and res and cap high (162.8 mV) and, by 0.3 mV, at ff, 85 C, VIN 1.7 V with VREF 4 % low.
+
+Attempt 3 was aimed at the worst crossing, ff at 85 C with res and cap high. There the undershoot fell only from 162.8 mV to 161.3 mV (`signoff sim crossings/babreg_crossings.toml load_step --corner ff_passives_high --at vdd=1.7`), while at tt it rose from 145.9 mV to 147.6 mV (`signoff sim signoff/babreg.toml load_step --corner tt --at vdd=1.7`). The wider M10 adds as much gate capacitance to X as it adds gain, and X is charged by the few microamperes of the sense branch, so the burst starts no sooner. The change was not kept.
+
+The three attempts leave the stretch row met at every sign-off corner and missed only at the two crossings above. A larger cut would need more sense current into X, with more units of M4 and M3 at the same ratio so that the rest margins hold. That costs quiescent current and area and has not been tried, so the row stays in signoff/pending with its best figures.
+
