@@ -47,7 +47,19 @@ The stretch goal of 150 mV undershoot is met at every sign-off corner and missed
 
 ## Set-up
 
-You need ngspice with d_cosim, Icarus Verilog, Magic and netgen, KLayout's Python module (for the layout plot), Python 3, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`. The project needs `signoff`, the project's sign-off command. Only a run that ends in `SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`, because the rows in `signoff/pending` are still open.
+The project needs these tools on the PATH, with the SKY130 PDK (sky130A) under `$PDK_ROOT`:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | The project's sign-off command. Only a run that ends in `SIGNOFF PASS` is signed off. |
+| ngspice with XSPICE's d_cosim | Every transistor bench, with the trim logic running inside it |
+| Icarus Verilog | The trim logic in ngspice, the behavioural model and the logic testbench |
+| Magic and netgen | Drawing the core from its script, extraction and LVS |
+| KLayout with its Python module | DRC and the layout plot |
+| OpenROAD, Yosys and OpenROAD-flow-scripts (`$FLOW_HOME`) | The trim logic's place and route on sky130hd and its timing |
+| Python 3 and GNU make | Benches, tests and the build |
+
+Today a run of `signoff run signoff/babreg.toml` ends in `SIGNOFF OPEN`, because the rows in `signoff/pending` are still open.
 
 Run the whole circuit at the typical corner, from power-up through the trim search and a load step:
 
