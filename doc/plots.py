@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-# babreg datasheet plots at the typical corner
-# Writes doc/load_step.png, doc/loop_gain.png and doc/whole.png.
+# babreg datasheet plots
 
+import re
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import matplotlib
@@ -15,10 +16,16 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests"))
-from run_tests import KIT_INIT, typical_header  # noqa: E402
+from run_tests import CORNERS, KIT_INIT, corner_header  # noqa: E402
 
 EXTRACTED = ROOT / "build" / "extracted" / "babreg_core.spice"
 CELLS = ["babreg_core", "babreg_pass", "babreg_divider", "babreg_refdiv", "babreg_bias", "babreg_cmp"]
+DOC = ROOT / "doc"
+DPI = 90
+PARALLEL = 3
+COLOURS = {"tt": "tab:blue", "ss": "tab:green", "ff": "tab:red"}
+LOADS = ("100u", "1m", "10m")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 def cell_netlist(name):
@@ -28,65 +35,231 @@ def cell_netlist(name):
     return ROOT / "cells" / f"{name}.spice"
 
 
-def simulate(bench, params, vectors, folder):
-    """Run a bench on the macro at tt and return the columns that wrdata wrote."""
+def corner_line(supply=True):
+    """The three corners' conditions for a figure title."""
+    parts = []
+    for corner, (_, res, _, temp, vdd) in CORNERS.items():
+        passives = "" if res == "nom" else f" res and cap {res}"
+        parts.append(f"{corner} {vdd} V {temp} C{passives}" if supply else f"{corner} {temp} C{passives}")
+    return ", ".join(parts)
+
+
+def label(load):
+    return load.replace("u", " uA").replace("m", " mA")
+
+
+def simulate(name, bench, corner, params, vectors, folder, saves=(), edit=None):
+    """Run a copy of a bench at one corner; return the wrdata columns and the printed figures."""
     text = (ROOT / "benches" / bench).read_text()
     title, body = text.split("\n", 1)
-    includes = "\n".join(f".include {cell_netlist(name)}" for name in CELLS)
+    if edit:
+        body = edit(body)
+    includes = "\n".join(f".include {cell_netlist(cell)}" for cell in CELLS)
     body = body.replace(".include cells/babreg.spice", f"{includes}\n.include {ROOT / 'cells' / 'babreg.spice'}")
     body = body.replace("$ROOT", str(ROOT))
-    data = Path(folder) / f"{bench}.txt"
+    if saves:
+        body = re.sub(r"^save (.*)$", lambda match: f"save {match.group(1)} {' '.join(saves)}", body,
+                      count=1, flags=re.M)
+
+    # one folder per run, each with the kit's set-up
+    run = Path(folder) / name
+    run.mkdir()
+    data = run / "data.txt"
     body = body.replace(".endc", f"wrdata {data} {' '.join(vectors)}\n.endc", 1)
-    values = {"vdd": 1.8, "vref": 0.9, "vtarget": 1.5, **params}
+    values = {"vdd": CORNERS[corner][4], "vref": 0.9, "vtarget": 1.5, **params}
     param_lines = "\n".join(f".param {key}={value}" for key, value in values.items())
     head, tail = body.rsplit(".end", 1)
-    deck = Path(folder) / f"{bench}.cir"
-    deck.write_text(f"{title}\n{typical_header()}\n{param_lines}\n{head}.end{tail}")
-    (Path(folder) / ".spiceinit").write_text(KIT_INIT)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    deck = run / "run.cir"
+    deck.write_text(f"{title}\n{corner_header(corner)}\n{param_lines}\n{head}.end{tail}")
+    (run / ".spiceinit").write_text(KIT_INIT)
+
+    print(f"running {name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, capture_output=True, text=True)
     if result.returncode != 0 or not data.exists():
-        sys.exit(f"{bench} failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
-    return np.loadtxt(data)
+        raise RuntimeError(f"{name} failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    print(f"  done {name}", flush=True)
+    return np.loadtxt(data), figures
 
 
-def load_step(folder):
-    print("simulating the load step", flush=True)
-    columns = simulate("load_step.sp", {"vdd": 1.7}, ["v(vout)"], folder)
-    time = columns[:, 0] * 1e6
+def drive_code(body):
+    """Drive the divider code pins of the regulation bench from one swept source."""
+    fixed = "vtrim 0 vin vin vin vin 0 cmp babreg_analog"
+    if fixed not in body or ".control" not in body:
+        raise RuntimeError("regulation bench no longer has the nominal code on its pins")
+    body = body.replace(fixed, "vtrim d4 d3 d2 d1 d0 0 cmp babreg_analog")
+
+    # code bits at VIN levels through 1 kohm, as the divider bench drives them
+    drivers = ["* divider code from one source, bits at VIN levels", "Vcode code 0 0"]
+    for bit in range(5):
+        weight = 2 ** bit
+        drivers.append(f"Bd{bit} d{bit}_source 0 v = vdd*(floor((v(code) + 0.5)/{weight})"
+                       f" - 2*floor((v(code) + 0.5)/{2 * weight}))")
+        drivers.append(f"Rd{bit} d{bit}_source d{bit} 1k")
+    control = "\n".join(drivers) + "\n\n.control\nset num_threads=1\ndc Vcode 0 31 1\n.endc"
+    return re.sub(r"\.control.*?\.endc", lambda _: control, body, flags=re.S)
+
+
+def jobs():
+    """Every run that the plots need: name, bench, corner, parameters, vectors, saves, edit."""
+    runs = []
+    for corner in CORNERS:
+        runs.append((f"load_step_{corner}", "load_step.sp", corner, {"vdd": 1.7}, ["v(vout)"], (), None))
+        for load in LOADS:
+            runs.append((f"loop_{corner}_{load}", "loop.sp", corner, {"iload": load},
+                         ["loop_db", "loop_deg"], (), None))
+        runs.append((f"psrr_{corner}", "psrr.sp", corner, {"vdd": 1.8}, ["rejection"], (), None))
+        runs.append((f"noise_{corner}", "noise.sp", corner, {}, ["noise1.onoise_spectrum"], (), None))
+        runs.append((f"code_{corner}", "regulation.sp", corner, {}, ["v(vout)"], (), drive_code))
+    runs.append(("startup_tt", "startup.sp", "tt", {}, ["v(vout)", "v(vin_source)"], (), None))
+    runs.append(("whole_tt", "whole.sp", "tt", {},
+                 ["v(vout)", "v(done)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)",
+                  "v(xdut.l_strobe)", "v(xdut.l_cmp)", "v(vtrim)"],
+                 ("xdut.l_strobe", "xdut.l_cmp"), None))
+    return runs
+
+
+def save(figure, name):
+    figure.tight_layout()
+    path = DOC / name
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"wrote doc/{name} ({path.stat().st_size // 1024} kB)", flush=True)
+
+
+def plot_load_step(results):
+    figure, axes = plt.subplots(2, 2, sharex="col", figsize=(7, 4.2), gridspec_kw={"height_ratios": [3, 1]})
+    for corner in CORNERS:
+        columns, figures = results[f"load_step_{corner}"]
+        time = columns[:, 0] * 1e6
+        text = f"{corner}: -{figures['undershoot_mv']:.0f} / +{figures['overshoot_mv']:.0f} mV"
+        for column in range(2):
+            axes[0, column].plot(time, columns[:, 1], lw=1, color=COLOURS[corner], label=text)
+    time = np.linspace(0, 130, 13001)
     load = np.interp(time, [0, 40, 40.5, 80, 80.5, 130], [0.1, 0.1, 10, 10, 0.1, 0.1])
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4))
-    top.plot(time, columns[:, 1], lw=1)
+    for column, start in enumerate((39, 79)):
+        axes[1, column].plot(time, load, lw=1, color="black")
+        axes[1, column].set_xlim(start, start + 5)
+        axes[1, column].set_xlabel("time (us)")
+        axes[0, column].set_ylim(1.3, 1.7)
+        axes[0, column].grid(lw=0.3)
+    axes[0, 0].set_ylabel("VOUT (V)")
+    axes[1, 0].set_ylabel("load (mA)")
+    axes[0, 0].legend(fontsize=7, loc="lower right")
+    axes[0, 0].set_title("100 uA to 10 mA in 0.5 us", fontsize=9)
+    axes[0, 1].set_title("10 mA to 100 uA in 0.5 us", fontsize=9)
+    figure.suptitle("Load step, VIN 1.7 V, 100 pF MIM, extracted core\n"
+                    f"{corner_line(False)}", fontsize=9)
+    save(figure, "load_step.png")
+
+
+def plot_loop(results):
+    figure, axes = plt.subplots(2, 3, sharex=True, sharey="row", figsize=(8.4, 4.4))
+    for column, load in enumerate(LOADS):
+        for corner in CORNERS:
+            columns, figures = results[f"loop_{corner}_{load}"]
+            frequency = columns[:, 0]
+            text = f"{corner}, PM {figures['pm_deg']:.0f} deg"
+            axes[0, column].semilogx(frequency, columns[:, 1], lw=1, color=COLOURS[corner], label=text)
+            axes[1, column].semilogx(frequency, columns[:, 3], lw=1, color=COLOURS[corner])
+        axes[0, column].axhline(0, color="grey", lw=0.5)
+        axes[1, column].axhline(-180, color="grey", lw=0.5)
+        axes[0, column].set_title(f"{label(load)}", fontsize=9)
+        axes[0, column].legend(fontsize=7, loc="lower left")
+        axes[1, column].set_xlabel("frequency (Hz)")
+        for row in range(2):
+            axes[row, column].grid(lw=0.3)
+    axes[0, 0].set_ylabel("loop gain (dB)")
+    axes[1, 0].set_ylabel("phase (deg)")
+    axes[1, 0].set_ylim(-225, 15)
+    figure.suptitle(f"Loop gain at VOUT (Tian), 100 pF MIM, extracted core\n{corner_line()}", fontsize=9)
+    save(figure, "loop_gain.png")
+
+
+def plot_psrr(results):
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    for corner in CORNERS:
+        columns, figures = results[f"psrr_{corner}"]
+        text = f"{corner}, {figures['psrr_db']:.1f} dB at 1 kHz"
+        axis.semilogx(columns[:, 0], columns[:, 1], lw=1, color=COLOURS[corner], label=text)
+    axis.axhline(40, color="grey", lw=0.5, ls="--")
+    axis.axvline(1e3, color="grey", lw=0.5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("PSRR (dB)")
+    axis.grid(lw=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title(f"PSRR, 10 mA, VIN 1.8 V, 100 pF MIM, extracted core\n{corner_line(False)}", fontsize=8)
+    save(figure, "psrr.png")
+
+
+def plot_noise(results):
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    for corner in CORNERS:
+        columns, figures = results[f"noise_{corner}"]
+        text = f"{corner}, {figures['vn_uvrms']:.1f} uVrms, 10 Hz to 100 kHz"
+        axis.loglog(columns[:, 0], columns[:, 1] * 1e9, lw=1, color=COLOURS[corner], label=text)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (nV/rtHz)")
+    axis.grid(lw=0.3, which="both")
+    axis.legend(fontsize=8)
+    axis.set_title(f"Output noise, 1 mA, reference excluded, extracted core\n{corner_line()}", fontsize=8)
+    save(figure, "noise.png")
+
+
+def plot_code(results):
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), gridspec_kw={"height_ratios": [2, 1]})
+    codes = np.arange(32)
+    ideal = 1.5 * (1 - 0.00375 * (15 - codes))
+    top.plot(codes, ideal, lw=0.8, color="black", ls="--", label="1.5 V x (1 - 0.00375 k)")
+    for corner in CORNERS:
+        columns, _ = results[f"code_{corner}"]
+        code = np.rint(columns[:, 0]).astype(int)
+        vout = columns[:, 1]
+        top.plot(code, vout, marker=".", ms=4, lw=0.8, color=COLOURS[corner], label=corner)
+        bottom.plot(code, 1000 * (vout - ideal[code]), marker=".", ms=4, lw=0.8, color=COLOURS[corner])
     top.set_ylabel("VOUT (V)")
-    bottom.plot(time, load, lw=1, color="tab:red")
-    bottom.set_ylabel("load (mA)")
-    bottom.set_xlabel("time (us)")
-    top.set_xlim(35, 95)
-    top.set_title("Load step at tt, VIN 1.7 V, 100 pF, extracted core")
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "load_step.png", dpi=90)
+    top.legend(fontsize=8)
+    top.grid(lw=0.3)
+    bottom.set_ylabel("error (mV)")
+    bottom.set_xlabel("divider code d (fuse code k = 15 - d)")
+    bottom.grid(lw=0.3)
+    bottom.set_xlim(-0.5, 31.5)
+    top.set_title(f"VOUT against the divider code, 1 mA, VREF 0.9 V, extracted core\n{corner_line()}", fontsize=8)
+    save(figure, "code.png")
 
 
-def loop_gain(folder):
-    print("simulating the loop gain", flush=True)
-    figure, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=(6, 4))
-    for load in ("100u", "1m", "10m"):
-        columns = simulate("loop.sp", {"iload": load}, ["loop_db", "loop_deg"], folder)
-        frequency = columns[:, 0]
-        magnitude.semilogx(frequency, columns[:, 1], lw=1, label=load.replace("u", " uA").replace("m", " mA"))
-        phase.semilogx(frequency, columns[:, 3], lw=1)
-    magnitude.axhline(0, color="grey", lw=0.5)
-    magnitude.set_ylabel("loop gain (dB)")
-    magnitude.legend(fontsize=8)
-    phase.set_ylabel("phase (deg)")
-    phase.set_xlabel("frequency (Hz)")
-    magnitude.set_title("Loop gain at VOUT (Tian), tt, extracted core")
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "loop_gain.png", dpi=90)
+def plot_startup(results):
+    columns, figures = results["startup_tt"]
+    time = columns[:, 0] * 1e6
+    figure, axes = plt.subplots(1, 3, sharey=True, figsize=(8, 3))
+    ramps = [("10 us ramp", 0, 60, "fast_settle_us"), ("50 us ramp", 260, 400, "medium_settle_us"),
+             ("1 ms ramp", 520, 1720, "slow_settle_us")]
+    for axis, (title, start, stop, settle) in zip(axes, ramps):
+        picked = (time >= start) & (time <= stop)
+        axis.plot(time[picked] - start, columns[picked, 3], lw=1, color="grey", label="VIN")
+        axis.plot(time[picked] - start, columns[picked, 1], lw=1, color=COLOURS["tt"], label="VOUT")
+        if figures[settle] > 0:
+            settled = f"within 1 % {figures[settle]:.1f} us after VIN 1.7 V"
+        else:
+            settled = "within 1 % as VIN reaches 1.7 V"
+        axis.set_title(f"{title}\n{settled}", fontsize=8)
+        axis.set_xlabel("time from ramp start (us)")
+        axis.grid(lw=0.3)
+    axes[0].set_ylabel("V")
+    axes[0].legend(fontsize=7, loc="lower right")
+    figure.suptitle("Power-up, 100 uA resistive load, tt, 27 C, VIN 1.8 V, extracted core", fontsize=10)
+    save(figure, "startup.png")
 
 
-def trim_search(folder):
-    print("simulating power-up, trim search and load step", flush=True)
-    columns = simulate("whole.sp", {}, ["v(vout)", "v(done)"], folder)
+def plot_whole(results):
+    columns, _ = results["whole_tt"]
     time = columns[:, 0] * 1e6
     supply = np.interp(time, [0, 50, 275], [0, 1.8, 1.8])
     figure, axis = plt.subplots(figsize=(6, 3))
@@ -100,23 +273,76 @@ def trim_search(folder):
     axis.set_ylim(1.3, 2.0)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.legend(fontsize=8)
-    axis.set_title("Power-up, search at VREF -4 %, fuses, load step (tt, extracted)")
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "whole.png", dpi=90)
+    axis.legend(fontsize=8, loc="center right")
+    axis.set_title("Power-up, search at VREF -4 %, fuses, load step (tt, extracted core)", fontsize=9)
+    save(figure, "whole.png")
+
+
+def plot_trim(results):
+    columns, figures = results["whole_tt"]
+    time = columns[:, 0] * 1e6
+    bits = [columns[:, 2 * k + 1] > 0.9 for k in range(2, 7)]
+    code = -16 * bits[0] + 8 * bits[1] + 4 * bits[2] + 2 * bits[3] + bits[4]
+    figure, (top, middle, bottom) = plt.subplots(3, 1, sharex=True, figsize=(6, 4.6),
+                                                 gridspec_kw={"height_ratios": [2, 1, 1]})
+    top.plot(time, columns[:, 1], lw=1, color=COLOURS["tt"], label="VOUT")
+    top.plot(time, columns[:, 19], lw=1, color="black", ls="--", label="VTRIM")
+    top.set_ylim(1.42, 1.54)
+    top.set_ylabel("V")
+    top.legend(fontsize=7, loc="lower right")
+    for offset, (column, name) in enumerate(((15, "STROBE"), (17, "CMP"), (3, "TRIM_DONE"))):
+        middle.plot(time, columns[:, column] + 2.4 * offset, lw=1, color="black")
+    middle.set_yticks([0.9, 3.3, 5.7], ["STROBE", "CMP", "TRIM_DONE"], fontsize=7)
+    middle.set_ylim(-0.4, 7.6)
+    bottom.step(time, code, where="post", lw=1, color="black")
+    bottom.set_ylabel("TRIM_CODE k", fontsize=8)
+    bottom.set_ylim(-17, 2)
+    bottom.set_yticks([-16, -8, 0])
+    bottom.set_xlabel("time (us)")
+    for axis in (top, middle, bottom):
+        axis.axvline(70, color="grey", lw=0.5)
+        axis.grid(lw=0.3)
+    top.set_xlim(60, 160)
+    top.set_title(f"Trim search, VREF 4 % low, 1 mA, 200 kHz, tt, 27 C, VIN 1.8 V, extracted core\n"
+                  f"RST_N released at 70 us, TRIM_DONE {figures['done_us']:.1f} us later, "
+                  f"k = {figures['trim_code']:.0f}", fontsize=8)
+    save(figure, "trim_search.png")
 
 
 def main():
     print("extracting the drawn core", flush=True)
-    subprocess.run(["make", "layout"], cwd=ROOT, check=True)
+    subprocess.run(["make", "rtl", "layout"], cwd=ROOT, check=True)
     subprocess.run(["signoff", "extract", "signoff/babreg.toml", "babreg_core"], cwd=ROOT, check=True)
     if not EXTRACTED.exists():
         sys.exit(f"no extracted core at {EXTRACTED}")
-    with tempfile.TemporaryDirectory() as folder:
-        load_step(folder)
-        loop_gain(folder)
-        trim_search(folder)
-    print("wrote doc/load_step.png, doc/loop_gain.png and doc/whole.png")
+
+    # run every deck, three at a time
+    runs = jobs()
+    print(f"simulating {len(runs)} decks, {PARALLEL} at a time", flush=True)
+    with tempfile.TemporaryDirectory() as folder, ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        futures = {run[0]: pool.submit(simulate, *run[:5], folder, *run[5:]) for run in runs}
+        try:
+            results = {name: future.result() for name, future in futures.items()}
+        except RuntimeError as error:
+            for future in futures.values():
+                future.cancel()
+            sys.exit(str(error))
+
+    # plot
+    plot_load_step(results)
+    plot_loop(results)
+    plot_psrr(results)
+    plot_noise(results)
+    plot_code(results)
+    plot_startup(results)
+    plot_whole(results)
+    plot_trim(results)
+
+    # figures quoted in the datasheet's captions
+    print("figures of these runs:")
+    for name, (_, figures) in results.items():
+        shown = ", ".join(f"{key} = {value:.4g}" for key, value in figures.items())
+        print(f"  {name}: {shown}")
 
 
 if __name__ == "__main__":

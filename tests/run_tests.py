@@ -22,7 +22,16 @@ BOLTZMANN = 1.380649e-23
 RAIL_FARAD = 4 * 2e-15 * (111.65 + 0.15) ** 2
 
 
-def typical_header():
+# process, resistor and capacitor corner, temperature and supply of each sign-off corner
+CORNERS = {
+    "tt": ("tt", "nom", "nom", 27, 1.8),
+    "ss": ("ss", "high", "high", -20, 1.7),
+    "ff": ("ff", "low", "low", 85, 1.98),
+}
+
+
+def corner_header(corner):
+    process, res, cap, temp, _ = CORNERS[corner]
     continuous = MODELS / "continuous"
     lines = [
         ".param MC_MM_SWITCH=0",
@@ -31,19 +40,26 @@ def typical_header():
         ".param process_mc_factor=1",
         ".param mismatch_factor=1",
     ]
-    for name in ("parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom",
+    for name in (f"parameters_fet_{process}", f"parameters_res_{res}", f"parameters_cap_{cap}",
                  "models_global", "models_fet", "models_bjt", "models_diodes",
                  "models_resistors", "models_capacitors"):
         lines.append(f".include {continuous / name}.spice")
+
+    # the rescap files spell the nominal corner "typical"
+    rescap = f"res_{res}__cap_{cap}".replace("nom", "typical")
     lines += [
-        f".include {MODELS / 'corners' / 'tt.spice'}",
-        f".include {MODELS / 'corners' / 'tt' / 'specialized_cells.spice'}",
-        f".include {MODELS / 'rescap' / 'res_typical__cap_typical.spice'}",
-        f".include {MODELS / 'rescap' / 'res_typical__cap_typical__lin.spice'}",
+        f".include {MODELS / 'corners' / f'{process}.spice'}",
+        f".include {MODELS / 'corners' / process / 'specialized_cells.spice'}",
+        f".include {MODELS / 'rescap' / f'{rescap}.spice'}",
+        f".include {MODELS / 'rescap' / f'{rescap}__lin.spice'}",
         f".include {CELLS}",
-        ".temp 27",
+        f".temp {temp}",
     ]
     return "\n".join(lines)
+
+
+def typical_header():
+    return corner_header("tt")
 
 
 def run_bench(bench, fixture, params):
