@@ -32,6 +32,11 @@ def main():
         view.load_layer_props(LYP)
     view.max_hier()
 
+    # outline of the top cell, which the datasheet quotes
+    outline = view.cellview(0).layout().top_cell().dbbox()
+    print(f"core outline {outline.width():.2f} um x {outline.height():.2f} um, "
+          f"{outline.width() * outline.height() / 1e6:.4f} mm2")
+
     # keep only the drawing layers of interest
     it = view.begin_layers()
     while not it.at_end():

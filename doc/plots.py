@@ -205,6 +205,9 @@ def plot_noise(results):
         columns, figures = results[f"noise_{corner}"]
         text = f"{corner}, {figures['vn_uvrms']:.1f} uVrms, 10 Hz to 100 kHz"
         axis.loglog(columns[:, 0], columns[:, 1] * 1e9, lw=1, color=COLOURS[corner], label=text)
+        density = [np.interp(frequency, columns[:, 0], columns[:, 1]) * 1e9 for frequency in (10, 1e3, 1e5)]
+        print(f"noise {corner}: {density[0]:.0f}, {density[1]:.0f} and {density[2]:.0f} nV/rtHz "
+              f"at 10 Hz, 1 kHz and 100 kHz", flush=True)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise (nV/rtHz)")
     axis.grid(lw=0.3, which="both")
@@ -223,7 +226,12 @@ def plot_code(results):
         code = np.rint(columns[:, 0]).astype(int)
         vout = columns[:, 1]
         top.plot(code, vout, marker=".", ms=4, lw=0.8, color=COLOURS[corner], label=corner)
-        bottom.plot(code, 1000 * (vout - ideal[code]), marker=".", ms=4, lw=0.8, color=COLOURS[corner])
+        error = 1000 * (vout - ideal[code])
+        bottom.plot(code, error, marker=".", ms=4, lw=0.8, color=COLOURS[corner])
+        steps = 1000 * np.diff(vout)
+        print(f"code sweep {corner}: VOUT {vout[0]:.4f} V at d = 0, {vout[15]:.4f} V at d = 15, "
+              f"{vout[31]:.4f} V at d = 31, {error.min():.2f} mV to {error.max():.2f} mV from the formula, "
+              f"steps {steps.min():.2f} mV to {steps.max():.2f} mV", flush=True)
     top.set_ylabel("VOUT (V)")
     top.legend(fontsize=8)
     top.grid(lw=0.3)
