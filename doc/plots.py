@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # babreg datasheet plots
 
+import io
 import re
 import subprocess
 import sys
@@ -13,6 +14,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+from PIL import Image
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests"))
@@ -128,9 +130,14 @@ def jobs():
 
 def save(figure, name):
     figure.tight_layout()
-    path = DOC / name
-    figure.savefig(path, dpi=DPI)
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=DPI, format="png")
     plt.close(figure)
+
+    # store with a 64-colour palette, which keeps each plot near 20 kB
+    path = DOC / name
+    image = Image.open(buffer).convert("RGB").quantize(colors=64, method=Image.Quantize.MEDIANCUT)
+    image.save(path, optimize=True)
     print(f"wrote doc/{name} ({path.stat().st_size // 1024} kB)", flush=True)
 
 
@@ -291,6 +298,13 @@ def plot_trim(results):
     time = columns[:, 0] * 1e6
     bits = [columns[:, 2 * k + 1] > 0.9 for k in range(2, 7)]
     code = -16 * bits[0] + 8 * bits[1] + 4 * bits[2] + 2 * bits[3] + bits[4]
+
+    # codes in mid-cycle, away from the glitches that the bits make as they switch
+    samples = code[np.searchsorted(time, np.arange(75, 155, 5))]
+    tried = [int(value) for index, value in enumerate(samples) if index == 0 or value != samples[index - 1]]
+    before = np.mean(columns[(time > 65) & (time < 70), 1])
+    print(f"trim search: VOUT {before:.4f} V before the search, TRIM_CODE "
+          f"{', '.join(str(value) for value in tried)}", flush=True)
     figure, (top, middle, bottom) = plt.subplots(3, 1, sharex=True, figsize=(6, 4.6),
                                                  gridspec_kw={"height_ratios": [2, 1, 1]})
     top.plot(time, columns[:, 1], lw=1, color=COLOURS["tt"], label="VOUT")

@@ -1,6 +1,6 @@
 # babreg datasheet
 
-babreg is a 1.5 V low-dropout regulator hard macro on SKY130 for digital and clock rails. It needs no off-chip capacitor: the 100 pF of MIM on the rail is its only output capacitance. A slew-rate enhancer senses VOUT through a high-pass and sinks or sources a burst of current at the pass gate on a load step. The output is trimmed in production to within 1 % of 1.5 V against a tester target, and the code is fused.
+babreg is a capless 1.5 V low-dropout regulator hard macro on SKY130 for digital and clock rails, and its only output capacitance is the 100 pF of MIM that the rail already carries. A slew-rate enhancer senses VOUT through a high-pass and drives the pass gate on a load step, and a StrongARM comparator with a successive-approximation search finds the divider code that you fuse in production.
 
 ## Pins
 
@@ -9,10 +9,10 @@ babreg is a 1.5 V low-dropout regulator hard macro on SKY130 for digital and clo
 | VIN | supply | 1.7 V to 1.98 V | Input supply, also for the comparator and the trim logic |
 | VSS | ground | 0 V | |
 | VOUT | output | 1.5 V | Regulated output, 100 uA to 10 mA, 100 pF of MIM on the rail |
-| VREF | input | 0.9 V within 4 % | Bench reference, loaded by the reference divider only (at most 10 uA) |
+| VREF | input | 0.9 V within 4 % | Reference, loaded by the reference divider only |
 | VTRIM | input | 1.50281 V | Tester target, forced during trim only |
 | TRIM_CLK | input | VIN levels, 200 kHz | Trim clock |
-| TRIM_EN | input | VIN levels | High: the search runs and drives the divider code. Low: FUSE_CODE drives it, with or without a clock. |
+| TRIM_EN | input | VIN levels | High: the search drives the divider code. Low: FUSE_CODE drives it, with or without a clock. |
 | RST_N | input | VIN levels | Resets the search to the nominal code. Asserts at once, releases on TRIM_CLK. |
 | FUSE_CODE[4:0] | input | VIN levels | Fused code k, two's complement |
 | TRIM_CODE[4:0] | output | VIN levels | Result of the search, same encoding, for fusing |
@@ -25,12 +25,14 @@ babreg is a 1.5 V low-dropout regulator hard macro on SKY130 for digital and clo
 | Supply VIN | 1.7 V to 1.98 V |
 | Load current | 100 uA to 10 mA |
 | Temperature | -20 C to 85 C |
-| Rail capacitance | 100 pF of MIM |
+| Rail capacitance | 100 pF of MIM on VOUT |
 | VREF | 0.9 V within 4 % |
+| Load during trim | 1 mA |
+| TRIM_CLK during trim | 200 kHz |
 
 ## Electrical characteristics
 
-The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low). The load step runs at VIN 1.7 V at every corner, and the overshoot also at 1.98 V.
+Every figure in this datasheet comes from ngspice, with the drawn core (error amplifier, compensation and slew-rate enhancer) simulated as its capacitance extraction and the other blocks as schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low), each with VREF at 0.9 V. The load step runs at VIN 1.7 V at every corner and the overshoot also at 1.98 V. The PSRR runs at 1.8 V at every corner.
 
 <!-- results:start -->
 Worst value at each corner, extracted core (capacitance only) with the other blocks as schematics. Run: signoff run signoff/babreg.toml, inputs 4b8d279dbf01. Written by doc/results.py.
@@ -54,34 +56,124 @@ Worst value at each corner, extracted core (capacitance only) with the other blo
 | Loop gain margin, 100 uA to 10 mA | at least 10 | 52.83 | 55.27 | 51.68 | dB |
 <!-- results:end -->
 
-A row marked not run is held by the specification at fewer corners: noise at tt and ss, the comparator offset, quiescent current and the whole-circuit run at tt. The figures of every run at every corner are in [results.md](results.md).
+A row marked not run is held by the specification at fewer corners: noise at tt and ss, and the comparator offset, quiescent current and whole-circuit run at tt. The figures of every run at every corner are in [results.md](results.md).
 
-The plots are written by doc/plots.py, which runs the load_step, loop and whole benches on the committed cells at tt.
+Two limits of this table need your attention. The output noise at ff is 88.9 uVrms (doc/plots.py, ff, extracted core), above the 80 uVrms that the specification holds at tt and ss only. The trim accuracy in the table is for nominal devices at each corner. Its spread over mismatch is to come from the behavioural model, which is not built yet, so it is not shown.
 
-![Load step](load_step.png)
+## Typical performance curves
 
-![Loop gain](loop_gain.png)
+Each plot is written by doc/plots.py, which runs copies of the project's testbenches on the extracted core at the conditions in its title. The figures in the captions are those that the same runs print, and they agree with the sign-off run above.
 
-## Output code
+### Load step
 
-The fused code k sets the output as VOUT = 1.5 V x (1 - 0.00375 k). An unfused part (k = 0) sits at the nominal tap, k = -16 gives +6.0 % and k = +15 gives -5.625 %. The span leans to the high side because a reference 4 % low needs +4.17 %, while one 4 % high needs only -3.85 %. Inside the macro the divider code is d = 15 - k, so VOUT rises with d.
+![Load step at the three corners](load_step.png)
+
+The load steps from 100 uA to 10 mA and back in 0.5 us with VIN at 1.7 V. VOUT falls by 146 mV at tt, 141 mV at ss and 148 mV at ff, and rises by 121 mV, 108 mV and 149 mV on the way back (doc/plots.py, tt, ss and ff, extracted core). At ss a ripple rides on VOUT while the load ramps and stops when the ramp ends. Over the last 10 us before each following step the peak-to-peak VOUT reads 0 mV at every corner (same runs).
+
+### Loop gain
+
+![Loop gain and phase at 100 uA, 1 mA and 10 mA](loop_gain.png)
+
+The loop is opened at VOUT by Tian's method, so the enhancer's paths are inside the measured loop. The phase margin is 61, 70 and 59 degrees at 100 uA, 1 mA and 10 mA at tt, 80, 66 and 86 degrees at ss, and 94, 77 and 57 degrees at ff (doc/plots.py, extracted core). The worst case is ff at 10 mA, where the loop crosses 0 dB at 44 MHz. At ff the DC loop gain falls to 38 dB at 100 uA and 55 dB at 1 mA, against 87 dB to 90 dB at the other corners (same runs).
+
+### Supply rejection
+
+![PSRR against frequency](psrr.png)
+
+At 10 mA and VIN 1.8 V the rejection is 64.9 dB at tt, 63.0 dB at ss and 49.9 dB at ff at 1 kHz, and 24.9 dB, 23.0 dB and 12.6 dB at 100 kHz (doc/plots.py, extracted core). Above about 1 MHz the rejection is near 0 dB, and supply ripple there reaches VOUT unattenuated.
+
+### Output noise
+
+![Output noise density at 1 mA](noise.png)
+
+At 1 mA the output noise from 10 Hz to 100 kHz is 42.8 uVrms at tt, 41.5 uVrms at ss and 88.9 uVrms at ff, with a density of 248 nV/rtHz, 232 nV/rtHz and 578 nV/rtHz at 1 kHz (doc/plots.py, extracted core). The figures exclude the reference, whose own noise reaches VOUT with a gain of 1.67 inside the loop bandwidth.
+
+### Output code
+
+![VOUT against the divider code](code.png)
+
+At 1 mA and VREF 0.9 V each code step moves VOUT by 5.58 mV to 5.64 mV at every corner. VOUT lies 1.2 mV to 1.4 mV below the fuse formula at tt and ss, and 4.6 mV to 5.7 mV below it at ff (doc/plots.py, extracted core). The divider code is driven directly in this run, with no trim logic.
+
+### Power-up
+
+![VOUT on the 10 us, 50 us and 1 ms VIN ramps](startup.png)
+
+VIN ramps to 1.8 V in 10 us, 50 us and 1 ms with a 15 kohm load (100 uA) and the fuses unblown. On the 10 us ramp VOUT is within 1 % of its final value 9.5 us after VIN reaches 1.7 V. On the slower ramps it is already within 1 % at that point, and the largest overshoot is 12.6 mV, on the 1 ms ramp (doc/plots.py, tt, extracted core). At ss the settling takes up to 48.7 us, and at ff the overshoot reaches 112.6 mV (signoff run signoff/babreg.toml).
+
+### Trim search
+
+![Trim search with VREF 4 % low](trim_search.png)
+
+With VREF 4 % low the untrimmed VOUT is 1.439 V. The search tries k = -1, -9, -13, -11 and -12 and ends on k = -11, the lowest code whose VOUT stays at or below VTRIM. TRIM_DONE rises 62.5 us after RST_N is released (doc/plots.py, tt, extracted core).
+
+![Power-up, trim search, fuse handover and load step](whole.png)
+
+The same run from power-up. VIN ramps in 50 us, the search runs, TRIM_EN drops at 160 us to hand the divider to the fuses, and the load then steps between 100 uA and 10 mA. After the handover VOUT is 0.129 % from 1.5 V at 1 mA, and the step from 100 uA to 10 mA undershoots by 143.8 mV (doc/plots.py, tt, extracted core).
+
+## Fuse encoding
+
+FUSE_CODE[4:0] and TRIM_CODE[4:0] carry k, a two's complement offset from the nominal divider tap, and
+
+VOUT = 1.5 V x (VREF / 0.9 V) x (1 - 0.00375 k)
+
+so at VREF 0.9 V each step of k lowers VOUT by 0.375 % of 1.5 V. Inside the macro the divider code is d = {k[4], ~k[3:0]}, which equals 15 - k, and VOUT rises with d. An unblown fuse set (k = 0) gives the nominal tap.
+
+| k | FUSE_CODE[4:0] | d | VOUT at VREF 0.9 V |
+|---|---|---|---|
+| -16 | 10000 | 31 | 1.5900 V (+6.0 %) |
+| -1 | 11111 | 16 | 1.5056 V |
+| 0 | 00000 | 15 | 1.5000 V |
+| +1 | 00001 | 14 | 1.4944 V |
+| +15 | 01111 | 0 | 1.4156 V (-5.625 %) |
+
+The range leans to the high side because a reference 4 % low needs +4.17 %, while one 4 % high needs only -3.85 %.
 
 ## Trim procedure
 
-1. Power the part with VIN in range, RST_N low and TRIM_EN high, and load VOUT with 1 mA.
-2. Force VTRIM to 1.50281 V, which is 1.5 V plus half a code step. The search stops on the highest code whose VOUT is at or below VTRIM, so the half step centres the result on 1.5 V.
-3. Run TRIM_CLK at 200 kHz and release RST_N. The search starts two clock cycles later from the nominal code and decides one bit every two cycles, MSB first. Each bit is set on one rising edge, the comparator is strobed on the next, and its decision is taken on the edge after that.
-4. Wait for TRIM_DONE, 11 cycles (55 us) after the search starts, and read TRIM_CODE[4:0].
-5. Blow the fuses with TRIM_CODE, stop the clock and drop TRIM_EN. FUSE_CODE now sets the divider, so check VOUT against 1.5 V to verify the fuses.
+1. Power the macro with VIN in range, TRIM_EN high and RST_N low, and load VOUT with 1 mA.
+2. Force VTRIM to 1.50281 V, which is 1.5 V plus half a code step. The search ends on the highest d whose VOUT is at or below VTRIM, so the half step centres the result on 1.5 V.
+3. Run TRIM_CLK at 200 kHz for at least two cycles, then release RST_N.
+4. Wait for TRIM_DONE, then read TRIM_CODE[4:0].
+5. Blow the fuses with TRIM_CODE, stop the clock and drop TRIM_EN. FUSE_CODE now drives the divider, so check VOUT against 1.5 V to verify the fuses.
 
-![Power-up, trim search and load step](whole.png)
+The search counts rising edges of TRIM_CLK from the release of RST_N.
 
-While TRIM_EN is low the comparator is never strobed and draws only leakage.
+| Edge | Action |
+|---|---|
+| 1 and 2 | The reset synchroniser releases the search. The divider holds the nominal code (k = 0). |
+| 3 | Bit 4 of d is set and the lower bits cleared (d = 16, k = -1). |
+| 4 | STROBE rises and the comparator evaluates. |
+| 5 | STROBE falls. Bit 4 is cleared if CMP is high (VOUT above VTRIM), and bit 3 is set. |
+| 6 to 11 | Bits 3, 2 and 1 in the same way, one bit every two edges. |
+| 12 | STROBE rises for bit 0. |
+| 13 | Bit 0 is decided and TRIM_DONE rises. |
 
-## Notes
+TRIM_DONE therefore rises on the 13th rising edge after the release, 60 us to 65 us later at 200 kHz, depending on where in the clock cycle RST_N is released. Each code stays on the divider for a full cycle (5 us) before STROBE rises, and STROBE stays high for one cycle.
 
-- The bias starts from any VIN ramp from 10 us to 1 ms and from its zero-current state with VIN steady, within 1.1 us at every corner, because its start-up branch senses that state continuously. The branch draws only leakage once the loop runs.
-- The bias current follows the constant-gm law, so it is lower at ss and higher at ff. Every sign-off bench simulates the bias block itself, with that spread at its corner.
-- The core (error amplifier, compensation and enhancer) is drawn, and every figure here is simulated on its capacitance extraction. The pass device, divider, reference divider, bias and comparator are schematics with estimated wire loads.
+TRIM_EN has its own two-stage synchroniser, and until it has seen two clock edges FUSE_CODE still drives the divider. Raise TRIM_EN no later than you release RST_N, because the search waits for that synchroniser. TRIM_CODE and TRIM_DONE hold their values until RST_N is asserted again, also after TRIM_EN is dropped. Dropping TRIM_EN hands the divider to FUSE_CODE at once, with or without a clock, because the pin itself gates the selection. While TRIM_EN is low STROBE stays low, so the comparator draws only leakage.
+
+## Integration notes
+
+### Rail capacitance
+
+Every figure assumes 100 pF of MIM directly on VOUT, simulated as four sky130_fd_pr__cap_mim_m3_1 devices of 111.65 um by 111.65 um. No other rail capacitance, no series resistance between VOUT and the MIM, and no load edge faster than 0.5 us has been simulated.
+
+### Reference
+
+VREF feeds a 120 kohm res_high_po string, which draws 7.5 uA at 0.9 V, and the gates of the two amplifiers. The testbenches drive it through 100 ohm. At any code VOUT is proportional to VREF. The trim removes the static error of VREF at test, but any later drift or noise of VREF reaches VOUT with a gain of 1.67.
+
+### Supply and pins
+
+VIN supplies the regulator, the comparator and the trim logic, and the testbenches drive it through 0.2 ohm. At 100 uA of load the macro draws 43.4 uA to 54.7 uA over 10 mismatch samples at tt (signoff run signoff/babreg.toml). The macro has no power-down pin.
+
+The digital pins work at VIN levels. In the testbenches TRIM_CLK, TRIM_EN and RST_N are driven through 50 ohm with 5 ns clock edges, and VTRIM through 1 kohm with 2 pF of pad capacitance. In normal operation tie TRIM_EN and TRIM_CLK low and RST_N high, as the load-step testbench does, and drive FUSE_CODE from the fuses. A floating VTRIM or digital input has not been simulated.
+
+### Placement of the drawn core
 
 ![Drawn core](layout.png)
+
+The drawn core measures 142.25 um by 223.08 um (0.0317 mm2), as `make plot` prints from the layout. Its ten ports (VOUT, VIN, VSS, GATE, VR1, VFB, VR2, VFB1, IB_EA and IB_SRE) are labelled on metal3 along its bottom edge. It uses metal1 to metal4 and the MIM layer, with the compensation capacitor and the enhancer's high-pass capacitor in the column on its left, and leaves metal5 free. The extraction holds only the core's own wiring, so routing over the core must be extracted with it.
+
+GATE runs from the core to the pass device. It is the loop's only high-impedance node ahead of the output, and the testbenches load it with an estimated 20 ohm and 50 fF of wire only. Place the pass device against the core's bottom edge to keep GATE short. The pass device's source and drain straps are estimated at 0.15 ohm each.
+
+Only the core is drawn so far. The pass device, divider, reference divider, bias and comparator are schematics with estimated wire loads, and the trim logic is RTL that has not been through the place-and-route flow, so the outline of the whole macro is not fixed yet.
