@@ -32,7 +32,7 @@ babreg is a capless 1.5 V low-dropout regulator hard macro on SKY130 for digital
 
 ## Electrical characteristics
 
-Every figure in this datasheet comes from ngspice, with the drawn core (error amplifier, compensation and slew-rate enhancer) simulated as its capacitance extraction and the other blocks as schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low), each with VREF at 0.9 V. The load step runs at VIN 1.7 V at every corner and the overshoot also at 1.98 V. The PSRR runs at 1.8 V at every corner.
+Every electrical figure in this datasheet comes from ngspice, with the drawn core (error amplifier, compensation and slew-rate enhancer) simulated as its capacitance extraction and the other blocks as schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low), each with VREF at 0.9 V. The load step runs at VIN 1.7 V at every corner and the overshoot also at 1.98 V. The PSRR runs at 1.8 V at every corner.
 
 <!-- results:start -->
 Worst value at each corner, extracted core (capacitance only) with the other blocks as schematics. Run: signoff run signoff/babreg.toml, inputs 4b8d279dbf01. Written by doc/results.py.
@@ -58,7 +58,7 @@ Worst value at each corner, extracted core (capacitance only) with the other blo
 
 A row marked not run is held by the specification at fewer corners: noise at tt and ss, and the comparator offset, quiescent current and whole-circuit run at tt. The figures of every run at every corner are in [results.md](results.md).
 
-Two limits of this table need your attention. The output noise at ff is 88.9 uVrms (doc/plots.py, ff, extracted core), above the 80 uVrms that the specification holds at tt and ss only. The trim accuracy in the table is for nominal devices at each corner. Its spread over mismatch is to come from the behavioural model, which is not built yet, so it is not shown.
+Two limits of this table need your attention. The output noise at ff is 88.9 uVrms (doc/plots.py, ff, extracted core), above the 80 uVrms that the specification holds at tt and ss only. The trim accuracy in the table is for nominal devices at each corner. Its spread over mismatch will come from the behavioural model, which is not built yet.
 
 ## Typical performance curves
 
@@ -150,7 +150,7 @@ The search counts rising edges of TRIM_CLK from the release of RST_N.
 
 TRIM_DONE therefore rises on the 13th rising edge after the release, 60 us to 65 us later at 200 kHz, depending on where in the clock cycle RST_N is released. Each code stays on the divider for a full cycle (5 us) before STROBE rises, and STROBE stays high for one cycle.
 
-TRIM_EN has its own two-stage synchroniser, and until it has seen two clock edges FUSE_CODE still drives the divider. Raise TRIM_EN no later than you release RST_N, because the search waits for that synchroniser. TRIM_CODE and TRIM_DONE hold their values until RST_N is asserted again, also after TRIM_EN is dropped. Dropping TRIM_EN hands the divider to FUSE_CODE at once, with or without a clock, because the pin itself gates the selection. While TRIM_EN is low STROBE stays low, so the comparator draws only leakage.
+TRIM_EN has its own two-stage synchroniser, and until it has seen two clock edges FUSE_CODE still drives the divider. Raise TRIM_EN no later than you release RST_N, because the search waits for that synchroniser. TRIM_CODE and TRIM_DONE hold their values until RST_N is asserted again, even after TRIM_EN is dropped. Dropping TRIM_EN hands the divider to FUSE_CODE at once, with or without a clock, because the pin itself gates the selection. While TRIM_EN is low, STROBE stays low and the comparator draws only leakage.
 
 ## Integration notes
 
@@ -172,8 +172,8 @@ The digital pins work at VIN levels. In the testbenches TRIM_CLK, TRIM_EN and RS
 
 ![Drawn core](layout.png)
 
-The drawn core measures 142.25 um by 223.08 um (0.0317 mm2), as `make plot` prints from the layout. Its ten ports (VOUT, VIN, VSS, GATE, VR1, VFB, VR2, VFB1, IB_EA and IB_SRE) are labelled on metal3 along its bottom edge. It uses metal1 to metal4 and the MIM layer, with the compensation capacitor and the enhancer's high-pass capacitor in the column on its left, and leaves metal5 free. The extraction holds only the core's own wiring, so routing over the core must be extracted with it.
+The drawn core measures 142.25 um by 223.08 um (0.0317 mm2), as `make plot` prints from the layout. Its ten ports (VOUT, VIN, VSS, GATE, VR1, VFB, VR2, VFB1, IB_EA and IB_SRE) are labelled on metal3 along its bottom edge. It uses metal1 to metal4 and the MIM layer, with the compensation capacitor and the enhancer's high-pass capacitor in the column on its left, and leaves metal5 free. The extraction holds only the core's own wiring, and any routing over the core must be extracted with it.
 
 GATE runs from the core to the pass device. It is the loop's only high-impedance node ahead of the output, and the testbenches load it with an estimated 20 ohm and 50 fF of wire only. Place the pass device against the core's bottom edge to keep GATE short. The pass device's source and drain straps are estimated at 0.15 ohm each.
 
-Only the core is drawn so far. The pass device, divider, reference divider, bias and comparator are schematics with estimated wire loads, and the trim logic is RTL that has not been through the place-and-route flow, so the outline of the whole macro is not fixed yet.
+Only the core is drawn so far. The pass device, divider, reference divider, bias and comparator are schematics with estimated wire loads, and the trim logic is RTL that has not been through the place-and-route flow. The outline of the whole macro is therefore not fixed yet.
