@@ -60,8 +60,10 @@ def simulate(name, bench, corner, params, vectors, folder, saves=(), edit=None):
     body = body.replace(".include cells/babreg.spice", f"{includes}\n.include {ROOT / 'cells' / 'babreg.spice'}")
     body = body.replace("$ROOT", str(ROOT))
     if saves:
-        body = re.sub(r"^save (.*)$", lambda match: f"save {match.group(1)} {' '.join(saves)}", body,
-                      count=1, flags=re.M)
+        body, found = re.subn(r"^save (.*)$", lambda match: f"save {match.group(1)} {' '.join(saves)}", body,
+                              count=1, flags=re.M)
+        if not found:
+            raise RuntimeError(f"{bench} has no save line for {' '.join(saves)}")
 
     # one folder per run, each with the kit's set-up
     run = Path(folder) / name
