@@ -38,9 +38,10 @@ module babreg_trim (
     else          enable_sync <= {enable_sync[0], 1'b1};
   end
 
-  // Gate with the raw pin too, so that a low TRIM_EN selects the fuses even
-  // when the clock is stopped and the synchroniser powered up set.
-  assign search_on = trim_en & enable_sync[1];
+  // Gate with the raw pins too, so that a low TRIM_EN or RST_N selects the
+  // fuses even when the clock is stopped and the registers have never been
+  // cleared or powered up set.
+  assign search_on = rst_n & trim_en & enable_sync[1];
 
   // search: set a bit, strobe, then take the decision and set the next bit
   always_ff @(posedge trim_clk or negedge search_rst_n) begin
@@ -65,9 +66,12 @@ module babreg_trim (
   end
 
   // fuse encoding: k = 15 - d, so each maps to the other as {msb, ~rest}
-  assign div_code  = search_on ? code : {fuse_code[4], ~fuse_code[3:0]};
-  assign trim_code = {code[4], ~code[3:0]};
-  assign trim_done = done_q;
-  assign strobe    = strobe_q & search_on;
+  assign div_code = search_on ? code : {fuse_code[4], ~fuse_code[3:0]};
+  assign strobe   = strobe_q & search_on;
+
+  // A clear held from power-up with no clock edge leaves the registers unknown
+  // in simulation, so the reset values are also forced from the raw RST_N.
+  assign trim_code = rst_n ? {code[4], ~code[3:0]} : 5'b00000;
+  assign trim_done = rst_n & done_q;
 
 endmodule

@@ -46,6 +46,10 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 
 **A latch glitch read as a decision.** Taking the first rising crossing of OUT caught a brief pulse while the latch resolved, and one mismatch sample read -11.95 mV instead of +0.55 mV. The isolating inverters switch near 0.4 V so the dip of the losing node never reaches OUT, and the offset bench reads the latched decision late in each strobe.
 
+## Trim logic
+
+**Unknown outputs with RST_N held from power-up.** The reset test holds RST_N low from time 0. With TRIM_CLK idle no clock edge or falling RST_N ever reached the registers' clears in Icarus, so TRIM_CODE and TRIM_DONE stayed unknown, and with TRIM_EN high the divider code and STROBE as well, because the enable synchroniser had never been cleared either (18 unknown output bits, `bash benches/logic.sh`). The search enable, TRIM_CODE and TRIM_DONE are now also gated by the raw RST_N pin, so a part in reset drives its reset values and takes FUSE_CODE onto the divider whatever its registers hold. The transistor benches release RST_N with the fuses at the nominal code, so they see the same divider code as before.
+
 ## Layout
 
 **Snake resistors extracted at the wrong length.** The kit's snake option for res_high_po extracted 62.5 um as 59 um to 60 um and 125 um as 98 um to 114 um, so LVS could not match the sizes. Every resistor of the core is drawn as straight segments in series.
