@@ -50,3 +50,13 @@ layout:
 # plot of the drawn core for the documents
 plot: layout
 	$(PYTHON_EXE) doc/layout_plot.py
+
+.PHONY: logic flow
+
+# trim logic testbench around the model, with the reset test
+logic:
+	bash benches/logic.sh
+
+# trim logic through the stock OpenROAD flow into build/flow
+flow:
+	bash flow/run.sh

@@ -1,0 +1,36 @@
+# babreg trim logic constraints
+current_design babreg_trim
+
+# trim clock from the tester, 200 kHz
+create_clock -name trim_clk -period 5000 [get_ports trim_clk]
+set_clock_uncertainty -setup 0.2 [get_clocks trim_clk]
+set_clock_uncertainty -hold 0.05 [get_clocks trim_clk]
+
+# drive and load at the ports
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
+set_load 0.01 [all_outputs]
+
+# tester pins
+# The tester moves RST_N, TRIM_EN and FUSE_CODE in step with its own TRIM_CLK,
+# anywhere in the first fifth of the cycle. RST_N and TRIM_EN are synchronised
+# inside as well, so they are timed here as the stricter synchronous case.
+set tester_inputs [get_ports {rst_n trim_en fuse_code[*]}]
+set_input_delay -max 1000 -clock trim_clk $tester_inputs
+set_input_delay -min 0 -clock trim_clk $tester_inputs
+
+# comparator decision
+# CMP can only change once STROBE has risen on a clock edge and the StrongARM
+# has resolved, so it is given the same fifth of the cycle from that edge.
+set_input_delay -max 1000 -clock trim_clk [get_ports cmp]
+set_input_delay -min 0 -clock trim_clk [get_ports cmp]
+
+# divider code and strobe
+# Half of the cycle is left to the divider, the loop and the comparator, which
+# must settle VOUT and decide before the next edge.
+set_output_delay -max 2500 -clock trim_clk [get_ports {div_code[*] strobe}]
+set_output_delay -min 0 -clock trim_clk [get_ports {div_code[*] strobe}]
+
+# search result
+# The tester reads TRIM_CODE and TRIM_DONE on its own strobe, given the same half cycle.
+set_output_delay -max 2500 -clock trim_clk [get_ports {trim_code[*] trim_done}]
+set_output_delay -min 0 -clock trim_clk [get_ports {trim_code[*] trim_done}]
