@@ -1,0 +1,359 @@
+// babreg behavioural model
+`timescale 1ns / 1ps
+
+module babreg_model #(
+    parameter string PARAMS     = "",   // parameter file written by a bench; "" keeps the typical values in this file
+    parameter real   CMP_OFFSET = 0.0,  // comparator input offset, V: cmp = 1 when vout > vtrim + CMP_OFFSET
+    parameter bit    ENHANCER   = 1'b1  // 0 removes the enhancer's output currents
+) (
+    input  real        vin,
+    input  real        vref,
+    input  real        vtrim,
+    input  real        iload,      // A
+    input  logic [4:0] div_code,   // divider code from the trim logic (not the fuse encoding)
+    input  logic       strobe,     // comparator strobe, decision taken on the rising edge
+    output real        vout,
+    output logic       cmp         // held between strobes, as the cell's set-reset latch holds it
+);
+
+  localparam real PI = 3.14159265358979;
+  localparam real STEP_NS = 0.25;
+  localparam real DT = STEP_NS * 1e-9;
+  localparam int  MAX_VSG = 128;
+  localparam int  MAX_VSD = 64;
+  localparam int  MAX_CGATE = 32;
+  localparam int  MAX_BOOST = 32;
+
+  // Typical values, tt, 27 C, VIN 1.7 V, extracted core with the other blocks as
+  // schematics, from the block decks of benches/model_step:
+  //   signoff sim signoff/babreg.toml model_step --corner tt
+  // The divider ratios and string resistance are those of cells/gen_divider.py.
+
+  // error amplifier
+  real ea_gm        = 0.0001256;  // S, VFB - VR1 to GATE current
+  real ea_imax_up   = 1.381e-05;  // A, into GATE with the pair fully steered
+  real ea_imax_down = 1.25e-05;   // A, out of GATE
+  real ea_ro        = 6.047e+07;  // ohm at GATE
+  real ea_v0        = 1.159;      // V, GATE where the output current is zero
+  real ea_pole1     = 6.296e+06;  // Hz
+  real ea_pole2     = 6.296e+06;  // Hz
+
+  // gate node and compensation
+  real gate_cap     = 1.571e-13;  // F, amplifier, enhancer and wiring on GATE
+  real comp_cap     = 7.351e-12;  // F, Cc
+  real comp_res     = 5928.0;     // ohm, Rz
+
+  // pass device, EKV law unless a table is read
+  real pass_ispec   = 0.001202;   // A
+  real pass_vt      = 0.76;       // V
+  real pass_n       = 2.16;
+  real pass_lambda  = 1.45;       // 1/V
+  real pass_ut      = 0.02585;    // V
+  real pass_cgate0  = 1e-12;      // F, gate capacitance with no table
+
+  // rail
+  real rail_cap     = 9.999e-11;  // F, four MIM units
+  real out_cap      = 3.262e-13;  // F, C3 and wiring of the core on VOUT
+  real div_res      = 1.5e5;      // ohm, divider string
+
+  // enhancer high-pass, VOUT to VH
+  real hp_gain      = 0.9317;
+  real hp_tau       = 7.286e-07;  // s
+
+  // pull-down branch, M10
+  real down_margin  = 0.03146;    // V of VH fall before 1 uA
+  real down_gain    = 0.0003104;  // A/V beyond the margin
+  real down_imax    = 1.282e-05;  // A
+  real down_tau     = 3.911e-09;  // s
+  real down_charge  = 2.161e-13;  // A s of drive before the output conducts
+
+  // pull-up branch, M8
+  real up_margin    = 0.03663;    // V of VH rise before 1 uA
+  real up_gain      = 0.0004728;  // A/V
+  real up_imax      = 0.0001332;  // A
+  real up_tau       = 6.704e-09;  // s
+  real up_charge    = 7.836e-13;  // A s
+  real boost_tau    = 2.36e-08;   // s, enhancer amplifier
+  real boost_max    = 2.3;        // pull-down gain added at full droop, without a table
+  real boost_slope  = 7.4;        // 1/V of droop, without a table
+
+  // reference and divider
+  real ref_ratio    = 2.0 / 3.0;  // VR1 over VREF
+  real bank_b_gain  = 1.5;        // VFB1 over VFB
+  real div_ratio[0:31];
+
+  // tables read from the parameter file
+  int  pass_nvsg = 0;
+  int  pass_nvsd = 0;
+  real pass_vsg0, pass_vsg_step, pass_vsd0, pass_vsd_step;
+  real pass_table[0:MAX_VSG*MAX_VSD-1];
+  int  cgate_n = 0;
+  real cgate_vsg0, cgate_vsg_step;
+  real cgate_table[0:MAX_CGATE-1];
+  int  boost_n = 0;
+  real boost_step;
+  real boost_table[0:MAX_BOOST-1];
+
+  // state
+  real vg, vcc, vh, dvout, i_pole1, i_pole2, i_down, i_up, x_down, x_up, gain_down;
+  real vsg, vsd, ipass, gm_pass, gds_pass;
+
+  // parameter file
+  task automatic read_params(input string path);
+    int fd, k, count;
+    string name;
+    real value;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "babreg_model: cannot open %s", path);
+    while ($fscanf(fd, "%s", name) == 1) begin
+      if (name == "pass_table") begin
+        void'($fscanf(fd, "%d %d %f %f %f %f", pass_nvsg, pass_nvsd, pass_vsg0, pass_vsg_step,
+                      pass_vsd0, pass_vsd_step));
+        if (pass_nvsg > MAX_VSG || pass_nvsd > MAX_VSD) $fatal(1, "babreg_model: pass table too large");
+        for (k = 0; k < pass_nvsg * pass_nvsd; k++) void'($fscanf(fd, "%f", pass_table[k]));
+      end else if (name == "cgate_table") begin
+        void'($fscanf(fd, "%d %f %f", cgate_n, cgate_vsg0, cgate_vsg_step));
+        for (k = 0; k < cgate_n; k++) void'($fscanf(fd, "%f", cgate_table[k]));
+      end else if (name == "boost_table") begin
+        void'($fscanf(fd, "%d %f", boost_n, boost_step));
+        for (k = 0; k < boost_n; k++) void'($fscanf(fd, "%f", boost_table[k]));
+      end else if (name == "div_ratio") begin
+        void'($fscanf(fd, "%d", count));
+        for (k = 0; k < count; k++) void'($fscanf(fd, "%f", div_ratio[k]));
+      end else begin
+        if ($fscanf(fd, "%f", value) != 1) $fatal(1, "babreg_model: no value for %s", name);
+        if (name == "ea_gm") ea_gm = value;
+        else if (name == "ea_imax_up") ea_imax_up = value;
+        else if (name == "ea_imax_down") ea_imax_down = value;
+        else if (name == "ea_ro") ea_ro = value;
+        else if (name == "ea_v0") ea_v0 = value;
+        else if (name == "ea_pole1") ea_pole1 = value;
+        else if (name == "ea_pole2") ea_pole2 = value;
+        else if (name == "gate_cap") gate_cap = value;
+        else if (name == "comp_cap") comp_cap = value;
+        else if (name == "comp_res") comp_res = value;
+        else if (name == "rail_cap") rail_cap = value;
+        else if (name == "out_cap") out_cap = value;
+        else if (name == "div_res") div_res = value;
+        else if (name == "hp_gain") hp_gain = value;
+        else if (name == "hp_tau") hp_tau = value;
+        else if (name == "down_margin") down_margin = value;
+        else if (name == "down_gain") down_gain = value;
+        else if (name == "down_imax") down_imax = value;
+        else if (name == "down_tau") down_tau = value;
+        else if (name == "up_margin") up_margin = value;
+        else if (name == "up_gain") up_gain = value;
+        else if (name == "up_imax") up_imax = value;
+        else if (name == "up_tau") up_tau = value;
+        else if (name == "down_charge") down_charge = value;
+        else if (name == "up_charge") up_charge = value;
+        else if (name == "boost_tau") boost_tau = value;
+        else if (name == "ref_ratio") ref_ratio = value;
+        else if (name == "bank_b_gain") bank_b_gain = value;
+        else if (name == "pass_ispec") pass_ispec = value;
+        else if (name == "pass_vt") pass_vt = value;
+        else if (name == "pass_n") pass_n = value;
+        else if (name == "pass_lambda") pass_lambda = value;
+        else if (name == "pass_cgate0") pass_cgate0 = value;
+        else $fatal(1, "babreg_model: unknown parameter %s", name);
+      end
+    end
+    $fclose(fd);
+  endtask
+
+  // linear interpolation on a uniform grid
+  function automatic real interpolate(input real position, input real below, input real above);
+    return below + (position - $floor(position)) * (above - below);
+  endfunction
+
+  function automatic real softplus_squared(input real x);
+    real y;
+    y = (x > 30.0) ? x : $ln(1.0 + $exp(x));
+    return y * y;
+  endfunction
+
+  // pass current with its slopes against VSG and VSD
+  task automatic pass_device(input real source_gate, input real source_drain,
+                             output real current, output real gm, output real gds);
+    real u, w, i00, i10, i01, i11;
+    int j, k;
+    if (pass_nvsg > 1 && pass_nvsd > 1) begin
+      u = (source_gate - pass_vsg0) / pass_vsg_step;
+      w = (source_drain - pass_vsd0) / pass_vsd_step;
+      j = int'($floor(u));
+      k = int'($floor(w));
+      if (j < 0) j = 0;
+      if (j > pass_nvsg - 2) j = pass_nvsg - 2;
+      if (k < 0) k = 0;
+      if (k > pass_nvsd - 2) k = pass_nvsd - 2;
+      u = u - j;
+      w = w - k;
+      i00 = pass_table[k*pass_nvsg + j];
+      i10 = pass_table[k*pass_nvsg + j + 1];
+      i01 = pass_table[(k+1)*pass_nvsg + j];
+      i11 = pass_table[(k+1)*pass_nvsg + j + 1];
+      current = (1-u)*(1-w)*i00 + u*(1-w)*i10 + (1-u)*w*i01 + u*w*i11;
+      gm  = ((1-w)*(i10 - i00) + w*(i11 - i01)) / pass_vsg_step;
+      gds = ((1-u)*(i01 - i00) + u*(i11 - i10)) / pass_vsd_step;
+    end else begin
+      current = pass_ekv(source_gate, source_drain);
+      gm  = (pass_ekv(source_gate + 1e-4, source_drain) - current) / 1e-4;
+      gds = (pass_ekv(source_gate, source_drain + 1e-4) - current) / 1e-4;
+    end
+  endtask
+
+  function automatic real pass_ekv(input real source_gate, input real source_drain);
+    real forward, reverse;
+    forward = softplus_squared((source_gate - pass_vt) / (2.0 * pass_n * pass_ut));
+    reverse = softplus_squared((source_gate - pass_vt - pass_n * source_drain) / (2.0 * pass_n * pass_ut));
+    return pass_ispec * (forward - reverse) * (1.0 + pass_lambda * source_drain);
+  endfunction
+
+  function automatic real pass_gate_cap(input real source_gate);
+    real position;
+    int k;
+    if (cgate_n < 2) return pass_cgate0;
+    position = (source_gate - cgate_vsg0) / cgate_vsg_step;
+    if (position <= 0.0) return cgate_table[0];
+    if (position >= cgate_n - 1) return cgate_table[cgate_n-1];
+    k = int'($floor(position));
+    return interpolate(position, cgate_table[k], cgate_table[k+1]);
+  endfunction
+
+  // amplifier output current, limited by its tail in either direction
+  function automatic real ea_drive(input real vd);
+    if (vd >= 0.0) return ea_imax_up * $tanh(ea_gm * vd / ea_imax_up);
+    return ea_imax_down * $tanh(ea_gm * vd / ea_imax_down);
+  endfunction
+
+  // enhancer branch: nothing within the rest margin, then gain, limited at imax
+  function automatic real branch(input real excursion, input real margin, input real gain,
+                                 input real imax);
+    if (excursion <= margin) return 0.0;
+    return imax * $tanh(gain * (excursion - margin) / imax);
+  endfunction
+
+  // An output device conducts only once the drive has charged its gate (X or Y)
+  // past threshold, which gives the branch its dead time. Expressed as the
+  // drive's charge, the threshold is the same for a step and a ramp of VH.
+  task automatic gate_charge(input real drive, input real threshold, input real tau, inout real charge);
+    if (drive > 0.0) charge = (charge + drive * DT > threshold) ? threshold : charge + drive * DT;
+    else charge = charge * $exp(-DT / tau);
+  endtask
+
+  // pull-down boost from the enhancer amplifier, against the droop of VFB1 below VR2
+  function automatic real boost(input real droop);
+    real position;
+    int k;
+    if (boost_n < 2) return 1.0 + boost_max * $tanh(boost_slope * (droop > 0.0 ? droop : 0.0));
+    position = droop / boost_step;
+    if (position <= 0.0) return boost_table[0];
+    if (position >= boost_n - 1) return boost_table[boost_n-1];
+    k = int'($floor(position));
+    return interpolate(position, boost_table[k], boost_table[k+1]);
+  endfunction
+
+  function automatic real ratio(input logic [4:0] code);
+    return div_ratio[code];
+  endfunction
+
+  // DC operating point for the present code, load and supply
+  task automatic settle_at_rest();
+    real target, low, high, vd, current, gm, gds;
+    int k;
+    vd = 0.0;
+    for (k = 0; k < 4; k++) begin
+      vout = (ref_ratio * vref + vd) / ratio(div_code);
+      target = iload + vout / div_res;
+      low = 0.0;
+      high = vin;
+      repeat (60) begin
+        pass_device(0.5 * (low + high), vin - vout, current, gm, gds);
+        if (current < target) low = 0.5 * (low + high);
+        else high = 0.5 * (low + high);
+      end
+      vg = vin - 0.5 * (low + high);
+      vd = (vg - ea_v0) / ea_ro / ea_gm;
+    end
+    i_pole1 = ea_drive(vd);
+    i_pole2 = i_pole1;
+    vcc = vg - vout;
+    vh = 0.0;
+    dvout = 0.0;
+    i_down = 0.0;
+    i_up = 0.0;
+    x_down = 0.0;
+    x_up = 0.0;
+    gain_down = 1.0;
+  endtask
+
+  // one time step
+  // GATE, Cc with Rz and VOUT are integrated by backward Euler with the pass
+  // device linearised at the last step, because the Rz branch and the pass
+  // output conductance have time constants of a few nanoseconds.
+  task automatic advance();
+    real vr1, vfb, vfb1, vd, i_ea, i_sre, target_down, target_up, excursion;
+    real c_gate, c_out, gz, e0, i_gate, i_out, a11, a12, a21, a22, det, dg, dv, i_z;
+
+    // amplifier
+    vr1 = ref_ratio * vref;
+    vfb = ratio(div_code) * vout;
+    vfb1 = bank_b_gain * vfb;
+    vd = vfb - vr1;
+    i_pole1 += (ea_drive(vd) - i_pole1) * (1.0 - $exp(-2.0 * PI * ea_pole1 * DT));
+    i_pole2 += (i_pole1 - i_pole2) * (1.0 - $exp(-2.0 * PI * ea_pole2 * DT));
+    i_ea = i_pole2 - (vg - ea_v0) / ea_ro;
+
+    // enhancer high-pass and branches
+    vh = (vh + hp_gain * dvout) * $exp(-DT / hp_tau);
+    gain_down += (boost(vref - vfb1) - gain_down) * (1.0 - $exp(-DT / boost_tau));
+    target_down = gain_down * branch(-vh, down_margin, down_gain, down_imax);
+    target_up = branch(vh, up_margin, up_gain, up_imax);
+    gate_charge(target_down, down_charge, down_tau, x_down);
+    gate_charge(target_up, up_charge, up_tau, x_up);
+    i_down += ((x_down >= down_charge ? target_down : 0.0) - i_down) * (1.0 - $exp(-DT / down_tau));
+    i_up += ((x_up >= up_charge ? target_up : 0.0) - i_up) * (1.0 - $exp(-DT / up_tau));
+    i_sre = ENHANCER ? i_up - i_down : 0.0;
+
+    // pass device at the last step
+    vsg = vin - vg;
+    vsd = vin - vout;
+    pass_device(vsg, vsd, ipass, gm_pass, gds_pass);
+
+    // gate and rail
+    c_gate = gate_cap + pass_gate_cap(vsg);
+    c_out = rail_cap + out_cap;
+    gz = 1.0 / (comp_res + DT / comp_cap);
+    e0 = vg - vout - vcc;
+    i_gate = i_ea + i_sre;
+    i_out = ipass - iload - vout / div_res;
+    a11 = c_gate / DT + gz;
+    a12 = -gz;
+    a21 = gm_pass - gz;
+    a22 = c_out / DT + gds_pass + gz;
+    det = a11 * a22 - a12 * a21;
+    dg = ((i_gate - gz * e0) * a22 - a12 * (i_out + gz * e0)) / det;
+    dv = (a11 * (i_out + gz * e0) - a21 * (i_gate - gz * e0)) / det;
+    i_z = gz * (e0 + dg - dv);
+    vcc += DT * i_z / comp_cap;
+    vg += dg;
+    vout += dv;
+    dvout = dv;
+  endtask
+
+  // divider ratios of the design, VFB over VOUT
+  initial begin
+    for (int code = 0; code < 32; code++)
+      div_ratio[code] = 0.4 / (1.0 - 0.00375 * (15 - code));
+    if (PARAMS != "") read_params(PARAMS);
+    cmp = 1'b0;
+    vout = 0.0;
+    #(STEP_NS);
+    settle_at_rest();
+    forever #(STEP_NS) advance();
+  end
+
+  // comparator with its offset
+  always @(posedge strobe) cmp <= (vout > vtrim + CMP_OFFSET);
+
+endmodule
