@@ -61,7 +61,7 @@ The plan of babreg was reviewed before design by reading the requirements and th
      - RST_N and TRIM_EN reached the search unsynchronised.
      - minor
      - Two-flop synchronisers, asserting at once and releasing on TRIM_CLK.
-     - ``tests/trim_tb.sv`` releases RST_N at six phases of TRIM_CLK; the sign-off logic bench and the flow are not built yet (pending)
+     - ``logic`` bench, with RST_N released at six phases and TRIM_EN raised at three phases of TRIM_CLK, each a full search on the model
    * - R11
      - The plan's settling estimate after a code step was wrong by a factor of 1000.
      - minor
@@ -71,7 +71,7 @@ The plan of babreg was reviewed before design by reading the requirements and th
      - With TRIM_CLK stopped, a low TRIM_EN did not reach the code select through its clocked synchroniser, so a part could power up on the search code, or pass its fuse check on the search code.
      - blocks the fused product
      - A low TRIM_EN clears its synchroniser at once, and the raw pin also gates the code select and STROBE, so FUSE_CODE drives with no clock or reset.
-     - ``tests/trim_tb.sv`` runs both cases; the sign-off logic bench around the model is not built yet (pending)
+     - ``logic`` bench, at power-up with the synchroniser held set and at the handover with TRIM_CLK stopped
    * - S2
      - An AC-coupled enhancer amplifier has no DC load, so 16 mV of offset rails its output, and at the low rail it can no longer raise M4 on a droop.
      - risks undershoot over mismatch

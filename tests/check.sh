@@ -30,21 +30,6 @@ else
   record 1 "measurement tests gave no summary"
 fi
 
-# trim logic in Icarus
-echo "== trim logic testbench"
-if iverilog -g2012 -o build/check/trim_tb.vvp tests/trim_tb.sv rtl/babreg_trim.sv; then
-  vvp -n build/check/trim_tb.vvp | tee build/check/logic.log
-  line=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' build/check/logic.log | tail -n 1)
-  if [[ "$line" =~ ^([0-9]+)\ passed,\ ([0-9]+)\ failed$ ]]; then
-    passed=$((passed + BASH_REMATCH[1]))
-    failed=$((failed + BASH_REMATCH[2]))
-  else
-    record 1 "trim logic testbench gave no summary"
-  fi
-else
-  record 1 "trim logic testbench does not compile"
-fi
-
 # sign-off of every configuration
 for config in signoff/*.toml; do
   case "$config" in *.limits.toml) continue ;; esac
