@@ -11,22 +11,26 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 set_load 0.01 [all_outputs]
 
 # tester pins
-# The tester moves RST_N, TRIM_EN and FUSE_CODE in step with its own TRIM_CLK,
-# anywhere in the first fifth of the cycle. RST_N and TRIM_EN are synchronised
-# inside as well, so they are timed here as the stricter synchronous case.
+# The tester drives RST_N, TRIM_EN and FUSE_CODE from its own TRIM_CLK pattern
+# and is given the first fifth of the cycle, down to a change at the edge
+# itself. RST_N and TRIM_EN also pass the synchronisers, so timing them as
+# synchronous inputs is the stricter case and adds the recovery and removal
+# checks of the clears they drive.
 set tester_inputs [get_ports {rst_n trim_en fuse_code[*]}]
 set_input_delay -max 1000 -clock trim_clk $tester_inputs
 set_input_delay -min 0 -clock trim_clk $tester_inputs
 
 # comparator decision
 # CMP can only change once STROBE has risen on a clock edge and the StrongARM
-# has resolved, so it is given the same fifth of the cycle from that edge.
+# has resolved, so it is given the same fifth of the cycle from that edge. The
+# minimum of zero ignores that delay, which is pessimistic for hold.
 set_input_delay -max 1000 -clock trim_clk [get_ports cmp]
 set_input_delay -min 0 -clock trim_clk [get_ports cmp]
 
 # divider code and strobe
 # Half of the cycle is left to the divider, the loop and the comparator, which
-# must settle VOUT and decide before the next edge.
+# must settle VOUT and decide before the next edge. Neither the analog blocks
+# nor the tester need hold time, so every minimum output delay is zero.
 set_output_delay -max 2500 -clock trim_clk [get_ports {div_code[*] strobe}]
 set_output_delay -min 0 -clock trim_clk [get_ports {div_code[*] strobe}]
 

@@ -48,7 +48,7 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 
 ## Trim logic
 
-**Unknown outputs with RST_N held from power-up.** The reset test holds RST_N low from time 0. With TRIM_CLK idle no clock edge or falling RST_N ever reached the registers' clears in Icarus, so TRIM_CODE and TRIM_DONE stayed unknown, and with TRIM_EN high the divider code and STROBE as well, because the enable synchroniser had never been cleared either (18 unknown output bits in the reset test of benches/logic_tb.sv). The search enable, TRIM_CODE and TRIM_DONE are now also gated by the raw RST_N pin, so a part in reset drives its reset values and takes FUSE_CODE onto the divider whatever its registers hold. The transistor benches release RST_N with the fuses at the nominal code, so they see the same divider code as before.
+**Unknown outputs with RST_N held from power-up.** The reset test holds RST_N low from time 0. With TRIM_CLK idle no clock edge or falling RST_N ever reached the registers' clears in Icarus, so TRIM_CODE and TRIM_DONE stayed unknown, and with TRIM_EN high the divider code and STROBE as well, because the enable synchroniser had never been cleared either (18 unknown output bits in the reset test of benches/logic_tb.sv). The search enable, TRIM_CODE and TRIM_DONE are now also gated by the raw RST_N pin, so a part in reset drives its reset values and takes FUSE_CODE onto the divider whatever its registers hold. The transistor benches release RST_N with the fuses at the nominal code, so they see the same divider code as before. After the change the whole-circuit bench at tt still ends on code -11 with TRIM_DONE 62.5 us after the release, and the trim bench on -11 and +10 at references 4 % low and high (`signoff sim signoff/babreg.toml whole --corner tt`, and likewise trim).
 
 ## Layout
 
