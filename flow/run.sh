@@ -25,24 +25,7 @@ for file in "$final.odb" "$final.spef"; do
   [ -f "$file" ] || { echo "the flow wrote no $file"; exit 1; }
 done
 
-# read the detailed router's final report and its log
-report=$work/reports/$stage/5_route_drc.rpt
-log=$work/logs/$stage/5_2_route.log
-if [ ! -f "$report" ] || ! grep -q "DRT-0198\] Complete detail routing" "$log"; then
-  echo "no finished detailed routing in $log"
-  exit 1
-fi
-logged=$(grep -E "DRT-0199\] +Number of violations = [0-9]+\.?$" "$log" | tail -n 1 | sed -E 's/.*= ([0-9]+).*/\1/')
-listed=$(grep -c "violation type" "$report")
-if [ -z "$logged" ] || [ "$logged" != "$listed" ]; then
-  echo "the router's log (${logged:-no count}) and report ($listed) disagree on the violations"
-  exit 1
-fi
-echo "detailed routing finished with $listed violations"
-
 # time the final design one corner at a time
-setup=""
-hold=""
 for corner in slow fast; do
   case $corner in
     slow) lib=$libs/sky130_fd_sc_hd__ss_n40C_1v60.lib ;;
@@ -55,17 +38,7 @@ for corner in slow fast; do
     echo "timing at the $corner corner stopped"
     exit 1
   fi
-  line=$(grep -E "^corner $corner setup -?[0-9.]+ hold -?[0-9.]+$" "$work/sta_$corner.log")
-  if [ -z "$line" ]; then
-    echo "no slack in $work/sta_$corner.log"
-    exit 1
-  fi
-  read -r _ _ _ corner_setup _ corner_hold <<< "$line"
-  echo "$corner corner: setup slack $corner_setup ns, hold slack $corner_hold ns"
-  setup=$(python3 -c "print(min(float(x) for x in '$setup $corner_setup'.split()))")
-  hold=$(python3 -c "print(min(float(x) for x in '$hold $corner_hold'.split()))")
 done
 
-echo "route_violations = $listed"
-echo "setup_slack_ns = $setup"
-echo "hold_slack_ns = $hold"
+# read the router's count and the worst slack of the two corners
+python3 flow/results.py "$work" "$stage"

@@ -207,8 +207,44 @@ CASES_TABLE = [
 ]
 
 
+# flow reader: folder, expected figures or None where the reader must fail
+FLOW_CASES = [
+    ("clean", {"route_violations": 0, "setup_slack_ns": 1496.1544, "hold_slack_ns": 0.0661}),
+    ("slow_setup_fast_hold", {"route_violations": 2, "setup_slack_ns": -1.25, "hold_slack_ns": -0.05}),
+    ("fast_setup_slow_hold", {"route_violations": 0, "setup_slack_ns": 2.5, "hold_slack_ns": -0.03}),
+    ("counts_disagree", None),
+    ("routing_unfinished", None),
+    ("fast_missing", None),
+    ("slack_garbled", None),
+]
+
+
+def flow_case(name, expected):
+    """Run flow/results.py on a made-up run folder; return the problems found."""
+    folder = CASES / "flow" / name
+    result = subprocess.run([sys.executable, str(ROOT / "flow" / "results.py"), str(folder),
+                             "sky130hd/babreg_trim/base"], capture_output=True, text=True)
+    figures = {key: float(value) for key, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    if expected is None:
+        return [] if result.returncode != 0 and not figures else [f"read a broken run: {figures}"]
+    if result.returncode != 0:
+        return [f"failed: {result.stdout}{result.stderr}".strip()]
+    return [f"{key} = {figures.get(key)}, expected {value}" for key, value in expected.items()
+            if key not in figures or abs(figures[key] - value) > 1e-6]
+
+
 def main():
     passed = failed = 0
+    for name, expected in FLOW_CASES:
+        label = f"flow/results.py with tests/cases/flow/{name}"
+        print(f"running {label}", flush=True)
+        problems = flow_case(name, expected)
+        if problems:
+            failed += 1
+            print(f"  FAIL {label}: " + "; ".join(problems), flush=True)
+        else:
+            passed += 1
+            print(f"  pass {label}", flush=True)
     for bench, fixture, params, expected in CASES_TABLE:
         label = f"{bench} with {fixture}" if fixture else bench
         print(f"running {label}", flush=True)

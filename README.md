@@ -85,9 +85,11 @@ Each bench instantiates the macro as it is built from the kit's devices, with th
 |---|---|
 | `cells/` | One SPICE subcircuit per block, and `babreg.spice` at the top. `babreg_divider.spice` is typed out by `gen_divider.py`. |
 | `rtl/` | The trim logic in SystemVerilog. `make` compiles it for ngspice's d_cosim. |
-| `benches/` | The ngspice testbenches of the specification's rows and each block's shortest bench. |
+| `benches/` | The ngspice testbenches of the specification's rows and each block's shortest bench, the model's command benches, and the logic testbench around the model. |
+| `model/` | The real-number behavioural model in SystemVerilog. |
+| `flow/` | The trim logic's place and route through OpenROAD-flow-scripts on sky130hd, and its timing at the slow and fast corners. |
 | `layout/` | The Magic script that draws the core. |
 | `signoff/` | The sign-off configurations of the macro and of the drawn core, the locked limits and the pending list. |
 | `crossings/` | The range crossings that `make crossings` runs. |
-| `tests/` | Known-answer tests of the benches' measurements, with their cases in `tests/cases/`, and the planted faults in `tests/faults/`. |
+| `tests/` | Known-answer tests of the benches' and the flow's measurements, with their cases in `tests/cases/`, and the planted faults in `tests/faults/`. |
 | `doc/` | Datasheet, results, crossings, design review, failure log and recorded attempts. |
