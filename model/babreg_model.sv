@@ -17,7 +17,7 @@ module babreg_model #(
 );
 
   localparam real PI = 3.14159265358979;
-  localparam real STEP_NS = 0.25;
+  localparam real STEP_NS = 1.0;
   localparam real DT = STEP_NS * 1e-9;
   localparam int  MAX_VSG = 128;
   localparam int  MAX_VSD = 64;
@@ -94,12 +94,16 @@ module babreg_model #(
   real boost_step;
   real boost_table[0:MAX_BOOST-1];
 
+  // per-step factors of the first-order lags
+  real lag_pole1, lag_pole2, decay_hp, lag_boost, lag_down, lag_up, decay_down, decay_up;
+
   // state
+  logic [4:0] last_code = 5'd15;
   real vg, vcc, vh, dvout, i_pole1, i_pole2, i_down, i_up, x_down, x_up, gain_down;
   real vsg, vsd, ipass, gm_pass, gds_pass;
 
   // parameter file
-  task automatic read_params(input string path);
+  task read_params(input string path);
     int fd, k, count;
     string name;
     real value;
@@ -162,18 +166,18 @@ module babreg_model #(
   endtask
 
   // linear interpolation on a uniform grid
-  function automatic real interpolate(input real position, input real below, input real above);
+  function real interpolate(input real position, input real below, input real above);
     return below + (position - $floor(position)) * (above - below);
   endfunction
 
-  function automatic real softplus_squared(input real x);
+  function real softplus_squared(input real x);
     real y;
     y = (x > 30.0) ? x : $ln(1.0 + $exp(x));
     return y * y;
   endfunction
 
   // pass current with its slopes against VSG and VSD
-  task automatic pass_device(input real source_gate, input real source_drain,
+  task pass_device(input real source_gate, input real source_drain,
                              output real current, output real gm, output real gds);
     real u, w, i00, i10, i01, i11;
     int j, k;
@@ -202,14 +206,14 @@ module babreg_model #(
     end
   endtask
 
-  function automatic real pass_ekv(input real source_gate, input real source_drain);
+  function real pass_ekv(input real source_gate, input real source_drain);
     real forward, reverse;
     forward = softplus_squared((source_gate - pass_vt) / (2.0 * pass_n * pass_ut));
     reverse = softplus_squared((source_gate - pass_vt - pass_n * source_drain) / (2.0 * pass_n * pass_ut));
     return pass_ispec * (forward - reverse) * (1.0 + pass_lambda * source_drain);
   endfunction
 
-  function automatic real pass_gate_cap(input real source_gate);
+  function real pass_gate_cap(input real source_gate);
     real position;
     int k;
     if (cgate_n < 2) return pass_cgate0;
@@ -221,13 +225,13 @@ module babreg_model #(
   endfunction
 
   // amplifier output current, limited by its tail in either direction
-  function automatic real ea_drive(input real vd);
+  function real ea_drive(input real vd);
     if (vd >= 0.0) return ea_imax_up * $tanh(ea_gm * vd / ea_imax_up);
     return ea_imax_down * $tanh(ea_gm * vd / ea_imax_down);
   endfunction
 
   // enhancer branch: nothing within the rest margin, then gain, limited at imax
-  function automatic real branch(input real excursion, input real margin, input real gain,
+  function real branch(input real excursion, input real margin, input real gain,
                                  input real imax);
     if (excursion <= margin) return 0.0;
     return imax * $tanh(gain * (excursion - margin) / imax);
@@ -236,13 +240,13 @@ module babreg_model #(
   // An output device conducts only once the drive has charged its gate (X or Y)
   // past threshold, which gives the branch its dead time. Expressed as the
   // drive's charge, the threshold is the same for a step and a ramp of VH.
-  task automatic gate_charge(input real drive, input real threshold, input real tau, inout real charge);
+  task gate_charge(input real drive, input real threshold, input real decay, inout real charge);
     if (drive > 0.0) charge = (charge + drive * DT > threshold) ? threshold : charge + drive * DT;
-    else charge = charge * $exp(-DT / tau);
+    else charge = charge * decay;
   endtask
 
   // pull-down boost from the enhancer amplifier, against the droop of VFB1 below VR2
-  function automatic real boost(input real droop);
+  function real boost(input real droop);
     real position;
     int k;
     if (boost_n < 2) return 1.0 + boost_max * $tanh(boost_slope * (droop > 0.0 ? droop : 0.0));
@@ -253,12 +257,14 @@ module babreg_model #(
     return interpolate(position, boost_table[k], boost_table[k+1]);
   endfunction
 
-  function automatic real ratio(input logic [4:0] code);
-    return div_ratio[code];
+  // An unknown code, as before the logic's reset, keeps the last known one.
+  function real ratio(input logic [4:0] code);
+    if (!$isunknown(code)) last_code = code;
+    return div_ratio[last_code];
   endfunction
 
   // DC operating point for the present code, load and supply
-  task automatic settle_at_rest();
+  task settle_at_rest();
     real target, low, high, vd, current, gm, gds;
     int k;
     vd = 0.0;
@@ -291,7 +297,7 @@ module babreg_model #(
   // GATE, Cc with Rz and VOUT are integrated by backward Euler with the pass
   // device linearised at the last step, because the Rz branch and the pass
   // output conductance have time constants of a few nanoseconds.
-  task automatic advance();
+  task advance();
     real vr1, vfb, vfb1, vd, i_ea, i_sre, target_down, target_up, excursion;
     real c_gate, c_out, gz, e0, i_gate, i_out, a11, a12, a21, a22, det, dg, dv, i_z;
 
@@ -300,19 +306,19 @@ module babreg_model #(
     vfb = ratio(div_code) * vout;
     vfb1 = bank_b_gain * vfb;
     vd = vfb - vr1;
-    i_pole1 += (ea_drive(vd) - i_pole1) * (1.0 - $exp(-2.0 * PI * ea_pole1 * DT));
-    i_pole2 += (i_pole1 - i_pole2) * (1.0 - $exp(-2.0 * PI * ea_pole2 * DT));
+    i_pole1 += (ea_drive(vd) - i_pole1) * lag_pole1;
+    i_pole2 += (i_pole1 - i_pole2) * lag_pole2;
     i_ea = i_pole2 - (vg - ea_v0) / ea_ro;
 
     // enhancer high-pass and branches
-    vh = (vh + hp_gain * dvout) * $exp(-DT / hp_tau);
-    gain_down += (boost(vref - vfb1) - gain_down) * (1.0 - $exp(-DT / boost_tau));
+    vh = (vh + hp_gain * dvout) * decay_hp;
+    gain_down += (boost(vref - vfb1) - gain_down) * lag_boost;
     target_down = gain_down * branch(-vh, down_margin, down_gain, down_imax);
     target_up = branch(vh, up_margin, up_gain, up_imax);
-    gate_charge(target_down, down_charge, down_tau, x_down);
-    gate_charge(target_up, up_charge, up_tau, x_up);
-    i_down += ((x_down >= down_charge ? target_down : 0.0) - i_down) * (1.0 - $exp(-DT / down_tau));
-    i_up += ((x_up >= up_charge ? target_up : 0.0) - i_up) * (1.0 - $exp(-DT / up_tau));
+    gate_charge(target_down, down_charge, decay_down, x_down);
+    gate_charge(target_up, up_charge, decay_up, x_up);
+    i_down += ((x_down >= down_charge ? target_down : 0.0) - i_down) * lag_down;
+    i_up += ((x_up >= up_charge ? target_up : 0.0) - i_up) * lag_up;
     i_sre = ENHANCER ? i_up - i_down : 0.0;
 
     // pass device at the last step
@@ -346,6 +352,14 @@ module babreg_model #(
     for (int code = 0; code < 32; code++)
       div_ratio[code] = 0.4 / (1.0 - 0.00375 * (15 - code));
     if (PARAMS != "") read_params(PARAMS);
+    lag_pole1 = 1.0 - $exp(-2.0 * PI * ea_pole1 * DT);
+    lag_pole2 = 1.0 - $exp(-2.0 * PI * ea_pole2 * DT);
+    decay_hp = $exp(-DT / hp_tau);
+    lag_boost = 1.0 - $exp(-DT / boost_tau);
+    decay_down = $exp(-DT / down_tau);
+    decay_up = $exp(-DT / up_tau);
+    lag_down = 1.0 - decay_down;
+    lag_up = 1.0 - decay_up;
     cmp = 1'b0;
     vout = 0.0;
     #(STEP_NS);
