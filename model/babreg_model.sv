@@ -78,6 +78,8 @@ module babreg_model #(
   real boost_slope  = 7.4;        // 1/V of droop, without a table
 
   // reference and divider
+  real fb_tau       = 1.318e-07;  // s, VOUT to VFB through the string and the pair's gates
+  real fb1_tau      = 1.029e-07;  // s, VOUT to VFB1
   real ref_ratio    = 2.0 / 3.0;  // VR1 over VREF
   real bank_b_gain  = 1.5;        // VFB1 over VFB
   real div_ratio[0:31];
@@ -95,11 +97,11 @@ module babreg_model #(
   real boost_table[0:MAX_BOOST-1];
 
   // per-step factors of the first-order lags
-  real lag_pole1, lag_pole2, decay_hp, lag_boost, lag_down, lag_up, decay_down, decay_up;
+  real lag_pole1, lag_pole2, decay_hp, lag_boost, lag_down, lag_up, decay_down, decay_up, lag_fb, lag_fb1;
 
   // state
   logic [4:0] last_code = 5'd15;
-  real vg, vcc, vh, dvout, i_pole1, i_pole2, i_down, i_up, x_down, x_up, gain_down;
+  real vfb, vfb1, vg, vcc, vh, dvout, i_pole1, i_pole2, i_down, i_up, x_down, x_up, gain_down;
   real vsg, vsd, ipass, gm_pass, gds_pass;
 
   // parameter file
@@ -153,6 +155,8 @@ module babreg_model #(
         else if (name == "up_charge") up_charge = value;
         else if (name == "boost_tau") boost_tau = value;
         else if (name == "ref_ratio") ref_ratio = value;
+        else if (name == "fb_tau") fb_tau = value;
+        else if (name == "fb1_tau") fb1_tau = value;
         else if (name == "bank_b_gain") bank_b_gain = value;
         else if (name == "pass_ispec") pass_ispec = value;
         else if (name == "pass_vt") pass_vt = value;
@@ -281,6 +285,8 @@ module babreg_model #(
       vg = vin - 0.5 * (low + high);
       vd = (vg - ea_v0) / ea_ro / ea_gm;
     end
+    vfb = ratio(div_code) * vout;
+    vfb1 = bank_b_gain * vfb;
     i_pole1 = ea_drive(vd);
     i_pole2 = i_pole1;
     vcc = vg - vout;
@@ -298,13 +304,13 @@ module babreg_model #(
   // device linearised at the last step, because the Rz branch and the pass
   // output conductance have time constants of a few nanoseconds.
   task advance();
-    real vr1, vfb, vfb1, vd, i_ea, i_sre, target_down, target_up, excursion;
+    real vr1, vd, i_ea, i_sre, target_down, target_up, excursion;
     real c_gate, c_out, gz, e0, i_gate, i_out, a11, a12, a21, a22, det, dg, dv, i_z;
 
     // amplifier
     vr1 = ref_ratio * vref;
-    vfb = ratio(div_code) * vout;
-    vfb1 = bank_b_gain * vfb;
+    vfb += (ratio(div_code) * vout - vfb) * lag_fb;
+    vfb1 += (bank_b_gain * ratio(div_code) * vout - vfb1) * lag_fb1;
     vd = vfb - vr1;
     i_pole1 += (ea_drive(vd) - i_pole1) * lag_pole1;
     i_pole2 += (i_pole1 - i_pole2) * lag_pole2;
@@ -360,6 +366,8 @@ module babreg_model #(
     decay_up = $exp(-DT / up_tau);
     lag_down = 1.0 - decay_down;
     lag_up = 1.0 - decay_up;
+    lag_fb = 1.0 - $exp(-DT / fb_tau);
+    lag_fb1 = 1.0 - $exp(-DT / fb1_tau);
     cmp = 1'b0;
     vout = 0.0;
     #(STEP_NS);
