@@ -174,11 +174,14 @@ module babreg_model #(
     return below + (position - $floor(position)) * (above - below);
   endfunction
 
-  function real softplus_squared(input real x);
-    real y;
-    y = (x > 30.0) ? x : $ln(1.0 + $exp(x));
-    return y * y;
-  endfunction
+  // EKV interpolation: F(x) = ln^2(1 + e^x), with its slope
+  task softplus_squared(input real x, output real value, output real slope);
+    real e, y;
+    e = (x > 30.0) ? 0.0 : $exp(x);
+    y = (x > 30.0) ? x : $ln(1.0 + e);
+    value = y * y;
+    slope = (x > 30.0) ? 2.0 * x : 2.0 * y * e / (1.0 + e);
+  endtask
 
   // pass current with its slopes against VSG and VSD
   task pass_device(input real source_gate, input real source_drain,
@@ -204,18 +207,21 @@ module babreg_model #(
       gm  = ((1-w)*(i10 - i00) + w*(i11 - i01)) / pass_vsg_step;
       gds = ((1-u)*(i01 - i00) + u*(i11 - i10)) / pass_vsd_step;
     end else begin
-      current = pass_ekv(source_gate, source_drain);
-      gm  = (pass_ekv(source_gate + 1e-4, source_drain) - current) / 1e-4;
-      gds = (pass_ekv(source_gate, source_drain + 1e-4) - current) / 1e-4;
+      pass_ekv(source_gate, source_drain, current, gm, gds);
     end
   endtask
 
-  function real pass_ekv(input real source_gate, input real source_drain);
-    real forward, reverse;
-    forward = softplus_squared((source_gate - pass_vt) / (2.0 * pass_n * pass_ut));
-    reverse = softplus_squared((source_gate - pass_vt - pass_n * source_drain) / (2.0 * pass_n * pass_ut));
-    return pass_ispec * (forward - reverse) * (1.0 + pass_lambda * source_drain);
-  endfunction
+  task pass_ekv(input real source_gate, input real source_drain,
+                output real current, output real gm, output real gds);
+    real scale, forward, forward_slope, reverse, reverse_slope, clm;
+    scale = 2.0 * pass_n * pass_ut;
+    softplus_squared((source_gate - pass_vt) / scale, forward, forward_slope);
+    softplus_squared((source_gate - pass_vt - pass_n * source_drain) / scale, reverse, reverse_slope);
+    clm = 1.0 + pass_lambda * source_drain;
+    current = pass_ispec * (forward - reverse) * clm;
+    gm = pass_ispec * (forward_slope - reverse_slope) / scale * clm;
+    gds = pass_ispec * (reverse_slope * pass_n / scale * clm + (forward - reverse) * pass_lambda);
+  endtask
 
   function real pass_gate_cap(input real source_gate);
     real position;

@@ -73,7 +73,8 @@ Each bench instantiates the macro as it is built from the kit's devices, with th
 |---|---|
 | `cells/` | One SPICE subcircuit per block, and `babreg.spice` at the top. `babreg_divider.spice` is typed out by `gen_divider.py`. |
 | `rtl/` | The trim logic in SystemVerilog. `make` compiles it for ngspice's d_cosim. |
-| `benches/` | The ngspice testbenches of the specification's rows and each block's shortest bench. |
+| `model/` | The behavioural model of the macro in real-number SystemVerilog, for logic simulation ([doc/model.md](doc/model.md)). |
+| `benches/` | The ngspice testbenches of the specification's rows and each block's shortest bench, and the two command benches of the model (`model_step`, `trim_model`). |
 | `layout/` | The Magic script that draws the core. |
 | `signoff/` | The sign-off configurations of the macro and of the drawn core, the locked limits and the pending list. |
 | `crossings/` | The range crossings that `make crossings` runs. |

@@ -1,0 +1,49 @@
+# Behavioural model
+
+model/babreg_model.sv is a real-number SystemVerilog model of the analog macro for logic simulation in Icarus Verilog (`iverilog -g2012`). It integrates the regulator loop with a fixed step of 1 ns: the error amplifier as a transconductance limited by its tail, with two poles and its output resistance, GATE with Cc and Rz to VOUT and the pass device's gate capacitance, the pass device's current against VSG and VSD, the enhancer's two branches driven through the high-pass C3 and R5, the 100 pF rail, the divider ratio of each code and the StrongARM comparator with its offset.
+
+## Ports
+
+| Port | Direction | Type | Meaning |
+|---|---|---|---|
+| `vin` | input | real | Supply, V |
+| `vref` | input | real | Reference, V |
+| `vtrim` | input | real | Tester target on the VTRIM pad, V |
+| `iload` | input | real | Load current, A |
+| `div_code[4:0]` | input | logic | Divider code from the trim logic (not the fuse encoding) |
+| `strobe` | input | logic | Comparator strobe, decision taken on the rising edge |
+| `vout` | output | real | Regulated output, V |
+| `cmp` | output | logic | Comparator decision, held between strobes |
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| `PARAMS` | `""` | Parameter file written by a bench; the empty string keeps the typical values in the model |
+| `CMP_OFFSET` | 0.0 | Comparator input offset, V; `cmp` is 1 when `vout > vtrim + CMP_OFFSET` |
+| `ENHANCER` | 1 | 0 removes the enhancer's output currents |
+
+The model starts at the DC operating point of the code, load, supply and reference that it sees 1 ns after time 0. An unknown `div_code`, as before the trim logic's reset, keeps the last known code (15 at start). At 1 mA a code change of up to 8 codes, the largest that the search makes, settles within a quarter of a code step in 0.85 us, a sixth of the trim clock period.
+
+## Typical values
+
+The values in the model are those of the typical corner (tt, 27 C, VIN 1.7 V, extracted core, the other blocks as schematics), written by `signoff sim signoff/babreg.toml model_step --corner tt`. Without a pass table the pass device follows an EKV law fitted to the tt table (15 % RMS error in current from 0.45 V to 1.3 V of VSG), and without a gate capacitance table its gate is 1 pF. The divider ratios without a file are those of cells/gen_divider.py.
+
+## Parameter file
+
+A parameter file holds one name and its value on each line, in any order, and names only what it changes. Tables are a name, their size and grid, then their values:
+
+| Entry | Layout |
+|---|---|
+| `pass_table` | VSG points, VSD points, first VSG, VSG step, first VSD, VSD step, then the current (A) with VSG varying fastest |
+| `cgate_table` | points, first VSG, VSG step, then the pass device's gate capacitance (F) |
+| `boost_table` | points, droop step (V), then the gain of the pull-down branch against the droop of VFB1 below VREF |
+| `div_ratio` | 32, then VFB over VOUT for codes 0 to 31 |
+
+An unknown name stops the simulation.
+
+## Benches
+
+`benches/model_step` builds the parameter file at each corner from block simulations of the amplifier, pass device, compensation, divider taps and enhancer, runs the transistor load step (100 uA to 10 mA in 0.5 us at VIN 1.7 V) with and without the enhancer's output devices M10 and M8, and compares the model's undershoots with them. In the extracted core the output devices are found as the transistors that tie GATE straight to a rail.
+
+`benches/trim_model` takes one mismatch sample at a time. It sweeps the 32 codes at 1 mA with the reference 4 % low, nominal and 4 % high in one closed-loop transient (1 us a code), finds the comparator's offset by successive approximation in the same run, and then lets rtl/babreg_trim.sv search each table through the model against a target of 1.5 V x 1.001875. The loop and the comparator share one deck because the seeded mismatch is drawn device by device in netlist order.
+
+Run either at one corner with `signoff sim signoff/babreg.toml model_step --corner tt` or `signoff sim signoff/babreg.toml trim_model --corner tt --samples 3`.
