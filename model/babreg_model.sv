@@ -185,7 +185,7 @@ module babreg_model #(
 
   // pass current with its slopes against VSG and VSD
   task pass_device(input real source_gate, input real source_drain,
-                             output real current, output real gm, output real gds);
+                   output real current, output real gm, output real gds);
     real u, w, i00, i10, i01, i11;
     int j, k;
     if (pass_nvsg > 1 && pass_nvsd > 1) begin
@@ -242,7 +242,7 @@ module babreg_model #(
 
   // enhancer branch: nothing within the rest margin, then gain, limited at imax
   function real branch(input real excursion, input real margin, input real gain,
-                                 input real imax);
+                       input real imax);
     if (excursion <= margin) return 0.0;
     return imax * $tanh(gain * (excursion - margin) / imax);
   endfunction
@@ -255,7 +255,7 @@ module babreg_model #(
     else charge = charge * decay;
   endtask
 
-  // pull-down boost from the enhancer amplifier, against the droop of VFB1 below VR2
+  // pull-down gain from the enhancer amplifier, against the droop of VFB1 below VREF
   function real boost(input real droop);
     real position;
     int k;
@@ -310,7 +310,7 @@ module babreg_model #(
   // device linearised at the last step, because the Rz branch and the pass
   // output conductance have time constants of a few nanoseconds.
   task advance();
-    real vr1, vd, i_ea, i_sre, target_down, target_up, excursion;
+    real vr1, vd, i_ea, i_sre, target_down, target_up;
     real c_gate, c_out, gz, e0, i_gate, i_out, a11, a12, a21, a22, det, dg, dv, i_z;
 
     // amplifier
@@ -359,11 +359,13 @@ module babreg_model #(
     dvout = dv;
   endtask
 
-  // divider ratios of the design, VFB over VOUT
   initial begin
+    // divider ratios of the design, VFB over VOUT, then the file
     for (int code = 0; code < 32; code++)
       div_ratio[code] = 0.4 / (1.0 - 0.00375 * (15 - code));
     if (PARAMS != "") read_params(PARAMS);
+
+    // lag factors for the fixed step
     lag_pole1 = 1.0 - $exp(-2.0 * PI * ea_pole1 * DT);
     lag_pole2 = 1.0 - $exp(-2.0 * PI * ea_pole2 * DT);
     decay_hp = $exp(-DT / hp_tau);
@@ -374,6 +376,8 @@ module babreg_model #(
     lag_up = 1.0 - decay_up;
     lag_fb = 1.0 - $exp(-DT / fb_tau);
     lag_fb1 = 1.0 - $exp(-DT / fb1_tau);
+
+    // start at rest once the inputs are driven, then step
     cmp = 1'b0;
     vout = 0.0;
     #(STEP_NS);
