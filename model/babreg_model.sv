@@ -31,8 +31,8 @@ module babreg_model #(
 
   // error amplifier
   real ea_gm        = 0.0001256;  // S, VFB - VR1 to GATE current
-  real ea_imax_up   = 1.381e-05;  // A, into GATE with the pair fully steered
-  real ea_imax_down = 1.25e-05;   // A, out of GATE
+  real ea_imax_up   = 1.562e-05;  // A, into GATE with the pair fully steered
+  real ea_imax_down = 1.388e-05;  // A, out of GATE
   real ea_ro        = 6.047e+07;  // ohm at GATE
   real ea_v0        = 1.159;      // V, GATE where the output current is zero
   real ea_pole1     = 6.296e+06;  // Hz
@@ -323,15 +323,19 @@ module babreg_model #(
     i_ea = i_pole2 - (vg - ea_v0) / ea_ro;
 
     // enhancer high-pass and branches
-    vh = (vh + hp_gain * dvout) * decay_hp;
-    gain_down += (boost(vref - vfb1) - gain_down) * lag_boost;
-    target_down = gain_down * branch(-vh, down_margin, down_gain, down_imax);
-    target_up = branch(vh, up_margin, up_gain, up_imax);
-    gate_charge(target_down, down_charge, decay_down, x_down);
-    gate_charge(target_up, up_charge, decay_up, x_up);
-    i_down += ((x_down >= down_charge ? target_down : 0.0) - i_down) * lag_down;
-    i_up += ((x_up >= up_charge ? target_up : 0.0) - i_up) * lag_up;
-    i_sre = ENHANCER ? i_up - i_down : 0.0;
+    if (ENHANCER) begin
+      vh = (vh + hp_gain * dvout) * decay_hp;
+      gain_down += (boost(vref - vfb1) - gain_down) * lag_boost;
+      target_down = gain_down * branch(-vh, down_margin, down_gain, down_imax);
+      target_up = branch(vh, up_margin, up_gain, up_imax);
+      gate_charge(target_down, down_charge, decay_down, x_down);
+      gate_charge(target_up, up_charge, decay_up, x_up);
+      i_down += ((x_down >= down_charge ? target_down : 0.0) - i_down) * lag_down;
+      i_up += ((x_up >= up_charge ? target_up : 0.0) - i_up) * lag_up;
+      i_sre = i_up - i_down;
+    end else begin
+      i_sre = 0.0;
+    end
 
     // pass device at the last step
     vsg = vin - vg;
