@@ -46,4 +46,14 @@ An unknown name stops the simulation.
 
 `benches/trim_model` takes one mismatch sample at a time. It sweeps the 32 codes at 1 mA with the reference 4 % low, nominal and 4 % high in one closed-loop transient (1 us a code), finds the comparator's offset by successive approximation in the same run, and then lets rtl/babreg_trim.sv search each table through the model against a target of 1.5 V x 1.001875. The loop and the comparator share one deck because the seeded mismatch is drawn device by device in netlist order.
 
+On the extracted core the model follows the transistors as below (`signoff sim signoff/babreg.toml model_step --corner X`). Undershoots are in mV, 100 uA to 10 mA in 0.5 us at VIN 1.7 V.
+
+| Corner | Transistors | Model | Error (%) | Transistors without M10 and M8 | Model without the enhancer |
+|---|---|---|---|---|---|
+| tt | 146.4 | 140.3 | 4.2 | 207.1 | 201.9 |
+| ss | 141.3 | 137.3 | 2.8 | 186.5 | 182.4 |
+| ff | 150.8 | 138.6 | 8.1 | 294.7 | 276.9 |
+
+Over 20 mismatch samples at tt the trimmed VOUT is within 0.05 % to 0.31 % of 1.5 V at the worst of the three references, against 4.0 % to 5.0 % untrimmed (`signoff sim signoff/babreg.toml trim_model --corner tt`). Three samples at ss and ff give at most 0.27 % and 0.35 %.
+
 Run either at one corner with `signoff sim signoff/babreg.toml model_step --corner tt` or `signoff sim signoff/babreg.toml trim_model --corner tt --samples 3`.
