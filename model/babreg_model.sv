@@ -268,8 +268,9 @@ module babreg_model #(
   endfunction
 
   // An unknown code, as before the logic's reset, keeps the last known one.
-  function real ratio(input logic [4:0] code);
-    if (!$isunknown(code)) last_code = code;
+  always @(div_code) if (!$isunknown(div_code)) last_code = div_code;
+
+  function real ratio();
     return div_ratio[last_code];
   endfunction
 
@@ -277,9 +278,10 @@ module babreg_model #(
   task settle_at_rest();
     real target, low, high, vd, current, gm, gds;
     int k;
+    if (!$isunknown(div_code)) last_code = div_code;
     vd = 0.0;
     for (k = 0; k < 4; k++) begin
-      vout = (ref_ratio * vref + vd) / ratio(div_code);
+      vout = (ref_ratio * vref + vd) / ratio();
       target = iload + vout / div_res;
       low = 0.0;
       high = vin;
@@ -291,7 +293,7 @@ module babreg_model #(
       vg = vin - 0.5 * (low + high);
       vd = (vg - ea_v0) / ea_ro / ea_gm;
     end
-    vfb = ratio(div_code) * vout;
+    vfb = ratio() * vout;
     vfb1 = bank_b_gain * vfb;
     i_pole1 = ea_drive(vd);
     i_pole2 = i_pole1;
@@ -310,13 +312,14 @@ module babreg_model #(
   // device linearised at the last step, because the Rz branch and the pass
   // output conductance have time constants of a few nanoseconds.
   task advance();
-    real vr1, vd, i_ea, i_sre, target_down, target_up;
+    real vr1, beta, vd, i_ea, i_sre, target_down, target_up;
     real c_gate, c_out, gz, e0, i_gate, i_out, a11, a12, a21, a22, det, dg, dv, i_z;
 
     // amplifier
     vr1 = ref_ratio * vref;
-    vfb += (ratio(div_code) * vout - vfb) * lag_fb;
-    vfb1 += (bank_b_gain * ratio(div_code) * vout - vfb1) * lag_fb1;
+    beta = ratio();
+    vfb += (beta * vout - vfb) * lag_fb;
+    vfb1 += (bank_b_gain * beta * vout - vfb1) * lag_fb1;
     vd = vfb - vr1;
     i_pole1 += (ea_drive(vd) - i_pole1) * lag_pole1;
     i_pole2 += (i_pole1 - i_pole2) * lag_pole2;
