@@ -119,12 +119,15 @@ module babreg_model #(
         for (k = 0; k < pass_nvsg * pass_nvsd; k++) void'($fscanf(fd, "%f", pass_table[k]));
       end else if (name == "cgate_table") begin
         void'($fscanf(fd, "%d %f %f", cgate_n, cgate_vsg0, cgate_vsg_step));
+        if (cgate_n > MAX_CGATE) $fatal(1, "babreg_model: gate capacitance table too large");
         for (k = 0; k < cgate_n; k++) void'($fscanf(fd, "%f", cgate_table[k]));
       end else if (name == "boost_table") begin
         void'($fscanf(fd, "%d %f", boost_n, boost_step));
+        if (boost_n > MAX_BOOST) $fatal(1, "babreg_model: boost table too large");
         for (k = 0; k < boost_n; k++) void'($fscanf(fd, "%f", boost_table[k]));
       end else if (name == "div_ratio") begin
         void'($fscanf(fd, "%d", count));
+        if (count != 32) $fatal(1, "babreg_model: div_ratio needs 32 codes");
         for (k = 0; k < count; k++) void'($fscanf(fd, "%f", div_ratio[k]));
       end else begin
         if ($fscanf(fd, "%f", value) != 1) $fatal(1, "babreg_model: no value for %s", name);
