@@ -17,7 +17,7 @@ module babreg_model #(
 );
 
   localparam real PI = 3.14159265358979;
-  localparam real STEP_NS = 0.25;
+  localparam real STEP_NS = 1.0;
   localparam real DT = STEP_NS * 1e-9;
   localparam int  MAX_VSG = 128;
   localparam int  MAX_VSD = 64;
@@ -31,8 +31,8 @@ module babreg_model #(
 
   // error amplifier
   real ea_gm        = 0.0001256;  // S, VFB - VR1 to GATE current
-  real ea_imax_up   = 1.381e-05;  // A, into GATE with the pair fully steered
-  real ea_imax_down = 1.25e-05;   // A, out of GATE
+  real ea_imax_up   = 1.562e-05;  // A, into GATE with the pair fully steered
+  real ea_imax_down = 1.388e-05;  // A, out of GATE
   real ea_ro        = 6.047e+07;  // ohm at GATE
   real ea_v0        = 1.159;      // V, GATE where the output current is zero
   real ea_pole1     = 6.296e+06;  // Hz
@@ -78,6 +78,8 @@ module babreg_model #(
   real boost_slope  = 7.4;        // 1/V of droop, without a table
 
   // reference and divider
+  real fb_tau       = 1.318e-07;  // s, VOUT to VFB through the string and the pair's gates
+  real fb1_tau      = 1.029e-07;  // s, VOUT to VFB1
   real ref_ratio    = 2.0 / 3.0;  // VR1 over VREF
   real bank_b_gain  = 1.5;        // VFB1 over VFB
   real div_ratio[0:31];
@@ -94,12 +96,16 @@ module babreg_model #(
   real boost_step;
   real boost_table[0:MAX_BOOST-1];
 
+  // per-step factors of the first-order lags
+  real lag_pole1, lag_pole2, decay_hp, lag_boost, lag_down, lag_up, decay_down, decay_up, lag_fb, lag_fb1;
+
   // state
-  real vg, vcc, vh, dvout, i_pole1, i_pole2, i_down, i_up, x_down, x_up, gain_down;
+  logic [4:0] last_code = 5'd15;
+  real vfb, vfb1, vg, vcc, vh, dvout, i_pole1, i_pole2, i_down, i_up, x_down, x_up, gain_down;
   real vsg, vsd, ipass, gm_pass, gds_pass;
 
   // parameter file
-  task automatic read_params(input string path);
+  task read_params(input string path);
     int fd, k, count;
     string name;
     real value;
@@ -113,12 +119,15 @@ module babreg_model #(
         for (k = 0; k < pass_nvsg * pass_nvsd; k++) void'($fscanf(fd, "%f", pass_table[k]));
       end else if (name == "cgate_table") begin
         void'($fscanf(fd, "%d %f %f", cgate_n, cgate_vsg0, cgate_vsg_step));
+        if (cgate_n > MAX_CGATE) $fatal(1, "babreg_model: gate capacitance table too large");
         for (k = 0; k < cgate_n; k++) void'($fscanf(fd, "%f", cgate_table[k]));
       end else if (name == "boost_table") begin
         void'($fscanf(fd, "%d %f", boost_n, boost_step));
+        if (boost_n > MAX_BOOST) $fatal(1, "babreg_model: boost table too large");
         for (k = 0; k < boost_n; k++) void'($fscanf(fd, "%f", boost_table[k]));
       end else if (name == "div_ratio") begin
         void'($fscanf(fd, "%d", count));
+        if (count != 32) $fatal(1, "babreg_model: div_ratio needs 32 codes");
         for (k = 0; k < count; k++) void'($fscanf(fd, "%f", div_ratio[k]));
       end else begin
         if ($fscanf(fd, "%f", value) != 1) $fatal(1, "babreg_model: no value for %s", name);
@@ -149,6 +158,8 @@ module babreg_model #(
         else if (name == "up_charge") up_charge = value;
         else if (name == "boost_tau") boost_tau = value;
         else if (name == "ref_ratio") ref_ratio = value;
+        else if (name == "fb_tau") fb_tau = value;
+        else if (name == "fb1_tau") fb1_tau = value;
         else if (name == "bank_b_gain") bank_b_gain = value;
         else if (name == "pass_ispec") pass_ispec = value;
         else if (name == "pass_vt") pass_vt = value;
@@ -162,19 +173,22 @@ module babreg_model #(
   endtask
 
   // linear interpolation on a uniform grid
-  function automatic real interpolate(input real position, input real below, input real above);
+  function real interpolate(input real position, input real below, input real above);
     return below + (position - $floor(position)) * (above - below);
   endfunction
 
-  function automatic real softplus_squared(input real x);
-    real y;
-    y = (x > 30.0) ? x : $ln(1.0 + $exp(x));
-    return y * y;
-  endfunction
+  // EKV interpolation: F(x) = ln^2(1 + e^x), with its slope
+  task softplus_squared(input real x, output real value, output real slope);
+    real e, y;
+    e = (x > 30.0) ? 0.0 : $exp(x);
+    y = (x > 30.0) ? x : $ln(1.0 + e);
+    value = y * y;
+    slope = (x > 30.0) ? 2.0 * x : 2.0 * y * e / (1.0 + e);
+  endtask
 
   // pass current with its slopes against VSG and VSD
-  task automatic pass_device(input real source_gate, input real source_drain,
-                             output real current, output real gm, output real gds);
+  task pass_device(input real source_gate, input real source_drain,
+                   output real current, output real gm, output real gds);
     real u, w, i00, i10, i01, i11;
     int j, k;
     if (pass_nvsg > 1 && pass_nvsd > 1) begin
@@ -196,20 +210,23 @@ module babreg_model #(
       gm  = ((1-w)*(i10 - i00) + w*(i11 - i01)) / pass_vsg_step;
       gds = ((1-u)*(i01 - i00) + u*(i11 - i10)) / pass_vsd_step;
     end else begin
-      current = pass_ekv(source_gate, source_drain);
-      gm  = (pass_ekv(source_gate + 1e-4, source_drain) - current) / 1e-4;
-      gds = (pass_ekv(source_gate, source_drain + 1e-4) - current) / 1e-4;
+      pass_ekv(source_gate, source_drain, current, gm, gds);
     end
   endtask
 
-  function automatic real pass_ekv(input real source_gate, input real source_drain);
-    real forward, reverse;
-    forward = softplus_squared((source_gate - pass_vt) / (2.0 * pass_n * pass_ut));
-    reverse = softplus_squared((source_gate - pass_vt - pass_n * source_drain) / (2.0 * pass_n * pass_ut));
-    return pass_ispec * (forward - reverse) * (1.0 + pass_lambda * source_drain);
-  endfunction
+  task pass_ekv(input real source_gate, input real source_drain,
+                output real current, output real gm, output real gds);
+    real scale, forward, forward_slope, reverse, reverse_slope, clm;
+    scale = 2.0 * pass_n * pass_ut;
+    softplus_squared((source_gate - pass_vt) / scale, forward, forward_slope);
+    softplus_squared((source_gate - pass_vt - pass_n * source_drain) / scale, reverse, reverse_slope);
+    clm = 1.0 + pass_lambda * source_drain;
+    current = pass_ispec * (forward - reverse) * clm;
+    gm = pass_ispec * (forward_slope - reverse_slope) / scale * clm;
+    gds = pass_ispec * (reverse_slope * pass_n / scale * clm + (forward - reverse) * pass_lambda);
+  endtask
 
-  function automatic real pass_gate_cap(input real source_gate);
+  function real pass_gate_cap(input real source_gate);
     real position;
     int k;
     if (cgate_n < 2) return pass_cgate0;
@@ -221,14 +238,14 @@ module babreg_model #(
   endfunction
 
   // amplifier output current, limited by its tail in either direction
-  function automatic real ea_drive(input real vd);
+  function real ea_drive(input real vd);
     if (vd >= 0.0) return ea_imax_up * $tanh(ea_gm * vd / ea_imax_up);
     return ea_imax_down * $tanh(ea_gm * vd / ea_imax_down);
   endfunction
 
   // enhancer branch: nothing within the rest margin, then gain, limited at imax
-  function automatic real branch(input real excursion, input real margin, input real gain,
-                                 input real imax);
+  function real branch(input real excursion, input real margin, input real gain,
+                       input real imax);
     if (excursion <= margin) return 0.0;
     return imax * $tanh(gain * (excursion - margin) / imax);
   endfunction
@@ -236,13 +253,13 @@ module babreg_model #(
   // An output device conducts only once the drive has charged its gate (X or Y)
   // past threshold, which gives the branch its dead time. Expressed as the
   // drive's charge, the threshold is the same for a step and a ramp of VH.
-  task automatic gate_charge(input real drive, input real threshold, input real tau, inout real charge);
+  task gate_charge(input real drive, input real threshold, input real decay, inout real charge);
     if (drive > 0.0) charge = (charge + drive * DT > threshold) ? threshold : charge + drive * DT;
-    else charge = charge * $exp(-DT / tau);
+    else charge = charge * decay;
   endtask
 
-  // pull-down boost from the enhancer amplifier, against the droop of VFB1 below VR2
-  function automatic real boost(input real droop);
+  // pull-down gain from the enhancer amplifier, against the droop of VFB1 below VREF
+  function real boost(input real droop);
     real position;
     int k;
     if (boost_n < 2) return 1.0 + boost_max * $tanh(boost_slope * (droop > 0.0 ? droop : 0.0));
@@ -253,17 +270,21 @@ module babreg_model #(
     return interpolate(position, boost_table[k], boost_table[k+1]);
   endfunction
 
-  function automatic real ratio(input logic [4:0] code);
-    return div_ratio[code];
+  // An unknown code, as before the logic's reset, keeps the last known one.
+  always @(div_code) if (!$isunknown(div_code)) last_code = div_code;
+
+  function real ratio();
+    return div_ratio[last_code];
   endfunction
 
   // DC operating point for the present code, load and supply
-  task automatic settle_at_rest();
+  task settle_at_rest();
     real target, low, high, vd, current, gm, gds;
     int k;
+    if (!$isunknown(div_code)) last_code = div_code;
     vd = 0.0;
     for (k = 0; k < 4; k++) begin
-      vout = (ref_ratio * vref + vd) / ratio(div_code);
+      vout = (ref_ratio * vref + vd) / ratio();
       target = iload + vout / div_res;
       low = 0.0;
       high = vin;
@@ -275,6 +296,8 @@ module babreg_model #(
       vg = vin - 0.5 * (low + high);
       vd = (vg - ea_v0) / ea_ro / ea_gm;
     end
+    vfb = ratio() * vout;
+    vfb1 = bank_b_gain * vfb;
     i_pole1 = ea_drive(vd);
     i_pole2 = i_pole1;
     vcc = vg - vout;
@@ -291,29 +314,34 @@ module babreg_model #(
   // GATE, Cc with Rz and VOUT are integrated by backward Euler with the pass
   // device linearised at the last step, because the Rz branch and the pass
   // output conductance have time constants of a few nanoseconds.
-  task automatic advance();
-    real vr1, vfb, vfb1, vd, i_ea, i_sre, target_down, target_up, excursion;
+  task advance();
+    real vr1, beta, vd, i_ea, i_sre, target_down, target_up;
     real c_gate, c_out, gz, e0, i_gate, i_out, a11, a12, a21, a22, det, dg, dv, i_z;
 
     // amplifier
     vr1 = ref_ratio * vref;
-    vfb = ratio(div_code) * vout;
-    vfb1 = bank_b_gain * vfb;
+    beta = ratio();
+    vfb += (beta * vout - vfb) * lag_fb;
+    vfb1 += (bank_b_gain * beta * vout - vfb1) * lag_fb1;
     vd = vfb - vr1;
-    i_pole1 += (ea_drive(vd) - i_pole1) * (1.0 - $exp(-2.0 * PI * ea_pole1 * DT));
-    i_pole2 += (i_pole1 - i_pole2) * (1.0 - $exp(-2.0 * PI * ea_pole2 * DT));
+    i_pole1 += (ea_drive(vd) - i_pole1) * lag_pole1;
+    i_pole2 += (i_pole1 - i_pole2) * lag_pole2;
     i_ea = i_pole2 - (vg - ea_v0) / ea_ro;
 
     // enhancer high-pass and branches
-    vh = (vh + hp_gain * dvout) * $exp(-DT / hp_tau);
-    gain_down += (boost(vref - vfb1) - gain_down) * (1.0 - $exp(-DT / boost_tau));
-    target_down = gain_down * branch(-vh, down_margin, down_gain, down_imax);
-    target_up = branch(vh, up_margin, up_gain, up_imax);
-    gate_charge(target_down, down_charge, down_tau, x_down);
-    gate_charge(target_up, up_charge, up_tau, x_up);
-    i_down += ((x_down >= down_charge ? target_down : 0.0) - i_down) * (1.0 - $exp(-DT / down_tau));
-    i_up += ((x_up >= up_charge ? target_up : 0.0) - i_up) * (1.0 - $exp(-DT / up_tau));
-    i_sre = ENHANCER ? i_up - i_down : 0.0;
+    if (ENHANCER) begin
+      vh = (vh + hp_gain * dvout) * decay_hp;
+      gain_down += (boost(vref - vfb1) - gain_down) * lag_boost;
+      target_down = gain_down * branch(-vh, down_margin, down_gain, down_imax);
+      target_up = branch(vh, up_margin, up_gain, up_imax);
+      gate_charge(target_down, down_charge, decay_down, x_down);
+      gate_charge(target_up, up_charge, decay_up, x_up);
+      i_down += ((x_down >= down_charge ? target_down : 0.0) - i_down) * lag_down;
+      i_up += ((x_up >= up_charge ? target_up : 0.0) - i_up) * lag_up;
+      i_sre = i_up - i_down;
+    end else begin
+      i_sre = 0.0;
+    end
 
     // pass device at the last step
     vsg = vin - vg;
@@ -341,11 +369,25 @@ module babreg_model #(
     dvout = dv;
   endtask
 
-  // divider ratios of the design, VFB over VOUT
   initial begin
+    // divider ratios of the design, VFB over VOUT, then the file
     for (int code = 0; code < 32; code++)
       div_ratio[code] = 0.4 / (1.0 - 0.00375 * (15 - code));
     if (PARAMS != "") read_params(PARAMS);
+
+    // lag factors for the fixed step
+    lag_pole1 = 1.0 - $exp(-2.0 * PI * ea_pole1 * DT);
+    lag_pole2 = 1.0 - $exp(-2.0 * PI * ea_pole2 * DT);
+    decay_hp = $exp(-DT / hp_tau);
+    lag_boost = 1.0 - $exp(-DT / boost_tau);
+    decay_down = $exp(-DT / down_tau);
+    decay_up = $exp(-DT / up_tau);
+    lag_down = 1.0 - decay_down;
+    lag_up = 1.0 - decay_up;
+    lag_fb = 1.0 - $exp(-DT / fb_tau);
+    lag_fb1 = 1.0 - $exp(-DT / fb1_tau);
+
+    // start at rest once the inputs are driven, then step
     cmp = 1'b0;
     vout = 0.0;
     #(STEP_NS);
