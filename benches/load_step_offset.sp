@@ -35,6 +35,14 @@ Xrail4 vout 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
 * load: 100 uA, 10 mA at 40 us, back at 80 us, 0.5 us edges
 Iload vout 0 pwl(0 100u 40u 100u 40.5u 10m 80u 10m 80.5u 100u 130u 100u)
 
+* time-step marks through the first microsecond of each load edge
+* The enhancer rings for the first 50 ns of an edge, which 20 ns steps miss.
+* Each mark is a breakpoint, so the step stays near 1 ns there only.
+Vmark_rise mark_rise 0 pulse(0 1 40u 1n 1n 1n 4n 250)
+Rmark_rise mark_rise 0 1k
+Vmark_fall mark_fall 0 pulse(0 1 80u 1n 1n 1n 4n 250)
+Rmark_fall mark_fall 0 1k
+
 .control
 set num_threads=1
 save vout

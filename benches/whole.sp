@@ -51,6 +51,14 @@ Xrail4 vout 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
 Rload vout 0 15k
 Iload vout 0 pwl(0 0 55u 0 55.5u 0.9m 185u 0.9m 185.5u 0 205u 0 205.5u 9.9m 225u 9.9m 225.5u 0 245u 0 245.5u 0.9m 275u 0.9m)
 
+* time-step marks through the first microsecond of each load edge
+* The enhancer rings for the first 50 ns of an edge, which 100 ns steps miss.
+* Each mark is a breakpoint, so the step stays near 1 ns there only.
+Vmark_rise mark_rise 0 pulse(0 1 205u 1n 1n 1n 4n 250)
+Rmark_rise mark_rise 0 1k
+Vmark_fall mark_fall 0 pulse(0 1 225u 1n 1n 1n 4n 250)
+Rmark_fall mark_fall 0 1k
+
 .control
 set num_threads=1
 save vout vref vtrim done code4 code3 code2 code1 code0 trim_en

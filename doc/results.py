@@ -16,21 +16,32 @@ START = "<!-- results:start -->"
 END = "<!-- results:end -->"
 
 ROWS = [
-    ("undershoot", "Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V", "at most 250"),
-    ("overshoot", "Overshoot, 10 mA to 100 uA in 0.5 us", "at most 250"),
-    ("phase_margin", "Phase margin at 100 uA, 1 mA, 10 mA", "at least 45"),
-    ("noise", "Output noise, 10 Hz to 100 kHz, 1 mA", "at most 80"),
-    ("trim_accuracy", "VOUT error after trim, reference -4 % and +4 %", "at most 1"),
-    ("comparator_offset", "Comparator offset sigma, 30 samples", "at most 2.5"),
-    ("psrr", "PSRR at 1 kHz, 10 mA, VIN 1.8 V", "at least 40"),
-    ("quiescent", "Quiescent current at 100 uA, 10 samples", "at most 80"),
-    ("whole", "Whole circuit, VOUT error after trim at 1 mA", "at most 1"),
-    ("regulation", "Line and load regulation", "at most 1"),
-    ("startup", "Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps", "at most 100"),
-    ("startup_overshoot", "Start-up overshoot, worst ramp", "at most 150"),
-    ("bias_restart", "Bias restart from zero current, VIN steady", "at most 20"),
-    ("ea_gain", "Error amplifier DC gain at 10 mA", "at least 1500"),
-    ("gain_margin", "Loop gain margin, 100 uA to 10 mA", "at least 10"),
+    ("undershoot", "Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V", "at most 250", "extracted core"),
+    ("overshoot", "Overshoot, 10 mA to 100 uA in 0.5 us", "at most 250", "extracted core"),
+    ("phase_margin", "Phase margin at 100 uA, 1 mA, 10 mA", "at least 45", "extracted core"),
+    ("noise", "Output noise, 10 Hz to 100 kHz, 1 mA", "at most 80", "extracted core"),
+    ("trim_accuracy", "VOUT error after trim, reference -4 % and +4 %", "at most 1", "extracted core"),
+    ("trim_mismatch", "VOUT error after trim over 20 mismatch samples, reference within 4 %", "at most 1",
+     "model search on transistor code sweeps"),
+    ("untrimmed_spread", "VOUT error before trim over 20 mismatch samples (stretch, reported)", "reported",
+     "transistor code sweeps"),
+    ("comparator_offset", "Comparator offset sigma, 30 samples", "at most 2.5", "schematic"),
+    ("psrr", "PSRR at 1 kHz, 10 mA, VIN 1.8 V", "at least 40", "extracted core"),
+    ("quiescent", "Quiescent current at 100 uA, 10 samples", "at most 80", "extracted core"),
+    ("whole", "Whole circuit, VOUT error after trim at 1 mA", "at most 1", "extracted core"),
+    ("regulation", "Line and load regulation", "at most 1", "extracted core"),
+    ("startup", "Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps", "at most 100", "extracted core"),
+    ("startup_overshoot", "Start-up overshoot, worst ramp", "at most 150", "extracted core"),
+    ("bias_restart", "Bias restart from zero current, VIN steady", "at most 20", "schematic"),
+    ("ea_gain", "Error amplifier DC gain at 10 mA", "at least 1500", "extracted core"),
+    ("gain_margin", "Loop gain margin, 100 uA to 10 mA", "at least 10", "extracted core"),
+    ("model_undershoot", "Model undershoot against the transistors'", "at most 20", "model and extracted core"),
+    ("model_enhancer", "Model undershoot without the enhancer over with it", "at least 1.2", "model"),
+    ("logic_bench", "Trim logic testbench around the model, failed checks", "at most 0", "RTL and model"),
+    ("logic_reset", "Trim logic outputs unknown in reset", "at most 0", "RTL"),
+    ("flow_routing", "Trim logic routing violations, OpenROAD on sky130hd", "at most 0", "routed trim logic"),
+    ("flow_setup", "Trim logic setup slack, slow and fast, 5 % derate", "at least 0", "routed trim logic"),
+    ("flow_hold", "Trim logic hold slack, slow and fast, 5 % derate", "at least 0", "routed trim logic"),
 ]
 
 # where each bench's figures come from
@@ -40,6 +51,9 @@ ENHANCER_ROWS = ("m10_rest", "m8_rest", "enhancer_pulldown_margin", "enhancer_pu
 # rows whose benches hold no part of the core
 SCHEMATIC_ROWS = ("bias_restart", "bias_restart_cold", "bias_ea", "bias_sre", "startup_branch", "pass_drive",
                   "divider_switch", "comparator_offset")
+# rows of the model, the logic and the flow, whose source is their own
+OWN_SOURCES = {row: source for row, _, _, source in ROWS
+               if row.startswith(("model_", "logic_", "flow_", "trim_mismatch", "untrimmed"))}
 ENHANCER_SOURCE = "enhancer schematic (DC figures, which a capacitance-only extraction leaves unchanged)"
 
 
@@ -66,21 +80,23 @@ def worst_at(records, corner, bound):
     picked = [float(r["value"]) for r in records if r["where"].split()[0].rstrip(",") == corner]
     if not picked:
         return None
-    return min(picked) if bound.startswith("at least") else max(picked)
+    if bound == "reported" or not bound.startswith("at least"):
+        return max(picked)
+    return min(picked)
 
 
 def corner_table(figures, corners, caption):
     """Markdown table of the main rows, worst value at each corner."""
-    lines = [caption, "", "| Row | Limit | " + " | ".join(corners) + " | Unit |",
-             "|---|---|" + "---|" * len(corners) + "---|"]
-    for row, label, bound in ROWS:
+    lines = [caption, "", "| Row | Limit | " + " | ".join(corners) + " | Unit | Source |",
+             "|---|---|" + "---|" * len(corners) + "---|---|"]
+    for row, label, bound, source in ROWS:
         records = figures.get(row, [])
         unit = records[0]["unit"] if records else ""
         shown = []
         for corner in corners:
             value = worst_at(records, corner, bound)
             shown.append("not run" if value is None else f"{value:.4g}")
-        lines.append(f"| {label} | {bound} | " + " | ".join(shown) + f" | {unit} |")
+        lines.append(f"| {label} | {bound} | " + " | ".join(shown) + f" | {unit} | {source} |")
     return lines
 
 
@@ -121,7 +137,9 @@ def main():
     for row, records in figures.items():
         for record in records:
             netlist = record.get("netlist")
-            if row in ENHANCER_ROWS:
+            if row in OWN_SOURCES:
+                source = OWN_SOURCES[row]
+            elif row in ENHANCER_ROWS:
                 source = ENHANCER_SOURCE
             elif row in SCHEMATIC_ROWS:
                 source = "schematic"

@@ -58,7 +58,7 @@ Worst value at each corner, extracted core (capacitance only) with the other blo
 
 A row marked not run is held by the specification at fewer corners: noise at tt and ss, and the comparator offset, quiescent current and whole-circuit run at tt. The figures of every run at every corner are in [results.md](results.md).
 
-Two limits of this table need your attention. The output noise at ff is 88.9 uVrms (doc/plots.py, ff, extracted core), above the 80 uVrms that the specification holds at tt and ss only. The trim accuracy in the table is for nominal devices at each corner. Its spread over mismatch will come from the behavioural model, which is not built yet.
+Two limits of this table need your attention. The output noise at ff is 88.9 uVrms (doc/plots.py, ff, extracted core), above the 80 uVrms that the specification holds at tt and ss only. The trim accuracy row (trim_accuracy) is for nominal devices at each corner. Over mismatch, the trim_mismatch row takes 20 samples at each corner, each with its own code sweep and comparator offset from the transistors, and lets the trim logic search them through the behavioural model.
 
 ## Typical performance curves
 
@@ -151,6 +151,22 @@ The search counts rising edges of TRIM_CLK from the release of RST_N.
 TRIM_DONE therefore rises on the 13th rising edge after the release, 60 us to 65 us later at 200 kHz, depending on where in the clock cycle RST_N is released. Each code stays on the divider for a full cycle (5 us) before STROBE rises, and STROBE stays high for one cycle.
 
 TRIM_EN has its own two-stage synchroniser, and until it has seen two clock edges FUSE_CODE still drives the divider. Raise TRIM_EN no later than you release RST_N, because the search waits for that synchroniser. TRIM_CODE and TRIM_DONE hold their values until RST_N is asserted again, even after TRIM_EN is dropped. Dropping TRIM_EN hands the divider to FUSE_CODE at once, with or without a clock, because the pin itself gates the selection. While TRIM_EN is low, STROBE stays low and the comparator draws only leakage.
+
+## Behavioural model
+
+For simulation of the SoC's logic you can use model/babreg_model.sv in place of the transistors. It is real-number SystemVerilog for Icarus Verilog (`iverilog -g2012`) with a fixed 1 ns step. It models the error amplifier as a transconductance with its poles, GATE with the compensation and the pass device's gate capacitance, the pass device from a current table, the enhancer's branches driven through its high-pass, the 100 pF rail, the divider ratio of each code and the comparator with its offset. Its ports are VIN, VREF, VTRIM and the load current as reals, the divider code and STROBE as logic, and VOUT and the comparator decision as outputs. Connect it to rtl/babreg_trim.sv as the logic testbench (benches/logic_tb.sv) does. doc/model.md lists its ports, parameters and parameter file.
+
+Without a parameter file the model holds the typical corner. The benches build a parameter file at each corner from block simulations of the extracted core and the other blocks, and compare the model's load step with a transistor load step run at the same corner (100 uA to 10 mA in 0.5 us, VIN 1.7 V, 2 ns time step).
+
+| Corner | Transistors (mV) | Model (mV) | Error (%) | Transistors without M10 and M8 (mV) | Model without the enhancer (mV) |
+|---|---|---|---|---|---|
+| tt | 146.4 | 140.3 | 4.2 | 207.1 | 201.9 |
+| ss | 141.3 | 137.3 | 2.8 | 186.5 | 182.4 |
+| ff | 150.8 | 138.6 | 8.1 | 294.7 | 276.9 |
+
+Each line is from `signoff sim signoff/babreg.toml model_step --corner X`. The model reads the enhancer's worth as 1.44, 1.33 and 2.00 times the undershoot at tt, ss and ff, against 1.41, 1.32 and 1.95 on the transistors. The model is a few percent optimistic at every corner, so do not use it to judge an undershoot margin.
+
+Over mismatch, each sample's code sweep at 1 mA with VREF 4 % low, nominal and 4 % high, and its comparator offset, come from the transistors, and the trim logic searches them through the model. Over 20 samples at tt the trimmed VOUT is within 0.05 % to 0.31 % of 1.5 V at the worst of the three references, against 4.0 % to 5.0 % before trim (`signoff sim signoff/babreg.toml trim_model --corner tt`).
 
 ## Integration notes
 

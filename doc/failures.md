@@ -93,4 +93,4 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 
 **Comparator pair at half width is no fault.** A planted fault with the comparator's XM1 at half the width of XM2 (w=10, junction areas scaled with it) moved the offset from 0.05 mV to 0.15 mV in benches/comparator.sp at tt, because the narrower device also halves the capacitance of its drain, so both drains still fall together when the strobe fires. With w=10 and the full-width junction areas the offset was 8.2 mV, still short of the 12 mV to 18 mV, depending on where the code steps fall, that move the trimmed VOUT past 1 %. The planted fault is XM1 at a tenth of the width (w=2), which gives 56 mV in the same bench with its ramp widened to +75 mV, and a trimmed error of 2.3 % on two samples of `signoff sim signoff/babreg.toml trim_model --corner tt --samples 2`, where the offset search stops at the edge of its 32 mV range.
 
-**Load step under-sampled.** benches/load_step.sp integrates with a 20 ns ceiling on the time step, while the enhancer rings for the first 50 ns of the load ramp. The same circuit with its step at 5 us instead of 40 us read 137.5 mV at tt with that ceiling, 143.7 mV with 5 ns and 146.4 mV with 2 ns. With 2 ns the extracted core gives 146.4 mV at tt, 141.3 mV at ss and 150.8 mV at ff (transistor_undershoot_mv of `signoff sim signoff/babreg.toml model_step --corner X`), so the 150 mV stretch goal is missed at ff. The model_step bench uses the 2 ns ceiling, and load_step.sp is unchanged.
+**Load step under-sampled.** benches/load_step.sp integrates with a 20 ns ceiling on the time step, while the enhancer rings for the first 50 ns of the load ramp. The same circuit with its step at 5 us instead of 40 us read 137.5 mV at tt with that ceiling, 143.7 mV with 5 ns and 146.4 mV with 2 ns. With 2 ns the extracted core gives 146.4 mV at tt, 141.3 mV at ss and 150.8 mV at ff (transistor_undershoot_mv of `signoff sim signoff/babreg.toml model_step --corner X`), so the 150 mV stretch goal is missed at ff. The model_step bench uses the 2 ns ceiling. In load_step.sp itself a 1 ns ceiling read 146.9 mV at tt against 145.9 mV with 20 ns, at 16 times the run time (`signoff sim signoff/babreg.toml load_step --corner tt --at vdd=1.7 --samples 0` on a copy with the ceiling changed). The load-step benches (load_step, load_step_offset and whole) now carry time-step marks, pulse sources of 250 periods that place a breakpoint about every nanosecond through the first microsecond of each load edge. With them load_step reads 147.2 mV at tt and 151.3 mV at ff in twice the run time, so the stretch goal is missed at ff by 1.3 mV.

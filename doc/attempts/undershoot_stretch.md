@@ -32,3 +32,7 @@ Attempt 3 was aimed at the worst crossing, ff at 85 C with res and cap high. The
 
 The three attempts leave the stretch row met at every sign-off corner and missed only at the two crossings above. A larger cut would need more sense current into X, with more units of M4 and M3 at the same ratio so that the rest margins hold. That costs quiescent current and area and has not been tried, so the row stays in signoff/pending with its best figures.
 
+## Time step
+
+The figures above were read with a 20 ns ceiling on the time step, which misses the enhancer's ringing in the first 50 ns of the load edge (doc/failures.md). The load-step benches now place a breakpoint about every nanosecond through the first microsecond of each edge. With them the undershoot reads 147.2 mV at tt and 151.3 mV at ff (`signoff sim signoff/babreg.toml load_step --corner X --at vdd=1.7 --samples 0`), so the stretch row is now missed at the ff sign-off corner too, by 1.3 mV. Attempt 3 was compared with its baseline at the same 20 ns ceiling.
+
