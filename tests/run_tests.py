@@ -1,12 +1,16 @@
 #!/usr/bin/env python3
 # babreg measurement tests
 
+import contextlib
+import importlib.util
+import io
 import math
 import os
 import re
 import subprocess
 import sys
 import tempfile
+from importlib.machinery import SourceFileLoader
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -233,12 +237,176 @@ def flow_case(name, expected):
             if key not in figures or abs(figures[key] - value) > 1e-6]
 
 
+def load_bench(name):
+    """Load a command bench, which has no .py suffix, as a module."""
+    loader = SourceFileLoader(name, str(ROOT / "benches" / name))
+    spec = importlib.util.spec_from_loader(name, loader)
+    module = importlib.util.module_from_spec(spec)
+    loader.exec_module(module)
+    return module
+
+
+def quiet_call(function, *args):
+    """Call a bench function with its messages held back; return its result and whether it stopped."""
+    messages = io.StringIO()
+    with contextlib.redirect_stdout(messages), contextlib.redirect_stderr(messages):
+        try:
+            return function(*args), False
+        except SystemExit as stop:
+            return None, stop.code not in (0, None)
+
+
+def enhancer_outputs_case():
+    model_step = load_bench("model_step")
+    text = (CASES / "enhancer_outputs.spice").read_text()
+    problems = []
+
+    # exactly X7 and X8 with their continuation lines go
+    expected = re.sub(r"^X[78] .*\n(\+.*\n)*", "", text, flags=re.M)
+    stripped, removed = model_step.without_enhancer_outputs(text)
+    if stripped != expected:
+        problems.append("stripped netlist differs from the fixture without X7 and X8")
+    names = [(name, gate, "nfet" in model) for name, gate, model in removed]
+    if names != [("X7", "a_700_10#", True), ("X8", "a_800_10#", False)]:
+        problems.append(f"removed {removed}, expected X7 and X8")
+
+    # the bench takes the fixture and reports both gate nets
+    result, stopped = quiet_call(model_step.enhancer_outputs_removed, text)
+    if stopped or result[2] != ("a_700_10#", "a_800_10#"):
+        problems.append(f"fixture refused or gates wrong: {result}")
+
+    # both outputs absent, then the PMOS output alone absent
+    without_pmos = re.sub(r"^X8 .*\n(\+.*\n)*", "", text, flags=re.M)
+    for label, netlist in (("no outputs", expected), ("no PMOS output", without_pmos)):
+        if not quiet_call(model_step.enhancer_outputs_removed, netlist)[1]:
+            problems.append(f"{label}: the bench went on")
+    return problems
+
+
+def trim_tables(at_codes, at_nominal, codes):
+    """Tables at 1.2 V except the found code and the nominal code, given as errors from 1.5 V."""
+    tables = []
+    for k in range(3):
+        table = [1.2] * 32
+        table[15] = 1.5 * (1 + at_nominal[k])
+        table[codes[k]] = 1.5 * (1 + at_codes[k])
+        tables.append(table)
+    return tables
+
+
+def worst_errors_case():
+    trim_model = load_bench("trim_model")
+    codes = [26, 14, 5]
+    problems = []
+
+    # worst trimmed error at the first reference below the target, worst
+    # untrimmed at the last below it, then the other way round above it
+    for at_codes, at_nominal, answer in (
+            ((-0.003, 0.001, 0.002), (0.01, 0.0, -0.04), (0.3, 4.0)),
+            ((0.001, -0.002, 0.004), (0.05, -0.003, -0.04), (0.4, 5.0))):
+        found = trim_model.worst_errors(trim_tables(at_codes, at_nominal, codes), codes, 1.5)
+        if any(abs(value - expected) > 1e-9 for value, expected in zip(found, answer)):
+            problems.append(f"worst errors {found}, expected {answer}")
+    return problems
+
+
+def search_tables():
+    """VOUT of each code at the three reference errors, a 0.375 % step about code 15."""
+    return [[1.5 * (1 + error) * (1 - 0.00375 * (15 - code)) for code in range(32)]
+            for error in (-0.04, 0.0, 0.04)]
+
+
+# comparator offset and the codes it must find, the highest code whose VOUT is
+# at or below 1.5 V x 1.001875 plus the offset. At the nominal reference a
+# sign error in the offset swaps 14 and 16.
+SEARCH_CASES = [(0.0, [26, 15, 5]), (0.005, [27, 16, 6]), (-0.005, [25, 14, 4])]
+
+
+def search_case(offset, expected):
+    trim_model = load_bench("trim_model")
+    env = {"SIGNOFF_VDD": 1.7, "SIGNOFF_VREF": 0.9, "SIGNOFF_VTARGET": 1.5}
+    with tempfile.TemporaryDirectory() as folder:
+        codes, stopped = quiet_call(trim_model.search_bench, Path(folder), env, search_tables(), offset)
+    if stopped or codes != expected:
+        return [f"found {codes}, expected {expected}"]
+    return []
+
+
+def search_garbled_case():
+    trim_model = load_bench("trim_model")
+    env = {"SIGNOFF_VDD": 1.7, "SIGNOFF_VREF": 0.9, "SIGNOFF_VTARGET": 1.5}
+    problems = []
+
+    # a short table, then a NaN at the first code the search tries
+    short = search_tables()
+    short[1] = short[1][:31]
+    garbled = search_tables()
+    garbled[2][16] = float("nan")
+    for label, tables in (("31 entries", short), ("NaN", garbled)):
+        with tempfile.TemporaryDirectory() as folder:
+            codes, stopped = quiet_call(trim_model.search_bench, Path(folder), env, tables, 0.0)
+        if not stopped:
+            problems.append(f"{label}: returned {codes}")
+    return problems
+
+
+def model_figures_case():
+    model_step = load_bench("model_step")
+    problems = []
+
+    # figures among the simulator's own lines
+    log = ("VCD info: dumping is off\n"
+           "model_light_v = 1.499870\n"
+           "model_undershoot_mv = 140.3000\n"
+           "model_undershoot_without_mv = 201.9000\n"
+           "model_step_tb.sv:40: $finish called at 12000000 (1ps)\n")
+    values = model_step.figures(log)
+    for key, answer in (("model_undershoot_mv", 140.3), ("model_undershoot_without_mv", 201.9),
+                        ("model_light_v", 1.49987)):
+        found, stopped = quiet_call(model_step.need, values, key, "model")
+        if stopped or abs(found - answer) > 1e-9:
+            problems.append(f"{key} = {found}, expected {answer}")
+
+    # a figure printed as nan, as inf, garbled or missing
+    for label, broken in (("nan", log.replace("140.3000", "nan")),
+                          ("inf", log.replace("140.3000", "inf")),
+                          ("garbled", log.replace("140.3000", "140.3x")),
+                          ("missing", log.replace("model_undershoot_mv = 140.3000\n", ""))):
+        if not quiet_call(model_step.need, model_step.figures(broken), "model_undershoot_mv", "model")[1]:
+            problems.append(f"{label}: the bench went on")
+    return problems
+
+
+# command benches' own arithmetic: label and test
+BENCH_CASES = [
+    ("model_step enhancer outputs with tests/cases/enhancer_outputs.spice", enhancer_outputs_case),
+    ("model_step figures of the model run", model_figures_case),
+    ("trim_model worst errors over the references", worst_errors_case),
+] + [(f"trim_model search with a {1000 * offset:+.0f} mV comparator offset",
+      lambda offset=offset, expected=expected: search_case(offset, expected))
+     for offset, expected in SEARCH_CASES] + [
+    ("trim_model search on a garbled table", search_garbled_case),
+]
+
+
 def main():
     passed = failed = 0
     for name, expected in FLOW_CASES:
         label = f"flow/results.py with tests/cases/flow/{name}"
         print(f"running {label}", flush=True)
         problems = flow_case(name, expected)
+        if problems:
+            failed += 1
+            print(f"  FAIL {label}: " + "; ".join(problems), flush=True)
+        else:
+            passed += 1
+            print(f"  pass {label}", flush=True)
+    for label, test in BENCH_CASES:
+        print(f"running {label}", flush=True)
+        try:
+            problems = test()
+        except Exception as error:
+            problems = [f"{type(error).__name__}: {error}"]
         if problems:
             failed += 1
             print(f"  FAIL {label}: " + "; ".join(problems), flush=True)
