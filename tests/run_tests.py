@@ -261,7 +261,7 @@ def enhancer_outputs_case():
     text = (CASES / "enhancer_outputs.spice").read_text()
     problems = []
 
-    # exactly X7 and X8 with their continuation lines go
+    # remove exactly X7 and X8 with their continuation lines
     expected = re.sub(r"^X[78] .*\n(\+.*\n)*", "", text, flags=re.M)
     stripped, removed = model_step.without_enhancer_outputs(text)
     if stripped != expected:
@@ -270,12 +270,12 @@ def enhancer_outputs_case():
     if names != [("X7", "a_700_10#", True), ("X8", "a_800_10#", False)]:
         problems.append(f"removed {removed}, expected X7 and X8")
 
-    # the bench takes the fixture and reports both gate nets
+    # accept the fixture and report both gate nets
     result, stopped = quiet_call(model_step.enhancer_outputs_removed, text)
     if stopped or result[2] != ("a_700_10#", "a_800_10#"):
         problems.append(f"fixture refused or gates wrong: {result}")
 
-    # both outputs absent, then the PMOS output alone absent
+    # stop without both outputs, then without the PMOS output
     without_pmos = re.sub(r"^X8 .*\n(\+.*\n)*", "", text, flags=re.M)
     for label, netlist in (("no outputs", expected), ("no PMOS output", without_pmos)):
         if not quiet_call(model_step.enhancer_outputs_removed, netlist)[1]:
@@ -299,8 +299,8 @@ def worst_errors_case():
     codes = [26, 14, 5]
     problems = []
 
-    # worst trimmed error at the first reference below the target, worst
-    # untrimmed at the last below it, then the other way round above it
+    # place the worst trimmed error at the first reference below the target and
+    # the worst untrimmed at the last below it, then the other way round above it
     for at_codes, at_nominal, answer in (
             ((-0.003, 0.001, 0.002), (0.01, 0.0, -0.04), (0.3, 4.0)),
             ((0.001, -0.002, 0.004), (0.05, -0.003, -0.04), (0.4, 5.0))):
@@ -337,7 +337,7 @@ def search_garbled_case():
     env = {"SIGNOFF_VDD": 1.7, "SIGNOFF_VREF": 0.9, "SIGNOFF_VTARGET": 1.5}
     problems = []
 
-    # a short table, then a NaN at the first code the search tries
+    # shorten one table, then put a NaN at the first code the search tries
     short = search_tables()
     short[1] = short[1][:31]
     garbled = search_tables()
@@ -354,7 +354,7 @@ def model_figures_case():
     model_step = load_bench("model_step")
     problems = []
 
-    # figures among the simulator's own lines
+    # read figures among the simulator's lines
     log = ("VCD info: dumping is off\n"
            "model_light_v = 1.499870\n"
            "model_undershoot_mv = 140.3000\n"
@@ -367,7 +367,7 @@ def model_figures_case():
         if stopped or abs(found - answer) > 1e-9:
             problems.append(f"{key} = {found}, expected {answer}")
 
-    # a figure printed as nan, as inf, garbled or missing
+    # print a figure as nan, as inf, garbled, or leave it out
     for label, broken in (("nan", log.replace("140.3000", "nan")),
                           ("inf", log.replace("140.3000", "inf")),
                           ("garbled", log.replace("140.3000", "140.3x")),
@@ -377,12 +377,12 @@ def model_figures_case():
     return problems
 
 
-# command benches' own arithmetic: label and test
+# measurement code inside the command benches, label and test
 BENCH_CASES = [
     ("model_step enhancer outputs with tests/cases/enhancer_outputs.spice", enhancer_outputs_case),
     ("model_step figures of the model run", model_figures_case),
     ("trim_model worst errors over the references", worst_errors_case),
-] + [(f"trim_model search with a {1000 * offset:+.0f} mV comparator offset",
+] + [(f"trim_model search with the comparator offset at {1000 * offset:g} mV",
       lambda offset=offset, expected=expected: search_case(offset, expected))
      for offset, expected in SEARCH_CASES] + [
     ("trim_model search on a garbled table", search_garbled_case),
