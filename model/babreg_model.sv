@@ -104,6 +104,12 @@ module babreg_model #(
   real vfb, vfb1, vg, vcc, vh, dvout, i_pole1, i_pole2, i_down, i_up, x_down, x_up, gain_down;
   real vsg, vsd, ipass, gm_pass, gds_pass;
 
+  // one table entry, which must be a finite number
+  task read_value(input int fd, input string list, input int index, output real value);
+    if ($fscanf(fd, "%f", value) != 1 || value != value || value > 1e30 || value < -1e30)
+      $fatal(1, "babreg_model: entry %0d of %s unread", index, list);
+  endtask
+
   // parameter file
   task read_params(input string path);
     int fd, k, count;
@@ -113,22 +119,23 @@ module babreg_model #(
     if (fd == 0) $fatal(1, "babreg_model: cannot open %s", path);
     while ($fscanf(fd, "%s", name) == 1) begin
       if (name == "pass_table") begin
-        void'($fscanf(fd, "%d %d %f %f %f %f", pass_nvsg, pass_nvsd, pass_vsg0, pass_vsg_step,
-                      pass_vsd0, pass_vsd_step));
+        if ($fscanf(fd, "%d %d %f %f %f %f", pass_nvsg, pass_nvsd, pass_vsg0, pass_vsg_step,
+                    pass_vsd0, pass_vsd_step) != 6) $fatal(1, "babreg_model: pass table header unread");
         if (pass_nvsg > MAX_VSG || pass_nvsd > MAX_VSD) $fatal(1, "babreg_model: pass table too large");
-        for (k = 0; k < pass_nvsg * pass_nvsd; k++) void'($fscanf(fd, "%f", pass_table[k]));
+        for (k = 0; k < pass_nvsg * pass_nvsd; k++) read_value(fd, name, k, pass_table[k]);
       end else if (name == "cgate_table") begin
-        void'($fscanf(fd, "%d %f %f", cgate_n, cgate_vsg0, cgate_vsg_step));
+        if ($fscanf(fd, "%d %f %f", cgate_n, cgate_vsg0, cgate_vsg_step) != 3)
+          $fatal(1, "babreg_model: gate capacitance table header unread");
         if (cgate_n > MAX_CGATE) $fatal(1, "babreg_model: gate capacitance table too large");
-        for (k = 0; k < cgate_n; k++) void'($fscanf(fd, "%f", cgate_table[k]));
+        for (k = 0; k < cgate_n; k++) read_value(fd, name, k, cgate_table[k]);
       end else if (name == "boost_table") begin
-        void'($fscanf(fd, "%d %f", boost_n, boost_step));
+        if ($fscanf(fd, "%d %f", boost_n, boost_step) != 2) $fatal(1, "babreg_model: boost table header unread");
         if (boost_n > MAX_BOOST) $fatal(1, "babreg_model: boost table too large");
-        for (k = 0; k < boost_n; k++) void'($fscanf(fd, "%f", boost_table[k]));
+        for (k = 0; k < boost_n; k++) read_value(fd, name, k, boost_table[k]);
       end else if (name == "div_ratio") begin
-        void'($fscanf(fd, "%d", count));
+        if ($fscanf(fd, "%d", count) != 1) $fatal(1, "babreg_model: div_ratio count unread");
         if (count != 32) $fatal(1, "babreg_model: div_ratio needs 32 codes");
-        for (k = 0; k < count; k++) void'($fscanf(fd, "%f", div_ratio[k]));
+        for (k = 0; k < count; k++) read_value(fd, name, k, div_ratio[k]);
       end else begin
         if ($fscanf(fd, "%f", value) != 1) $fatal(1, "babreg_model: no value for %s", name);
         if (name == "ea_gm") ea_gm = value;
