@@ -43,7 +43,7 @@ Typical corner (tt, 27 C), extracted core (capacitance only) with the other bloc
 | Loop gain margin, 100 uA to 10 mA | at least 10 | 52.83 | dB |
 <!-- results:end -->
 
-The stretch goal of 150 mV undershoot is met at every sign-off corner and missed at two range crossings (doc/crossings.md). The stretch goal of 40 uVrms noise is not met (doc/attempts/noise_stretch.md). What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+The stretch goal of 150 mV undershoot is met at tt and ss and missed at ff by about 1 mV, and at two range crossings (doc/attempts/undershoot_stretch.md, doc/crossings.md). The stretch goal of 40 uVrms noise is not met (doc/attempts/noise_stretch.md). What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
