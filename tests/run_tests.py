@@ -389,47 +389,46 @@ BENCH_CASES = [
 ]
 
 
+def bench_problems(bench, fixture, params, expected):
+    """Run a bench with its fixture and compare its figures with the expected ones."""
+    figures = run_bench(bench, fixture, params)
+    problems = []
+    for name, answer in expected.items():
+        if answer is None:
+            if name in figures:
+                problems.append(f"{name} = {figures[name]:.6g} printed from a broken run")
+        elif name not in figures:
+            problems.append(f"{name} missing")
+        elif isinstance(answer[0], str):
+            other = figures.get(answer[0])
+            if other is None or abs(figures[name] - other) > answer[1] * abs(other):
+                problems.append(f"{name} = {figures[name]:.6g}, expected {answer[0]} = {other}")
+        elif abs(figures[name] - answer[0]) > answer[1]:
+            problems.append(f"{name} = {figures[name]:.6g}, expected {answer[0]:.6g} +- {answer[1]:.3g}")
+    return problems
+
+
+def guarded(test):
+    """Problems of a test function, with an unexpected exception as one of them."""
+    try:
+        return test()
+    except Exception as error:
+        return [f"{type(error).__name__}: {error}"]
+
+
 def main():
+    # every test as a label and a function that returns its problems
+    tests = [(f"flow/results.py with tests/cases/flow/{name}", lambda name=name, expected=expected: flow_case(name, expected))
+             for name, expected in FLOW_CASES]
+    tests += [(label, lambda test=test: guarded(test)) for label, test in BENCH_CASES]
+    tests += [(f"{bench} with {fixture}" if fixture else bench,
+               lambda case=(bench, fixture, params, expected): bench_problems(*case))
+              for bench, fixture, params, expected in CASES_TABLE]
+
     passed = failed = 0
-    for name, expected in FLOW_CASES:
-        label = f"flow/results.py with tests/cases/flow/{name}"
+    for label, test in tests:
         print(f"running {label}", flush=True)
-        problems = flow_case(name, expected)
-        if problems:
-            failed += 1
-            print(f"  FAIL {label}: " + "; ".join(problems), flush=True)
-        else:
-            passed += 1
-            print(f"  pass {label}", flush=True)
-    for label, test in BENCH_CASES:
-        print(f"running {label}", flush=True)
-        try:
-            problems = test()
-        except Exception as error:
-            problems = [f"{type(error).__name__}: {error}"]
-        if problems:
-            failed += 1
-            print(f"  FAIL {label}: " + "; ".join(problems), flush=True)
-        else:
-            passed += 1
-            print(f"  pass {label}", flush=True)
-    for bench, fixture, params, expected in CASES_TABLE:
-        label = f"{bench} with {fixture}" if fixture else bench
-        print(f"running {label}", flush=True)
-        figures = run_bench(bench, fixture, params)
-        problems = []
-        for name, answer in expected.items():
-            if answer is None:
-                if name in figures:
-                    problems.append(f"{name} = {figures[name]:.6g} printed from a broken run")
-            elif name not in figures:
-                problems.append(f"{name} missing")
-            elif isinstance(answer[0], str):
-                other = figures.get(answer[0])
-                if other is None or abs(figures[name] - other) > answer[1] * abs(other):
-                    problems.append(f"{name} = {figures[name]:.6g}, expected {answer[0]} = {other}")
-            elif abs(figures[name] - answer[0]) > answer[1]:
-                problems.append(f"{name} = {figures[name]:.6g}, expected {answer[0]:.6g} +- {answer[1]:.3g}")
+        problems = test()
         if problems:
             failed += 1
             print(f"  FAIL {label}: " + "; ".join(problems), flush=True)
