@@ -13,7 +13,7 @@ babreg is a capless 1.5 V low-dropout regulator hard macro on SKY130 for digital
 | VTRIM | input | 1.50281 V | Tester target, forced during trim only |
 | TRIM_CLK | input | VIN levels, 200 kHz | Trim clock |
 | TRIM_EN | input | VIN levels | High: the search drives the divider code. Low: FUSE_CODE drives it, with or without a clock. |
-| RST_N | input | VIN levels | Resets the search to the nominal code. Asserts at once, releases on TRIM_CLK. |
+| RST_N | input | VIN levels | Resets the search, low active. Asserts at once and releases on TRIM_CLK. While it is low, FUSE_CODE drives the divider and TRIM_CODE and TRIM_DONE read 0. |
 | FUSE_CODE[4:0] | input | VIN levels | Fused code k, two's complement |
 | TRIM_CODE[4:0] | output | VIN levels | Result of the search, same encoding, for fusing |
 | TRIM_DONE | output | VIN levels | High once the search has finished |

@@ -44,7 +44,7 @@ An unknown name stops the simulation.
 
 `benches/model_step` builds the parameter file at each corner from block simulations of the amplifier, pass device, compensation, divider taps and enhancer, runs the transistor load step (100 uA to 10 mA in 0.5 us at VIN 1.7 V) with and without the enhancer's output devices M10 and M8, and compares the model's undershoots with them. In the extracted core the output devices are found as the transistors that tie GATE straight to a rail.
 
-`benches/trim_model` takes one mismatch sample at a time. It sweeps the 32 codes at 1 mA with the reference 4 % low, nominal and 4 % high in one closed-loop transient (1 us a code), finds the comparator's offset by successive approximation in the same run, and then lets rtl/babreg_trim.sv search each table through the model against a target of 1.5 V x 1.001875. The loop and the comparator share one deck because the seeded mismatch is drawn device by device in netlist order.
+`benches/trim_model` takes one mismatch sample at a time. It sweeps the 32 codes at 1 mA in a closed-loop transient (1 us a code) at each of the references 4 % low, nominal and 4 % high, finds the comparator's offset by successive approximation, and then lets rtl/babreg_trim.sv search each table through the model against a target of 1.5 V x 1.001875. The four runs go side by side, each in a deck that holds every block in the same order and differs only in its sources, because the seeded mismatch is drawn device by device in netlist order. On tt sample 1 the split runs give the same comparator offset (0.625 mV) and the same three codes as one deck holding all four parts, and the VOUT tables agree within 0.8 mV, the settling left after 1 us a code.
 
 On the extracted core the model follows the transistors as below (`signoff sim signoff/babreg.toml model_step --corner X`). Undershoots are in mV, 100 uA to 10 mA in 0.5 us at VIN 1.7 V.
 
