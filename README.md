@@ -22,25 +22,34 @@ bias (constant gm, start-up) --> error amplifier, enhancer
 The core (error amplifier, compensation and slew-rate enhancer) is drawn by layout/babreg_core.tcl in Magic from the PDK's device generators, and every bench simulates its capacitance extraction. The pass device, divider, reference divider, bias and comparator are simulated as schematics with junction areas and estimated wire loads. Each figure below is judged by `signoff`. Figures at the slow and fast corners are in [doc/results.md](doc/results.md), and the datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 <!-- results:start -->
-Typical corner (tt, 27 C), extracted core (capacitance only) with the other blocks as schematics, junction areas and estimated wire loads. Run: signoff run signoff/babreg.toml, inputs 4b8d279dbf01. Written by doc/results.py.
+Typical corner (tt, 27 C), extracted core (capacitance only) with the other blocks as schematics, junction areas and estimated wire loads. Run: signoff run signoff/babreg.toml, inputs 1d9b29d6366a. Written by doc/results.py.
 
-| Row | Limit | tt | Unit |
-|---|---|---|---|
-| Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V | at most 250 | 145.9 | mV |
-| Overshoot, 10 mA to 100 uA in 0.5 us | at most 250 | 121.3 | mV |
-| Phase margin at 100 uA, 1 mA, 10 mA | at least 45 | 58.7 | deg |
-| Output noise, 10 Hz to 100 kHz, 1 mA | at most 80 | 42.81 | uVrms |
-| VOUT error after trim, reference -4 % and +4 % | at most 1 | 0.1289 | pct |
-| Comparator offset sigma, 30 samples | at most 2.5 | 1.362 | mV |
-| PSRR at 1 kHz, 10 mA, VIN 1.8 V | at least 40 | 64.87 | dB |
-| Quiescent current at 100 uA, 10 samples | at most 80 | 54.65 | uA |
-| Whole circuit, VOUT error after trim at 1 mA | at most 1 | 0.1289 | pct |
-| Line and load regulation | at most 1 | 0.004677 | pct |
-| Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps | at most 100 | 9.489 | us |
-| Start-up overshoot, worst ramp | at most 150 | 12.63 | mV |
-| Bias restart from zero current, VIN steady | at most 20 | 0.5911 | us |
-| Error amplifier DC gain at 10 mA | at least 1500 | 9829 | V/V |
-| Loop gain margin, 100 uA to 10 mA | at least 10 | 52.83 | dB |
+| Row | Limit | tt | Unit | Source |
+|---|---|---|---|---|
+| Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V | at most 250 | 147.2 | mV | extracted core |
+| Overshoot, 10 mA to 100 uA in 0.5 us | at most 250 | 121.6 | mV | extracted core |
+| Phase margin at 100 uA, 1 mA, 10 mA | at least 45 | 58.7 | deg | extracted core |
+| Output noise, 10 Hz to 100 kHz, 1 mA | at most 80 | 42.81 | uVrms | extracted core |
+| VOUT error after trim, reference -4 % and +4 % | at most 1 | 0.1289 | pct | extracted core |
+| VOUT error after trim over 20 mismatch samples, reference within 4 % | at most 1 | 0.3251 | pct | model search on transistor code sweeps |
+| VOUT error before trim over 20 mismatch samples (stretch, reported) | reported | 5.042 | pct | transistor code sweeps |
+| Comparator offset sigma, 30 samples | at most 2.5 | 1.362 | mV | schematic |
+| PSRR at 1 kHz, 10 mA, VIN 1.8 V | at least 40 | 64.87 | dB | extracted core |
+| Quiescent current at 100 uA, 10 samples | at most 80 | 54.65 | uA | extracted core |
+| Whole circuit, VOUT error after trim at 1 mA | at most 1 | 0.1289 | pct | extracted core |
+| Line and load regulation | at most 1 | 0.004677 | pct | extracted core |
+| Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps | at most 100 | 9.489 | us | extracted core |
+| Start-up overshoot, worst ramp | at most 150 | 12.63 | mV | extracted core |
+| Bias restart from zero current, VIN steady | at most 20 | 0.5911 | us | schematic |
+| Error amplifier DC gain at 10 mA | at least 1500 | 9829 | V/V | extracted core |
+| Loop gain margin, 100 uA to 10 mA | at least 10 | 52.83 | dB | extracted core |
+| Model undershoot against the transistors' | at most 20 | 4.2 | pct | model and extracted core |
+| Model undershoot without the enhancer over with it | at least 1.2 | 1.439 |  | model |
+| Trim logic testbench around the model, failed checks | at most 0 | 0 |  | RTL and model |
+| Trim logic outputs unknown in reset | at most 0 | 0 |  | RTL |
+| Trim logic routing violations, OpenROAD on sky130hd | at most 0 | 0 |  | routed trim logic |
+| Trim logic setup slack, slow and fast, 5 % derate | at least 0 | 1496 | ns | routed trim logic |
+| Trim logic hold slack, slow and fast, 5 % derate | at least 0 | 0.0661 | ns | routed trim logic |
 <!-- results:end -->
 
 The stretch goal of 150 mV undershoot is met at tt and ss and missed at ff by about 1 mV, and at two range crossings (doc/attempts/undershoot_stretch.md, doc/crossings.md). The stretch goal of 40 uVrms noise is not met (doc/attempts/noise_stretch.md). What is not met or not built yet is listed in `signoff/pending`, which CI prints.

@@ -35,28 +35,37 @@ babreg is a capless 1.5 V low-dropout regulator hard macro on SKY130 for digital
 Every electrical figure in this datasheet comes from ngspice, with the drawn core (error amplifier, compensation and slew-rate enhancer) simulated as its capacitance extraction and the other blocks as schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low), each with VREF at 0.9 V. The load step runs at VIN 1.7 V at every corner and the overshoot also at 1.98 V. The PSRR runs at 1.8 V at every corner.
 
 <!-- results:start -->
-Worst value at each corner, extracted core (capacitance only) with the other blocks as schematics. Run: signoff run signoff/babreg.toml, inputs 4b8d279dbf01. Written by doc/results.py.
+Worst value at each corner, extracted core (capacitance only) with the other blocks as schematics. Run: signoff run signoff/babreg.toml, inputs 1d9b29d6366a. Written by doc/results.py.
 
-| Row | Limit | tt | ss | ff | Unit |
-|---|---|---|---|---|---|
-| Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V | at most 250 | 145.9 | 140.9 | 148 | mV |
-| Overshoot, 10 mA to 100 uA in 0.5 us | at most 250 | 121.3 | 108.1 | 150.5 | mV |
-| Phase margin at 100 uA, 1 mA, 10 mA | at least 45 | 58.7 | 65.8 | 57.42 | deg |
-| Output noise, 10 Hz to 100 kHz, 1 mA | at most 80 | 42.81 | 41.53 | not run | uVrms |
-| VOUT error after trim, reference -4 % and +4 % | at most 1 | 0.1289 | 0.1219 | 0.1629 | pct |
-| Comparator offset sigma, 30 samples | at most 2.5 | 1.362 | not run | not run | mV |
-| PSRR at 1 kHz, 10 mA, VIN 1.8 V | at least 40 | 64.87 | 62.95 | 49.92 | dB |
-| Quiescent current at 100 uA, 10 samples | at most 80 | 54.65 | not run | not run | uA |
-| Whole circuit, VOUT error after trim at 1 mA | at most 1 | 0.1289 | not run | not run | pct |
-| Line and load regulation | at most 1 | 0.004677 | 0.004487 | 0.4039 | pct |
-| Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps | at most 100 | 9.489 | 48.73 | 5.929 | us |
-| Start-up overshoot, worst ramp | at most 150 | 12.63 | 73.75 | 112.6 | mV |
-| Bias restart from zero current, VIN steady | at most 20 | 0.5911 | 0.6661 | 0.5121 | us |
-| Error amplifier DC gain at 10 mA | at least 1500 | 9829 | 8104 | 3477 | V/V |
-| Loop gain margin, 100 uA to 10 mA | at least 10 | 52.83 | 55.27 | 51.68 | dB |
+| Row | Limit | tt | ss | ff | Unit | Source |
+|---|---|---|---|---|---|---|
+| Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V | at most 250 | 147.2 | 141.9 | 151.3 | mV | extracted core |
+| Overshoot, 10 mA to 100 uA in 0.5 us | at most 250 | 121.6 | 108.1 | 151.1 | mV | extracted core |
+| Phase margin at 100 uA, 1 mA, 10 mA | at least 45 | 58.7 | 65.8 | 57.42 | deg | extracted core |
+| Output noise, 10 Hz to 100 kHz, 1 mA | at most 80 | 42.81 | 41.53 | not run | uVrms | extracted core |
+| VOUT error after trim, reference -4 % and +4 % | at most 1 | 0.1289 | 0.1219 | 0.1629 | pct | extracted core |
+| VOUT error after trim over 20 mismatch samples, reference within 4 % | at most 1 | 0.3251 | 0.3235 | 0.4203 | pct | model search on transistor code sweeps |
+| VOUT error before trim over 20 mismatch samples (stretch, reported) | reported | 5.042 | 5.021 | 5.744 | pct | transistor code sweeps |
+| Comparator offset sigma, 30 samples | at most 2.5 | 1.362 | not run | not run | mV | schematic |
+| PSRR at 1 kHz, 10 mA, VIN 1.8 V | at least 40 | 64.87 | 62.95 | 49.92 | dB | extracted core |
+| Quiescent current at 100 uA, 10 samples | at most 80 | 54.65 | not run | not run | uA | extracted core |
+| Whole circuit, VOUT error after trim at 1 mA | at most 1 | 0.1289 | not run | not run | pct | extracted core |
+| Line and load regulation | at most 1 | 0.004677 | 0.004487 | 0.4039 | pct | extracted core |
+| Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps | at most 100 | 9.489 | 48.73 | 5.902 | us | extracted core |
+| Start-up overshoot, worst ramp | at most 150 | 12.63 | 73.49 | 112.6 | mV | extracted core |
+| Bias restart from zero current, VIN steady | at most 20 | 0.5911 | 0.6661 | 0.5121 | us | schematic |
+| Error amplifier DC gain at 10 mA | at least 1500 | 9829 | 8104 | 3477 | V/V | extracted core |
+| Loop gain margin, 100 uA to 10 mA | at least 10 | 52.83 | 55.27 | 51.68 | dB | extracted core |
+| Model undershoot against the transistors' | at most 20 | 4.2 | 2.83 | 8.109 | pct | model and extracted core |
+| Model undershoot without the enhancer over with it | at least 1.2 | 1.439 | 1.328 | 1.998 |  | model |
+| Trim logic testbench around the model, failed checks | at most 0 | 0 | not run | not run |  | RTL and model |
+| Trim logic outputs unknown in reset | at most 0 | 0 | not run | not run |  | RTL |
+| Trim logic routing violations, OpenROAD on sky130hd | at most 0 | 0 | not run | not run |  | routed trim logic |
+| Trim logic setup slack, slow and fast, 5 % derate | at least 0 | 1496 | not run | not run | ns | routed trim logic |
+| Trim logic hold slack, slow and fast, 5 % derate | at least 0 | 0.0661 | not run | not run | ns | routed trim logic |
 <!-- results:end -->
 
-A row marked not run is held by the specification at fewer corners: noise at tt and ss, and the comparator offset, quiescent current and whole-circuit run at tt. The figures of every run at every corner are in [results.md](results.md).
+A row marked not run is held by the specification at fewer corners: noise at tt and ss, and the comparator offset, quiescent current and whole-circuit run at tt. The trim logic's rows are one run each, and the flow's slack covers its own slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The figures of every run at every corner are in [results.md](results.md).
 
 Two limits of this table need your attention. The output noise at ff is 88.9 uVrms (doc/plots.py, ff, extracted core), above the 80 uVrms that the specification holds at tt and ss only. The trim accuracy row (trim_accuracy) is for nominal devices at each corner. Over mismatch, the trim_mismatch row takes 20 samples at each corner, each with its own code sweep and comparator offset from the transistors, and lets the trim logic search them through the behavioural model.
 
@@ -68,7 +77,7 @@ Each plot is written by doc/plots.py, which runs copies of the project's testben
 
 ![Load step at the three corners](load_step.png)
 
-The load steps from 100 uA to 10 mA and back in 0.5 us with VIN at 1.7 V. VOUT falls by 146 mV at tt, 141 mV at ss and 148 mV at ff, and rises by 121 mV, 108 mV and 149 mV on the way back (doc/plots.py, tt, ss and ff, extracted core). At ss a ripple rides on VOUT while the load ramps and stops when the ramp ends. Over the last 10 us before each following step the peak-to-peak VOUT reads 0 mV at every corner (same runs).
+The load steps from 100 uA to 10 mA and back in 0.5 us with VIN at 1.7 V. VOUT falls by 147 mV at tt, 142 mV at ss and 151 mV at ff, and rises by 122 mV, 108 mV and 150 mV on the way back (doc/plots.py, tt, ss and ff, extracted core). At ss a ripple rides on VOUT while the load ramps and stops when the ramp ends. Over the last 10 us before each following step the peak-to-peak VOUT reads 0 mV at every corner (same runs).
 
 ### Loop gain
 
@@ -108,7 +117,7 @@ With VREF 4 % low the untrimmed VOUT is 1.439 V. The search tries k = -1, -9, -1
 
 ![Power-up, trim search, fuse handover and load step](whole.png)
 
-The same run from power-up. VIN ramps in 50 us, the search runs, TRIM_EN drops at 160 us to hand the divider to the fuses, and the load then steps between 100 uA and 10 mA. After the handover VOUT is 0.129 % from 1.5 V at 1 mA, and the step from 100 uA to 10 mA undershoots by 143.8 mV (doc/plots.py, tt, extracted core).
+The same run from power-up. VIN ramps in 50 us, the search runs, TRIM_EN drops at 160 us to hand the divider to the fuses, and the load then steps between 100 uA and 10 mA. After the handover VOUT is 0.129 % from 1.5 V at 1 mA, and the step from 100 uA to 10 mA undershoots by 145.2 mV (doc/plots.py, tt, extracted core).
 
 ## Fuse encoding
 
@@ -164,9 +173,9 @@ Without a parameter file the model holds the typical corner. The benches build a
 | ss | 141.3 | 137.3 | 2.8 | 186.5 | 182.4 |
 | ff | 150.8 | 138.6 | 8.1 | 294.7 | 276.9 |
 
-Each line is from `signoff sim signoff/babreg.toml model_step --corner X`. The model reads the enhancer's worth as 1.44, 1.33 and 2.00 times the undershoot at tt, ss and ff, against 1.41, 1.32 and 1.95 on the transistors. The model is a few percent optimistic at every corner, so do not use it to judge an undershoot margin.
+Each line is from the model_step bench of `signoff run signoff/babreg.toml` (inputs 1d9b29d6366a). The model reads the enhancer's worth as 1.44, 1.33 and 2.00 times the undershoot at tt, ss and ff, against 1.41, 1.32 and 1.95 on the transistors. The bench's own transistor run, with a 2 ns ceiling on the time step, reads up to 0.8 mV below the load_step row of the table. The model is a few percent optimistic at every corner, so do not use it to judge an undershoot margin.
 
-Over mismatch, each sample's code sweep at 1 mA with VREF 4 % low, nominal and 4 % high, and its comparator offset, come from the transistors, and the trim logic searches them through the model. Over 20 samples at tt the trimmed VOUT is within 0.05 % to 0.31 % of 1.5 V at the worst of the three references, against 4.0 % to 5.0 % before trim (`signoff sim signoff/babreg.toml trim_model --corner tt`).
+Over mismatch, each sample's code sweep at 1 mA with VREF 4 % low, nominal and 4 % high, and its comparator offset, come from the transistors, and the trim logic searches them through the model. Over 20 samples at each corner the trimmed VOUT is at most 0.33 % from 1.5 V at tt, 0.32 % at ss and 0.42 % at ff, at the worst of the three references, against up to 5.0 %, 5.0 % and 5.7 % before trim (trim_model bench of the same run).
 
 ## Integration notes
 

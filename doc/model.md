@@ -46,7 +46,7 @@ An unknown name stops the simulation.
 
 `benches/trim_model` takes one mismatch sample at a time. It sweeps the 32 codes at 1 mA in a closed-loop transient (1 us a code) at each of the references 4 % low, nominal and 4 % high, finds the comparator's offset by successive approximation, and then lets rtl/babreg_trim.sv search each table through the model against a target of 1.5 V x 1.001875. The four runs go side by side, each in a deck that holds every block in the same order and differs only in its sources, because the seeded mismatch is drawn device by device in netlist order. On tt sample 1 the split runs give the same comparator offset (0.625 mV) and the same three codes as one deck holding all four parts, and the VOUT tables agree within 0.8 mV, the settling left after 1 us a code.
 
-On the extracted core the model follows the transistors as below (`signoff sim signoff/babreg.toml model_step --corner X`). Undershoots are in mV, 100 uA to 10 mA in 0.5 us at VIN 1.7 V.
+On the extracted core the model follows the transistors as below (`signoff sim signoff/babreg.toml model_step --corner X`, and the same figures in the model_step bench of `signoff run signoff/babreg.toml`, inputs 1d9b29d6366a). Undershoots are in mV, 100 uA to 10 mA in 0.5 us at VIN 1.7 V.
 
 | Corner | Transistors | Model | Error (%) | Transistors without M10 and M8 | Model without the enhancer |
 |---|---|---|---|---|---|
@@ -54,6 +54,6 @@ On the extracted core the model follows the transistors as below (`signoff sim s
 | ss | 141.3 | 137.3 | 2.8 | 186.5 | 182.4 |
 | ff | 150.8 | 138.6 | 8.1 | 294.7 | 276.9 |
 
-Over 20 mismatch samples at tt the trimmed VOUT is within 0.05 % to 0.31 % of 1.5 V at the worst of the three references, against 4.0 % to 5.0 % untrimmed (`signoff sim signoff/babreg.toml trim_model --corner tt`). Three samples at ss and ff give at most 0.27 % and 0.35 %.
+Over 20 mismatch samples at each corner the trimmed VOUT is at most 0.33 % from 1.5 V at tt, 0.32 % at ss and 0.42 % at ff at the worst of the three references, against up to 5.0 %, 5.0 % and 5.7 % untrimmed (trim_model bench of `signoff run signoff/babreg.toml`, inputs 1d9b29d6366a).
 
 Run either at one corner with `signoff sim signoff/babreg.toml model_step --corner tt` or `signoff sim signoff/babreg.toml trim_model --corner tt --samples 3`.
