@@ -52,7 +52,7 @@ Typical corner (tt, 27 C), extracted core (capacitance only) with the other bloc
 | Trim logic hold slack, slow and fast, 5 % derate | at least 0 | 0.0661 | ns | routed trim logic |
 <!-- results:end -->
 
-The stretch goal of 150 mV undershoot is met at tt and ss and missed at ff by about 1 mV, and at two range crossings (doc/attempts/undershoot_stretch.md, doc/crossings.md). The stretch goal of 40 uVrms noise is not met (doc/attempts/noise_stretch.md). What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+The stretch goal of 150 mV undershoot is met at tt and ss and missed at ff by 1.3 mV in the run of the table above, and at two range crossings (doc/attempts/undershoot_stretch.md, doc/crossings.md from `make crossings`). The stretch goal of 40 uVrms noise is not met (doc/attempts/noise_stretch.md). What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 

@@ -185,7 +185,7 @@ Every figure assumes 100 pF of MIM directly on VOUT, simulated as four sky130_fd
 
 ### Reference
 
-VREF feeds a 120 kohm res_high_po string, which draws 7.5 uA at 0.9 V, and the gates of the two amplifiers. The testbenches drive it through 100 ohm. At any code VOUT is proportional to VREF. The trim removes the static error of VREF at test, but any later drift or noise of VREF reaches VOUT with a gain of 1.67.
+VREF feeds a 120 kohm res_high_po string (seven 20 kohm units by their drawn size, so 7.5 uA at 0.9 V by calculation, not simulation), and the gates of the two amplifiers. The testbenches drive it through 100 ohm. At any code VOUT is proportional to VREF. The trim removes the static error of VREF at test, but any later drift or noise of VREF reaches VOUT with a gain of 1.67.
 
 ### Supply and pins
 

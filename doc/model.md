@@ -56,4 +56,8 @@ On the extracted core the model follows the transistors as below (`signoff sim s
 
 Over 20 mismatch samples at each corner the trimmed VOUT is at most 0.33 % from 1.5 V at tt, 0.32 % at ss and 0.42 % at ff at the worst of the three references, against up to 5.0 %, 5.0 % and 5.7 % untrimmed (trim_model bench of `signoff run signoff/babreg.toml`, inputs 1d9b29d6366a).
 
+## What the comparison holds
+
+The model_step rows were checked to miss on a broken model (`signoff sim signoff/babreg.toml model_step --corner tt` on a copy). With the pull-down branch left out of GATE's current, the model reads 201.9 mV against the transistors' 146.4 mV, an error of 37.9 %, and an enhancer ratio of 1.00, so both rows miss. With the enhancer's output currents scaled to 0.3, the model still reads 149.7 mV (error 2.2 %, ratio 1.35), so both rows are met. The undershoot is set more by when the branches conduct than by how much current they carry, and the comparison does not hold the enhancer's current scale to better than a factor of about three.
+
 Run either at one corner with `signoff sim signoff/babreg.toml model_step --corner tt` or `signoff sim signoff/babreg.toml trim_model --corner tt --samples 3`.
