@@ -34,7 +34,7 @@ let worst_b = 0
 let failures = 0
 
 * set the rail so that the selected bank A tap sits at VR1 of the shifted reference
-* The loop holds the tap at VR1 whatever the code, so the switches see 2/3 of VREF
+* The loop holds the tap at VR1 whatever the code, so the switches see 5/6 of VREF
 * (bank A) and VREF (bank B), up to 4 % above nominal.
 foreach code 0 15 31
   foreach shift -0.04 0 0.04
@@ -53,8 +53,8 @@ foreach code 0 15 31
     alter Vd2 dc = $&level2
     alter Vd1 dc = $&level1
     alter Vd0 dc = $&level0
-    let ratio = 0.4 / (1 - 0.00375 * (15 - $code))
-    let rail = 2 * reference * (1 + $shift) / 3 / ratio
+    let ratio = 0.5 / (1 - 0.00375 * (15 - $code))
+    let rail = 5 * reference * (1 + $shift) / 6 / ratio
     alter Vout dc = $&rail
 
     * step each test current and take the drop from tap to output

@@ -6,9 +6,9 @@ babreg error amplifier output swing on the core
 * With the feedback taps held, a 20 mV input overdrive drives GATE to the
 * ends of the amplifier's range.
 Vin vin 0 {vdd}
-Vvr1 vr1 0 {vref*2/3}
+Vfb vfb 0 {vref*5/6}
+Vvr1 vr1 vfb 0
 Vvr2 vr2 0 {vref}
-Vfb vfb 0 {vref*2/3}
 Vfb1 vfb1 0 {vref}
 Vout out 0 1.5
 XMP out gate vin vin sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=200
@@ -25,7 +25,7 @@ Xcore vin 0 gate out vr1 vfb vr2 vfb1 ib_ea ib_sre babreg_core
 
 .control
 set num_threads=1
-dc Vvr1 0.58 0.62 0.001
+dc Vvr1 -0.02 0.02 0.001
 meas dc gate_top max v(gate)
 meas dc supply max v(vin)
 meas dc gate_bottom min v(gate)

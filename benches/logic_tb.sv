@@ -236,8 +236,10 @@ module logic_tb;
       check(trim_code[i] === encode(div_code[i]), $sformatf("lane %0d: TRIM_CODE in the fuse encoding", i));
     end
 
-    // hand over to the searched code with TRIM_CLK stopped
+    // hand over to the searched code with TRIM_CLK stopped, once the model has
+    // settled on that code, so that the check below sees only the handover
     clock_on = 1'b0;
+    #(SETTLE);
     $display("TRIM_EN dropped with TRIM_CLK stopped, the search result fused");
     searched = div_code;
     foreach (vout_searched[i]) vout_searched[i] = vout[i];

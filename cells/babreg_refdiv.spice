@@ -2,15 +2,17 @@
 
 .subckt babreg_refdiv VREF VSS VR1 VR2
 
-* upper third
-XRT1 VREF NT VSS sky130_fd_pr__res_high_po w=1.41 l=85.635 $ 20 kohm unit, 120 kohm string draws 7.5 uA
-XRT2 NT VR1 VSS sky130_fd_pr__res_high_po w=1.41 l=85.635 $ same unit, so heads and body track
+* upper sixth
+XRT1 VREF VR1 VSS sky130_fd_pr__res_high_po w=1.41 l=85.635 $ 20 kohm unit, 120 kohm string draws 7.5 uA
 
-* lower two thirds
-XRB1 VR1 NB1 VSS sky130_fd_pr__res_high_po w=1.41 l=85.635 $ same unit, 26.7 kohm seen from VR1
+* lower five sixths
+* VR1 at 5/6 of VREF keeps the error amplifier's pair out of triode at ff, 85 C
+* with VREF 4 % low, and sees 16.7 kohm.
+XRB1 VR1 NB1 VSS sky130_fd_pr__res_high_po w=1.41 l=85.635 $ same unit, so heads and body track
 XRB2 NB1 NB2 VSS sky130_fd_pr__res_high_po w=1.41 l=85.635 $ same unit
 XRB3 NB2 NB3 VSS sky130_fd_pr__res_high_po w=1.41 l=85.635 $ same unit
-XRB4 NB3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=85.635 $ same unit
+XRB4 NB3 NB4 VSS sky130_fd_pr__res_high_po w=1.41 l=85.635 $ same unit
+XRB5 NB4 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=85.635 $ same unit
 
 * full-scale tap
 * VR2 feeds gates only and carries no DC current, so it equals VREF.

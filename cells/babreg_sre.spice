@@ -24,13 +24,20 @@ XR5B VR5 VH VSS sky130_fd_pr__res_high_po w=0.35 l=125 $ second half of R5
 
 * pull-down branch
 XM18 G4 G4 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ M4 bias diode, also sums the OTA output
-XM4A X G4 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense, twice M18, 2.7 uA at rest
+XM4A X G4 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense, four units against M18's one, 5.4 uA at rest charges X fast at the load edge
 XM4B X G4 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit 2 of M4, matched to M4A
-XM3A X VH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference, five units for a margin near 1.9
+XM4C X G4 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit 3 of M4, matched to M4A
+XM4D X G4 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit 4 of M4, matched to M4A
+XM3A X VH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference, ten units for a margin near 1.9 against four units of M4
 XM3B X VH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 2 of M3, matched to M3A
 XM3C X VH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 3 of M3, matched to M3A
 XM3D X VH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 4 of M3, matched to M3A
 XM3E X VH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 5 of M3, matched to M3A
+XM3F X VH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 6 of M3, matched to M3A
+XM3G X VH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 7 of M3, matched to M3A
+XM3H X VH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 8 of M3, matched to M3A
+XM3I X VH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 9 of M3, matched to M3A
+XM3J X VH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 10 of M3, matched to M3A
 XM9 X X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ excess diode, small to keep X fast
 XM10 GATE X VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 6 times M9, more gain chatters during the ramp
 

@@ -8,8 +8,8 @@ TOTAL_OHMS = 150e3
 CODES = 32
 STEP = 0.00375
 NOMINAL_CODE = 15
-RATIO_A = 0.4
-BANK_B_GAIN = 1.5
+RATIO_A = 0.5
+BANK_B_GAIN = 1.2
 
 # res_high_po model constants, as the kit's combined models give them
 SHEET_HEAD = 345.8312
@@ -43,10 +43,9 @@ WIDTH = 2.85
 UNIT_TARGET = 300.0
 
 # switch sizes
-SWITCH_A_W = 3.0
-SWITCH_A_L = 0.15
-SWITCH_B_W = 8.0
-SWITCH_B_L = 0.35
+# both banks: lvt transmission gates, bank A's taps at 0.75 V, bank B's at 0.9 V
+SWITCH_W = 8.0
+SWITCH_L = 0.35
 DIFF_EXT = 0.29
 
 
@@ -157,19 +156,22 @@ def tree(bank, output, switch):
     return lines
 
 
-def switch_a(name, tap, node, bit, select_high):
-    gate = "D%d" % bit if select_high else "DB%d" % bit
-    return [mos("XMA" + name, tap, gate, node, "VSS", "nfet_01v8", SWITCH_A_W, SWITCH_A_L)
-            + " $ 1.4 kohm at ss, cold, 0.64 V"]
+def transmission_gate(prefix, note_n, note_p):
+    """Switch of one bank: an lvt NMOS and PMOS pair, each with its sizing note."""
+    def switch(name, tap, node, bit, select_high):
+        gate_n = "D%d" % bit if select_high else "DB%d" % bit
+        gate_p = "DB%d" % bit if select_high else "D%d" % bit
+        return [mos("XM%sN%s" % (prefix, name), tap, gate_n, node, "VSS", "nfet_01v8_lvt", SWITCH_W, SWITCH_L)
+                + " $ " + note_n,
+                mos("XM%sP%s" % (prefix, name), tap, gate_p, node, "VIN", "pfet_01v8_lvt", SWITCH_W, SWITCH_L)
+                + " $ " + note_p]
+    return switch
 
 
-def switch_b(name, tap, node, bit, select_high):
-    gate_n = "D%d" % bit if select_high else "DB%d" % bit
-    gate_p = "DB%d" % bit if select_high else "D%d" % bit
-    return [mos("XMBN" + name, tap, gate_n, node, "VSS", "nfet_01v8_lvt", SWITCH_B_W, SWITCH_B_L)
-            + " $ lvt, standard devices are off at 0.9 V cold",
-            mos("XMBP" + name, tap, gate_p, node, "VIN", "pfet_01v8_lvt", SWITCH_B_W, SWITCH_B_L)
-            + " $ with its partner 1.5 kohm at ss, cold"]
+switch_a = transmission_gate("A", "lvt, a standard device is nearly off at 0.78 V, ss, cold",
+                             "as bank B, the taps at 0.75 V sit near bank B's 0.9 V")
+switch_b = transmission_gate("B", "lvt, standard devices are off at 0.9 V cold",
+                             "with its partner 1.5 kohm at ss, cold")
 
 
 def main():

@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/babreg_crossings.toml"
-CORNERS = ["ss_cold_low", "ff_hot_low", "ff_cold_high", "ss_passives_low", "ff_passives_high"]
+CORNERS = ["ss_cold_low", "ff_hot_low", "ff_cold_high", "ss_passives_low", "ff_passives_high", "ss_cold_high"]
 
 # shortest bench of each block, and whether the block sees VREF
 # The start-up band follows the untrimmed rail, 1.5 V x VREF / 0.9, so that
@@ -20,6 +20,7 @@ BENCHES = [
     ("bias", "bias", False),
     ("bias", "bias_restart", False),
     ("error amplifier", "core_gain", True),
+    ("error amplifier", "ea_pair", True),
     ("enhancer", "sre", True),
     ("pass device", "pass", False),
     ("divider", "divider", False),

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of babreg was reviewed before design by reading the requirements and the plan, working concrete cases through it by hand (R1 to R11). A second reading of the plan raised four more cases (S1 to S4). Each row gives the failing case as it was found, its severity, the fix or the reason for none, and the bench or run that covers it now. Rows marked open stand in ``signoff/pending``. The design as built was read again after the first circuit landed (C1 to C9), and each of those rows names the bench that now covers its fix. Figures of the R rows that no sign-off bench printed at the time come from the first bring-up. The block benches in benches/ (bias, bias_restart, core_gain, ea_swing, sre, pass, divider, comparator) now print them at every corner.
+The plan of babreg was reviewed before design by reading the requirements and the plan, working concrete cases through it by hand (R1 to R11). A second reading of the plan raised four more cases (S1 to S4). Each row gives the failing case as it was found, its severity, the fix or the reason for none, and the bench or run that covers it now. Rows marked open stand in ``signoff/pending``. The design as built was read again after the first circuit landed (C1 to C9), and each of those rows names the bench that now covers its fix. Figures of the R rows that no sign-off bench printed at the time come from the first bring-up. The block benches in benches/ (bias, bias_restart, core_gain, ea_swing, sre, pass, divider, comparator) now print them at every corner. The design was reviewed once more after every row was met on the drawn core (D1 to D4), with the plan for the power-down mode and the repairs (P1 onwards); the rows below hold the findings that have been built, and D3 is built by the drawing of the pass device and divider, which follows.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,33 @@ The plan of babreg was reviewed before design by reading the requirements and th
      - risks every figure taken outside sign-off
      - The measurement tests and the plot script write the kit's .spiceinit into their run folders. Under it w=8 nf=4 carries 4.00 times a w=2 unit and the 200-finger pass device 200 times one finger. The failure note, the enhancer's header comment and the open item on finger scaling are corrected, and the plots are rerun.
      - measurement test on tests/cases/finger_scaling.sp; ``pass`` bench, row pass_drive, every corner
+   * - D1
+     - At ff, 85 C the error amplifier's input pair was in triode (45 mV across it against a saturation voltage of 74 mV), so the output noise at 1 mA was 88.9 uVrms against 42.8 uVrms at tt and the loop gain 44 dB at 300 uA.
+     - risks noise at ff, regulation and trim accuracy at light load
+     - VR1 is 5/6 of VREF (0.75 V), which also cuts the noise gain from 2.5 to 2.0; bank B follows (P1). On the extracted core the pair keeps 66.6 mV above saturation at ff, 1.98 V with VREF 4 % low, the tail keeps 0.45 V at ss, 1.7 V with VREF 4 % high, the noise at ff is 34.7 uVrms, and the loop gain is at least 61.0 dB at every load, corner and end of VIN (signoff run signoff/babreg.toml). The same ea_pair bench on the design before the repair reads -43.1 mV for the pair and -167.1 mV for the output side at ff, 1.98 V with VREF 4 % low (`signoff sim` with the bench added, on a checkout of that design, schematic).
+     - ``ea_pair`` bench, rows ea_pair_margin (VREF nominal and 4 % low, 1.7 V and 1.98 V) and ea_tail_headroom, every corner; ``noise`` bench, row noise_hot at ff; ``loop`` bench, row loop_gain_dc; the crossings in doc/crossings.md
+   * - D2
+     - The loop bench ran only at each corner's own VIN, and at ss, -20 C, 1.98 V, 10 mA the margin was 46.6 degrees with a 42 MHz crossover.
+     - risks phase margin over the VIN range
+     - At 10 mA the loop above the Rz-Cc zero is the pass device's own loop through Cc and Rz, with a pole of Rz and the gate capacitance near the crossover (doc/failures.md). Cz, 0.55 pF across Rz, removes it, and a sixth Cc unit moves the 100 uA crossover below the output pole's resonance. The worst margin is now 59.1 degrees (ff, 100 uA), and at 10 mA, 1.98 V it is 80 degrees or more at every corner.
+     - ``loop`` bench, row phase_margin_supply at VIN 1.7 V and 1.98 V, 100 uA, 1 mA and 10 mA, every corner
+   * - D3
+     - The pass device's gate wiring, which loads GATE at the 10 mA crossover, is an estimate, and the divider's 504 units and switch trees are a schematic.
+     - risks phase margin and undershoot once drawn
+     - Not built yet: the pass device and the divider are drawn and extracted in the work that follows. Until then the margins above stand on the estimated 20 ohm and 50 fF of gate wiring; zeroing them in a copy of the loop run moved the 10 mA margin at ss, 1.98 V by 0.3 degrees before Cz was added.
+     - the drawn blocks' own sign-off, to come; every row on their extraction
+   * - P1
+     - With VR1 at 0.75 V and bank B left at 1.5 times bank A's ratio, VFB1 would sit 225 mV above VR2 and rail the enhancer's amplifier.
+     - blocks undershoot
+     - Bank B is 1.2 times bank A's ratio (VREF / VR1), regenerated by cells/gen_divider.py with its ratio checks at tt, ss and ff over -20 C to 85 C (worst 2.4e-4). Bank A's NMOS-only switches gave 813 kohm at ss, -20 C when passing 0.78 V, so bank A now uses bank B's lvt transmission gates: 6.3 kohm worst path (bank B, ss).
+     - ``divider`` bench, row divider_switch, every corner; undershoot_offset and the enhancer's rest margins
+   * - P2
+     - Above the Rz-Cc zero the 10 mA loop was taken to be F B gm1 Rz, so a higher VR1 would raise the plateau and the crossover.
+     - blocks phase margin
+     - Scaling Rz by 0.8 and Cc by 1.25 left 46.4 degrees at ss, 1.98 V, 10 mA, and lower Rz raised the crossover, because the plateau is the pass device's own loop (D2). The fix is Cz with Rz at 4 kohm and Cc at 10.5 pF.
+     - ``loop`` bench, rows phase_margin and phase_margin_supply
+   * - P5
+     - Restoring the pair gives back at most 11.6 dB of the loop gain at ff, light load; the rest is lost in the amplifier's PMOS output side with GATE at VIN - 0.35 V.
+     - risks the loop-gain row and PSRR at ff
+     - XM7, XM8A and XM8B are w=96 l=3, the output cascode two w=96 l=3 copies with XM7C one copy, and their gate sits on a tap at 3/8 of the bias resistor, so both keep at least 51.7 mV above saturation at ff, 1.98 V with GATE at VIN - 0.345 V; the amplifier's gain at 10 mA is 2676 at ff.
+     - ``ea_pair`` bench, row ea_output_margin; ``core_gain`` bench, row ea_gain; ``loop`` bench, row loop_gain_dc, every corner

@@ -17,9 +17,15 @@ END = "<!-- results:end -->"
 
 ROWS = [
     ("undershoot", "Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V", "at most 250", "extracted core"),
+    ("undershoot_stretch", "Undershoot (stretch), VIN 1.7 V", "at most 150", "extracted core"),
     ("overshoot", "Overshoot, 10 mA to 100 uA in 0.5 us", "at most 250", "extracted core"),
     ("phase_margin", "Phase margin at 100 uA, 1 mA, 10 mA", "at least 45", "extracted core"),
+    ("phase_margin_supply", "Phase margin at 100 uA, 1 mA, 10 mA, VIN 1.7 V and 1.98 V", "at least 45",
+     "extracted core"),
+    ("loop_gain_dc", "Loop gain at 10 Hz, 100 uA to 10 mA, VIN 1.7 V and 1.98 V", "at least 60", "extracted core"),
     ("noise", "Output noise, 10 Hz to 100 kHz, 1 mA", "at most 80", "extracted core"),
+    ("noise_hot", "Output noise at the ff corner, 10 Hz to 100 kHz, 1 mA", "at most 80", "extracted core"),
+    ("noise_stretch", "Output noise (stretch), 10 Hz to 100 kHz, 1 mA", "at most 40", "extracted core"),
     ("trim_accuracy", "VOUT error after trim, reference -4 % and +4 %", "at most 1", "extracted core"),
     ("trim_mismatch", "VOUT error after trim over 20 mismatch samples, reference within 4 %", "at most 1",
      "model search on transistor code sweeps"),
@@ -34,6 +40,9 @@ ROWS = [
     ("startup_overshoot", "Start-up overshoot, worst ramp", "at most 150", "extracted core"),
     ("bias_restart", "Bias restart from zero current, VIN steady", "at most 20", "schematic"),
     ("ea_gain", "Error amplifier DC gain at 10 mA", "at least 1500", "extracted core"),
+    ("ea_pair_margin", "Amplifier pair above saturation, 100 uA, VREF nominal and 4 % low", "at least 50",
+     "amplifier schematic"),
+    ("ea_output_margin", "Amplifier output side above saturation, 100 uA", "at least 0", "amplifier schematic"),
     ("gain_margin", "Loop gain margin, 100 uA to 10 mA", "at least 10", "extracted core"),
     ("model_undershoot", "Model undershoot against the transistors'", "at most 20", "model and extracted core"),
     ("model_enhancer", "Model undershoot without the enhancer over with it", "at least 1.2", "model"),
@@ -54,6 +63,9 @@ SCHEMATIC_ROWS = ("bias_restart", "bias_restart_cold", "bias_ea", "bias_sre", "s
 # rows of the model, the logic and the flow, whose source is their own
 OWN_SOURCES = {row: source for row, _, _, source in ROWS
                if row.startswith(("model_", "logic_", "flow_", "trim_mismatch", "untrimmed"))}
+# the amplifier's headroom bench probes the amplifier's and enhancer's schematics
+AMPLIFIER_ROWS = ("ea_pair_margin", "ea_output_margin", "ea_tail_headroom")
+AMPLIFIER_SOURCE = "amplifier and enhancer schematics (DC figures, which a capacitance-only extraction leaves unchanged)"
 ENHANCER_SOURCE = "enhancer schematic (DC figures, which a capacitance-only extraction leaves unchanged)"
 
 
@@ -141,6 +153,8 @@ def main():
                 source = OWN_SOURCES[row]
             elif row in ENHANCER_ROWS:
                 source = ENHANCER_SOURCE
+            elif row in AMPLIFIER_ROWS:
+                source = AMPLIFIER_SOURCE
             elif row in SCHEMATIC_ROWS:
                 source = "schematic"
             elif netlist in ("layout", "configured"):

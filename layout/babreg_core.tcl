@@ -275,8 +275,9 @@ build_row n VSS {
 
 # bias and compensation resistors
 build_row n VSS {
-    {res 2 2 {GATE mid}}
-    {res 8 11 {yb IB_EA}}
+    {res 2 1.5 {GATE mid}}
+    {res 2 16.5 {yb ybm}}
+    {res 4 13.75 {ybm IB_EA}}
     {res 8 15.625 {nbn ybn}}
     {res 16 15.625 {VB VH}}
 }
@@ -287,17 +288,18 @@ build_row p VIN {
     {mos pl 24 1.5 1 {ybs yb VIN}}
     {mos pl 24 1.5 1 {tails yb VIN}}
     {mos pl 12 1.5 1 {nbn yb VIN}}
-    {mos pl 48 3 1 {t8 a3 VIN}}
-    {mos pl 48 3 1 {t7 a3 VIN}}
-    {mos pl 48 3 1 {t8 a3 VIN}}
+    {tap}
+    {mos pl 48 3 2 {t8 a3 VIN}}
+    {mos pl 48 3 2 {t7 a3 VIN}}
+    {mos pl 48 3 2 {t8 a3 VIN}}
 }
 
 # error amplifier: PMOS cascodes
 build_row p VIN {
     {mos pl 24 1.5 1 {yb IB_EA ybs}}
     {mos pl 24 1.5 2 {tail IB_EA tails}}
-    {mos pl 24 1.5 1 {a3 IB_EA t7}}
-    {mos pl 24 1.5 2 {GATE IB_EA t8}}
+    {mos pl 48 3 2 {a3 ybm t7}}
+    {mos pl 48 3 4 {GATE ybm t8}}
 }
 
 # error amplifier input pair, ABBA with dummies
@@ -325,6 +327,12 @@ build_row n VSS {
     {mos n 2 2 1 {G4 VB VSS}}
     {mos n 2 2 1 {X VH VSS}}
     {tap}
+    {mos n 2 2 1 {X VH VSS}}
+    {mos n 2 2 1 {X VH VSS}}
+    {mos n 2 2 1 {X VH VSS}}
+    {mos n 2 2 1 {X VH VSS}}
+    {mos n 2 2 1 {X VH VSS}}
+    {tap}
     {mos n 2 2 1 {W W VSS}}
     {mos n 2 2 1 {Z W VSS}}
     {mos n 2 2 1 {W W VSS}}
@@ -337,7 +345,9 @@ build_row n VSS {
 # enhancer: PMOS units on IB and G4, output
 build_row p VIN {
     {mos p 4 2 1 {X G4 VIN}}
+    {mos p 4 2 1 {X G4 VIN}}
     {mos p 4 2 1 {G4 G4 VIN}}
+    {mos p 4 2 1 {X G4 VIN}}
     {mos p 4 2 1 {X G4 VIN}}
     {tap}
     {mos p 4 2 1 {IB_SRE IB_SRE VIN}}
@@ -365,9 +375,9 @@ build_row p T {
     {mos pl 10 1 1 {T T T}}
 } 1
 
-# MIM columns: Cc above C3, each split into four equal units
+# MIM columns: Cc above C3 and Cz above Cc, each split into equal units
 set cap_step 1.6
-set cap_units [dict create Cc {29.5 mid VOUT} C3 {16 VH VOUT}]
+set cap_units [dict create Cc {29.5 mid VOUT 6} C3 {16 VH VOUT 4} Cz {11.5 GATE mid 2}]
 set spine_ports {VOUT VIN VSS GATE VR1 VFB VR2 VFB1 IB_EA IB_SRE}
 set ybottom -3.0
 
@@ -376,13 +386,13 @@ set ybottom -3.0
 set straps [dict create]
 set caps {}
 set ybase 0.0
-foreach name {C3 Cc} {
-    lassign [dict get $cap_units $name] side top bottom
-    set half [expr {2.0 * ($side + $cap_step)}]
+foreach name {C3 Cc Cz} {
+    lassign [dict get $cap_units $name] side top bottom count
+    set half [expr {$count / 2.0 * ($side + $cap_step)}]
     set yc [expr {$ybase + 2.0 + $half}]
     dict lappend straps $top [expr {$yc + $half + 1.5}]
     dict lappend straps $bottom [expr {$yc - $half - 1.5}]
-    lappend caps [list $name $side $top $bottom $yc $half]
+    lappend caps [list $name $side $top $bottom $yc $half $count]
     set ybase [expr {$yc + $half + 4.0}]
 }
 
@@ -450,8 +460,8 @@ foreach column $columns {
 
 # place the capacitor columns and run metal4 straps to the spines
 foreach cap $caps {
-    lassign $cap name side top bottom yc half
-    device_cell cap_$name sky130_fd_pr__cap_mim_m3_1 [list w $side l $side nx 1 ny 4]
+    lassign $cap name side top bottom yc half count
+    device_cell cap_$name sky130_fd_pr__cap_mim_m3_1 [list w $side l $side nx 1 ny $count]
     set xc [expr {$spine_left - 3.0 - $side / 2.0 - 0.93}]
     place cap_$name $xc $yc
     # top plate leaves from the north end, bottom plate from the south end

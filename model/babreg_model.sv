@@ -30,18 +30,18 @@ module babreg_model #(
   // The divider ratios and string resistance are those of cells/gen_divider.py.
 
   // error amplifier
-  real ea_gm        = 0.0001256;  // S, VFB - VR1 to GATE current
-  real ea_imax_up   = 1.562e-05;  // A, into GATE with the pair fully steered
-  real ea_imax_down = 1.388e-05;  // A, out of GATE
-  real ea_ro        = 6.047e+07;  // ohm at GATE
-  real ea_v0        = 1.159;      // V, GATE where the output current is zero
-  real ea_pole1     = 6.296e+06;  // Hz
-  real ea_pole2     = 6.296e+06;  // Hz
+  real ea_gm        = 0.0001323;  // S, VFB - VR1 to GATE current
+  real ea_imax_up   = 1.571e-05;  // A, into GATE with the pair fully steered
+  real ea_imax_down = 1.496e-05;  // A, out of GATE
+  real ea_ro        = 2.905e+07;  // ohm at GATE
+  real ea_v0        = 1.216;      // V, GATE where the output current is zero
+  real ea_pole1     = 5.111e+06;  // Hz
+  real ea_pole2     = 5.111e+06;  // Hz
 
   // gate node and compensation
-  real gate_cap     = 1.571e-13;  // F, amplifier, enhancer and wiring on GATE
-  real comp_cap     = 7.351e-12;  // F, Cc
-  real comp_res     = 5928.0;     // ohm, Rz
+  real gate_cap     = 2.473e-13;  // F, amplifier, enhancer and wiring on GATE
+  real comp_cap     = 6.965e-12;  // F, Cc, the GATE-VOUT branch as series R and C at 10 MHz (Cz across Rz folded in)
+  real comp_res     = 4782.0;     // ohm, Rz, from the same fit
 
   // pass device, EKV law unless a table is read
   real pass_ispec   = 0.001202;   // A
@@ -53,35 +53,35 @@ module babreg_model #(
 
   // rail
   real rail_cap     = 9.999e-11;  // F, four MIM units
-  real out_cap      = 3.262e-13;  // F, C3 and wiring of the core on VOUT
+  real out_cap      = 5.045e-13;  // F, C3 and wiring of the core on VOUT
   real div_res      = 1.5e5;      // ohm, divider string
 
   // enhancer high-pass, VOUT to VH
-  real hp_gain      = 0.9317;
-  real hp_tau       = 7.286e-07;  // s
+  real hp_gain      = 0.8944;
+  real hp_tau       = 7.308e-07;  // s
 
   // pull-down branch, M10
-  real down_margin  = 0.03146;    // V of VH fall before 1 uA
-  real down_gain    = 0.0003104;  // A/V beyond the margin
-  real down_imax    = 1.282e-05;  // A
-  real down_tau     = 3.911e-09;  // s
-  real down_charge  = 2.161e-13;  // A s of drive before the output conducts
+  real down_margin  = 0.03258;    // V of VH fall before 1 uA
+  real down_gain    = 0.0006736;  // A/V beyond the margin
+  real down_imax    = 2.631e-05;  // A
+  real down_tau     = 3.352e-09;  // s
+  real down_charge  = 3.551e-13;  // A s of drive before the output conducts
 
   // pull-up branch, M8
   real up_margin    = 0.03663;    // V of VH rise before 1 uA
-  real up_gain      = 0.0004728;  // A/V
+  real up_gain      = 0.0004727;  // A/V
   real up_imax      = 0.0001332;  // A
   real up_tau       = 6.704e-09;  // s
-  real up_charge    = 7.836e-13;  // A s
-  real boost_tau    = 2.36e-08;   // s, enhancer amplifier
+  real up_charge    = 8.187e-13;  // A s
+  real boost_tau    = 3.16e-08;   // s, enhancer amplifier
   real boost_max    = 2.3;        // pull-down gain added at full droop, without a table
   real boost_slope  = 7.4;        // 1/V of droop, without a table
 
   // reference and divider
-  real fb_tau       = 1.318e-07;  // s, VOUT to VFB through the string and the pair's gates
-  real fb1_tau      = 1.029e-07;  // s, VOUT to VFB1
-  real ref_ratio    = 2.0 / 3.0;  // VR1 over VREF
-  real bank_b_gain  = 1.5;        // VFB1 over VFB
+  real fb_tau       = 2.036e-07;  // s, VOUT to VFB through the string and the pair's gates
+  real fb1_tau      = 1.394e-07;  // s, VOUT to VFB1
+  real ref_ratio    = 5.0 / 6.0;  // VR1 over VREF
+  real bank_b_gain  = 1.2;        // VFB1 over VFB
   real div_ratio[0:31];
 
   // tables read from the parameter file
@@ -379,7 +379,7 @@ module babreg_model #(
   initial begin
     // divider ratios of the design, VFB over VOUT, then the file
     for (int code = 0; code < 32; code++)
-      div_ratio[code] = 0.4 / (1.0 - 0.00375 * (15 - code));
+      div_ratio[code] = 0.5 / (1.0 - 0.00375 * (15 - code));
     if (PARAMS != "") read_params(PARAMS);
 
     // lag factors for the fixed step

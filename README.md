@@ -5,7 +5,7 @@ babreg is a capless 1.5 V low-dropout regulator hard macro on SKY130 for the dig
 ```
 VREF -> refdiv --VR1--> error amplifier --------+--> GATE --> pass pfet_01v8 --+--> VOUT (100 pF MIM)
           |                                     ^   ^                          |
-          +--VR2--> enhancer amplifier -> M4 ---+   |   Cc + Rz (GATE-VOUT) ---+
+          +--VR2--> enhancer amplifier -> M4 ---+   |   Cc + Rz||Cz GATE-VOUT -+
                       ^               M8 -----------+                          |
                       |                ^ high-pass C3, R5 <--------------------+
                  VFB1 (bank B)    VFB (bank A) <-- divider <-------------------+
@@ -22,29 +22,36 @@ bias (constant gm, start-up) --> error amplifier, enhancer
 The core (error amplifier, compensation and slew-rate enhancer) is drawn by layout/babreg_core.tcl in Magic from the PDK's device generators, and every bench simulates its capacitance extraction. The pass device, divider, reference divider, bias and comparator are simulated as schematics with junction areas and estimated wire loads. Each figure below is judged by `signoff`. Figures at the slow and fast corners are in [doc/results.md](doc/results.md), and the datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 <!-- results:start -->
-Typical corner (tt, 27 C), extracted core (capacitance only) with the other blocks as schematics, junction areas and estimated wire loads. Run: signoff run signoff/babreg.toml, inputs 1d9b29d6366a. Written by doc/results.py.
+Typical corner (tt, 27 C), extracted core (capacitance only) with the other blocks as schematics, junction areas and estimated wire loads. Run: signoff run signoff/babreg.toml, inputs e7835f583dd9. Written by doc/results.py.
 
 | Row | Limit | tt | Unit | Source |
 |---|---|---|---|---|
-| Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V | at most 250 | 147.2 | mV | extracted core |
-| Overshoot, 10 mA to 100 uA in 0.5 us | at most 250 | 121.6 | mV | extracted core |
-| Phase margin at 100 uA, 1 mA, 10 mA | at least 45 | 58.7 | deg | extracted core |
-| Output noise, 10 Hz to 100 kHz, 1 mA | at most 80 | 42.81 | uVrms | extracted core |
-| VOUT error after trim, reference -4 % and +4 % | at most 1 | 0.1289 | pct | extracted core |
-| VOUT error after trim over 20 mismatch samples, reference within 4 % | at most 1 | 0.3251 | pct | model search on transistor code sweeps |
-| VOUT error before trim over 20 mismatch samples (stretch, reported) | reported | 5.042 | pct | transistor code sweeps |
+| Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V | at most 250 | 137 | mV | extracted core |
+| Undershoot (stretch), VIN 1.7 V | at most 150 | 137 | mV | extracted core |
+| Overshoot, 10 mA to 100 uA in 0.5 us | at most 250 | 136.6 | mV | extracted core |
+| Phase margin at 100 uA, 1 mA, 10 mA | at least 45 | 77.49 | deg | extracted core |
+| Phase margin at 100 uA, 1 mA, 10 mA, VIN 1.7 V and 1.98 V | at least 45 | 76.82 | deg | extracted core |
+| Loop gain at 10 Hz, 100 uA to 10 mA, VIN 1.7 V and 1.98 V | at least 60 | 73.62 | dB | extracted core |
+| Output noise, 10 Hz to 100 kHz, 1 mA | at most 80 | 32.53 | uVrms | extracted core |
+| Output noise at the ff corner, 10 Hz to 100 kHz, 1 mA | at most 80 | not run | uVrms | extracted core |
+| Output noise (stretch), 10 Hz to 100 kHz, 1 mA | at most 40 | 32.53 | uVrms | extracted core |
+| VOUT error after trim, reference -4 % and +4 % | at most 1 | 0.1341 | pct | extracted core |
+| VOUT error after trim over 20 mismatch samples, reference within 4 % | at most 1 | 0.2611 | pct | model search on transistor code sweeps |
+| VOUT error before trim over 20 mismatch samples (stretch, reported) | reported | 4.635 | pct | transistor code sweeps |
 | Comparator offset sigma, 30 samples | at most 2.5 | 1.362 | mV | schematic |
-| PSRR at 1 kHz, 10 mA, VIN 1.8 V | at least 40 | 64.87 | dB | extracted core |
-| Quiescent current at 100 uA, 10 samples | at most 80 | 54.65 | uA | extracted core |
-| Whole circuit, VOUT error after trim at 1 mA | at most 1 | 0.1289 | pct | extracted core |
-| Line and load regulation | at most 1 | 0.004677 | pct | extracted core |
-| Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps | at most 100 | 9.489 | us | extracted core |
-| Start-up overshoot, worst ramp | at most 150 | 12.63 | mV | extracted core |
+| PSRR at 1 kHz, 10 mA, VIN 1.8 V | at least 40 | 70.64 | dB | extracted core |
+| Quiescent current at 100 uA, 10 samples | at most 80 | 57.1 | uA | extracted core |
+| Whole circuit, VOUT error after trim at 1 mA | at most 1 | 0.1341 | pct | extracted core |
+| Line and load regulation | at most 1 | 0.008301 | pct | extracted core |
+| Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps | at most 100 | 8.685 | us | extracted core |
+| Start-up overshoot, worst ramp | at most 150 | 13.42 | mV | extracted core |
 | Bias restart from zero current, VIN steady | at most 20 | 0.5911 | us | schematic |
-| Error amplifier DC gain at 10 mA | at least 1500 | 9829 | V/V | extracted core |
-| Loop gain margin, 100 uA to 10 mA | at least 10 | 52.83 | dB | extracted core |
-| Model undershoot against the transistors' | at most 20 | 4.2 | pct | model and extracted core |
-| Model undershoot without the enhancer over with it | at least 1.2 | 1.439 |  | model |
+| Error amplifier DC gain at 10 mA | at least 1500 | 4470 | V/V | extracted core |
+| Amplifier pair above saturation, 100 uA, VREF nominal and 4 % low | at least 50 | 288.4 | mV | amplifier schematic |
+| Amplifier output side above saturation, 100 uA | at least 0 | 57.67 | mV | amplifier schematic |
+| Loop gain margin, 100 uA to 10 mA | at least 10 | 30.24 | dB | extracted core |
+| Model undershoot against the transistors' | at most 20 | 4.638 | pct | model and extracted core |
+| Model undershoot without the enhancer over with it | at least 1.2 | 1.657 |  | model |
 | Trim logic testbench around the model, failed checks | at most 0 | 0 |  | RTL and model |
 | Trim logic outputs unknown in reset | at most 0 | 0 |  | RTL |
 | Trim logic routing violations, OpenROAD on sky130hd | at most 0 | 0 |  | routed trim logic |

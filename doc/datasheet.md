@@ -35,29 +35,36 @@ babreg is a capless 1.5 V low-dropout regulator hard macro on SKY130 for digital
 Every electrical figure in this datasheet comes from ngspice, with the drawn core (error amplifier, compensation and slew-rate enhancer) simulated as its capacitance extraction and the other blocks as schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low), each with VREF at 0.9 V. The load step runs at VIN 1.7 V at every corner and the overshoot also at 1.98 V. The PSRR runs at 1.8 V at every corner.
 
 <!-- results:start -->
-Worst value at each corner, extracted core (capacitance only) with the other blocks as schematics. Run: signoff run signoff/babreg.toml, inputs 1d9b29d6366a. Written by doc/results.py.
+Worst value at each corner, extracted core (capacitance only) with the other blocks as schematics. Run: signoff run signoff/babreg.toml, inputs e7835f583dd9. Written by doc/results.py.
 
 | Row | Limit | tt | ss | ff | Unit | Source |
 |---|---|---|---|---|---|---|
-| Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V | at most 250 | 147.2 | 141.9 | 151.3 | mV | extracted core |
-| Overshoot, 10 mA to 100 uA in 0.5 us | at most 250 | 121.6 | 108.1 | 151.1 | mV | extracted core |
-| Phase margin at 100 uA, 1 mA, 10 mA | at least 45 | 58.7 | 65.8 | 57.42 | deg | extracted core |
-| Output noise, 10 Hz to 100 kHz, 1 mA | at most 80 | 42.81 | 41.53 | not run | uVrms | extracted core |
-| VOUT error after trim, reference -4 % and +4 % | at most 1 | 0.1289 | 0.1219 | 0.1629 | pct | extracted core |
-| VOUT error after trim over 20 mismatch samples, reference within 4 % | at most 1 | 0.3251 | 0.3235 | 0.4203 | pct | model search on transistor code sweeps |
-| VOUT error before trim over 20 mismatch samples (stretch, reported) | reported | 5.042 | 5.021 | 5.744 | pct | transistor code sweeps |
+| Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V | at most 250 | 137 | 132.5 | 141 | mV | extracted core |
+| Undershoot (stretch), VIN 1.7 V | at most 150 | 137 | 132.5 | 141 | mV | extracted core |
+| Overshoot, 10 mA to 100 uA in 0.5 us | at most 250 | 136.6 | 122.3 | 158.4 | mV | extracted core |
+| Phase margin at 100 uA, 1 mA, 10 mA | at least 45 | 77.49 | 75.26 | 59.14 | deg | extracted core |
+| Phase margin at 100 uA, 1 mA, 10 mA, VIN 1.7 V and 1.98 V | at least 45 | 76.82 | 73.74 | 59.14 | deg | extracted core |
+| Loop gain at 10 Hz, 100 uA to 10 mA, VIN 1.7 V and 1.98 V | at least 60 | 73.62 | 74.78 | 61 | dB | extracted core |
+| Output noise, 10 Hz to 100 kHz, 1 mA | at most 80 | 32.53 | 31.53 | not run | uVrms | extracted core |
+| Output noise at the ff corner, 10 Hz to 100 kHz, 1 mA | at most 80 | not run | not run | 34.69 | uVrms | extracted core |
+| Output noise (stretch), 10 Hz to 100 kHz, 1 mA | at most 40 | 32.53 | 31.53 | not run | uVrms | extracted core |
+| VOUT error after trim, reference -4 % and +4 % | at most 1 | 0.1341 | 0.1301 | 0.1611 | pct | extracted core |
+| VOUT error after trim over 20 mismatch samples, reference within 4 % | at most 1 | 0.2611 | 0.2749 | 0.5367 | pct | model search on transistor code sweeps |
+| VOUT error before trim over 20 mismatch samples (stretch, reported) | reported | 4.635 | 4.629 | 4.685 | pct | transistor code sweeps |
 | Comparator offset sigma, 30 samples | at most 2.5 | 1.362 | not run | not run | mV | schematic |
-| PSRR at 1 kHz, 10 mA, VIN 1.8 V | at least 40 | 64.87 | 62.95 | 49.92 | dB | extracted core |
-| Quiescent current at 100 uA, 10 samples | at most 80 | 54.65 | not run | not run | uA | extracted core |
-| Whole circuit, VOUT error after trim at 1 mA | at most 1 | 0.1289 | not run | not run | pct | extracted core |
-| Line and load regulation | at most 1 | 0.004677 | 0.004487 | 0.4039 | pct | extracted core |
-| Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps | at most 100 | 9.489 | 48.73 | 5.902 | us | extracted core |
-| Start-up overshoot, worst ramp | at most 150 | 12.63 | 73.49 | 112.6 | mV | extracted core |
+| PSRR at 1 kHz, 10 mA, VIN 1.8 V | at least 40 | 70.64 | 67.15 | 70.38 | dB | extracted core |
+| Quiescent current at 100 uA, 10 samples | at most 80 | 57.1 | not run | not run | uA | extracted core |
+| Whole circuit, VOUT error after trim at 1 mA | at most 1 | 0.1341 | not run | not run | pct | extracted core |
+| Line and load regulation | at most 1 | 0.008301 | 0.007422 | 0.02075 | pct | extracted core |
+| Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps | at most 100 | 8.685 | 48.13 | 4.055 | us | extracted core |
+| Start-up overshoot, worst ramp | at most 150 | 13.42 | 78.76 | 86.27 | mV | extracted core |
 | Bias restart from zero current, VIN steady | at most 20 | 0.5911 | 0.6661 | 0.5121 | us | schematic |
-| Error amplifier DC gain at 10 mA | at least 1500 | 9829 | 8104 | 3477 | V/V | extracted core |
-| Loop gain margin, 100 uA to 10 mA | at least 10 | 52.83 | 55.27 | 51.68 | dB | extracted core |
-| Model undershoot against the transistors' | at most 20 | 4.2 | 2.83 | 8.109 | pct | model and extracted core |
-| Model undershoot without the enhancer over with it | at least 1.2 | 1.439 | 1.328 | 1.998 |  | model |
+| Error amplifier DC gain at 10 mA | at least 1500 | 4470 | 5011 | 2676 | V/V | extracted core |
+| Amplifier pair above saturation, 100 uA, VREF nominal and 4 % low | at least 50 | 288.4 | 476 | 66.59 | mV | amplifier schematic |
+| Amplifier output side above saturation, 100 uA | at least 0 | 57.67 | 56.6 | 51.66 | mV | amplifier schematic |
+| Loop gain margin, 100 uA to 10 mA | at least 10 | 30.24 | 31.21 | 30.69 | dB | extracted core |
+| Model undershoot against the transistors' | at most 20 | 4.638 | 2.826 | 7.434 | pct | model and extracted core |
+| Model undershoot without the enhancer over with it | at least 1.2 | 1.657 | 1.511 | 1.834 |  | model |
 | Trim logic testbench around the model, failed checks | at most 0 | 0 | not run | not run |  | RTL and model |
 | Trim logic outputs unknown in reset | at most 0 | 0 | not run | not run |  | RTL |
 | Trim logic routing violations, OpenROAD on sky130hd | at most 0 | 0 | not run | not run |  | routed trim logic |
@@ -67,7 +74,7 @@ Worst value at each corner, extracted core (capacitance only) with the other blo
 
 A row marked not run is held by the specification at fewer corners: noise at tt and ss, and the comparator offset, quiescent current and whole-circuit run at tt. The trim logic's rows are one run each, and the flow's slack covers its own slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The figures of every run at every corner are in [results.md](results.md).
 
-Two limits of this table need your attention. The output noise at ff is 88.9 uVrms (doc/plots.py, ff, extracted core), above the 80 uVrms that the specification holds at tt and ss only. The trim accuracy row (trim_accuracy) is for nominal devices at each corner. Over mismatch, the trim_mismatch row takes 20 samples at each corner, each with its own code sweep and comparator offset from the transistors, and lets the trim logic search them through the behavioural model.
+The output noise at ff, which the specification does not hold, is 34.7 uVrms (row noise_hot of the same run), and both stretch rows, 150 mV of undershoot and 40 uVrms of noise, are met at every corner of the table. One limit of this table needs your attention. The trim accuracy row (trim_accuracy) is for nominal devices at each corner. Over mismatch, the trim_mismatch row takes 20 samples at each corner, each with its own code sweep and comparator offset from the transistors, and lets the trim logic search them through the behavioural model.
 
 ## Typical performance curves
 
@@ -77,37 +84,37 @@ Each plot is written by doc/plots.py, which runs copies of the project's testben
 
 ![Load step at the three corners](load_step.png)
 
-The load steps from 100 uA to 10 mA and back in 0.5 us with VIN at 1.7 V. VOUT falls by 147 mV at tt, 142 mV at ss and 151 mV at ff, and rises by 122 mV, 108 mV and 150 mV on the way back (doc/plots.py, tt, ss and ff, extracted core). At ss a ripple rides on VOUT while the load ramps and stops when the ramp ends. Over the last 10 us before each following step the peak-to-peak VOUT reads 0 mV at every corner (same runs).
+The load steps from 100 uA to 10 mA and back in 0.5 us with VIN at 1.7 V. VOUT falls by 137 mV at tt, 133 mV at ss and 141 mV at ff, and rises by 137 mV, 122 mV and 158 mV on the way back (doc/plots.py, tt, ss and ff, extracted core). At ss a ripple rides on VOUT while the load ramps and stops when the ramp ends. Over the last 10 us before each following step the peak-to-peak VOUT reads 0 mV at every corner (same runs).
 
 ### Loop gain
 
 ![Loop gain and phase at 100 uA, 1 mA and 10 mA](loop_gain.png)
 
-The loop is opened at VOUT by Tian's method, so the enhancer's paths are inside the measured loop. The phase margin is 61, 70 and 59 degrees at 100 uA, 1 mA and 10 mA at tt, 80, 66 and 86 degrees at ss, and 94, 77 and 57 degrees at ff (doc/plots.py, extracted core). The worst case is ff at 10 mA, where the loop crosses 0 dB at 44 MHz. At ff the DC loop gain falls to 38 dB at 100 uA and 55 dB at 1 mA, against 87 dB to 90 dB at the other corners (same runs).
+The loop is opened at VOUT by Tian's method, so the enhancer's paths are inside the measured loop. At each corner's own VIN the phase margin is 84, 77 and 86 degrees at 100 uA, 1 mA and 10 mA at tt, 94, 75 and 109 degrees at ss, and 59, 82 and 83 degrees at ff (doc/plots.py, extracted core). The worst case is ff at 100 uA, where the loop crosses 0 dB at 1.1 MHz; at 10 mA it crosses near 44 MHz, where the capacitor Cz across Rz keeps the margin. The DC loop gain is at least 61 dB, at ff and 100 uA, and 74 dB to 85 dB elsewhere (same runs). Over both ends of VIN the worst margin is 59.1 degrees and the lowest DC loop gain 61.0 dB (rows phase_margin_supply and loop_gain_dc of the sign-off run).
 
 ### Supply rejection
 
 ![PSRR against frequency](psrr.png)
 
-At 10 mA and VIN 1.8 V the rejection is 64.9 dB at tt, 63.0 dB at ss and 49.9 dB at ff at 1 kHz, and 24.9 dB, 23.0 dB and 12.6 dB at 100 kHz (doc/plots.py, extracted core). Above about 1 MHz the rejection is near 0 dB, and supply ripple there reaches VOUT unattenuated.
+At 10 mA and VIN 1.8 V the rejection is 70.6 dB at tt, 67.2 dB at ss and 70.4 dB at ff at 1 kHz, and 31.1 dB, 27.3 dB and 30.9 dB at 100 kHz (doc/plots.py, extracted core). Above about 1 MHz the rejection is near 0 dB, and supply ripple there reaches VOUT unattenuated.
 
 ### Output noise
 
 ![Output noise density at 1 mA](noise.png)
 
-At 1 mA the output noise from 10 Hz to 100 kHz is 42.8 uVrms at tt, 41.5 uVrms at ss and 88.9 uVrms at ff, with a density of 248 nV/rtHz, 232 nV/rtHz and 578 nV/rtHz at 1 kHz (doc/plots.py, extracted core). The figures exclude the reference, whose own noise reaches VOUT with a gain of 1.67 inside the loop bandwidth.
+At 1 mA the output noise from 10 Hz to 100 kHz is 32.5 uVrms at tt, 31.5 uVrms at ss and 34.7 uVrms at ff, with a density of 189 nV/rtHz, 176 nV/rtHz and 211 nV/rtHz at 1 kHz (doc/plots.py, extracted core). The figures exclude the reference, whose own noise reaches VOUT with a gain of 1.67 inside the loop bandwidth.
 
 ### Output code
 
 ![VOUT against the divider code](code.png)
 
-At 1 mA and VREF 0.9 V each code step moves VOUT by 5.58 mV to 5.64 mV at every corner. VOUT lies 1.2 mV to 1.4 mV below the fuse formula at tt and ss, and 4.6 mV to 5.7 mV below it at ff (doc/plots.py, extracted core). The divider code is driven directly in this run, with no trim logic.
+At 1 mA and VREF 0.9 V each code step moves VOUT by 5.61 mV to 5.63 mV at every corner. VOUT lies 1.3 mV to 1.5 mV below the fuse formula at tt and ss, and 1.6 mV to 1.9 mV below it at ff (doc/plots.py, extracted core). The divider code is driven directly in this run, with no trim logic.
 
 ### Power-up
 
 ![VOUT on the 10 us, 50 us and 1 ms VIN ramps](startup.png)
 
-VIN ramps to 1.8 V in 10 us, 50 us and 1 ms with a 15 kohm load (100 uA) and the fuses unblown. On the 10 us ramp VOUT is within 1 % of its final value 9.5 us after VIN reaches 1.7 V. On the slower ramps it is already within 1 % at that point, and the largest overshoot is 12.6 mV, on the 1 ms ramp (doc/plots.py, tt, extracted core). At ss the settling takes up to 48.7 us, and at ff the overshoot reaches 112.6 mV (signoff run signoff/babreg.toml).
+VIN ramps to 1.8 V in 10 us, 50 us and 1 ms with a 15 kohm load (100 uA) and the fuses unblown. On the 10 us ramp VOUT is within 1 % of its final value 8.7 us after VIN reaches 1.7 V. On the slower ramps it is already within 1 % at that point, and the largest overshoot is 13.4 mV, on the 1 ms ramp (doc/plots.py, tt, extracted core). At ss the settling takes up to 48.1 us, and at ff the overshoot reaches 86.3 mV (signoff run signoff/babreg.toml, inputs RUNDIGEST).
 
 ### Trim search
 
@@ -117,7 +124,7 @@ With VREF 4 % low the untrimmed VOUT is 1.439 V. The search tries k = -1, -9, -1
 
 ![Power-up, trim search, fuse handover and load step](whole.png)
 
-The same run from power-up. VIN ramps in 50 us, the search runs, TRIM_EN drops at 160 us to hand the divider to the fuses, and the load then steps between 100 uA and 10 mA. After the handover VOUT is 0.129 % from 1.5 V at 1 mA, and the step from 100 uA to 10 mA undershoots by 145.2 mV (doc/plots.py, tt, extracted core).
+The same run from power-up. VIN ramps in 50 us, the search runs, TRIM_EN drops at 160 us to hand the divider to the fuses, and the load then steps between 100 uA and 10 mA. After the handover VOUT is 0.134 % from 1.5 V at 1 mA, and the step from 100 uA to 10 mA undershoots by 135.0 mV (doc/plots.py, tt, extracted core).
 
 ## Fuse encoding
 
@@ -169,13 +176,13 @@ Without a parameter file the model holds the typical corner. The benches build a
 
 | Corner | Transistors (mV) | Model (mV) | Error (%) | Transistors without M10 and M8 (mV) | Model without the enhancer (mV) |
 |---|---|---|---|---|---|
-| tt | 146.4 | 140.3 | 4.2 | 207.1 | 201.9 |
-| ss | 141.3 | 137.3 | 2.8 | 186.5 | 182.4 |
-| ff | 150.8 | 138.6 | 8.1 | 294.7 | 276.9 |
+| tt | 135.9 | 129.6 | 4.6 | 215.3 | 214.7 |
+| ss | 131.9 | 128.2 | 2.8 | 193.7 | 193.8 |
+| ff | 140.5 | 130.0 | 7.4 | 239.5 | 238.5 |
 
-Each line is from the model_step bench of `signoff run signoff/babreg.toml` (inputs 1d9b29d6366a). The model reads the enhancer's worth as 1.44, 1.33 and 2.00 times the undershoot at tt, ss and ff, against 1.41, 1.32 and 1.95 on the transistors. The bench's own transistor run, with a 2 ns ceiling on the time step, reads up to 0.8 mV below the load_step row of the table. The model is a few percent optimistic at every corner, so do not use it to judge an undershoot margin.
+Each line is from the model_step bench of `signoff run signoff/babreg.toml` (inputs RUNDIGEST). The model reads the enhancer's worth as 1.66, 1.51 and 1.83 times the undershoot at tt, ss and ff, against 1.58, 1.47 and 1.70 on the transistors. The bench's own transistor run, with a 2 ns ceiling on the time step, reads up to 1.1 mV below the load_step row of the table. The model is a few percent optimistic at every corner, so do not use it to judge an undershoot margin.
 
-Over mismatch, each sample's code sweep at 1 mA with VREF 4 % low, nominal and 4 % high, and its comparator offset, come from the transistors, and the trim logic searches them through the model. Over 20 samples at each corner the trimmed VOUT is at most 0.33 % from 1.5 V at tt, 0.32 % at ss and 0.42 % at ff, at the worst of the three references, against up to 5.0 %, 5.0 % and 5.7 % before trim (trim_model bench of the same run).
+Over mismatch, each sample's code sweep at 1 mA with VREF 4 % low, nominal and 4 % high, and its comparator offset, come from the transistors, and the trim logic searches them through the model. Over 20 samples at each corner the trimmed VOUT is at most 0.27 % from 1.5 V at tt and ss and 0.54 % at ff, at the worst of the three references, against up to 4.6 %, 4.6 % and 4.7 % before trim (trim_model bench of the same run).
 
 ## Integration notes
 
@@ -185,11 +192,11 @@ Every figure assumes 100 pF of MIM directly on VOUT, simulated as four sky130_fd
 
 ### Reference
 
-VREF feeds a 120 kohm res_high_po string (seven 20 kohm units by their drawn size, so 7.5 uA at 0.9 V by calculation, not simulation), and the gates of the two amplifiers. The testbenches drive it through 100 ohm. At any code VOUT is proportional to VREF. The trim removes the static error of VREF at test, but any later drift or noise of VREF reaches VOUT with a gain of 1.67.
+VREF feeds a 120 kohm res_high_po string (six 20 kohm units by their drawn size, so 7.5 uA at 0.9 V by calculation, not simulation, with VR1 at 5/6 of VREF; a seventh unit, in series with the amplifiers' gates and carrying no current, makes VR2), and the gates of the two amplifiers. The testbenches drive it through 100 ohm. At any code VOUT is proportional to VREF. The trim removes the static error of VREF at test, but any later drift or noise of VREF reaches VOUT with a gain of 1.67.
 
 ### Supply and pins
 
-VIN supplies the regulator, the comparator and the trim logic, and the testbenches drive it through 0.2 ohm. At 100 uA of load the macro draws 43.4 uA to 54.7 uA over 10 mismatch samples at tt (signoff run signoff/babreg.toml). The macro has no power-down pin.
+VIN supplies the regulator, the comparator and the trim logic, and the testbenches drive it through 0.2 ohm. At 100 uA of load the macro draws 45.8 uA to 57.1 uA over 10 mismatch samples at tt (signoff run signoff/babreg.toml, inputs RUNDIGEST). The macro has no power-down pin.
 
 The digital pins work at VIN levels. In the testbenches TRIM_CLK, TRIM_EN and RST_N are driven through 50 ohm with 5 ns clock edges, and VTRIM through 1 kohm with 2 pF of pad capacitance. In normal operation tie TRIM_EN and TRIM_CLK low and RST_N high, as the load-step testbench does, and drive FUSE_CODE from the fuses. A floating VTRIM or digital input has not been simulated.
 
@@ -197,7 +204,7 @@ The digital pins work at VIN levels. In the testbenches TRIM_CLK, TRIM_EN and RS
 
 ![Drawn core](layout.png)
 
-The drawn core measures 142.25 um by 223.08 um (0.0317 mm2), as `make plot` prints from the layout. Its ten ports (VOUT, VIN, VSS, GATE, VR1, VFB, VR2, VFB1, IB_EA and IB_SRE) are labelled on metal3 along its bottom edge. It uses metal1 to metal4 and the MIM layer, with the compensation capacitor and the enhancer's high-pass capacitor in the column on its left, and leaves metal5 free. The extraction holds only the core's own wiring, and any routing over the core must be extracted with it.
+The drawn core measures 143.25 um by 302.40 um (0.0433 mm2), as `make plot` prints from the layout. Its ten ports (VOUT, VIN, VSS, GATE, VR1, VFB, VR2, VFB1, IB_EA and IB_SRE) are labelled on metal3 along its bottom edge. It uses metal1 to metal4 and the MIM layer, with the compensation capacitors Cc and Cz and the enhancer's high-pass capacitor in the column on its left, and leaves metal5 free. The extraction holds only the core's own wiring, and any routing over the core must be extracted with it.
 
 GATE runs from the core to the pass device. It is the loop's only high-impedance node ahead of the output, and the testbenches load it with an estimated 20 ohm and 50 fF of wire only. Place the pass device against the core's bottom edge to keep GATE short. The pass device's source and drain straps are estimated at 0.15 ohm each.
 

@@ -94,3 +94,23 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 **Comparator pair at half width is no fault.** A planted fault with the comparator's XM1 at half the width of XM2 (w=10, junction areas scaled with it) moved the offset from 0.05 mV to 0.15 mV in benches/comparator.sp at tt, because the narrower device also halves the capacitance of its drain, so both drains still fall together when the strobe fires. With w=10 and the full-width junction areas the offset was 8.2 mV, still short of the 12 mV to 18 mV, depending on where the code steps fall, that move the trimmed VOUT past 1 %. The planted fault is XM1 at a tenth of the width (w=2), which gives 56 mV in the same bench with its ramp widened to +75 mV, and a trimmed error of 2.3 % on two samples of `signoff sim signoff/babreg.toml trim_model --corner tt --samples 2`, where the offset search stops at the edge of its 32 mV range.
 
 **Load step under-sampled.** benches/load_step.sp integrates with a 20 ns ceiling on the time step, while the enhancer rings for the first 50 ns of the load ramp. The same circuit with its step at 5 us instead of 40 us read 137.5 mV at tt with that ceiling, 143.7 mV with 5 ns and 146.4 mV with 2 ns. With 2 ns the extracted core gives 146.4 mV at tt, 141.3 mV at ss and 150.8 mV at ff (transistor_undershoot_mv of `signoff sim signoff/babreg.toml model_step --corner X`), so the 150 mV stretch goal is missed at ff. The model_step bench uses the 2 ns ceiling. In load_step.sp itself a 1 ns ceiling read 146.9 mV at tt against 145.9 mV with 20 ns, at 16 times the run time (`signoff sim signoff/babreg.toml load_step --corner tt --at vdd=1.7 --samples 0` on a copy with the ceiling changed). The load-step benches (load_step, load_step_offset and whole) now carry time-step marks, pulse sources of 250 periods that place a breakpoint about every nanosecond through the first microsecond of each load edge. With them load_step reads 147.2 mV at tt and 151.3 mV at ff in twice the run time, so the stretch goal is missed at ff by 1.3 mV.
+
+**Shorter bias resistor for the amplifier's cascodes.** With VR1 at 0.75 V the pair was saturated again, but at ff, 85 C, 1.98 V and 100 uA the loop gain was still 49.0 dB: with GATE at VIN - 0.348 V the output cascode XM8C had 53 mV across it against a saturation voltage of 221 mV, while XM8A had 292 mV, because the 0.46 V that the bias resistor drops at ff's 5.7 uA sets XM8A's drain. Shortening the resistor from l=88 to l=50 lowered ea_gain at 10 mA to 2663 at tt and 1326 at ff, below its 1500, since the tail and XM8A lost their headroom too, and left the amplifier's gain at ff, 100 uA near 180. It was not kept.
+
+**A tap alone could not fit both output devices.** With the output cascodes' gate moved to a tap at 3/4 of the bias resistor (`signoff sim signoff/babreg.toml ea_pair --corner ff --at vdd=1.98 --at vref=0.864 --schematic`), XM8A kept 100 mV above saturation and XM8C was 79 mV below it: at w=48 the two saturation voltages, 0.15 V and 0.18 V, do not fit in 0.35 V with margin. XM7, XM8A and XM8B went to w=96 l=3 and the output cascode to two w=96 l=3 copies (0.12 V each), with their gate at 3/8 of the resistor, which leaves 45 mV on the worse device at ff, 1.98 V, VREF 4 % low. The longer cascode also brought ea_gain at ff from 1439 with l=1.5 cascodes to 2676 (`signoff run signoff/babreg_core.toml`).
+
+**Mirror cascode at the old density.** After the output cascode was widened, XM7C (w=24) ran at twice the output cascode's current density, so XM7's drain sat 42 mV lower than XM8A's and the mirror's error moved VOUT from 1.4387 V to 1.4305 V at ff with VREF 4 % low. XM7C is now one copy of the output cascode, and VOUT is back at 1.4387 V.
+
+**The 10 mA plateau is not F B gm1 Rz.** Scaling Rz by 0.8 and Cc by 1.25 for the higher VR1 left 46.4 degrees at ss, -20 C, 1.98 V, 10 mA. Lowering Rz further raised the crossover instead of lowering it (3 kohm: 48 MHz and 46.8 degrees; 4 kohm: 44.6 MHz and 45.8 degrees; 5 kohm: 41.8 MHz and 45.1 degrees, `signoff sim signoff/babreg.toml loop --corner ss --at vdd=1.98 --at iload=10m`). Above the Rz-Cc zero at 10 mA the pass device closes its own loop through Cc and Rz, against its gate capacitance, and Rz with that capacitance is a pole near the crossover; the amplifier's current, F B gm1 Rz, is near -10 dB there. Removing the enhancer's high-pass capacitor from the extracted netlist moved the margin by 0.04 degrees, and zeroing the pass device's estimated gate and strap resistances by 0.3 degrees. A capacitor Cz across Rz (0.55 pF in two MIM units) shorts that pole: 80 degrees at ss, 1.98 V, 10 mA.
+
+**Five Cc units at 100 uA.** With Cz and five Cc units, the margin at ff, 100 uA was 46.5 degrees at 1.98 V and 48.6 degrees at 1.7 V: the 1.26 MHz crossover sat on the steep part of the phase's recovery above the output pole. A sixth unit (10.5 pF) brings it to 60.2 degrees at ff, 1.98 V.
+
+**Bank A switches at 0.75 V.** Bank A's taps moved from 0.6 V to 0.75 V with VR1, and its NMOS-only switches (nfet_01v8, w=3, l=0.15) gave an 813 kohm path at ss, -20 C, 1.7 V with VREF 4 % high (divider bench, limit 10 kohm), where the standard device is nearly off with its source at 0.78 V. Bank A now uses bank B's lvt transmission gates: 3.0 kohm there.
+
+**Resistor tap on an odd segment count.** The layout script's resistor joins alternate ends of its straight segments and puts both terminals at the bottom, which is right only for an even count. A 3 and 5 segment split of the 88 um bias resistor shorted the tap, which LVS caught; the split is 2 x 16.5 um and 4 x 13.75 um.
+
+**Latch-up spacing in the widened mirror row.** With the PMOS mirrors at two 48 um fingers the row grew wider and two of its diffusions sat more than 15 um from an n-tap (DRC LU.3). The row now has a tap between the bias devices and the mirrors.
+
+**Cz as one MIM unit.** Cz first went into the capacitor column as a single 16 um unit, and LVS found both of its plates on nets of their own: the column's strap code had only been used for columns of several units. Two 11.5 um units connect as the other columns do.
+
+**Handover check read the model's settling.** With the model's built-in typical values refitted to the changed core (`signoff sim signoff/babreg.toml model_step --corner tt` gives a VOUT-to-VFB lag of 204 ns, against 132 ns before), the logic bench failed three lanes with VOUT moving 0.15 mV to 0.17 mV "at the handover": TRIM_EN dropped at the last strobe, and the model was still settling on the searched code, which is the same code as the fused one. The bench now stops TRIM_CLK and waits its 2 us settling time before it drops TRIM_EN and takes VOUT, so its 0.1 mV check sees the handover alone; a fused code one step off still moves VOUT by about 5.6 mV.

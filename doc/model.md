@@ -1,6 +1,6 @@
 # Behavioural model
 
-model/babreg_model.sv is a real-number SystemVerilog model of the analog macro for logic simulation in Icarus Verilog (`iverilog -g2012`). It integrates the regulator loop with a fixed step of 1 ns: the error amplifier as a transconductance limited by its tail, with two poles and its output resistance, GATE with Cc and Rz to VOUT and the pass device's gate capacitance, the pass device's current against VSG and VSD, the enhancer's two branches driven through the high-pass C3 and R5, the 100 pF rail, the divider ratio of each code and the StrongARM comparator with its offset.
+model/babreg_model.sv is a real-number SystemVerilog model of the analog macro for logic simulation in Icarus Verilog (`iverilog -g2012`). It integrates the regulator loop with a fixed step of 1 ns: the error amplifier as a transconductance limited by its tail, with two poles and its output resistance, GATE with Cc and Rz to VOUT (the compensation branch, with the capacitor Cz across Rz, as the series R and C that it presents at 10 MHz) and the pass device's gate capacitance, the pass device's current against VSG and VSD, the enhancer's two branches driven through the high-pass C3 and R5, the 100 pF rail, the divider ratio of each code and the StrongARM comparator with its offset.
 
 ## Ports
 

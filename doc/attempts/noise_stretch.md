@@ -28,3 +28,13 @@ It takes 2.4 uVrms off but still misses 40 uVrms at both corners. It loads VREF 
 ## Where the rest lies
 
 At 44 uVrms the remaining noise is spread over the mirrors (thermal), the pair (flicker) and the reference divider. Reaching 40 uVrms needs about 20 % less noise power. Doubling the bias once more would cost another 12 uA of quiescent current and move the mirror poles and the 10 mA crossover, and the pair's area is fixed by the drawn core. The reference divider's Thevenin resistance is the remaining lever that costs no quiescent current, because the divider draws from VREF.
+
+## Fifth attempt: the noise gain
+
+The amplifier's input-referred noise reaches VOUT with the noise gain VOUT / VR1. With VR1 at 0.6 V that gain was 2.5; the repair of the amplifier's pair headroom at ff raised VR1 to 5/6 of VREF (0.75 V), which cuts the gain to 2.0 and the noise power of every amplifier device at VOUT by 36 %.
+
+| # | Change | tt (uVrms) | ss (uVrms) | Cost | Kept |
+|---|---|---|---|---|---|
+| 5 | VR1 at 5/6 of VREF (reference divider of 1 unit over 5), bank A at 0.5, bank B at 1.2 times bank A, with the amplifier's output side widened to stay saturated at the top of its swing | 32.5 | 31.5 | none in area: the reference divider keeps its six 20 kohm units, now 1 over 5 instead of 2 over 4, and its resistance seen from VR1 falls from 26.7 kohm to 16.7 kohm | yes |
+
+The figures are from `signoff run signoff/babreg.toml` on the extracted core. The stretch row is met at tt and ss, and at ff the noise is 34.7 uVrms (row noise_hot). Before this attempt the extracted core gave 42.8 uVrms at tt and 41.5 uVrms at ss. The cut in noise power, 43 % at tt, is more than the 36 % that the gain alone gives; the per-device split that would show where the rest comes from (the lower divider resistance, the wider output devices) was not run.
