@@ -22,7 +22,7 @@ bias (constant gm, start-up) --> error amplifier, enhancer
 The core (error amplifier, compensation and slew-rate enhancer) is drawn by layout/babreg_core.tcl in Magic from the PDK's device generators, and every bench simulates its capacitance extraction. The pass device, divider, reference divider, bias and comparator are simulated as schematics with junction areas and estimated wire loads. Each figure below is judged by `signoff`. Figures at the slow and fast corners are in [doc/results.md](doc/results.md), and the datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 <!-- results:start -->
-Typical corner (tt, 27 C), extracted core (capacitance only) with the other blocks as schematics, junction areas and estimated wire loads. Run: signoff run signoff/babreg.toml, inputs e7835f583dd9. Written by doc/results.py.
+Typical corner (tt, 27 C), extracted core (capacitance only) with the other blocks as schematics, junction areas and estimated wire loads. Run: signoff run signoff/babreg.toml, inputs 535f50282630. Written by doc/results.py.
 
 | Row | Limit | tt | Unit | Source |
 |---|---|---|---|---|
@@ -59,7 +59,7 @@ Typical corner (tt, 27 C), extracted core (capacitance only) with the other bloc
 | Trim logic hold slack, slow and fast, 5 % derate | at least 0 | 0.0661 | ns | routed trim logic |
 <!-- results:end -->
 
-The stretch goal of 150 mV undershoot is met at tt and ss and missed at ff by 1.3 mV in the run of the table above, and at two range crossings (doc/attempts/undershoot_stretch.md, doc/crossings.md from `make crossings`). The stretch goal of 40 uVrms noise is not met (doc/attempts/noise_stretch.md). What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+Both stretch goals are met at every sign-off corner in the run of the table above: 150 mV of undershoot (137.0 mV at tt, 132.5 mV at ss and 141.0 mV at ff) and 40 uVrms of noise (32.5 uVrms at tt and 31.5 uVrms at ss), after the attempts recorded in doc/attempts/undershoot_stretch.md and doc/attempts/noise_stretch.md. At the range crossings (doc/crossings.md, from `make crossings`) the undershoot reads 150.6 mV and 151.0 mV with ff devices at 85 C and res and cap high, and the loop's DC gain 58.5 dB at ff, 85 C, VIN 1.98 V, 100 uA with VREF 4 % low, against the 60 dB of the project's loop_gain_dc row, which is met at every sign-off corner. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 

@@ -21,6 +21,9 @@ Each block's shortest bench is run once at the crossings of the specification's 
 | ff_passives_high | 0.9 V | bias | `bias` | bias_ea | met | 3.97564 uA (at least 2.5, at most 6.5) at ff_passives_high |
 | ff_passives_high | 0.9 V | bias | `bias` | bias_sre | met | 1.97009 uA (at least 1.25, at most 3.25) at ff_passives_high |
 | ff_passives_high | 0.9 V | bias | `bias` | startup_branch | met | 0.506844 nA (at most 100) at ff_passives_high |
+| ss_cold_high | 0.9 V | bias | `bias` | bias_ea | met | 3.15422 uA (at least 2.5, at most 6.5) at ss_cold_high |
+| ss_cold_high | 0.9 V | bias | `bias` | bias_sre | met | 1.56065 uA (at least 1.25, at most 3.25) at ss_cold_high |
+| ss_cold_high | 0.9 V | bias | `bias` | startup_branch | met | 0.0191385 nA (at most 100) at ss_cold_high |
 | ss_cold_low | 0.9 V | bias | `bias_restart` | bias_restart | met | 0.575506 us (at most 20) at ss_cold_low |
 | ss_cold_low | 0.9 V | bias | `bias_restart` | bias_restart_cold | met | 0.64816 us (at most 20) at ss_cold_low temp=-20 vdd=1.98 |
 | ff_hot_low | 0.9 V | bias | `bias_restart` | bias_restart | met | 0.431763 us (at most 20) at ff_hot_low |
@@ -31,340 +34,499 @@ Each block's shortest bench is run once at the crossings of the specification's 
 | ss_passives_low | 0.9 V | bias | `bias_restart` | bias_restart_cold | met | 0.571032 us (at most 20) at ss_passives_low temp=-20 vdd=1.98 |
 | ff_passives_high | 0.9 V | bias | `bias_restart` | bias_restart | met | 0.63661 us (at most 20) at ff_passives_high |
 | ff_passives_high | 0.9 V | bias | `bias_restart` | bias_restart_cold | met | 0.602638 us (at most 20) at ff_passives_high temp=-20 vdd=1.98 |
-| ss_cold_low | 0.9 V | error amplifier | `core_gain` | ea_gain | met | 8073.91 V/V (at least 1500) at ss_cold_low |
-| ss_cold_low | 0.864 V | error amplifier | `core_gain` | ea_gain | met | 8402.66 V/V (at least 1500) at ss_cold_low vref=0.864 |
-| ss_cold_low | 0.936 V | error amplifier | `core_gain` | ea_gain | met | 6635.37 V/V (at least 1500) at ss_cold_low vref=0.936 |
-| ff_hot_low | 0.9 V | error amplifier | `core_gain` | ea_gain | met | 3426.72 V/V (at least 1500) at ff_hot_low |
-| ff_hot_low | 0.864 V | error amplifier | `core_gain` | ea_gain | met | 2590.44 V/V (at least 1500) at ff_hot_low vref=0.864 |
-| ff_hot_low | 0.936 V | error amplifier | `core_gain` | ea_gain | met | 4275.83 V/V (at least 1500) at ff_hot_low vref=0.936 |
-| ff_cold_high | 0.9 V | error amplifier | `core_gain` | ea_gain | met | 8874.86 V/V (at least 1500) at ff_cold_high |
-| ff_cold_high | 0.864 V | error amplifier | `core_gain` | ea_gain | met | 8763.94 V/V (at least 1500) at ff_cold_high vref=0.864 |
-| ff_cold_high | 0.936 V | error amplifier | `core_gain` | ea_gain | met | 8971.18 V/V (at least 1500) at ff_cold_high vref=0.936 |
-| ss_passives_low | 0.9 V | error amplifier | `core_gain` | ea_gain | met | 6898.2 V/V (at least 1500) at ss_passives_low |
-| ss_passives_low | 0.864 V | error amplifier | `core_gain` | ea_gain | met | 7025.38 V/V (at least 1500) at ss_passives_low vref=0.864 |
-| ss_passives_low | 0.936 V | error amplifier | `core_gain` | ea_gain | met | 6260.27 V/V (at least 1500) at ss_passives_low vref=0.936 |
-| ff_passives_high | 0.9 V | error amplifier | `core_gain` | ea_gain | met | 5349.15 V/V (at least 1500) at ff_passives_high |
-| ff_passives_high | 0.864 V | error amplifier | `core_gain` | ea_gain | met | 3983.48 V/V (at least 1500) at ff_passives_high vref=0.864 |
-| ff_passives_high | 0.936 V | error amplifier | `core_gain` | ea_gain | met | 6769.96 V/V (at least 1500) at ff_passives_high vref=0.936 |
-| ss_cold_low | 0.9 V | enhancer | `sre` | m10_rest | met | 1.5459e-05 nA (at most 100) at ss_cold_low sample 1; 10 values from 9.0596e-06 to 1.5459e-05 |
-| ss_cold_low | 0.9 V | enhancer | `sre` | m8_rest | met | 1.81703e-08 nA (at most 100) at ss_cold_low sample 2; 10 values from 1.0884e-08 to 1.817e-08 |
-| ss_cold_low | 0.9 V | enhancer | `sre` | enhancer_pulldown_margin | met | 39.2865 mV (at least 15) at ss_cold_low |
-| ss_cold_low | 0.9 V | enhancer | `sre` | enhancer_pullup_margin | met | 43.3319 mV (at least 12) at ss_cold_low |
-| ss_cold_low | 0.9 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 32.6135 mV (at least 15) at ss_cold_low sample 4; 10 values from 32.614 to 43.981 |
-| ss_cold_low | 0.9 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 40.5402 mV (at least 12) at ss_cold_low sample 7; 10 values from 40.54 to 53.64 |
-| ss_cold_low | 0.864 V | enhancer | `sre` | m10_rest | met | 1.54916e-05 nA (at most 100) at ss_cold_low vref=0.864 sample 1; 10 values from 9.0735e-06 to 1.5492e-05 |
-| ss_cold_low | 0.864 V | enhancer | `sre` | m8_rest | met | 1.81703e-08 nA (at most 100) at ss_cold_low vref=0.864 sample 2; 10 values from 1.0884e-08 to 1.817e-08 |
-| ss_cold_low | 0.864 V | enhancer | `sre` | enhancer_pulldown_margin | met | 39.2217 mV (at least 15) at ss_cold_low vref=0.864 |
-| ss_cold_low | 0.864 V | enhancer | `sre` | enhancer_pullup_margin | met | 43.3319 mV (at least 12) at ss_cold_low vref=0.864 |
-| ss_cold_low | 0.864 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 32.5261 mV (at least 15) at ss_cold_low vref=0.864 sample 4; 10 values from 32.526 to 43.905 |
-| ss_cold_low | 0.864 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 40.5402 mV (at least 12) at ss_cold_low vref=0.864 sample 7; 10 values from 40.54 to 53.64 |
-| ss_cold_low | 0.936 V | enhancer | `sre` | m10_rest | met | 1.54002e-05 nA (at most 100) at ss_cold_low vref=0.936 sample 1; 10 values from 9.0342e-06 to 1.54e-05 |
-| ss_cold_low | 0.936 V | enhancer | `sre` | m8_rest | met | 1.81703e-08 nA (at most 100) at ss_cold_low vref=0.936 sample 2; 10 values from 1.0884e-08 to 1.817e-08 |
-| ss_cold_low | 0.936 V | enhancer | `sre` | enhancer_pulldown_margin | met | 39.4062 mV (at least 15) at ss_cold_low vref=0.936 |
-| ss_cold_low | 0.936 V | enhancer | `sre` | enhancer_pullup_margin | met | 43.3319 mV (at least 12) at ss_cold_low vref=0.936 |
-| ss_cold_low | 0.936 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 32.7486 mV (at least 15) at ss_cold_low vref=0.936 sample 4; 10 values from 32.749 to 44.119 |
-| ss_cold_low | 0.936 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 40.5403 mV (at least 12) at ss_cold_low vref=0.936 sample 7; 10 values from 40.54 to 53.641 |
-| ff_hot_low | 0.9 V | enhancer | `sre` | m10_rest | met | 0.0668821 nA (at most 100) at ff_hot_low sample 1; 10 values from 0.045654 to 0.066882 |
-| ff_hot_low | 0.9 V | enhancer | `sre` | m8_rest | met | 0.0265578 nA (at most 100) at ff_hot_low sample 2; 10 values from 0.018747 to 0.026558 |
-| ff_hot_low | 0.9 V | enhancer | `sre` | enhancer_pulldown_margin | met | 49.2515 mV (at least 15) at ff_hot_low |
-| ff_hot_low | 0.9 V | enhancer | `sre` | enhancer_pullup_margin | met | 52.8497 mV (at least 12) at ff_hot_low |
-| ff_hot_low | 0.9 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 41.2481 mV (at least 15) at ff_hot_low sample 4; 10 values from 41.248 to 54.259 |
-| ff_hot_low | 0.9 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 48.5094 mV (at least 12) at ff_hot_low sample 7; 10 values from 48.509 to 60.189 |
-| ff_hot_low | 0.864 V | enhancer | `sre` | m10_rest | met | 0.066906 nA (at most 100) at ff_hot_low vref=0.864 sample 1; 10 values from 0.045666 to 0.066906 |
-| ff_hot_low | 0.864 V | enhancer | `sre` | m8_rest | met | 0.0265578 nA (at most 100) at ff_hot_low vref=0.864 sample 2; 10 values from 0.018747 to 0.026558 |
-| ff_hot_low | 0.864 V | enhancer | `sre` | enhancer_pulldown_margin | met | 49.2271 mV (at least 15) at ff_hot_low vref=0.864 |
-| ff_hot_low | 0.864 V | enhancer | `sre` | enhancer_pullup_margin | met | 52.8496 mV (at least 12) at ff_hot_low vref=0.864 |
-| ff_hot_low | 0.864 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 41.2279 mV (at least 15) at ff_hot_low vref=0.864 sample 4; 10 values from 41.228 to 54.239 |
-| ff_hot_low | 0.864 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 48.5094 mV (at least 12) at ff_hot_low vref=0.864 sample 7; 10 values from 48.509 to 60.189 |
-| ff_hot_low | 0.936 V | enhancer | `sre` | m10_rest | met | 0.0668564 nA (at most 100) at ff_hot_low vref=0.936 sample 1; 10 values from 0.045641 to 0.066856 |
-| ff_hot_low | 0.936 V | enhancer | `sre` | m8_rest | met | 0.0265578 nA (at most 100) at ff_hot_low vref=0.936 sample 2; 10 values from 0.018747 to 0.026558 |
-| ff_hot_low | 0.936 V | enhancer | `sre` | enhancer_pulldown_margin | met | 49.2753 mV (at least 15) at ff_hot_low vref=0.936 |
-| ff_hot_low | 0.936 V | enhancer | `sre` | enhancer_pullup_margin | met | 52.8497 mV (at least 12) at ff_hot_low vref=0.936 |
-| ff_hot_low | 0.936 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 41.2698 mV (at least 15) at ff_hot_low vref=0.936 sample 4; 10 values from 41.27 to 54.282 |
-| ff_hot_low | 0.936 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 48.5094 mV (at least 12) at ff_hot_low vref=0.936 sample 7; 10 values from 48.509 to 60.189 |
-| ff_cold_high | 0.9 V | enhancer | `sre` | m10_rest | met | 5.24112e-05 nA (at most 100) at ff_cold_high sample 1; 10 values from 3.0775e-05 to 5.2411e-05 |
-| ff_cold_high | 0.9 V | enhancer | `sre` | m8_rest | met | 1.9852e-07 nA (at most 100) at ff_cold_high sample 2; 10 values from 1.1706e-07 to 1.9852e-07 |
-| ff_cold_high | 0.9 V | enhancer | `sre` | enhancer_pulldown_margin | met | 37.4994 mV (at least 15) at ff_cold_high |
-| ff_cold_high | 0.9 V | enhancer | `sre` | enhancer_pullup_margin | met | 41.179 mV (at least 12) at ff_cold_high |
-| ff_cold_high | 0.9 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 30.3024 mV (at least 15) at ff_cold_high sample 4; 10 values from 30.302 to 42.747 |
-| ff_cold_high | 0.9 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 36.8379 mV (at least 12) at ff_cold_high sample 7; 10 values from 36.838 to 52.44 |
-| ff_cold_high | 0.864 V | enhancer | `sre` | m10_rest | met | 5.24341e-05 nA (at most 100) at ff_cold_high vref=0.864 sample 1; 10 values from 3.0783e-05 to 5.2434e-05 |
-| ff_cold_high | 0.864 V | enhancer | `sre` | m8_rest | met | 1.9852e-07 nA (at most 100) at ff_cold_high vref=0.864 sample 2; 10 values from 1.1706e-07 to 1.9852e-07 |
-| ff_cold_high | 0.864 V | enhancer | `sre` | enhancer_pulldown_margin | met | 37.487 mV (at least 15) at ff_cold_high vref=0.864 |
-| ff_cold_high | 0.864 V | enhancer | `sre` | enhancer_pullup_margin | met | 41.179 mV (at least 12) at ff_cold_high vref=0.864 |
-| ff_cold_high | 0.864 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 30.2911 mV (at least 15) at ff_cold_high vref=0.864 sample 4; 10 values from 30.291 to 42.735 |
-| ff_cold_high | 0.864 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 36.8379 mV (at least 12) at ff_cold_high vref=0.864 sample 7; 10 values from 36.838 to 52.44 |
-| ff_cold_high | 0.936 V | enhancer | `sre` | m10_rest | met | 5.23876e-05 nA (at most 100) at ff_cold_high vref=0.936 sample 1; 10 values from 3.0768e-05 to 5.2388e-05 |
-| ff_cold_high | 0.936 V | enhancer | `sre` | m8_rest | met | 1.9852e-07 nA (at most 100) at ff_cold_high vref=0.936 sample 2; 10 values from 1.1706e-07 to 1.9852e-07 |
-| ff_cold_high | 0.936 V | enhancer | `sre` | enhancer_pulldown_margin | met | 37.5125 mV (at least 15) at ff_cold_high vref=0.936 |
-| ff_cold_high | 0.936 V | enhancer | `sre` | enhancer_pullup_margin | met | 41.179 mV (at least 12) at ff_cold_high vref=0.936 |
-| ff_cold_high | 0.936 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 30.3145 mV (at least 15) at ff_cold_high vref=0.936 sample 4; 10 values from 30.314 to 42.759 |
-| ff_cold_high | 0.936 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 36.8379 mV (at least 12) at ff_cold_high vref=0.936 sample 7; 10 values from 36.838 to 52.44 |
-| ss_passives_low | 0.9 V | enhancer | `sre` | m10_rest | met | 1.5459e-05 nA (at most 100) at ss_passives_low sample 1; 10 values from 9.0596e-06 to 1.5459e-05 |
-| ss_passives_low | 0.9 V | enhancer | `sre` | m8_rest | met | 1.81703e-08 nA (at most 100) at ss_passives_low sample 2; 10 values from 1.0884e-08 to 1.817e-08 |
-| ss_passives_low | 0.9 V | enhancer | `sre` | enhancer_pulldown_margin | met | 40.7033 mV (at least 15) at ss_passives_low |
-| ss_passives_low | 0.9 V | enhancer | `sre` | enhancer_pullup_margin | met | 47.0711 mV (at least 12) at ss_passives_low |
-| ss_passives_low | 0.9 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 32.9458 mV (at least 15) at ss_passives_low sample 4; 10 values from 32.946 to 46.512 |
-| ss_passives_low | 0.9 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 42.1096 mV (at least 12) at ss_passives_low sample 7; 10 values from 42.11 to 54.842 |
-| ss_passives_low | 0.864 V | enhancer | `sre` | m10_rest | met | 1.54916e-05 nA (at most 100) at ss_passives_low vref=0.864 sample 1; 10 values from 9.0735e-06 to 1.5492e-05 |
-| ss_passives_low | 0.864 V | enhancer | `sre` | m8_rest | met | 1.81703e-08 nA (at most 100) at ss_passives_low vref=0.864 sample 2; 10 values from 1.0884e-08 to 1.817e-08 |
-| ss_passives_low | 0.864 V | enhancer | `sre` | enhancer_pulldown_margin | met | 40.6211 mV (at least 15) at ss_passives_low vref=0.864 |
-| ss_passives_low | 0.864 V | enhancer | `sre` | enhancer_pullup_margin | met | 47.0711 mV (at least 12) at ss_passives_low vref=0.864 |
-| ss_passives_low | 0.864 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 32.8689 mV (at least 15) at ss_passives_low vref=0.864 sample 4; 10 values from 32.869 to 46.452 |
-| ss_passives_low | 0.864 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 42.1096 mV (at least 12) at ss_passives_low vref=0.864 sample 7; 10 values from 42.11 to 54.842 |
-| ss_passives_low | 0.936 V | enhancer | `sre` | m10_rest | met | 1.54002e-05 nA (at most 100) at ss_passives_low vref=0.936 sample 1; 10 values from 9.0342e-06 to 1.54e-05 |
-| ss_passives_low | 0.936 V | enhancer | `sre` | m8_rest | met | 1.81703e-08 nA (at most 100) at ss_passives_low vref=0.936 sample 2; 10 values from 1.0884e-08 to 1.817e-08 |
-| ss_passives_low | 0.936 V | enhancer | `sre` | enhancer_pulldown_margin | met | 40.8523 mV (at least 15) at ss_passives_low vref=0.936 |
-| ss_passives_low | 0.936 V | enhancer | `sre` | enhancer_pullup_margin | met | 47.0713 mV (at least 12) at ss_passives_low vref=0.936 |
-| ss_passives_low | 0.936 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 33.0895 mV (at least 15) at ss_passives_low vref=0.936 sample 4; 10 values from 33.09 to 46.614 |
-| ss_passives_low | 0.936 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 42.1097 mV (at least 12) at ss_passives_low vref=0.936 sample 7; 10 values from 42.11 to 54.842 |
-| ff_passives_high | 0.9 V | enhancer | `sre` | m10_rest | met | 0.0792402 nA (at most 100) at ff_passives_high sample 1; 10 values from 0.053945 to 0.07924 |
-| ff_passives_high | 0.9 V | enhancer | `sre` | m8_rest | met | 0.0276325 nA (at most 100) at ff_passives_high sample 2; 10 values from 0.019348 to 0.027633 |
-| ff_passives_high | 0.9 V | enhancer | `sre` | enhancer_pulldown_margin | met | 44.5135 mV (at least 15) at ff_passives_high |
-| ff_passives_high | 0.9 V | enhancer | `sre` | enhancer_pullup_margin | met | 48.8264 mV (at least 12) at ff_passives_high |
-| ff_passives_high | 0.9 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 37.6376 mV (at least 15) at ff_passives_high sample 4; 10 values from 37.638 to 49.445 |
-| ff_passives_high | 0.9 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 46.1337 mV (at least 12) at ff_passives_high sample 7; 10 values from 46.134 to 55.985 |
-| ff_passives_high | 0.864 V | enhancer | `sre` | m10_rest | met | 0.079261 nA (at most 100) at ff_passives_high vref=0.864 sample 1; 10 values from 0.053955 to 0.079261 |
-| ff_passives_high | 0.864 V | enhancer | `sre` | m8_rest | met | 0.0276325 nA (at most 100) at ff_passives_high vref=0.864 sample 2; 10 values from 0.019348 to 0.027633 |
-| ff_passives_high | 0.864 V | enhancer | `sre` | enhancer_pulldown_margin | met | 44.5041 mV (at least 15) at ff_passives_high vref=0.864 |
-| ff_passives_high | 0.864 V | enhancer | `sre` | enhancer_pullup_margin | met | 48.8264 mV (at least 12) at ff_passives_high vref=0.864 |
-| ff_passives_high | 0.864 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 37.6246 mV (at least 15) at ff_passives_high vref=0.864 sample 4; 10 values from 37.625 to 49.434 |
-| ff_passives_high | 0.864 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 46.1337 mV (at least 12) at ff_passives_high vref=0.864 sample 7; 10 values from 46.134 to 55.985 |
-| ff_passives_high | 0.936 V | enhancer | `sre` | m10_rest | met | 0.0792184 nA (at most 100) at ff_passives_high vref=0.936 sample 1; 10 values from 0.053935 to 0.079218 |
-| ff_passives_high | 0.936 V | enhancer | `sre` | m8_rest | met | 0.0276325 nA (at most 100) at ff_passives_high vref=0.936 sample 2; 10 values from 0.019348 to 0.027633 |
-| ff_passives_high | 0.936 V | enhancer | `sre` | enhancer_pulldown_margin | met | 44.5229 mV (at least 15) at ff_passives_high vref=0.936 |
-| ff_passives_high | 0.936 V | enhancer | `sre` | enhancer_pullup_margin | met | 48.8264 mV (at least 12) at ff_passives_high vref=0.936 |
-| ff_passives_high | 0.936 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 37.651 mV (at least 15) at ff_passives_high vref=0.936 sample 4; 10 values from 37.651 to 49.457 |
-| ff_passives_high | 0.936 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 46.1337 mV (at least 12) at ff_passives_high vref=0.936 sample 7; 10 values from 46.134 to 55.985 |
+| ss_cold_high | 0.9 V | bias | `bias_restart` | bias_restart | met | 0.740825 us (at most 20) at ss_cold_high |
+| ss_cold_high | 0.9 V | bias | `bias_restart` | bias_restart_cold | met | 0.740825 us (at most 20) at ss_cold_high temp=-20 vdd=1.98 |
+| ss_cold_low | 0.9 V | error amplifier | `core_gain` | ea_gain | met | 4370.94 V/V (at least 1500) at ss_cold_low |
+| ss_cold_low | 0.864 V | error amplifier | `core_gain` | ea_gain | met | 4444.76 V/V (at least 1500) at ss_cold_low vref=0.864 |
+| ss_cold_low | 0.936 V | error amplifier | `core_gain` | ea_gain | met | 3940.92 V/V (at least 1500) at ss_cold_low vref=0.936 |
+| ff_hot_low | 0.9 V | error amplifier | `core_gain` | ea_gain | met | 2650.45 V/V (at least 1500) at ff_hot_low |
+| ff_hot_low | 0.864 V | error amplifier | `core_gain` | ea_gain | met | 2531.33 V/V (at least 1500) at ff_hot_low vref=0.864 |
+| ff_hot_low | 0.936 V | error amplifier | `core_gain` | ea_gain | met | 2746.21 V/V (at least 1500) at ff_hot_low vref=0.936 |
+| ff_cold_high | 0.9 V | error amplifier | `core_gain` | ea_gain | met | 3751.18 V/V (at least 1500) at ff_cold_high |
+| ff_cold_high | 0.864 V | error amplifier | `core_gain` | ea_gain | met | 3716.58 V/V (at least 1500) at ff_cold_high vref=0.864 |
+| ff_cold_high | 0.936 V | error amplifier | `core_gain` | ea_gain | met | 3784.52 V/V (at least 1500) at ff_cold_high vref=0.936 |
+| ss_passives_low | 0.9 V | error amplifier | `core_gain` | ea_gain | met | 3447.08 V/V (at least 1500) at ss_passives_low |
+| ss_passives_low | 0.864 V | error amplifier | `core_gain` | ea_gain | met | 3462.14 V/V (at least 1500) at ss_passives_low vref=0.864 |
+| ss_passives_low | 0.936 V | error amplifier | `core_gain` | ea_gain | met | 3303.62 V/V (at least 1500) at ss_passives_low vref=0.936 |
+| ff_passives_high | 0.9 V | error amplifier | `core_gain` | ea_gain | met | 4858.96 V/V (at least 1500) at ff_passives_high |
+| ff_passives_high | 0.864 V | error amplifier | `core_gain` | ea_gain | met | 4642.08 V/V (at least 1500) at ff_passives_high vref=0.864 |
+| ff_passives_high | 0.936 V | error amplifier | `core_gain` | ea_gain | met | 5015.36 V/V (at least 1500) at ff_passives_high vref=0.936 |
+| ss_cold_high | 0.9 V | error amplifier | `core_gain` | ea_gain | met | 6438.81 V/V (at least 1500) at ss_cold_high |
+| ss_cold_high | 0.864 V | error amplifier | `core_gain` | ea_gain | met | 6396.71 V/V (at least 1500) at ss_cold_high vref=0.864 |
+| ss_cold_high | 0.936 V | error amplifier | `core_gain` | ea_gain | met | 6479.92 V/V (at least 1500) at ss_cold_high vref=0.936 |
+| ss_cold_low | 0.9 V | error amplifier | `ea_pair` | ea_pair_margin | met | 466.07 mV (at least 50) at ss_cold_low vdd=1.98 vref=0.864; 4 values from 466.07 to 498.84 |
+| ss_cold_low | 0.9 V | error amplifier | `ea_pair` | ea_output_margin | met | 56.2675 mV (at least 0) at ss_cold_low vdd=1.7 vref=0.864; 4 values from 56.267 to 60.773 |
+| ss_cold_low | 0.9 V | error amplifier | `ea_pair` | ea_tail_headroom | met | 0.444425 V (at least 0.2) at ss_cold_low vdd=1.7 vref=0.936 |
+| ss_cold_low | 0.864 V | error amplifier | `ea_pair` | ea_pair_margin | met | 466.07 mV (at least 50) at ss_cold_low vdd=1.98 vref=0.864; 2 values from 466.07 to 470.19 |
+| ss_cold_low | 0.864 V | error amplifier | `ea_pair` | ea_output_margin | met | 56.2675 mV (at least 0) at ss_cold_low vdd=1.7 vref=0.864; 2 values from 56.267 to 60.744 |
+| ss_cold_low | 0.864 V | error amplifier | `ea_pair` | ea_tail_headroom | met | 0.501539 V (at least 0.2) at ss_cold_low vdd=1.7 vref=0.864 |
+| ss_cold_low | 0.936 V | error amplifier | `ea_pair` | ea_pair_margin | met | 523.372 mV (at least 50) at ss_cold_low vdd=1.98 vref=0.936; 2 values from 523.37 to 527.52 |
+| ss_cold_low | 0.936 V | error amplifier | `ea_pair` | ea_output_margin | met | 56.347 mV (at least 0) at ss_cold_low vdd=1.7 vref=0.936; 2 values from 56.347 to 60.803 |
+| ss_cold_low | 0.936 V | error amplifier | `ea_pair` | ea_tail_headroom | met | 0.444425 V (at least 0.2) at ss_cold_low vdd=1.7 vref=0.936 |
+| ff_hot_low | 0.9 V | error amplifier | `ea_pair` | ea_pair_margin | met | 66.5857 mV (at least 50) at ff_hot_low vdd=1.98 vref=0.864; 4 values from 66.586 to 98.736 |
+| ff_hot_low | 0.9 V | error amplifier | `ea_pair` | ea_output_margin | met | 51.6551 mV (at least 0) at ff_hot_low vdd=1.98 vref=0.864; 4 values from 51.655 to 62.157 |
+| ff_hot_low | 0.9 V | error amplifier | `ea_pair` | ea_tail_headroom | met | 0.805816 V (at least 0.2) at ff_hot_low vdd=1.7 vref=0.936 |
+| ff_hot_low | 0.864 V | error amplifier | `ea_pair` | ea_pair_margin | met | 66.5857 mV (at least 50) at ff_hot_low vdd=1.98 vref=0.864; 2 values from 66.586 to 71.648 |
+| ff_hot_low | 0.864 V | error amplifier | `ea_pair` | ea_output_margin | met | 51.6551 mV (at least 0) at ff_hot_low vdd=1.98 vref=0.864; 2 values from 51.655 to 59.078 |
+| ff_hot_low | 0.864 V | error amplifier | `ea_pair` | ea_tail_headroom | met | 0.859231 V (at least 0.2) at ff_hot_low vdd=1.7 vref=0.864 |
+| ff_hot_low | 0.936 V | error amplifier | `ea_pair` | ea_pair_margin | met | 121.019 mV (at least 50) at ff_hot_low vdd=1.98 vref=0.936; 2 values from 121.02 to 126.28 |
+| ff_hot_low | 0.936 V | error amplifier | `ea_pair` | ea_output_margin | met | 59.5011 mV (at least 0) at ff_hot_low vdd=1.7 vref=0.936; 2 values from 59.501 to 62.589 |
+| ff_hot_low | 0.936 V | error amplifier | `ea_pair` | ea_tail_headroom | met | 0.805816 V (at least 0.2) at ff_hot_low vdd=1.7 vref=0.936 |
+| ff_cold_high | 0.9 V | error amplifier | `ea_pair` | ea_pair_margin | met | 313.445 mV (at least 50) at ff_cold_high vdd=1.98 vref=0.864; 4 values from 313.44 to 345.88 |
+| ff_cold_high | 0.9 V | error amplifier | `ea_pair` | ea_output_margin | met | 51.5331 mV (at least 0) at ff_cold_high vdd=1.7 vref=0.864; 4 values from 51.533 to 55.823 |
+| ff_cold_high | 0.9 V | error amplifier | `ea_pair` | ea_tail_headroom | met | 0.613143 V (at least 0.2) at ff_cold_high vdd=1.7 vref=0.936 |
+| ff_cold_high | 0.864 V | error amplifier | `ea_pair` | ea_pair_margin | met | 313.445 mV (at least 50) at ff_cold_high vdd=1.98 vref=0.864; 2 values from 313.44 to 317.55 |
+| ff_cold_high | 0.864 V | error amplifier | `ea_pair` | ea_output_margin | met | 51.5331 mV (at least 0) at ff_cold_high vdd=1.7 vref=0.864; 2 values from 51.533 to 55.769 |
+| ff_cold_high | 0.864 V | error amplifier | `ea_pair` | ea_tail_headroom | met | 0.669483 V (at least 0.2) at ff_cold_high vdd=1.7 vref=0.864 |
+| ff_cold_high | 0.936 V | error amplifier | `ea_pair` | ea_pair_margin | met | 370.158 mV (at least 50) at ff_cold_high vdd=1.98 vref=0.936; 2 values from 370.16 to 374.27 |
+| ff_cold_high | 0.936 V | error amplifier | `ea_pair` | ea_output_margin | met | 51.6494 mV (at least 0) at ff_cold_high vdd=1.7 vref=0.936; 2 values from 51.649 to 55.877 |
+| ff_cold_high | 0.936 V | error amplifier | `ea_pair` | ea_tail_headroom | met | 0.613143 V (at least 0.2) at ff_cold_high vdd=1.7 vref=0.936 |
+| ss_passives_low | 0.9 V | error amplifier | `ea_pair` | ea_pair_margin | met | 451.691 mV (at least 50) at ss_passives_low vdd=1.98 vref=0.864; 4 values from 451.69 to 484.9 |
+| ss_passives_low | 0.9 V | error amplifier | `ea_pair` | ea_output_margin | met | 56.1816 mV (at least 0) at ss_passives_low vdd=1.7 vref=0.864; 4 values from 56.182 to 60.67 |
+| ss_passives_low | 0.9 V | error amplifier | `ea_pair` | ea_tail_headroom | met | 0.43443 V (at least 0.2) at ss_passives_low vdd=1.7 vref=0.936 |
+| ss_passives_low | 0.864 V | error amplifier | `ea_pair` | ea_pair_margin | met | 451.691 mV (at least 50) at ss_passives_low vdd=1.98 vref=0.864; 2 values from 451.69 to 456.28 |
+| ss_passives_low | 0.864 V | error amplifier | `ea_pair` | ea_output_margin | met | 56.1816 mV (at least 0) at ss_passives_low vdd=1.7 vref=0.864; 2 values from 56.182 to 60.641 |
+| ss_passives_low | 0.864 V | error amplifier | `ea_pair` | ea_tail_headroom | met | 0.491443 V (at least 0.2) at ss_passives_low vdd=1.7 vref=0.864 |
+| ss_passives_low | 0.936 V | error amplifier | `ea_pair` | ea_pair_margin | met | 508.939 mV (at least 50) at ss_passives_low vdd=1.98 vref=0.936; 2 values from 508.94 to 513.56 |
+| ss_passives_low | 0.936 V | error amplifier | `ea_pair` | ea_output_margin | met | 56.2662 mV (at least 0) at ss_passives_low vdd=1.7 vref=0.936; 2 values from 56.266 to 60.699 |
+| ss_passives_low | 0.936 V | error amplifier | `ea_pair` | ea_tail_headroom | met | 0.43443 V (at least 0.2) at ss_passives_low vdd=1.7 vref=0.936 |
+| ff_passives_high | 0.9 V | error amplifier | `ea_pair` | ea_pair_margin | met | 105.466 mV (at least 50) at ff_passives_high vdd=1.98 vref=0.864; 4 values from 105.47 to 137.31 |
+| ff_passives_high | 0.9 V | error amplifier | `ea_pair` | ea_output_margin | met | 61.0611 mV (at least 0) at ff_passives_high vdd=1.7 vref=0.864; 4 values from 61.061 to 64.673 |
+| ff_passives_high | 0.9 V | error amplifier | `ea_pair` | ea_tail_headroom | met | 0.829383 V (at least 0.2) at ff_passives_high vdd=1.7 vref=0.936 |
+| ff_passives_high | 0.864 V | error amplifier | `ea_pair` | ea_pair_margin | met | 105.466 mV (at least 50) at ff_passives_high vdd=1.98 vref=0.864; 2 values from 105.47 to 109.75 |
+| ff_passives_high | 0.864 V | error amplifier | `ea_pair` | ea_output_margin | met | 61.0611 mV (at least 0) at ff_passives_high vdd=1.7 vref=0.864; 2 values from 61.061 to 64.335 |
+| ff_passives_high | 0.864 V | error amplifier | `ea_pair` | ea_tail_headroom | met | 0.884021 V (at least 0.2) at ff_passives_high vdd=1.7 vref=0.864 |
+| ff_passives_high | 0.936 V | error amplifier | `ea_pair` | ea_pair_margin | met | 160.758 mV (at least 50) at ff_passives_high vdd=1.98 vref=0.936; 2 values from 160.76 to 165.13 |
+| ff_passives_high | 0.936 V | error amplifier | `ea_pair` | ea_output_margin | met | 61.3775 mV (at least 0) at ff_passives_high vdd=1.7 vref=0.936; 2 values from 61.377 to 64.959 |
+| ff_passives_high | 0.936 V | error amplifier | `ea_pair` | ea_tail_headroom | met | 0.829383 V (at least 0.2) at ff_passives_high vdd=1.7 vref=0.936 |
+| ss_cold_high | 0.9 V | error amplifier | `ea_pair` | ea_pair_margin | met | 476 mV (at least 50) at ss_cold_high vdd=1.98 vref=0.864; 4 values from 476 to 508.46 |
+| ss_cold_high | 0.9 V | error amplifier | `ea_pair` | ea_output_margin | met | 56.5976 mV (at least 0) at ss_cold_high vdd=1.7 vref=0.864; 4 values from 56.598 to 61.149 |
+| ss_cold_high | 0.9 V | error amplifier | `ea_pair` | ea_tail_headroom | met | 0.452043 V (at least 0.2) at ss_cold_high vdd=1.7 vref=0.936 |
+| ss_cold_high | 0.864 V | error amplifier | `ea_pair` | ea_pair_margin | met | 476 mV (at least 50) at ss_cold_high vdd=1.98 vref=0.864; 2 values from 476 to 479.79 |
+| ss_cold_high | 0.864 V | error amplifier | `ea_pair` | ea_output_margin | met | 56.5976 mV (at least 0) at ss_cold_high vdd=1.7 vref=0.864; 2 values from 56.598 to 61.119 |
+| ss_cold_high | 0.864 V | error amplifier | `ea_pair` | ea_tail_headroom | met | 0.509232 V (at least 0.2) at ss_cold_high vdd=1.7 vref=0.864 |
+| ss_cold_high | 0.936 V | error amplifier | `ea_pair` | ea_pair_margin | met | 533.347 mV (at least 50) at ss_cold_high vdd=1.98 vref=0.936; 2 values from 533.35 to 537.16 |
+| ss_cold_high | 0.936 V | error amplifier | `ea_pair` | ea_output_margin | met | 56.6755 mV (at least 0) at ss_cold_high vdd=1.7 vref=0.936; 2 values from 56.675 to 61.179 |
+| ss_cold_high | 0.936 V | error amplifier | `ea_pair` | ea_tail_headroom | met | 0.452043 V (at least 0.2) at ss_cold_high vdd=1.7 vref=0.936 |
+| ss_cold_low | 0.9 V | enhancer | `sre` | m10_rest | met | 1.23795e-05 nA (at most 100) at ss_cold_low sample 1; 10 values from 1.0072e-05 to 1.238e-05 |
+| ss_cold_low | 0.9 V | enhancer | `sre` | m8_rest | met | 1.75777e-08 nA (at most 100) at ss_cold_low sample 7; 10 values from 1.2252e-08 to 1.7578e-08 |
+| ss_cold_low | 0.9 V | enhancer | `sre` | enhancer_pulldown_margin | met | 38.2409 mV (at least 15) at ss_cold_low |
+| ss_cold_low | 0.9 V | enhancer | `sre` | enhancer_pullup_margin | met | 43.3097 mV (at least 12) at ss_cold_low |
+| ss_cold_low | 0.9 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 34.7601 mV (at least 15) at ss_cold_low sample 2; 10 values from 34.76 to 41.612 |
+| ss_cold_low | 0.9 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 37.5504 mV (at least 12) at ss_cold_low sample 7; 10 values from 37.55 to 47.132 |
+| ss_cold_low | 0.864 V | enhancer | `sre` | m10_rest | met | 1.24015e-05 nA (at most 100) at ss_cold_low vref=0.864 sample 1; 10 values from 1.009e-05 to 1.2401e-05 |
+| ss_cold_low | 0.864 V | enhancer | `sre` | m8_rest | met | 1.75777e-08 nA (at most 100) at ss_cold_low vref=0.864 sample 7; 10 values from 1.2252e-08 to 1.7578e-08 |
+| ss_cold_low | 0.864 V | enhancer | `sre` | enhancer_pulldown_margin | met | 38.177 mV (at least 15) at ss_cold_low vref=0.864 |
+| ss_cold_low | 0.864 V | enhancer | `sre` | enhancer_pullup_margin | met | 43.3096 mV (at least 12) at ss_cold_low vref=0.864 |
+| ss_cold_low | 0.864 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 34.6672 mV (at least 15) at ss_cold_low vref=0.864 sample 2; 10 values from 34.667 to 41.537 |
+| ss_cold_low | 0.864 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 37.5504 mV (at least 12) at ss_cold_low vref=0.864 sample 7; 10 values from 37.55 to 47.132 |
+| ss_cold_low | 0.936 V | enhancer | `sre` | m10_rest | met | 1.23386e-05 nA (at most 100) at ss_cold_low vref=0.936 sample 1; 10 values from 1.0039e-05 to 1.2339e-05 |
+| ss_cold_low | 0.936 V | enhancer | `sre` | m8_rest | met | 1.75777e-08 nA (at most 100) at ss_cold_low vref=0.936 sample 7; 10 values from 1.2252e-08 to 1.7578e-08 |
+| ss_cold_low | 0.936 V | enhancer | `sre` | enhancer_pulldown_margin | met | 38.3578 mV (at least 15) at ss_cold_low vref=0.936 |
+| ss_cold_low | 0.936 V | enhancer | `sre` | enhancer_pullup_margin | met | 43.3097 mV (at least 12) at ss_cold_low vref=0.936 |
+| ss_cold_low | 0.936 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 34.9343 mV (at least 15) at ss_cold_low vref=0.936 sample 2; 10 values from 34.934 to 41.757 |
+| ss_cold_low | 0.936 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 37.5505 mV (at least 12) at ss_cold_low vref=0.936 sample 7; 10 values from 37.55 to 47.132 |
+| ff_hot_low | 0.9 V | enhancer | `sre` | m10_rest | met | 0.0573253 nA (at most 100) at ff_hot_low sample 2; 10 values from 0.049482 to 0.057325 |
+| ff_hot_low | 0.9 V | enhancer | `sre` | m8_rest | met | 0.0258651 nA (at most 100) at ff_hot_low sample 1; 10 values from 0.020369 to 0.025865 |
+| ff_hot_low | 0.9 V | enhancer | `sre` | enhancer_pulldown_margin | met | 47.3302 mV (at least 15) at ff_hot_low |
+| ff_hot_low | 0.9 V | enhancer | `sre` | enhancer_pullup_margin | met | 52.8515 mV (at least 12) at ff_hot_low |
+| ff_hot_low | 0.9 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 42.8019 mV (at least 15) at ff_hot_low sample 2; 10 values from 42.802 to 51.079 |
+| ff_hot_low | 0.9 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 42.178 mV (at least 12) at ff_hot_low sample 7; 10 values from 42.178 to 55.952 |
+| ff_hot_low | 0.864 V | enhancer | `sre` | m10_rest | met | 0.0573483 nA (at most 100) at ff_hot_low vref=0.864 sample 2; 10 values from 0.049498 to 0.057348 |
+| ff_hot_low | 0.864 V | enhancer | `sre` | m8_rest | met | 0.0258651 nA (at most 100) at ff_hot_low vref=0.864 sample 1; 10 values from 0.020369 to 0.025865 |
+| ff_hot_low | 0.864 V | enhancer | `sre` | enhancer_pulldown_margin | met | 47.3087 mV (at least 15) at ff_hot_low vref=0.864 |
+| ff_hot_low | 0.864 V | enhancer | `sre` | enhancer_pullup_margin | met | 52.8515 mV (at least 12) at ff_hot_low vref=0.864 |
+| ff_hot_low | 0.864 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 42.7805 mV (at least 15) at ff_hot_low vref=0.864 sample 2; 10 values from 42.781 to 51.042 |
+| ff_hot_low | 0.864 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 42.178 mV (at least 12) at ff_hot_low vref=0.864 sample 7; 10 values from 42.178 to 55.952 |
+| ff_hot_low | 0.936 V | enhancer | `sre` | m10_rest | met | 0.0573006 nA (at most 100) at ff_hot_low vref=0.936 sample 2; 10 values from 0.049464 to 0.057301 |
+| ff_hot_low | 0.936 V | enhancer | `sre` | m8_rest | met | 0.0258651 nA (at most 100) at ff_hot_low vref=0.936 sample 1; 10 values from 0.020369 to 0.025865 |
+| ff_hot_low | 0.936 V | enhancer | `sre` | enhancer_pulldown_margin | met | 47.3534 mV (at least 15) at ff_hot_low vref=0.936 |
+| ff_hot_low | 0.936 V | enhancer | `sre` | enhancer_pullup_margin | met | 52.8516 mV (at least 12) at ff_hot_low vref=0.936 |
+| ff_hot_low | 0.936 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 42.825 mV (at least 15) at ff_hot_low vref=0.936 sample 2; 10 values from 42.825 to 51.112 |
+| ff_hot_low | 0.936 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 42.1779 mV (at least 12) at ff_hot_low vref=0.936 sample 7; 10 values from 42.178 to 55.952 |
+| ff_cold_high | 0.9 V | enhancer | `sre` | m10_rest | met | 4.24395e-05 nA (at most 100) at ff_cold_high sample 2; 10 values from 3.4345e-05 to 4.2439e-05 |
+| ff_cold_high | 0.9 V | enhancer | `sre` | m8_rest | met | 1.9373e-07 nA (at most 100) at ff_cold_high sample 7; 10 values from 1.3316e-07 to 1.9373e-07 |
+| ff_cold_high | 0.9 V | enhancer | `sre` | enhancer_pulldown_margin | met | 35.8409 mV (at least 15) at ff_cold_high |
+| ff_cold_high | 0.9 V | enhancer | `sre` | enhancer_pullup_margin | met | 41.1438 mV (at least 12) at ff_cold_high |
+| ff_cold_high | 0.9 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 32.6065 mV (at least 15) at ff_cold_high sample 2; 10 values from 32.606 to 39.15 |
+| ff_cold_high | 0.9 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 33.6677 mV (at least 12) at ff_cold_high sample 7; 10 values from 33.668 to 46.613 |
+| ff_cold_high | 0.864 V | enhancer | `sre` | m10_rest | met | 4.24619e-05 nA (at most 100) at ff_cold_high vref=0.864 sample 2; 10 values from 3.4358e-05 to 4.2462e-05 |
+| ff_cold_high | 0.864 V | enhancer | `sre` | m8_rest | met | 1.9373e-07 nA (at most 100) at ff_cold_high vref=0.864 sample 7; 10 values from 1.3316e-07 to 1.9373e-07 |
+| ff_cold_high | 0.864 V | enhancer | `sre` | enhancer_pulldown_margin | met | 35.8289 mV (at least 15) at ff_cold_high vref=0.864 |
+| ff_cold_high | 0.864 V | enhancer | `sre` | enhancer_pullup_margin | met | 41.1438 mV (at least 12) at ff_cold_high vref=0.864 |
+| ff_cold_high | 0.864 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 32.5888 mV (at least 15) at ff_cold_high vref=0.864 sample 2; 10 values from 32.589 to 39.136 |
+| ff_cold_high | 0.864 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 33.6678 mV (at least 12) at ff_cold_high vref=0.864 sample 7; 10 values from 33.668 to 46.613 |
+| ff_cold_high | 0.936 V | enhancer | `sre` | m10_rest | met | 4.24164e-05 nA (at most 100) at ff_cold_high vref=0.936 sample 2; 10 values from 3.4332e-05 to 4.2416e-05 |
+| ff_cold_high | 0.936 V | enhancer | `sre` | m8_rest | met | 1.9373e-07 nA (at most 100) at ff_cold_high vref=0.936 sample 7; 10 values from 1.3316e-07 to 1.9373e-07 |
+| ff_cold_high | 0.936 V | enhancer | `sre` | enhancer_pulldown_margin | met | 35.8537 mV (at least 15) at ff_cold_high vref=0.936 |
+| ff_cold_high | 0.936 V | enhancer | `sre` | enhancer_pullup_margin | met | 41.1438 mV (at least 12) at ff_cold_high vref=0.936 |
+| ff_cold_high | 0.936 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 32.6248 mV (at least 15) at ff_cold_high vref=0.936 sample 2; 10 values from 32.625 to 39.165 |
+| ff_cold_high | 0.936 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 33.6678 mV (at least 12) at ff_cold_high vref=0.936 sample 7; 10 values from 33.668 to 46.613 |
+| ss_passives_low | 0.9 V | enhancer | `sre` | m10_rest | met | 1.23795e-05 nA (at most 100) at ss_passives_low sample 1; 10 values from 1.0072e-05 to 1.238e-05 |
+| ss_passives_low | 0.9 V | enhancer | `sre` | m8_rest | met | 1.75777e-08 nA (at most 100) at ss_passives_low sample 7; 10 values from 1.2252e-08 to 1.7578e-08 |
+| ss_passives_low | 0.9 V | enhancer | `sre` | enhancer_pulldown_margin | met | 39.439 mV (at least 15) at ss_passives_low |
+| ss_passives_low | 0.9 V | enhancer | `sre` | enhancer_pullup_margin | met | 47.0605 mV (at least 12) at ss_passives_low |
+| ss_passives_low | 0.9 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 35.3177 mV (at least 15) at ss_passives_low sample 2; 10 values from 35.318 to 43.943 |
+| ss_passives_low | 0.9 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 36.1387 mV (at least 12) at ss_passives_low sample 7; 10 values from 36.139 to 50.586 |
+| ss_passives_low | 0.864 V | enhancer | `sre` | m10_rest | met | 1.24015e-05 nA (at most 100) at ss_passives_low vref=0.864 sample 1; 10 values from 1.009e-05 to 1.2401e-05 |
+| ss_passives_low | 0.864 V | enhancer | `sre` | m8_rest | met | 1.75777e-08 nA (at most 100) at ss_passives_low vref=0.864 sample 7; 10 values from 1.2252e-08 to 1.7578e-08 |
+| ss_passives_low | 0.864 V | enhancer | `sre` | enhancer_pulldown_margin | met | 39.35 mV (at least 15) at ss_passives_low vref=0.864 |
+| ss_passives_low | 0.864 V | enhancer | `sre` | enhancer_pullup_margin | met | 47.0609 mV (at least 12) at ss_passives_low vref=0.864 |
+| ss_passives_low | 0.864 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 35.2338 mV (at least 15) at ss_passives_low vref=0.864 sample 2; 10 values from 35.234 to 43.671 |
+| ss_passives_low | 0.864 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 36.1387 mV (at least 12) at ss_passives_low vref=0.864 sample 7; 10 values from 36.139 to 50.586 |
+| ss_passives_low | 0.936 V | enhancer | `sre` | m10_rest | met | 1.23386e-05 nA (at most 100) at ss_passives_low vref=0.936 sample 1; 10 values from 1.0039e-05 to 1.2339e-05 |
+| ss_passives_low | 0.936 V | enhancer | `sre` | m8_rest | met | 1.75777e-08 nA (at most 100) at ss_passives_low vref=0.936 sample 7; 10 values from 1.2252e-08 to 1.7578e-08 |
+| ss_passives_low | 0.936 V | enhancer | `sre` | enhancer_pulldown_margin | met | 39.6115 mV (at least 15) at ss_passives_low vref=0.936 |
+| ss_passives_low | 0.936 V | enhancer | `sre` | enhancer_pullup_margin | met | 47.0608 mV (at least 12) at ss_passives_low vref=0.936 |
+| ss_passives_low | 0.936 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 35.4683 mV (at least 15) at ss_passives_low vref=0.936 sample 2; 10 values from 35.468 to 44.178 |
+| ss_passives_low | 0.936 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 36.1387 mV (at least 12) at ss_passives_low vref=0.936 sample 7; 10 values from 36.139 to 50.586 |
+| ff_passives_high | 0.9 V | enhancer | `sre` | m10_rest | met | 0.0682591 nA (at most 100) at ff_passives_high sample 2; 10 values from 0.058653 to 0.068259 |
+| ff_passives_high | 0.9 V | enhancer | `sre` | m8_rest | met | 0.0269391 nA (at most 100) at ff_passives_high sample 7; 10 values from 0.021115 to 0.026939 |
+| ff_passives_high | 0.9 V | enhancer | `sre` | enhancer_pulldown_margin | met | 42.9977 mV (at least 15) at ff_passives_high |
+| ff_passives_high | 0.9 V | enhancer | `sre` | enhancer_pullup_margin | met | 48.7036 mV (at least 12) at ff_passives_high |
+| ff_passives_high | 0.9 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 39.3645 mV (at least 15) at ff_passives_high sample 2; 10 values from 39.364 to 46.278 |
+| ff_passives_high | 0.9 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 43.0213 mV (at least 12) at ff_passives_high sample 7; 10 values from 43.021 to 51.794 |
+| ff_passives_high | 0.864 V | enhancer | `sre` | m10_rest | met | 0.0682797 nA (at most 100) at ff_passives_high vref=0.864 sample 2; 10 values from 0.058667 to 0.06828 |
+| ff_passives_high | 0.864 V | enhancer | `sre` | m8_rest | met | 0.0269391 nA (at most 100) at ff_passives_high vref=0.864 sample 7; 10 values from 0.021115 to 0.026939 |
+| ff_passives_high | 0.864 V | enhancer | `sre` | enhancer_pulldown_margin | met | 42.9873 mV (at least 15) at ff_passives_high vref=0.864 |
+| ff_passives_high | 0.864 V | enhancer | `sre` | enhancer_pullup_margin | met | 48.7038 mV (at least 12) at ff_passives_high vref=0.864 |
+| ff_passives_high | 0.864 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 39.3521 mV (at least 15) at ff_passives_high vref=0.864 sample 2; 10 values from 39.352 to 46.264 |
+| ff_passives_high | 0.864 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 43.0213 mV (at least 12) at ff_passives_high vref=0.864 sample 7; 10 values from 43.021 to 51.794 |
+| ff_passives_high | 0.936 V | enhancer | `sre` | m10_rest | met | 0.0682377 nA (at most 100) at ff_passives_high vref=0.936 sample 2; 10 values from 0.058638 to 0.068238 |
+| ff_passives_high | 0.936 V | enhancer | `sre` | m8_rest | met | 0.0269391 nA (at most 100) at ff_passives_high vref=0.936 sample 7; 10 values from 0.021115 to 0.026939 |
+| ff_passives_high | 0.936 V | enhancer | `sre` | enhancer_pulldown_margin | met | 43.0087 mV (at least 15) at ff_passives_high vref=0.936 |
+| ff_passives_high | 0.936 V | enhancer | `sre` | enhancer_pullup_margin | met | 48.7036 mV (at least 12) at ff_passives_high vref=0.936 |
+| ff_passives_high | 0.936 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 39.3776 mV (at least 15) at ff_passives_high vref=0.936 sample 2; 10 values from 39.378 to 46.291 |
+| ff_passives_high | 0.936 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 43.0214 mV (at least 12) at ff_passives_high vref=0.936 sample 7; 10 values from 43.021 to 51.794 |
+| ss_cold_high | 0.9 V | enhancer | `sre` | m10_rest | met | 1.55535e-05 nA (at most 100) at ss_cold_high sample 2; 10 values from 1.2564e-05 to 1.5553e-05 |
+| ss_cold_high | 0.9 V | enhancer | `sre` | m8_rest | met | 1.87915e-08 nA (at most 100) at ss_cold_high sample 7; 10 values from 1.2926e-08 to 1.8791e-08 |
+| ss_cold_high | 0.9 V | enhancer | `sre` | enhancer_pulldown_margin | met | 35.8556 mV (at least 15) at ss_cold_high |
+| ss_cold_high | 0.9 V | enhancer | `sre` | enhancer_pullup_margin | met | 43.0394 mV (at least 12) at ss_cold_high |
+| ss_cold_high | 0.9 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 32.1686 mV (at least 15) at ss_cold_high sample 2; 10 values from 32.169 to 39.33 |
+| ss_cold_high | 0.9 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 36.4893 mV (at least 12) at ss_cold_high sample 7; 10 values from 36.489 to 46.043 |
+| ss_cold_high | 0.864 V | enhancer | `sre` | m10_rest | met | 1.55633e-05 nA (at most 100) at ss_cold_high vref=0.864 sample 2; 10 values from 1.257e-05 to 1.5563e-05 |
+| ss_cold_high | 0.864 V | enhancer | `sre` | m8_rest | met | 1.87915e-08 nA (at most 100) at ss_cold_high vref=0.864 sample 7; 10 values from 1.2926e-08 to 1.8791e-08 |
+| ss_cold_high | 0.864 V | enhancer | `sre` | enhancer_pulldown_margin | met | 35.8451 mV (at least 15) at ss_cold_high vref=0.864 |
+| ss_cold_high | 0.864 V | enhancer | `sre` | enhancer_pullup_margin | met | 43.0393 mV (at least 12) at ss_cold_high vref=0.864 |
+| ss_cold_high | 0.864 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 32.1487 mV (at least 15) at ss_cold_high vref=0.864 sample 2; 10 values from 32.149 to 39.316 |
+| ss_cold_high | 0.864 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 36.4893 mV (at least 12) at ss_cold_high vref=0.864 sample 7; 10 values from 36.489 to 46.043 |
+| ss_cold_high | 0.936 V | enhancer | `sre` | m10_rest | met | 1.55431e-05 nA (at most 100) at ss_cold_high vref=0.936 sample 2; 10 values from 1.2557e-05 to 1.5543e-05 |
+| ss_cold_high | 0.936 V | enhancer | `sre` | m8_rest | met | 1.87915e-08 nA (at most 100) at ss_cold_high vref=0.936 sample 7; 10 values from 1.2926e-08 to 1.8791e-08 |
+| ss_cold_high | 0.936 V | enhancer | `sre` | enhancer_pulldown_margin | met | 35.8672 mV (at least 15) at ss_cold_high vref=0.936 |
+| ss_cold_high | 0.936 V | enhancer | `sre` | enhancer_pullup_margin | met | 43.0394 mV (at least 12) at ss_cold_high vref=0.936 |
+| ss_cold_high | 0.936 V | enhancer | `sre` | enhancer_pulldown_mismatch | met | 32.19 mV (at least 15) at ss_cold_high vref=0.936 sample 2; 10 values from 32.19 to 39.346 |
+| ss_cold_high | 0.936 V | enhancer | `sre` | enhancer_pullup_mismatch | met | 36.4893 mV (at least 12) at ss_cold_high vref=0.936 sample 7; 10 values from 36.489 to 46.043 |
 | ss_cold_low | 0.9 V | pass device | `pass` | pass_drive | met | 19.7252 mA (at least 15) at ss_cold_low |
 | ff_hot_low | 0.9 V | pass device | `pass` | pass_drive | met | 33.7263 mA (at least 15) at ff_hot_low |
 | ff_cold_high | 0.9 V | pass device | `pass` | pass_drive | met | 45.3411 mA (at least 15) at ff_cold_high |
 | ss_passives_low | 0.9 V | pass device | `pass` | pass_drive | met | 19.7252 mA (at least 15) at ss_passives_low |
 | ff_passives_high | 0.9 V | pass device | `pass` | pass_drive | met | 46.6169 mA (at least 15) at ff_passives_high |
-| ss_cold_low | 0.9 V | divider | `divider` | divider_switch | met | 6.3791 kohm (at most 10) at ss_cold_low |
-| ff_hot_low | 0.9 V | divider | `divider` | divider_switch | met | 3.49025 kohm (at most 10) at ff_hot_low |
-| ff_cold_high | 0.9 V | divider | `divider` | divider_switch | met | 1.57286 kohm (at most 10) at ff_cold_high |
-| ss_passives_low | 0.9 V | divider | `divider` | divider_switch | met | 6.41107 kohm (at most 10) at ss_passives_low |
-| ff_passives_high | 0.9 V | divider | `divider` | divider_switch | met | 2.06084 kohm (at most 10) at ff_passives_high |
+| ss_cold_high | 0.9 V | pass device | `pass` | pass_drive | met | 36.3073 mA (at least 15) at ss_cold_high |
+| ss_cold_low | 0.9 V | divider | `divider` | divider_switch | met | 6.3779 kohm (at most 10) at ss_cold_low |
+| ff_hot_low | 0.9 V | divider | `divider` | divider_switch | met | 3.35662 kohm (at most 10) at ff_hot_low |
+| ff_cold_high | 0.9 V | divider | `divider` | divider_switch | met | 1.33968 kohm (at most 10) at ff_cold_high |
+| ss_passives_low | 0.9 V | divider | `divider` | divider_switch | met | 6.4083 kohm (at most 10) at ss_passives_low |
+| ff_passives_high | 0.9 V | divider | `divider` | divider_switch | met | 1.78534 kohm (at most 10) at ff_passives_high |
+| ss_cold_high | 0.9 V | divider | `divider` | divider_switch | met | 1.84089 kohm (at most 10) at ss_cold_high |
 | ss_cold_low | 0.9 V | comparator | `comparator` | comparator_offset | met | 1.468599 mV (at most 2.5) at ss_cold_low, sigma of 30 samples |
 | ff_hot_low | 0.9 V | comparator | `comparator` | comparator_offset | met | 1.790412 mV (at most 2.5) at ff_hot_low, sigma of 30 samples |
 | ff_cold_high | 0.9 V | comparator | `comparator` | comparator_offset | met | 1.260127 mV (at most 2.5) at ff_cold_high, sigma of 30 samples |
 | ss_passives_low | 0.9 V | comparator | `comparator` | comparator_offset | met | 1.464872 mV (at most 2.5) at ss_passives_low, sigma of 30 samples |
 | ff_passives_high | 0.9 V | comparator | `comparator` | comparator_offset | met | 1.393763 mV (at most 2.5) at ff_passives_high, sigma of 30 samples |
-| ss_cold_low | 0.9 V | macro | `loop` | phase_margin | met | 66.7738 deg (at least 45) at ss_cold_low iload=1m; 3 values from 66.774 to 86.662 |
-| ss_cold_low | 0.9 V | macro | `loop` | gain_margin | met | 53.2791 dB (at least 10) at ss_cold_low iload=10m; 3 values from 53.279 to 63.979 |
-| ss_cold_low | 0.9 V | macro | `loop` | phase_margin_mismatch | met | 79.1129 deg (at least 45) at ss_cold_low iload=10m sample 8; 10 values from 79.113 to 91.576 |
-| ss_cold_low | 0.864 V | macro | `loop` | phase_margin | met | 59.2362 deg (at least 45) at ss_cold_low iload=10m vref=0.864; 3 values from 59.236 to 70.265 |
-| ss_cold_low | 0.864 V | macro | `loop` | gain_margin | met | 52.0225 dB (at least 10) at ss_cold_low iload=10m vref=0.864; 3 values from 52.023 to 63.897 |
-| ss_cold_low | 0.864 V | macro | `loop` | phase_margin_mismatch | met | 57.511 deg (at least 45) at ss_cold_low iload=10m vref=0.864 sample 8; 10 values from 57.511 to 60.473 |
-| ss_cold_low | 0.936 V | macro | `loop` | phase_margin | met | 69.5956 deg (at least 45) at ss_cold_low iload=1m vref=0.936; 3 values from 69.596 to 100.21 |
-| ss_cold_low | 0.936 V | macro | `loop` | gain_margin | met | 56.4733 dB (at least 10) at ss_cold_low iload=10m vref=0.936; 3 values from 56.473 to 64.205 |
-| ss_cold_low | 0.936 V | macro | `loop` | phase_margin_mismatch | met | 98.0033 deg (at least 45) at ss_cold_low iload=10m vref=0.936 sample 9; 10 values from 98.003 to 108.82 |
-| ff_hot_low | 0.9 V | macro | `loop` | phase_margin | met | 79.838 deg (at least 45) at ff_hot_low iload=1m; 3 values from 79.838 to 120.14 |
-| ff_hot_low | 0.9 V | macro | `loop` | gain_margin | met | 54.1231 dB (at least 10) at ff_hot_low iload=10m; 3 values from 54.123 to 65.249 |
-| ff_hot_low | 0.9 V | macro | `loop` | phase_margin_mismatch | met | 109.415 deg (at least 45) at ff_hot_low iload=10m sample 8; 10 values from 109.42 to 127.36 |
-| ff_hot_low | 0.864 V | macro | `loop` | phase_margin | met | 77.0697 deg (at least 45) at ff_hot_low iload=10m vref=0.864; 3 values from 77.07 to 97.17 |
-| ff_hot_low | 0.864 V | macro | `loop` | gain_margin | met | 52.6109 dB (at least 10) at ff_hot_low iload=10m vref=0.864; 3 values from 52.611 to 65.175 |
-| ff_hot_low | 0.864 V | macro | `loop` | phase_margin_mismatch | met | 73.3891 deg (at least 45) at ff_hot_low iload=10m vref=0.864 sample 1; 10 values from 73.389 to 79.139 |
-| ff_hot_low | 0.936 V | macro | `loop` | phase_margin | met | 84.8868 deg (at least 45) at ff_hot_low iload=1m vref=0.936; 3 values from 84.887 to 109.1 |
-| ff_hot_low | 0.936 V | macro | `loop` | gain_margin | met | 57.0851 dB (at least 10) at ff_hot_low iload=10m vref=0.936; 3 values from 57.085 to 65.514 |
-| ff_hot_low | 0.936 V | macro | `loop` | phase_margin_mismatch | met | 105.792 deg (at least 45) at ff_hot_low iload=10m vref=0.936 sample 10; 10 values from 105.79 to 113.53 |
-| ff_cold_high | 0.9 V | macro | `loop` | phase_margin | met | 56.6519 deg (at least 45) at ff_cold_high iload=10m; 3 values from 56.652 to 72.457 |
-| ff_cold_high | 0.9 V | macro | `loop` | gain_margin | met | 49.5207 dB (at least 10) at ff_cold_high iload=10m; 3 values from 49.521 to 62.324 |
-| ff_cold_high | 0.9 V | macro | `loop` | phase_margin_mismatch | met | 56.5385 deg (at least 45) at ff_cold_high iload=10m sample 1; 10 values from 56.538 to 56.748 |
-| ff_cold_high | 0.864 V | macro | `loop` | phase_margin | met | 55.9089 deg (at least 45) at ff_cold_high iload=10m vref=0.864; 3 values from 55.909 to 72.33 |
-| ff_cold_high | 0.864 V | macro | `loop` | gain_margin | met | 49.4759 dB (at least 10) at ff_cold_high iload=10m vref=0.864; 3 values from 49.476 to 62.325 |
-| ff_cold_high | 0.864 V | macro | `loop` | phase_margin_mismatch | met | 55.8085 deg (at least 45) at ff_cold_high iload=10m vref=0.864 sample 1; 10 values from 55.809 to 55.997 |
-| ff_cold_high | 0.936 V | macro | `loop` | phase_margin | met | 57.7201 deg (at least 45) at ff_cold_high iload=10m vref=0.936; 3 values from 57.72 to 72.623 |
-| ff_cold_high | 0.936 V | macro | `loop` | gain_margin | met | 49.589 dB (at least 10) at ff_cold_high iload=10m vref=0.936; 3 values from 49.589 to 62.326 |
-| ff_cold_high | 0.936 V | macro | `loop` | phase_margin_mismatch | met | 57.5951 deg (at least 45) at ff_cold_high iload=10m vref=0.936 sample 1; 10 values from 57.595 to 57.837 |
-| ss_passives_low | 0.9 V | macro | `loop` | phase_margin | met | 55.7525 deg (at least 45) at ss_passives_low iload=100u; 3 values from 55.752 to 87.043 |
-| ss_passives_low | 0.9 V | macro | `loop` | gain_margin | met | 50.9964 dB (at least 10) at ss_passives_low iload=10m; 3 values from 50.996 to 61.678 |
-| ss_passives_low | 0.9 V | macro | `loop` | phase_margin_mismatch | met | 79.5116 deg (at least 45) at ss_passives_low iload=10m sample 8; 10 values from 79.512 to 91.969 |
-| ss_passives_low | 0.864 V | macro | `loop` | phase_margin | met | 55.5577 deg (at least 45) at ss_passives_low iload=100u vref=0.864; 3 values from 55.558 to 67.364 |
-| ss_passives_low | 0.864 V | macro | `loop` | gain_margin | met | 49.7445 dB (at least 10) at ss_passives_low iload=10m vref=0.864; 3 values from 49.745 to 61.597 |
-| ss_passives_low | 0.864 V | macro | `loop` | phase_margin_mismatch | met | 58.1616 deg (at least 45) at ss_passives_low iload=10m vref=0.864 sample 8; 10 values from 58.162 to 61.055 |
-| ss_passives_low | 0.936 V | macro | `loop` | phase_margin | met | 56.3186 deg (at least 45) at ss_passives_low iload=100u vref=0.936; 3 values from 56.319 to 94.585 |
-| ss_passives_low | 0.936 V | macro | `loop` | gain_margin | met | 54.1945 dB (at least 10) at ss_passives_low iload=10m vref=0.936; 3 values from 54.194 to 61.902 |
-| ss_passives_low | 0.936 V | macro | `loop` | phase_margin_mismatch | met | 92.1639 deg (at least 45) at ss_passives_low iload=10m vref=0.936 sample 9; 10 values from 92.164 to 102.36 |
-| ff_passives_high | 0.9 V | macro | `loop` | phase_margin | met | 56.0994 deg (at least 45) at ff_passives_high iload=10m; 3 values from 56.099 to 88.578 |
-| ff_passives_high | 0.9 V | macro | `loop` | gain_margin | met | 55.9429 dB (at least 10) at ff_passives_high iload=10m; 3 values from 55.943 to 69.391 |
-| ff_passives_high | 0.9 V | macro | `loop` | phase_margin_mismatch | met | 55.924 deg (at least 45) at ff_passives_high iload=10m sample 1; 10 values from 55.924 to 56.162 |
-| ff_passives_high | 0.864 V | macro | `loop` | phase_margin | met | 55.1164 deg (at least 45) at ff_passives_high iload=10m vref=0.864; 3 values from 55.116 to 92.596 |
-| ff_passives_high | 0.864 V | macro | `loop` | gain_margin | met | 55.8927 dB (at least 10) at ff_passives_high iload=10m vref=0.864; 3 values from 55.893 to 69.394 |
-| ff_passives_high | 0.864 V | macro | `loop` | phase_margin_mismatch | met | 54.9553 deg (at least 45) at ff_passives_high iload=10m vref=0.864 sample 1; 10 values from 54.955 to 55.163 |
-| ff_passives_high | 0.936 V | macro | `loop` | phase_margin | met | 57.6018 deg (at least 45) at ff_passives_high iload=10m vref=0.936; 3 values from 57.602 to 83.035 |
-| ff_passives_high | 0.936 V | macro | `loop` | gain_margin | met | 56.0246 dB (at least 10) at ff_passives_high iload=10m vref=0.936; 3 values from 56.025 to 69.392 |
-| ff_passives_high | 0.936 V | macro | `loop` | phase_margin_mismatch | met | 57.3843 deg (at least 45) at ff_passives_high iload=10m vref=0.936 sample 1; 10 values from 57.384 to 57.744 |
-| ss_cold_low | 0.9 V | macro | `load_step` | undershoot | met | 135.298 mV (at most 250) at ss_cold_low vdd=1.7 |
-| ss_cold_low | 0.9 V | macro | `load_step` | undershoot_stretch | met | 135.298 mV (at most 150) at ss_cold_low vdd=1.7 |
-| ss_cold_low | 0.9 V | macro | `load_step` | overshoot | met | 111.565 mV (at most 250) at ss_cold_low vdd=1.7; 2 values from 108.95 to 111.56 |
+| ss_cold_high | 0.9 V | comparator | `comparator` | comparator_offset | met | 1.265933 mV (at most 2.5) at ss_cold_high, sigma of 30 samples |
+| ss_cold_low | 0.9 V | macro | `loop` | phase_margin | met | 74.809 deg (at least 45) at ss_cold_low iload=1m; 3 values from 74.809 to 106.66 |
+| ss_cold_low | 0.9 V | macro | `loop` | gain_margin | met | 30.9832 dB (at least 10) at ss_cold_low iload=10m; 3 values from 30.983 to 58.688 |
+| ss_cold_low | 0.9 V | macro | `loop` | loop_gain_dc | met | 74.8771 dB (at least 60) at ss_cold_low iload=10m vdd=1.7; 6 values from 74.877 to 87.99 |
+| ss_cold_low | 0.9 V | macro | `loop` | phase_margin_supply | met | 73.2676 deg (at least 45) at ss_cold_low iload=1m vdd=1.98; 6 values from 73.268 to 106.66 |
+| ss_cold_low | 0.9 V | macro | `loop` | phase_margin_mismatch | met | 101.553 deg (at least 45) at ss_cold_low iload=10m sample 5; 10 values from 101.55 to 109.73 |
+| ss_cold_low | 0.864 V | macro | `loop` | phase_margin | met | 74.0879 deg (at least 45) at ss_cold_low iload=1m vref=0.864; 3 values from 74.088 to 93.201 |
+| ss_cold_low | 0.864 V | macro | `loop` | gain_margin | met | 29.8038 dB (at least 10) at ss_cold_low iload=10m vref=0.864; 3 values from 29.804 to 58.719 |
+| ss_cold_low | 0.864 V | macro | `loop` | loop_gain_dc | met | 80.93 dB (at least 60) at ss_cold_low iload=10m vdd=1.7 vref=0.864; 6 values from 80.93 to 88.05 |
+| ss_cold_low | 0.864 V | macro | `loop` | phase_margin_supply | met | 73.1702 deg (at least 45) at ss_cold_low iload=1m vdd=1.98 vref=0.864; 6 values from 73.17 to 93.201 |
+| ss_cold_low | 0.864 V | macro | `loop` | phase_margin_mismatch | met | 84.615 deg (at least 45) at ss_cold_low iload=10m vref=0.864 sample 5; 10 values from 84.615 to 87.053 |
+| ss_cold_low | 0.936 V | macro | `loop` | phase_margin | met | 77.29 deg (at least 45) at ss_cold_low iload=1m vref=0.936; 3 values from 77.29 to 97.169 |
+| ss_cold_low | 0.936 V | macro | `loop` | gain_margin | met | 33.9927 dB (at least 10) at ss_cold_low iload=10m vref=0.936; 3 values from 33.993 to 58.686 |
+| ss_cold_low | 0.936 V | macro | `loop` | loop_gain_dc | met | 64.9332 dB (at least 60) at ss_cold_low iload=10m vdd=1.7 vref=0.936; 6 values from 64.933 to 87.901 |
+| ss_cold_low | 0.936 V | macro | `loop` | phase_margin_supply | met | 73.3942 deg (at least 45) at ss_cold_low iload=1m vdd=1.98 vref=0.936; 6 values from 73.394 to 97.169 |
+| ss_cold_low | 0.936 V | macro | `loop` | phase_margin_mismatch | met | 93.2545 deg (at least 45) at ss_cold_low iload=10m vref=0.936 sample 9; 10 values from 93.254 to 102.5 |
+| ff_hot_low | 0.9 V | macro | `loop` | phase_margin | met | 61.5126 deg (at least 45) at ff_hot_low iload=100u; 3 values from 61.513 to 108.65 |
+| ff_hot_low | 0.9 V | macro | `loop` | gain_margin | met | 33.1143 dB (at least 10) at ff_hot_low iload=10m; 3 values from 33.114 to 60.693 |
+| ff_hot_low | 0.9 V | macro | `loop` | loop_gain_dc | met | 60.9971 dB (at least 60) at ff_hot_low iload=100u vdd=1.98; 6 values from 60.997 to 81.33 |
+| ff_hot_low | 0.9 V | macro | `loop` | phase_margin_supply | met | 59.138 deg (at least 45) at ff_hot_low iload=100u vdd=1.98; 6 values from 59.138 to 108.65 |
+| ff_hot_low | 0.9 V | macro | `loop` | phase_margin_mismatch | met | 104.417 deg (at least 45) at ff_hot_low iload=10m sample 9; 10 values from 104.42 to 115.45 |
+| ff_hot_low | 0.864 V | macro | `loop` | phase_margin | met | 68.3807 deg (at least 45) at ff_hot_low iload=100u vref=0.864; 3 values from 68.381 to 99.038 |
+| ff_hot_low | 0.864 V | macro | `loop` | gain_margin | met | 31.6387 dB (at least 10) at ff_hot_low iload=10m vref=0.864; 3 values from 31.639 to 60.714 |
+| ff_hot_low | 0.864 V | macro | `loop` | loop_gain_dc | missed | 58.4731 dB (at least 60) at ff_hot_low iload=100u vdd=1.98 vref=0.864; 6 values from 58.473 to 80.823, 1 outside |
+| ff_hot_low | 0.864 V | macro | `loop` | phase_margin_supply | met | 67.1279 deg (at least 45) at ff_hot_low iload=100u vdd=1.98 vref=0.864; 6 values from 67.128 to 99.038 |
+| ff_hot_low | 0.864 V | macro | `loop` | phase_margin_mismatch | met | 96.4259 deg (at least 45) at ff_hot_low iload=10m vref=0.864 sample 5; 10 values from 96.426 to 100.6 |
+| ff_hot_low | 0.936 V | macro | `loop` | phase_margin | met | 58.0928 deg (at least 45) at ff_hot_low iload=100u vref=0.936; 3 values from 58.093 to 89.338 |
+| ff_hot_low | 0.936 V | macro | `loop` | gain_margin | met | 35.9368 dB (at least 10) at ff_hot_low iload=10m vref=0.936; 3 values from 35.937 to 60.718 |
+| ff_hot_low | 0.936 V | macro | `loop` | loop_gain_dc | met | 63.1436 dB (at least 60) at ff_hot_low iload=100u vdd=1.98 vref=0.936; 6 values from 63.144 to 81.434 |
+| ff_hot_low | 0.936 V | macro | `loop` | phase_margin_supply | met | 54.5017 deg (at least 45) at ff_hot_low iload=100u vdd=1.98 vref=0.936; 6 values from 54.502 to 89.338 |
+| ff_hot_low | 0.936 V | macro | `loop` | phase_margin_mismatch | met | 85.0722 deg (at least 45) at ff_hot_low iload=10m vref=0.936 sample 9; 10 values from 85.072 to 88.218 |
+| ff_cold_high | 0.9 V | macro | `loop` | phase_margin | met | 79.8694 deg (at least 45) at ff_cold_high iload=1m; 3 values from 79.869 to 86.799 |
+| ff_cold_high | 0.9 V | macro | `loop` | gain_margin | met | 28.8214 dB (at least 10) at ff_cold_high iload=10m; 3 values from 28.821 to 58.265 |
+| ff_cold_high | 0.9 V | macro | `loop` | loop_gain_dc | met | 74.2387 dB (at least 60) at ff_cold_high iload=10m vdd=1.7; 6 values from 74.239 to 81.198 |
+| ff_cold_high | 0.9 V | macro | `loop` | phase_margin_supply | met | 79.8694 deg (at least 45) at ff_cold_high iload=1m vdd=1.98; 6 values from 79.869 to 108.29 |
+| ff_cold_high | 0.9 V | macro | `loop` | phase_margin_mismatch | met | 83.6469 deg (at least 45) at ff_cold_high iload=10m sample 2; 10 values from 83.647 to 84.939 |
+| ff_cold_high | 0.864 V | macro | `loop` | phase_margin | met | 79.7467 deg (at least 45) at ff_cold_high iload=1m vref=0.864; 3 values from 79.747 to 86.679 |
+| ff_cold_high | 0.864 V | macro | `loop` | gain_margin | met | 28.7785 dB (at least 10) at ff_cold_high iload=10m vref=0.864; 3 values from 28.779 to 58.292 |
+| ff_cold_high | 0.864 V | macro | `loop` | loop_gain_dc | met | 77.6748 dB (at least 60) at ff_cold_high iload=10m vdd=1.7 vref=0.864; 6 values from 77.675 to 81.321 |
+| ff_cold_high | 0.864 V | macro | `loop` | phase_margin_supply | met | 79.7467 deg (at least 45) at ff_cold_high iload=1m vdd=1.98 vref=0.864; 6 values from 79.747 to 95.931 |
+| ff_cold_high | 0.864 V | macro | `loop` | phase_margin_mismatch | met | 83.0986 deg (at least 45) at ff_cold_high iload=10m vref=0.864 sample 2; 10 values from 83.099 to 84.368 |
+| ff_cold_high | 0.936 V | macro | `loop` | phase_margin | met | 80.0256 deg (at least 45) at ff_cold_high iload=1m vref=0.936; 3 values from 80.026 to 86.681 |
+| ff_cold_high | 0.936 V | macro | `loop` | gain_margin | met | 28.8866 dB (at least 10) at ff_cold_high iload=10m vref=0.936; 3 values from 28.887 to 58.237 |
+| ff_cold_high | 0.936 V | macro | `loop` | loop_gain_dc | met | 66.3859 dB (at least 60) at ff_cold_high iload=10m vdd=1.7 vref=0.936; 6 values from 66.386 to 81.185 |
+| ff_cold_high | 0.936 V | macro | `loop` | phase_margin_supply | met | 80.0256 deg (at least 45) at ff_cold_high iload=1m vdd=1.98 vref=0.936; 6 values from 80.026 to 93.302 |
+| ff_cold_high | 0.936 V | macro | `loop` | phase_margin_mismatch | met | 84.4174 deg (at least 45) at ff_cold_high iload=10m vref=0.936 sample 2; 10 values from 84.417 to 85.752 |
+| ss_passives_low | 0.9 V | macro | `loop` | phase_margin | met | 74.6506 deg (at least 45) at ss_passives_low iload=1m; 3 values from 74.651 to 104.45 |
+| ss_passives_low | 0.9 V | macro | `loop` | gain_margin | met | 30.7551 dB (at least 10) at ss_passives_low iload=10m; 3 values from 30.755 to 58.306 |
+| ss_passives_low | 0.9 V | macro | `loop` | loop_gain_dc | met | 74.9387 dB (at least 60) at ss_passives_low iload=10m vdd=1.7; 6 values from 74.939 to 88.291 |
+| ss_passives_low | 0.9 V | macro | `loop` | phase_margin_supply | met | 73.1104 deg (at least 45) at ss_passives_low iload=1m vdd=1.98; 6 values from 73.11 to 104.45 |
+| ss_passives_low | 0.9 V | macro | `loop` | phase_margin_mismatch | met | 99.2801 deg (at least 45) at ss_passives_low iload=10m sample 5; 10 values from 99.28 to 107.68 |
+| ss_passives_low | 0.864 V | macro | `loop` | phase_margin | met | 73.9331 deg (at least 45) at ss_passives_low iload=1m vref=0.864; 3 values from 73.933 to 84.291 |
+| ss_passives_low | 0.864 V | macro | `loop` | gain_margin | met | 29.5739 dB (at least 10) at ss_passives_low iload=10m vref=0.864; 3 values from 29.574 to 58.34 |
+| ss_passives_low | 0.864 V | macro | `loop` | loop_gain_dc | met | 81.0333 dB (at least 60) at ss_passives_low iload=10m vdd=1.7 vref=0.864; 6 values from 81.033 to 88.35 |
+| ss_passives_low | 0.864 V | macro | `loop` | phase_margin_supply | met | 73.0132 deg (at least 45) at ss_passives_low iload=1m vdd=1.98 vref=0.864; 6 values from 73.013 to 84.291 |
+| ss_passives_low | 0.864 V | macro | `loop` | phase_margin_mismatch | met | 82.0787 deg (at least 45) at ss_passives_low iload=10m vref=0.864 sample 5; 10 values from 82.079 to 84.482 |
+| ss_passives_low | 0.936 V | macro | `loop` | phase_margin | met | 77.1276 deg (at least 45) at ss_passives_low iload=1m vref=0.936; 3 values from 77.128 to 91.241 |
+| ss_passives_low | 0.936 V | macro | `loop` | gain_margin | met | 33.781 dB (at least 10) at ss_passives_low iload=10m vref=0.936; 3 values from 33.781 to 58.301 |
+| ss_passives_low | 0.936 V | macro | `loop` | loop_gain_dc | met | 64.6392 dB (at least 60) at ss_passives_low iload=10m vdd=1.7 vref=0.936; 6 values from 64.639 to 88.202 |
+| ss_passives_low | 0.936 V | macro | `loop` | phase_margin_supply | met | 73.2372 deg (at least 45) at ss_passives_low iload=1m vdd=1.98 vref=0.936; 6 values from 73.237 to 91.241 |
+| ss_passives_low | 0.936 V | macro | `loop` | phase_margin_mismatch | met | 87.7285 deg (at least 45) at ss_passives_low iload=10m vref=0.936 sample 9; 10 values from 87.728 to 96.283 |
+| ff_passives_high | 0.9 V | macro | `loop` | phase_margin | met | 82.1905 deg (at least 45) at ff_passives_high iload=1m; 3 values from 82.191 to 87.457 |
+| ff_passives_high | 0.9 V | macro | `loop` | gain_margin | met | 31.1673 dB (at least 10) at ff_passives_high iload=10m; 3 values from 31.167 to 61.4 |
+| ff_passives_high | 0.9 V | macro | `loop` | loop_gain_dc | met | 65.5079 dB (at least 60) at ff_passives_high iload=100u vdd=1.98; 6 values from 65.508 to 81.77 |
+| ff_passives_high | 0.9 V | macro | `loop` | phase_margin_supply | met | 82.1905 deg (at least 45) at ff_passives_high iload=1m vdd=1.98; 6 values from 82.191 to 125.96 |
+| ff_passives_high | 0.9 V | macro | `loop` | phase_margin_mismatch | met | 86.6741 deg (at least 45) at ff_passives_high iload=10m sample 2; 10 values from 86.674 to 87.98 |
+| ff_passives_high | 0.864 V | macro | `loop` | phase_margin | met | 82.0432 deg (at least 45) at ff_passives_high iload=1m vref=0.864; 3 values from 82.043 to 86.734 |
+| ff_passives_high | 0.864 V | macro | `loop` | gain_margin | met | 31.1192 dB (at least 10) at ff_passives_high iload=10m vref=0.864; 3 values from 31.119 to 61.423 |
+| ff_passives_high | 0.864 V | macro | `loop` | loop_gain_dc | met | 63.5728 dB (at least 60) at ff_passives_high iload=100u vdd=1.98 vref=0.864; 6 values from 63.573 to 81.667 |
+| ff_passives_high | 0.864 V | macro | `loop` | phase_margin_supply | met | 82.0432 deg (at least 45) at ff_passives_high iload=1m vdd=1.98 vref=0.864; 6 values from 82.043 to 103.33 |
+| ff_passives_high | 0.864 V | macro | `loop` | phase_margin_mismatch | met | 85.9726 deg (at least 45) at ff_passives_high iload=10m vref=0.864 sample 2; 10 values from 85.973 to 87.225 |
+| ff_passives_high | 0.936 V | macro | `loop` | phase_margin | met | 80.7815 deg (at least 45) at ff_passives_high iload=100u vref=0.936; 3 values from 80.781 to 88.577 |
+| ff_passives_high | 0.936 V | macro | `loop` | gain_margin | met | 31.2451 dB (at least 10) at ff_passives_high iload=10m vref=0.936; 3 values from 31.245 to 61.377 |
+| ff_passives_high | 0.936 V | macro | `loop` | loop_gain_dc | met | 63.5575 dB (at least 60) at ff_passives_high iload=10m vdd=1.7 vref=0.936; 6 values from 63.557 to 81.632 |
+| ff_passives_high | 0.936 V | macro | `loop` | phase_margin_supply | met | 80.7815 deg (at least 45) at ff_passives_high iload=100u vdd=1.98 vref=0.936; 6 values from 80.781 to 94.041 |
+| ff_passives_high | 0.936 V | macro | `loop` | phase_margin_mismatch | met | 87.7238 deg (at least 45) at ff_passives_high iload=10m vref=0.936 sample 2; 10 values from 87.724 to 89.13 |
+| ss_cold_high | 0.9 V | macro | `loop` | phase_margin | met | 73.7381 deg (at least 45) at ss_cold_high iload=1m; 3 values from 73.738 to 91.623 |
+| ss_cold_high | 0.9 V | macro | `loop` | gain_margin | met | 29.239 dB (at least 10) at ss_cold_high iload=10m; 3 values from 29.239 to 59.085 |
+| ss_cold_high | 0.9 V | macro | `loop` | loop_gain_dc | met | 74.7837 dB (at least 60) at ss_cold_high iload=10m vdd=1.7; 6 values from 74.784 to 87.806 |
+| ss_cold_high | 0.9 V | macro | `loop` | phase_margin_supply | met | 73.7381 deg (at least 45) at ss_cold_high iload=1m vdd=1.98; 6 values from 73.738 to 108.62 |
+| ss_cold_high | 0.9 V | macro | `loop` | phase_margin_mismatch | met | 79.1173 deg (at least 45) at ss_cold_high iload=10m sample 2; 10 values from 79.117 to 80.331 |
+| ss_cold_high | 0.864 V | macro | `loop` | phase_margin | met | 73.641 deg (at least 45) at ss_cold_high iload=1m vref=0.864; 3 values from 73.641 to 90.987 |
+| ss_cold_high | 0.864 V | macro | `loop` | gain_margin | met | 29.1618 dB (at least 10) at ss_cold_high iload=10m vref=0.864; 3 values from 29.162 to 59.12 |
+| ss_cold_high | 0.864 V | macro | `loop` | loop_gain_dc | met | 80.8251 dB (at least 60) at ss_cold_high iload=10m vdd=1.7 vref=0.864; 6 values from 80.825 to 87.866 |
+| ss_cold_high | 0.864 V | macro | `loop` | phase_margin_supply | met | 73.641 deg (at least 45) at ss_cold_high iload=1m vdd=1.98 vref=0.864; 6 values from 73.641 to 93.049 |
+| ss_cold_high | 0.864 V | macro | `loop` | phase_margin_mismatch | met | 78.6536 deg (at least 45) at ss_cold_high iload=10m vref=0.864 sample 2; 10 values from 78.654 to 79.831 |
+| ss_cold_high | 0.936 V | macro | `loop` | phase_margin | met | 73.864 deg (at least 45) at ss_cold_high iload=1m vref=0.936; 3 values from 73.864 to 92.234 |
+| ss_cold_high | 0.936 V | macro | `loop` | gain_margin | met | 29.3393 dB (at least 10) at ss_cold_high iload=10m vref=0.936; 3 values from 29.339 to 59.051 |
+| ss_cold_high | 0.936 V | macro | `loop` | loop_gain_dc | met | 64.9754 dB (at least 60) at ss_cold_high iload=10m vdd=1.7 vref=0.936; 6 values from 64.975 to 87.715 |
+| ss_cold_high | 0.936 V | macro | `loop` | phase_margin_supply | met | 73.864 deg (at least 45) at ss_cold_high iload=1m vdd=1.98 vref=0.936; 6 values from 73.864 to 102.26 |
+| ss_cold_high | 0.936 V | macro | `loop` | phase_margin_mismatch | met | 79.8031 deg (at least 45) at ss_cold_high iload=10m vref=0.936 sample 2; 10 values from 79.803 to 81.071 |
+| ss_cold_low | 0.9 V | macro | `load_step` | undershoot | met | 127.685 mV (at most 250) at ss_cold_low vdd=1.7 |
+| ss_cold_low | 0.9 V | macro | `load_step` | undershoot_stretch | met | 127.685 mV (at most 150) at ss_cold_low vdd=1.7 |
+| ss_cold_low | 0.9 V | macro | `load_step` | overshoot | met | 125.426 mV (at most 250) at ss_cold_low vdd=1.7; 2 values from 121.88 to 125.43 |
 | ss_cold_low | 0.9 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ss_cold_low vdd=1.7; 2 values from 0 to 0 |
-| ss_cold_low | 0.9 V | macro | `load_step` | undershoot_mismatch | met | 143.809 mV (at most 250) at ss_cold_low vdd=1.7 sample 2; 10 values from 126.1 to 143.81 |
+| ss_cold_low | 0.9 V | macro | `load_step` | undershoot_mismatch | met | 137.907 mV (at most 250) at ss_cold_low vdd=1.7 sample 3; 10 values from 115.17 to 137.91 |
 | ss_cold_low | 0.9 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ss_cold_low vdd=1.7 sample 1; 10 values from 0 to 0 |
-| ss_cold_low | 0.864 V | macro | `load_step` | undershoot | met | 135.948 mV (at most 250) at ss_cold_low vdd=1.7 vref=0.864 |
-| ss_cold_low | 0.864 V | macro | `load_step` | undershoot_stretch | met | 135.948 mV (at most 150) at ss_cold_low vdd=1.7 vref=0.864 |
-| ss_cold_low | 0.864 V | macro | `load_step` | overshoot | met | 111.552 mV (at most 250) at ss_cold_low vdd=1.7 vref=0.864; 2 values from 108.93 to 111.55 |
+| ss_cold_low | 0.864 V | macro | `load_step` | undershoot | met | 128.059 mV (at most 250) at ss_cold_low vdd=1.7 vref=0.864 |
+| ss_cold_low | 0.864 V | macro | `load_step` | undershoot_stretch | met | 128.059 mV (at most 150) at ss_cold_low vdd=1.7 vref=0.864 |
+| ss_cold_low | 0.864 V | macro | `load_step` | overshoot | met | 124.985 mV (at most 250) at ss_cold_low vdd=1.7 vref=0.864; 2 values from 121.9 to 124.98 |
 | ss_cold_low | 0.864 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ss_cold_low vdd=1.7 vref=0.864; 2 values from 0 to 0 |
-| ss_cold_low | 0.864 V | macro | `load_step` | undershoot_mismatch | met | 143.633 mV (at most 250) at ss_cold_low vdd=1.7 vref=0.864 sample 2; 10 values from 125.75 to 143.63 |
+| ss_cold_low | 0.864 V | macro | `load_step` | undershoot_mismatch | met | 138.383 mV (at most 250) at ss_cold_low vdd=1.7 vref=0.864 sample 3; 10 values from 115.44 to 138.38 |
 | ss_cold_low | 0.864 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ss_cold_low vdd=1.7 vref=0.864 sample 1; 10 values from 0 to 0 |
-| ss_cold_low | 0.936 V | macro | `load_step` | undershoot | met | 135.355 mV (at most 250) at ss_cold_low vdd=1.7 vref=0.936 |
-| ss_cold_low | 0.936 V | macro | `load_step` | undershoot_stretch | met | 135.355 mV (at most 150) at ss_cold_low vdd=1.7 vref=0.936 |
-| ss_cold_low | 0.936 V | macro | `load_step` | overshoot | met | 111.379 mV (at most 250) at ss_cold_low vdd=1.7 vref=0.936; 2 values from 108.53 to 111.38 |
+| ss_cold_low | 0.936 V | macro | `load_step` | undershoot | met | 127.172 mV (at most 250) at ss_cold_low vdd=1.7 vref=0.936 |
+| ss_cold_low | 0.936 V | macro | `load_step` | undershoot_stretch | met | 127.172 mV (at most 150) at ss_cold_low vdd=1.7 vref=0.936 |
+| ss_cold_low | 0.936 V | macro | `load_step` | overshoot | met | 123.131 mV (at most 250) at ss_cold_low vdd=1.7 vref=0.936; 2 values from 121.88 to 123.13 |
 | ss_cold_low | 0.936 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ss_cold_low vdd=1.7 vref=0.936; 2 values from 0 to 0 |
-| ss_cold_low | 0.936 V | macro | `load_step` | undershoot_mismatch | met | 143.4 mV (at most 250) at ss_cold_low vdd=1.7 vref=0.936 sample 2; 10 values from 125.72 to 143.4 |
+| ss_cold_low | 0.936 V | macro | `load_step` | undershoot_mismatch | met | 137.241 mV (at most 250) at ss_cold_low vdd=1.7 vref=0.936 sample 3; 10 values from 114.81 to 137.24 |
 | ss_cold_low | 0.936 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ss_cold_low vdd=1.7 vref=0.936 sample 1; 10 values from 0 to 0 |
-| ff_hot_low | 0.9 V | macro | `load_step` | undershoot | met | 148.021 mV (at most 250) at ff_hot_low vdd=1.7 |
-| ff_hot_low | 0.9 V | macro | `load_step` | undershoot_stretch | met | 148.021 mV (at most 150) at ff_hot_low vdd=1.7 |
-| ff_hot_low | 0.9 V | macro | `load_step` | overshoot | met | 150.544 mV (at most 250) at ff_hot_low vdd=1.98; 2 values from 149.25 to 150.54 |
+| ff_hot_low | 0.9 V | macro | `load_step` | undershoot | met | 140.985 mV (at most 250) at ff_hot_low vdd=1.7 |
+| ff_hot_low | 0.9 V | macro | `load_step` | undershoot_stretch | met | 140.985 mV (at most 150) at ff_hot_low vdd=1.7 |
+| ff_hot_low | 0.9 V | macro | `load_step` | overshoot | met | 158.431 mV (at most 250) at ff_hot_low vdd=1.98; 2 values from 157.64 to 158.43 |
 | ff_hot_low | 0.9 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ff_hot_low vdd=1.7; 2 values from 0 to 0 |
-| ff_hot_low | 0.9 V | macro | `load_step` | undershoot_mismatch | met | 160.249 mV (at most 250) at ff_hot_low vdd=1.7 sample 2; 10 values from 138.32 to 160.25 |
+| ff_hot_low | 0.9 V | macro | `load_step` | undershoot_mismatch | met | 156.169 mV (at most 250) at ff_hot_low vdd=1.7 sample 3; 10 values from 126.22 to 156.17 |
 | ff_hot_low | 0.9 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ff_hot_low vdd=1.7 sample 1; 10 values from 0 to 0 |
-| ff_hot_low | 0.864 V | macro | `load_step` | undershoot | met | 150.292 mV (at most 250) at ff_hot_low vdd=1.7 vref=0.864 |
-| ff_hot_low | 0.864 V | macro | `load_step` | undershoot_stretch | missed | 150.292 mV (at most 150) at ff_hot_low vdd=1.7 vref=0.864 |
-| ff_hot_low | 0.864 V | macro | `load_step` | overshoot | met | 152.636 mV (at most 250) at ff_hot_low vdd=1.98 vref=0.864; 2 values from 152.57 to 152.64 |
+| ff_hot_low | 0.864 V | macro | `load_step` | undershoot | met | 141.35 mV (at most 250) at ff_hot_low vdd=1.7 vref=0.864 |
+| ff_hot_low | 0.864 V | macro | `load_step` | undershoot_stretch | met | 141.35 mV (at most 150) at ff_hot_low vdd=1.7 vref=0.864 |
+| ff_hot_low | 0.864 V | macro | `load_step` | overshoot | met | 160.755 mV (at most 250) at ff_hot_low vdd=1.7 vref=0.864; 2 values from 159.44 to 160.75 |
 | ff_hot_low | 0.864 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ff_hot_low vdd=1.7 vref=0.864; 2 values from 0 to 0 |
-| ff_hot_low | 0.864 V | macro | `load_step` | undershoot_mismatch | met | 162.335 mV (at most 250) at ff_hot_low vdd=1.7 vref=0.864 sample 2; 10 values from 138.49 to 162.34 |
+| ff_hot_low | 0.864 V | macro | `load_step` | undershoot_mismatch | met | 156.81 mV (at most 250) at ff_hot_low vdd=1.7 vref=0.864 sample 3; 10 values from 126.59 to 156.81 |
 | ff_hot_low | 0.864 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ff_hot_low vdd=1.7 vref=0.864 sample 1; 10 values from 0 to 0 |
-| ff_hot_low | 0.936 V | macro | `load_step` | undershoot | met | 149.741 mV (at most 250) at ff_hot_low vdd=1.7 vref=0.936 |
-| ff_hot_low | 0.936 V | macro | `load_step` | undershoot_stretch | met | 149.741 mV (at most 150) at ff_hot_low vdd=1.7 vref=0.936 |
-| ff_hot_low | 0.936 V | macro | `load_step` | overshoot | met | 148.592 mV (at most 250) at ff_hot_low vdd=1.98 vref=0.936; 2 values from 133.84 to 148.59 |
+| ff_hot_low | 0.936 V | macro | `load_step` | undershoot | met | 140.391 mV (at most 250) at ff_hot_low vdd=1.7 vref=0.936 |
+| ff_hot_low | 0.936 V | macro | `load_step` | undershoot_stretch | met | 140.391 mV (at most 150) at ff_hot_low vdd=1.7 vref=0.936 |
+| ff_hot_low | 0.936 V | macro | `load_step` | overshoot | met | 157.706 mV (at most 250) at ff_hot_low vdd=1.98 vref=0.936; 2 values from 135.52 to 157.71 |
 | ff_hot_low | 0.936 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ff_hot_low vdd=1.7 vref=0.936; 2 values from 0 to 0 |
-| ff_hot_low | 0.936 V | macro | `load_step` | undershoot_mismatch | met | 159.384 mV (at most 250) at ff_hot_low vdd=1.7 vref=0.936 sample 2; 10 values from 138.8 to 159.38 |
+| ff_hot_low | 0.936 V | macro | `load_step` | undershoot_mismatch | met | 155.28 mV (at most 250) at ff_hot_low vdd=1.7 vref=0.936 sample 3; 10 values from 125.69 to 155.28 |
 | ff_hot_low | 0.936 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ff_hot_low vdd=1.7 vref=0.936 sample 1; 10 values from 0 to 0 |
-| ff_cold_high | 0.9 V | macro | `load_step` | undershoot | met | 120.523 mV (at most 250) at ff_cold_high vdd=1.7 |
-| ff_cold_high | 0.9 V | macro | `load_step` | undershoot_stretch | met | 120.523 mV (at most 150) at ff_cold_high vdd=1.7 |
-| ff_cold_high | 0.9 V | macro | `load_step` | overshoot | met | 113.659 mV (at most 250) at ff_cold_high vdd=1.7; 2 values from 109.61 to 113.66 |
+| ff_cold_high | 0.9 V | macro | `load_step` | undershoot | met | 114.032 mV (at most 250) at ff_cold_high vdd=1.7 |
+| ff_cold_high | 0.9 V | macro | `load_step` | undershoot_stretch | met | 114.032 mV (at most 150) at ff_cold_high vdd=1.7 |
+| ff_cold_high | 0.9 V | macro | `load_step` | overshoot | met | 126.31 mV (at most 250) at ff_cold_high vdd=1.7; 2 values from 124.05 to 126.31 |
 | ff_cold_high | 0.9 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ff_cold_high vdd=1.7; 2 values from 0 to 0 |
-| ff_cold_high | 0.9 V | macro | `load_step` | undershoot_mismatch | met | 127.09 mV (at most 250) at ff_cold_high vdd=1.7 sample 2; 10 values from 112.33 to 127.09 |
+| ff_cold_high | 0.9 V | macro | `load_step` | undershoot_mismatch | met | 123.288 mV (at most 250) at ff_cold_high vdd=1.7 sample 3; 10 values from 102.91 to 123.29 |
 | ff_cold_high | 0.9 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ff_cold_high vdd=1.7 sample 1; 10 values from 0 to 0 |
-| ff_cold_high | 0.864 V | macro | `load_step` | undershoot | met | 120.573 mV (at most 250) at ff_cold_high vdd=1.7 vref=0.864 |
-| ff_cold_high | 0.864 V | macro | `load_step` | undershoot_stretch | met | 120.573 mV (at most 150) at ff_cold_high vdd=1.7 vref=0.864 |
-| ff_cold_high | 0.864 V | macro | `load_step` | overshoot | met | 113.343 mV (at most 250) at ff_cold_high vdd=1.7 vref=0.864; 2 values from 109.64 to 113.34 |
+| ff_cold_high | 0.864 V | macro | `load_step` | undershoot | met | 114.369 mV (at most 250) at ff_cold_high vdd=1.7 vref=0.864 |
+| ff_cold_high | 0.864 V | macro | `load_step` | undershoot_stretch | met | 114.369 mV (at most 150) at ff_cold_high vdd=1.7 vref=0.864 |
+| ff_cold_high | 0.864 V | macro | `load_step` | overshoot | met | 126.431 mV (at most 250) at ff_cold_high vdd=1.7 vref=0.864; 2 values from 124.27 to 126.43 |
 | ff_cold_high | 0.864 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ff_cold_high vdd=1.7 vref=0.864; 2 values from 0 to 0 |
-| ff_cold_high | 0.864 V | macro | `load_step` | undershoot_mismatch | met | 127.634 mV (at most 250) at ff_cold_high vdd=1.7 vref=0.864 sample 2; 10 values from 112.03 to 127.63 |
+| ff_cold_high | 0.864 V | macro | `load_step` | undershoot_mismatch | met | 123.695 mV (at most 250) at ff_cold_high vdd=1.7 vref=0.864 sample 3; 10 values from 103.17 to 123.69 |
 | ff_cold_high | 0.864 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ff_cold_high vdd=1.7 vref=0.864 sample 1; 10 values from 0 to 0 |
-| ff_cold_high | 0.936 V | macro | `load_step` | undershoot | met | 119.204 mV (at most 250) at ff_cold_high vdd=1.7 vref=0.936 |
-| ff_cold_high | 0.936 V | macro | `load_step` | undershoot_stretch | met | 119.204 mV (at most 150) at ff_cold_high vdd=1.7 vref=0.936 |
-| ff_cold_high | 0.936 V | macro | `load_step` | overshoot | met | 111.92 mV (at most 250) at ff_cold_high vdd=1.7 vref=0.936; 2 values from 110.18 to 111.92 |
+| ff_cold_high | 0.936 V | macro | `load_step` | undershoot | met | 113.512 mV (at most 250) at ff_cold_high vdd=1.7 vref=0.936 |
+| ff_cold_high | 0.936 V | macro | `load_step` | undershoot_stretch | met | 113.512 mV (at most 150) at ff_cold_high vdd=1.7 vref=0.936 |
+| ff_cold_high | 0.936 V | macro | `load_step` | overshoot | met | 123.835 mV (at most 250) at ff_cold_high vdd=1.98 vref=0.936; 2 values from 122.61 to 123.83 |
 | ff_cold_high | 0.936 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ff_cold_high vdd=1.7 vref=0.936; 2 values from 0 to 0 |
-| ff_cold_high | 0.936 V | macro | `load_step` | undershoot_mismatch | met | 126.376 mV (at most 250) at ff_cold_high vdd=1.7 vref=0.936 sample 2; 10 values from 112.08 to 126.38 |
+| ff_cold_high | 0.936 V | macro | `load_step` | undershoot_mismatch | met | 122.673 mV (at most 250) at ff_cold_high vdd=1.7 vref=0.936 sample 3; 10 values from 102.5 to 122.67 |
 | ff_cold_high | 0.936 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ff_cold_high vdd=1.7 vref=0.936 sample 1; 10 values from 0 to 0 |
-| ss_passives_low | 0.9 V | macro | `load_step` | undershoot | met | 129.491 mV (at most 250) at ss_passives_low vdd=1.7 |
-| ss_passives_low | 0.9 V | macro | `load_step` | undershoot_stretch | met | 129.491 mV (at most 150) at ss_passives_low vdd=1.7 |
-| ss_passives_low | 0.9 V | macro | `load_step` | overshoot | met | 132.403 mV (at most 250) at ss_passives_low vdd=1.98; 2 values from 116.35 to 132.4 |
+| ss_passives_low | 0.9 V | macro | `load_step` | undershoot | met | 122.488 mV (at most 250) at ss_passives_low vdd=1.7 |
+| ss_passives_low | 0.9 V | macro | `load_step` | undershoot_stretch | met | 122.488 mV (at most 150) at ss_passives_low vdd=1.7 |
+| ss_passives_low | 0.9 V | macro | `load_step` | overshoot | met | 130.932 mV (at most 250) at ss_passives_low vdd=1.7; 2 values from 127.07 to 130.93 |
 | ss_passives_low | 0.9 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ss_passives_low vdd=1.7; 2 values from 0 to 0 |
-| ss_passives_low | 0.9 V | macro | `load_step` | undershoot_mismatch | met | 137.462 mV (at most 250) at ss_passives_low vdd=1.7 sample 2; 10 values from 120.08 to 137.46 |
+| ss_passives_low | 0.9 V | macro | `load_step` | undershoot_mismatch | met | 132.704 mV (at most 250) at ss_passives_low vdd=1.7 sample 3; 10 values from 110.29 to 132.7 |
 | ss_passives_low | 0.9 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ss_passives_low vdd=1.7 sample 1; 10 values from 0 to 0 |
-| ss_passives_low | 0.864 V | macro | `load_step` | undershoot | met | 129.456 mV (at most 250) at ss_passives_low vdd=1.7 vref=0.864 |
-| ss_passives_low | 0.864 V | macro | `load_step` | undershoot_stretch | met | 129.456 mV (at most 150) at ss_passives_low vdd=1.7 vref=0.864 |
-| ss_passives_low | 0.864 V | macro | `load_step` | overshoot | met | 132.759 mV (at most 250) at ss_passives_low vdd=1.98 vref=0.864; 2 values from 121.2 to 132.76 |
+| ss_passives_low | 0.864 V | macro | `load_step` | undershoot | met | 122.81 mV (at most 250) at ss_passives_low vdd=1.7 vref=0.864 |
+| ss_passives_low | 0.864 V | macro | `load_step` | undershoot_stretch | met | 122.81 mV (at most 150) at ss_passives_low vdd=1.7 vref=0.864 |
+| ss_passives_low | 0.864 V | macro | `load_step` | overshoot | met | 131.079 mV (at most 250) at ss_passives_low vdd=1.7 vref=0.864; 2 values from 127.03 to 131.08 |
 | ss_passives_low | 0.864 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ss_passives_low vdd=1.7 vref=0.864; 2 values from 0 to 0 |
-| ss_passives_low | 0.864 V | macro | `load_step` | undershoot_mismatch | met | 137.41 mV (at most 250) at ss_passives_low vdd=1.7 vref=0.864 sample 2; 10 values from 119.3 to 137.41 |
+| ss_passives_low | 0.864 V | macro | `load_step` | undershoot_mismatch | met | 133.146 mV (at most 250) at ss_passives_low vdd=1.7 vref=0.864 sample 3; 10 values from 110.56 to 133.15 |
 | ss_passives_low | 0.864 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ss_passives_low vdd=1.7 vref=0.864 sample 1; 10 values from 0 to 0 |
-| ss_passives_low | 0.936 V | macro | `load_step` | undershoot | met | 129.206 mV (at most 250) at ss_passives_low vdd=1.7 vref=0.936 |
-| ss_passives_low | 0.936 V | macro | `load_step` | undershoot_stretch | met | 129.206 mV (at most 150) at ss_passives_low vdd=1.7 vref=0.936 |
-| ss_passives_low | 0.936 V | macro | `load_step` | overshoot | met | 131.262 mV (at most 250) at ss_passives_low vdd=1.98 vref=0.936; 2 values from 116.44 to 131.26 |
+| ss_passives_low | 0.936 V | macro | `load_step` | undershoot | met | 122.027 mV (at most 250) at ss_passives_low vdd=1.7 vref=0.936 |
+| ss_passives_low | 0.936 V | macro | `load_step` | undershoot_stretch | met | 122.027 mV (at most 150) at ss_passives_low vdd=1.7 vref=0.936 |
+| ss_passives_low | 0.936 V | macro | `load_step` | overshoot | met | 127.313 mV (at most 250) at ss_passives_low vdd=1.98 vref=0.936; 2 values from 126.55 to 127.31 |
 | ss_passives_low | 0.936 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ss_passives_low vdd=1.7 vref=0.936; 2 values from 0 to 0 |
-| ss_passives_low | 0.936 V | macro | `load_step` | undershoot_mismatch | met | 136.916 mV (at most 250) at ss_passives_low vdd=1.7 vref=0.936 sample 2; 10 values from 119.81 to 136.92 |
+| ss_passives_low | 0.936 V | macro | `load_step` | undershoot_mismatch | met | 132.103 mV (at most 250) at ss_passives_low vdd=1.7 vref=0.936 sample 3; 10 values from 110.01 to 132.1 |
 | ss_passives_low | 0.936 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ss_passives_low vdd=1.7 vref=0.936 sample 1; 10 values from 0 to 0 |
-| ff_passives_high | 0.9 V | macro | `load_step` | undershoot | met | 162.801 mV (at most 250) at ff_passives_high vdd=1.7 |
-| ff_passives_high | 0.9 V | macro | `load_step` | undershoot_stretch | missed | 162.801 mV (at most 150) at ff_passives_high vdd=1.7 |
-| ff_passives_high | 0.9 V | macro | `load_step` | overshoot | met | 132.538 mV (at most 250) at ff_passives_high vdd=1.7; 2 values from 131.97 to 132.54 |
+| ff_passives_high | 0.9 V | macro | `load_step` | undershoot | met | 150.632 mV (at most 250) at ff_passives_high vdd=1.7 |
+| ff_passives_high | 0.9 V | macro | `load_step` | undershoot_stretch | missed | 150.632 mV (at most 150) at ff_passives_high vdd=1.7 |
+| ff_passives_high | 0.9 V | macro | `load_step` | overshoot | met | 147.073 mV (at most 250) at ff_passives_high vdd=1.7; 2 values from 145.43 to 147.07 |
 | ff_passives_high | 0.9 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ff_passives_high vdd=1.7; 2 values from 0 to 0 |
-| ff_passives_high | 0.9 V | macro | `load_step` | undershoot_mismatch | met | 176.375 mV (at most 250) at ff_passives_high vdd=1.7 sample 2; 10 values from 148.74 to 176.38 |
+| ff_passives_high | 0.9 V | macro | `load_step` | undershoot_mismatch | met | 167.404 mV (at most 250) at ff_passives_high vdd=1.7 sample 3; 10 values from 134.63 to 167.4 |
 | ff_passives_high | 0.9 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ff_passives_high vdd=1.7 sample 1; 10 values from 0 to 0 |
-| ff_passives_high | 0.864 V | macro | `load_step` | undershoot | met | 162.637 mV (at most 250) at ff_passives_high vdd=1.7 vref=0.864 |
-| ff_passives_high | 0.864 V | macro | `load_step` | undershoot_stretch | missed | 162.637 mV (at most 150) at ff_passives_high vdd=1.7 vref=0.864 |
-| ff_passives_high | 0.864 V | macro | `load_step` | overshoot | met | 133.742 mV (at most 250) at ff_passives_high vdd=1.7 vref=0.864; 2 values from 133.06 to 133.74 |
+| ff_passives_high | 0.864 V | macro | `load_step` | undershoot | met | 151.009 mV (at most 250) at ff_passives_high vdd=1.7 vref=0.864 |
+| ff_passives_high | 0.864 V | macro | `load_step` | undershoot_stretch | missed | 151.009 mV (at most 150) at ff_passives_high vdd=1.7 vref=0.864 |
+| ff_passives_high | 0.864 V | macro | `load_step` | overshoot | met | 147.785 mV (at most 250) at ff_passives_high vdd=1.7 vref=0.864; 2 values from 145.92 to 147.78 |
 | ff_passives_high | 0.864 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ff_passives_high vdd=1.7 vref=0.864; 2 values from 0 to 0 |
-| ff_passives_high | 0.864 V | macro | `load_step` | undershoot_mismatch | met | 177.543 mV (at most 250) at ff_passives_high vdd=1.7 vref=0.864 sample 2; 10 values from 147.13 to 177.54 |
+| ff_passives_high | 0.864 V | macro | `load_step` | undershoot_mismatch | met | 167.985 mV (at most 250) at ff_passives_high vdd=1.7 vref=0.864 sample 3; 10 values from 134.98 to 167.99 |
 | ff_passives_high | 0.864 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ff_passives_high vdd=1.7 vref=0.864 sample 1; 10 values from 0 to 0 |
-| ff_passives_high | 0.936 V | macro | `load_step` | undershoot | met | 161.631 mV (at most 250) at ff_passives_high vdd=1.7 vref=0.936 |
-| ff_passives_high | 0.936 V | macro | `load_step` | undershoot_stretch | missed | 161.631 mV (at most 150) at ff_passives_high vdd=1.7 vref=0.936 |
-| ff_passives_high | 0.936 V | macro | `load_step` | overshoot | met | 130.717 mV (at most 250) at ff_passives_high vdd=1.98 vref=0.936; 2 values from 125.47 to 130.72 |
+| ff_passives_high | 0.936 V | macro | `load_step` | undershoot | met | 149.992 mV (at most 250) at ff_passives_high vdd=1.7 vref=0.936 |
+| ff_passives_high | 0.936 V | macro | `load_step` | undershoot_stretch | met | 149.992 mV (at most 150) at ff_passives_high vdd=1.7 vref=0.936 |
+| ff_passives_high | 0.936 V | macro | `load_step` | overshoot | met | 145.034 mV (at most 250) at ff_passives_high vdd=1.98 vref=0.936; 2 values from 131.82 to 145.03 |
 | ff_passives_high | 0.936 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ff_passives_high vdd=1.7 vref=0.936; 2 values from 0 to 0 |
-| ff_passives_high | 0.936 V | macro | `load_step` | undershoot_mismatch | met | 174.425 mV (at most 250) at ff_passives_high vdd=1.7 vref=0.936 sample 2; 10 values from 149.27 to 174.43 |
+| ff_passives_high | 0.936 V | macro | `load_step` | undershoot_mismatch | met | 166.489 mV (at most 250) at ff_passives_high vdd=1.7 vref=0.936 sample 3; 10 values from 134.09 to 166.49 |
 | ff_passives_high | 0.936 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ff_passives_high vdd=1.7 vref=0.936 sample 1; 10 values from 0 to 0 |
-| ss_cold_low | 0.9 V | macro | `startup` | startup | met | 46.0631 us (at most 100) at ss_cold_low |
-| ss_cold_low | 0.9 V | macro | `startup` | startup_overshoot | met | 64.222 mV (at most 150) at ss_cold_low |
-| ss_cold_low | 0.9 V | macro | `startup` | startup_bias | met | 3.45266 uA (at least 2.5) at ss_cold_low |
-| ss_cold_low | 0.864 V | macro | `startup` | startup | met | 45.6349 us (at most 100) at ss_cold_low vref=0.864 vtarget=1.44 |
-| ss_cold_low | 0.864 V | macro | `startup` | startup_overshoot | met | 59.72 mV (at most 150) at ss_cold_low vref=0.864 vtarget=1.44 |
-| ss_cold_low | 0.864 V | macro | `startup` | startup_bias | met | 3.45266 uA (at least 2.5) at ss_cold_low vref=0.864 vtarget=1.44 |
-| ss_cold_low | 0.936 V | macro | `startup` | startup | met | 46.7005 us (at most 100) at ss_cold_low vref=0.936 vtarget=1.56 |
-| ss_cold_low | 0.936 V | macro | `startup` | startup_overshoot | met | 68.141 mV (at most 150) at ss_cold_low vref=0.936 vtarget=1.56 |
-| ss_cold_low | 0.936 V | macro | `startup` | startup_bias | met | 3.45266 uA (at least 2.5) at ss_cold_low vref=0.936 vtarget=1.56 |
-| ff_hot_low | 0.9 V | macro | `startup` | startup | met | 5.61428 us (at most 100) at ff_hot_low |
-| ff_hot_low | 0.9 V | macro | `startup` | startup_overshoot | met | 106.406 mV (at most 150) at ff_hot_low |
-| ff_hot_low | 0.9 V | macro | `startup` | startup_bias | met | 5.42723 uA (at least 2.5) at ff_hot_low |
-| ff_hot_low | 0.864 V | macro | `startup` | startup | met | 5.41705 us (at most 100) at ff_hot_low vref=0.864 vtarget=1.44 |
-| ff_hot_low | 0.864 V | macro | `startup` | startup_overshoot | met | 114.728 mV (at most 150) at ff_hot_low vref=0.864 vtarget=1.44 |
-| ff_hot_low | 0.864 V | macro | `startup` | startup_bias | met | 5.42723 uA (at least 2.5) at ff_hot_low vref=0.864 vtarget=1.44 |
-| ff_hot_low | 0.936 V | macro | `startup` | startup | met | 5.8644 us (at most 100) at ff_hot_low vref=0.936 vtarget=1.56 |
-| ff_hot_low | 0.936 V | macro | `startup` | startup_overshoot | met | 100.099 mV (at most 150) at ff_hot_low vref=0.936 vtarget=1.56 |
-| ff_hot_low | 0.936 V | macro | `startup` | startup_bias | met | 5.42723 uA (at least 2.5) at ff_hot_low vref=0.936 vtarget=1.56 |
-| ff_cold_high | 0.9 V | macro | `startup` | startup | met | 7.76626 us (at most 100) at ff_cold_high |
-| ff_cold_high | 0.9 V | macro | `startup` | startup_overshoot | met | 11.173 mV (at most 150) at ff_cold_high |
-| ff_cold_high | 0.9 V | macro | `startup` | startup_bias | met | 4.44393 uA (at least 2.5) at ff_cold_high |
-| ff_cold_high | 0.864 V | macro | `startup` | startup | met | 7.25774 us (at most 100) at ff_cold_high vref=0.864 vtarget=1.44 |
-| ff_cold_high | 0.864 V | macro | `startup` | startup_overshoot | met | 10.163 mV (at most 150) at ff_cold_high vref=0.864 vtarget=1.44 |
-| ff_cold_high | 0.864 V | macro | `startup` | startup_bias | met | 4.44393 uA (at least 2.5) at ff_cold_high vref=0.864 vtarget=1.44 |
-| ff_cold_high | 0.936 V | macro | `startup` | startup | met | 8.08332 us (at most 100) at ff_cold_high vref=0.936 vtarget=1.56 |
-| ff_cold_high | 0.936 V | macro | `startup` | startup_overshoot | met | 12.111 mV (at most 150) at ff_cold_high vref=0.936 vtarget=1.56 |
-| ff_cold_high | 0.936 V | macro | `startup` | startup_bias | met | 4.44393 uA (at least 2.5) at ff_cold_high vref=0.936 vtarget=1.56 |
-| ss_passives_low | 0.9 V | macro | `startup` | startup | met | 43.9162 us (at most 100) at ss_passives_low |
-| ss_passives_low | 0.9 V | macro | `startup` | startup_overshoot | met | 54.104 mV (at most 150) at ss_passives_low |
-| ss_passives_low | 0.9 V | macro | `startup` | startup_bias | met | 4.23205 uA (at least 2.5) at ss_passives_low |
-| ss_passives_low | 0.864 V | macro | `startup` | startup | met | 43.5159 us (at most 100) at ss_passives_low vref=0.864 vtarget=1.44 |
-| ss_passives_low | 0.864 V | macro | `startup` | startup_overshoot | met | 50.037 mV (at most 150) at ss_passives_low vref=0.864 vtarget=1.44 |
-| ss_passives_low | 0.864 V | macro | `startup` | startup_bias | met | 4.23205 uA (at least 2.5) at ss_passives_low vref=0.864 vtarget=1.44 |
-| ss_passives_low | 0.936 V | macro | `startup` | startup | met | 44.2785 us (at most 100) at ss_passives_low vref=0.936 vtarget=1.56 |
-| ss_passives_low | 0.936 V | macro | `startup` | startup_overshoot | met | 57.657 mV (at most 150) at ss_passives_low vref=0.936 vtarget=1.56 |
-| ss_passives_low | 0.936 V | macro | `startup` | startup_bias | met | 4.23205 uA (at least 2.5) at ss_passives_low vref=0.936 vtarget=1.56 |
-| ff_passives_high | 0.9 V | macro | `startup` | startup | met | 11.3191 us (at most 100) at ff_passives_high |
-| ff_passives_high | 0.9 V | macro | `startup` | startup_overshoot | met | 126.656 mV (at most 150) at ff_passives_high |
-| ff_passives_high | 0.9 V | macro | `startup` | startup_bias | met | 3.97096 uA (at least 2.5) at ff_passives_high |
-| ff_passives_high | 0.864 V | macro | `startup` | startup | met | 11.0794 us (at most 100) at ff_passives_high vref=0.864 vtarget=1.44 |
-| ff_passives_high | 0.864 V | macro | `startup` | startup_overshoot | met | 132.145 mV (at most 150) at ff_passives_high vref=0.864 vtarget=1.44 |
-| ff_passives_high | 0.864 V | macro | `startup` | startup_bias | met | 3.97096 uA (at least 2.5) at ff_passives_high vref=0.864 vtarget=1.44 |
-| ff_passives_high | 0.936 V | macro | `startup` | startup | met | 11.7068 us (at most 100) at ff_passives_high vref=0.936 vtarget=1.56 |
-| ff_passives_high | 0.936 V | macro | `startup` | startup_overshoot | met | 124.104 mV (at most 150) at ff_passives_high vref=0.936 vtarget=1.56 |
-| ff_passives_high | 0.936 V | macro | `startup` | startup_bias | met | 3.97096 uA (at least 2.5) at ff_passives_high vref=0.936 vtarget=1.56 |
-| ss_cold_low | 0.9 V | macro | `regulation` | regulation | met | 0.00436617 pct (at most 1) at ss_cold_low |
-| ss_cold_low | 0.9 V | macro | `regulation` | regulation_reference_off | met | 0.00485809 pct (at most 1) at ss_cold_low vdd=1.7 vref=0.936; 2 values from 0.0043781 to 0.0048581 |
-| ss_cold_low | 0.864 V | macro | `regulation` | regulation | met | 0.00437807 pct (at most 1) at ss_cold_low vref=0.864 |
-| ss_cold_low | 0.864 V | macro | `regulation` | regulation_reference_off | met | 0.00437807 pct (at most 1) at ss_cold_low vdd=1.7 vref=0.864 |
-| ss_cold_low | 0.936 V | macro | `regulation` | regulation | met | 0.00485809 pct (at most 1) at ss_cold_low vref=0.936 |
-| ss_cold_low | 0.936 V | macro | `regulation` | regulation_reference_off | met | 0.00485809 pct (at most 1) at ss_cold_low vdd=1.7 vref=0.936 |
-| ff_hot_low | 0.9 V | macro | `regulation` | regulation | met | 0.387522 pct (at most 1) at ff_hot_low |
-| ff_hot_low | 0.9 V | macro | `regulation` | regulation_reference_off | met | 0.640712 pct (at most 1) at ff_hot_low vdd=1.7 vref=0.864; 2 values from 0.24137 to 0.64071 |
-| ff_hot_low | 0.864 V | macro | `regulation` | regulation | met | 0.640712 pct (at most 1) at ff_hot_low vref=0.864 |
-| ff_hot_low | 0.864 V | macro | `regulation` | regulation_reference_off | met | 0.640712 pct (at most 1) at ff_hot_low vdd=1.7 vref=0.864 |
-| ff_hot_low | 0.936 V | macro | `regulation` | regulation | met | 0.241374 pct (at most 1) at ff_hot_low vref=0.936 |
-| ff_hot_low | 0.936 V | macro | `regulation` | regulation_reference_off | met | 0.241374 pct (at most 1) at ff_hot_low vdd=1.7 vref=0.936 |
-| ff_cold_high | 0.9 V | macro | `regulation` | regulation | met | 0.00538501 pct (at most 1) at ff_cold_high |
-| ff_cold_high | 0.9 V | macro | `regulation` | regulation_reference_off | met | 0.00416908 pct (at most 1) at ff_cold_high vdd=1.7 vref=0.936; 2 values from 0.0040124 to 0.0041691 |
-| ff_cold_high | 0.864 V | macro | `regulation` | regulation | met | 0.00550847 pct (at most 1) at ff_cold_high vref=0.864 |
-| ff_cold_high | 0.864 V | macro | `regulation` | regulation_reference_off | met | 0.00401243 pct (at most 1) at ff_cold_high vdd=1.7 vref=0.864 |
-| ff_cold_high | 0.936 V | macro | `regulation` | regulation | met | 0.00560606 pct (at most 1) at ff_cold_high vref=0.936 |
-| ff_cold_high | 0.936 V | macro | `regulation` | regulation_reference_off | met | 0.00416908 pct (at most 1) at ff_cold_high vdd=1.7 vref=0.936 |
-| ss_passives_low | 0.9 V | macro | `regulation` | regulation | met | 0.00422864 pct (at most 1) at ss_passives_low |
-| ss_passives_low | 0.9 V | macro | `regulation` | regulation_reference_off | met | 0.0047709 pct (at most 1) at ss_passives_low vdd=1.7 vref=0.936; 2 values from 0.004226 to 0.0047709 |
-| ss_passives_low | 0.864 V | macro | `regulation` | regulation | met | 0.00422601 pct (at most 1) at ss_passives_low vref=0.864 |
-| ss_passives_low | 0.864 V | macro | `regulation` | regulation_reference_off | met | 0.00422601 pct (at most 1) at ss_passives_low vdd=1.7 vref=0.864 |
-| ss_passives_low | 0.936 V | macro | `regulation` | regulation | met | 0.0047709 pct (at most 1) at ss_passives_low vref=0.936 |
-| ss_passives_low | 0.936 V | macro | `regulation` | regulation_reference_off | met | 0.0047709 pct (at most 1) at ss_passives_low vdd=1.7 vref=0.936 |
-| ff_passives_high | 0.9 V | macro | `regulation` | regulation | met | 0.166928 pct (at most 1) at ff_passives_high |
-| ff_passives_high | 0.9 V | macro | `regulation` | regulation_reference_off | met | 0.240068 pct (at most 1) at ff_passives_high vdd=1.7 vref=0.864; 2 values from 0.10459 to 0.24007 |
-| ff_passives_high | 0.864 V | macro | `regulation` | regulation | met | 0.258131 pct (at most 1) at ff_passives_high vref=0.864 |
-| ff_passives_high | 0.864 V | macro | `regulation` | regulation_reference_off | met | 0.240068 pct (at most 1) at ff_passives_high vdd=1.7 vref=0.864 |
-| ff_passives_high | 0.936 V | macro | `regulation` | regulation | met | 0.113993 pct (at most 1) at ff_passives_high vref=0.936 |
-| ff_passives_high | 0.936 V | macro | `regulation` | regulation_reference_off | met | 0.104587 pct (at most 1) at ff_passives_high vdd=1.7 vref=0.936 |
-| ss_cold_low | 0.9 V | macro | `trim` | trim_accuracy | met | 0.132867 pct (at most 1) at ss_cold_low ref_error=-0.04; 2 values from 0.012867 to 0.13287 |
-| ff_hot_low | 0.9 V | macro | `trim` | trim_accuracy | met | 0.153133 pct (at most 1) at ff_hot_low ref_error=0.04; 2 values from 0.11907 to 0.15313 |
-| ff_cold_high | 0.9 V | macro | `trim` | trim_accuracy | met | 0.148 pct (at most 1) at ff_cold_high ref_error=-0.04; 2 values from 0.052667 to 0.148 |
-| ss_passives_low | 0.9 V | macro | `trim` | trim_accuracy | met | 0.1492 pct (at most 1) at ss_passives_low ref_error=-0.04; 2 values from 0.054333 to 0.1492 |
-| ff_passives_high | 0.9 V | macro | `trim` | trim_accuracy | met | 0.047 pct (at most 1) at ff_passives_high ref_error=-0.04; 2 values from 0.0394 to 0.047 |
+| ss_cold_high | 0.9 V | macro | `load_step` | undershoot | met | 132.511 mV (at most 250) at ss_cold_high vdd=1.7 |
+| ss_cold_high | 0.9 V | macro | `load_step` | undershoot_stretch | met | 132.511 mV (at most 150) at ss_cold_high vdd=1.7 |
+| ss_cold_high | 0.9 V | macro | `load_step` | overshoot | met | 122.34 mV (at most 250) at ss_cold_high vdd=1.7; 2 values from 118.42 to 122.34 |
+| ss_cold_high | 0.9 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ss_cold_high vdd=1.7; 2 values from 0 to 0 |
+| ss_cold_high | 0.9 V | macro | `load_step` | undershoot_mismatch | met | 142.714 mV (at most 250) at ss_cold_high vdd=1.7 sample 3; 10 values from 119.65 to 142.71 |
+| ss_cold_high | 0.9 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ss_cold_high vdd=1.7 sample 1; 10 values from 0 to 0 |
+| ss_cold_high | 0.864 V | macro | `load_step` | undershoot | met | 132.907 mV (at most 250) at ss_cold_high vdd=1.7 vref=0.864 |
+| ss_cold_high | 0.864 V | macro | `load_step` | undershoot_stretch | met | 132.907 mV (at most 150) at ss_cold_high vdd=1.7 vref=0.864 |
+| ss_cold_high | 0.864 V | macro | `load_step` | overshoot | met | 121.698 mV (at most 250) at ss_cold_high vdd=1.7 vref=0.864; 2 values from 118.43 to 121.7 |
+| ss_cold_high | 0.864 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ss_cold_high vdd=1.7 vref=0.864; 2 values from 0 to 0 |
+| ss_cold_high | 0.864 V | macro | `load_step` | undershoot_mismatch | met | 143.199 mV (at most 250) at ss_cold_high vdd=1.7 vref=0.864 sample 3; 10 values from 119.96 to 143.2 |
+| ss_cold_high | 0.864 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ss_cold_high vdd=1.7 vref=0.864 sample 1; 10 values from 0 to 0 |
+| ss_cold_high | 0.936 V | macro | `load_step` | undershoot | met | 131.944 mV (at most 250) at ss_cold_high vdd=1.7 vref=0.936 |
+| ss_cold_high | 0.936 V | macro | `load_step` | undershoot_stretch | met | 131.944 mV (at most 150) at ss_cold_high vdd=1.7 vref=0.936 |
+| ss_cold_high | 0.936 V | macro | `load_step` | overshoot | met | 121.137 mV (at most 250) at ss_cold_high vdd=1.7 vref=0.936; 2 values from 118.43 to 121.14 |
+| ss_cold_high | 0.936 V | macro | `load_step` | load_settling | met | 0 mV (at most 15) at ss_cold_high vdd=1.7 vref=0.936; 2 values from 0 to 0 |
+| ss_cold_high | 0.936 V | macro | `load_step` | undershoot_mismatch | met | 142.008 mV (at most 250) at ss_cold_high vdd=1.7 vref=0.936 sample 3; 10 values from 119.23 to 142.01 |
+| ss_cold_high | 0.936 V | macro | `load_step` | settling_mismatch | met | 0 mV (at most 15) at ss_cold_high vdd=1.7 vref=0.936 sample 1; 10 values from 0 to 0 |
+| ss_cold_low | 0.9 V | macro | `startup` | startup | met | 45.5498 us (at most 100) at ss_cold_low |
+| ss_cold_low | 0.9 V | macro | `startup` | startup_overshoot | met | 68.35 mV (at most 150) at ss_cold_low |
+| ss_cold_low | 0.9 V | macro | `startup` | startup_bias | met | 3.45389 uA (at least 2.5) at ss_cold_low |
+| ss_cold_low | 0.864 V | macro | `startup` | startup | met | 45.0068 us (at most 100) at ss_cold_low vref=0.864 vtarget=1.44 |
+| ss_cold_low | 0.864 V | macro | `startup` | startup_overshoot | met | 64.032 mV (at most 150) at ss_cold_low vref=0.864 vtarget=1.44 |
+| ss_cold_low | 0.864 V | macro | `startup` | startup_bias | met | 3.45389 uA (at least 2.5) at ss_cold_low vref=0.864 vtarget=1.44 |
+| ss_cold_low | 0.936 V | macro | `startup` | startup | met | 46.0889 us (at most 100) at ss_cold_low vref=0.936 vtarget=1.56 |
+| ss_cold_low | 0.936 V | macro | `startup` | startup_overshoot | met | 72.558 mV (at most 150) at ss_cold_low vref=0.936 vtarget=1.56 |
+| ss_cold_low | 0.936 V | macro | `startup` | startup_bias | met | 3.45389 uA (at least 2.5) at ss_cold_low vref=0.936 vtarget=1.56 |
+| ff_hot_low | 0.9 V | macro | `startup` | startup | met | 3.72817 us (at most 100) at ff_hot_low |
+| ff_hot_low | 0.9 V | macro | `startup` | startup_overshoot | met | 78.799 mV (at most 150) at ff_hot_low |
+| ff_hot_low | 0.9 V | macro | `startup` | startup_bias | met | 5.42909 uA (at least 2.5) at ff_hot_low |
+| ff_hot_low | 0.864 V | macro | `startup` | startup | met | 3.46774 us (at most 100) at ff_hot_low vref=0.864 vtarget=1.44 |
+| ff_hot_low | 0.864 V | macro | `startup` | startup_overshoot | met | 77.671 mV (at most 150) at ff_hot_low vref=0.864 vtarget=1.44 |
+| ff_hot_low | 0.864 V | macro | `startup` | startup_bias | met | 5.42909 uA (at least 2.5) at ff_hot_low vref=0.864 vtarget=1.44 |
+| ff_hot_low | 0.936 V | macro | `startup` | startup | met | 3.97986 us (at most 100) at ff_hot_low vref=0.936 vtarget=1.56 |
+| ff_hot_low | 0.936 V | macro | `startup` | startup_overshoot | met | 80.562 mV (at most 150) at ff_hot_low vref=0.936 vtarget=1.56 |
+| ff_hot_low | 0.936 V | macro | `startup` | startup_bias | met | 5.42909 uA (at least 2.5) at ff_hot_low vref=0.936 vtarget=1.56 |
+| ff_cold_high | 0.9 V | macro | `startup` | startup | met | 7.10933 us (at most 100) at ff_cold_high |
+| ff_cold_high | 0.9 V | macro | `startup` | startup_overshoot | met | 11.851 mV (at most 150) at ff_cold_high |
+| ff_cold_high | 0.9 V | macro | `startup` | startup_bias | met | 4.44552 uA (at least 2.5) at ff_cold_high |
+| ff_cold_high | 0.864 V | macro | `startup` | startup | met | 6.73905 us (at most 100) at ff_cold_high vref=0.864 vtarget=1.44 |
+| ff_cold_high | 0.864 V | macro | `startup` | startup_overshoot | met | 10.802 mV (at most 150) at ff_cold_high vref=0.864 vtarget=1.44 |
+| ff_cold_high | 0.864 V | macro | `startup` | startup_bias | met | 4.44552 uA (at least 2.5) at ff_cold_high vref=0.864 vtarget=1.44 |
+| ff_cold_high | 0.936 V | macro | `startup` | startup | met | 7.55873 us (at most 100) at ff_cold_high vref=0.936 vtarget=1.56 |
+| ff_cold_high | 0.936 V | macro | `startup` | startup_overshoot | met | 12.815 mV (at most 150) at ff_cold_high vref=0.936 vtarget=1.56 |
+| ff_cold_high | 0.936 V | macro | `startup` | startup_bias | met | 4.44551 uA (at least 2.5) at ff_cold_high vref=0.936 vtarget=1.56 |
+| ss_passives_low | 0.9 V | macro | `startup` | startup | met | 43.5955 us (at most 100) at ss_passives_low |
+| ss_passives_low | 0.9 V | macro | `startup` | startup_overshoot | met | 57.534 mV (at most 150) at ss_passives_low |
+| ss_passives_low | 0.9 V | macro | `startup` | startup_bias | met | 4.23358 uA (at least 2.5) at ss_passives_low |
+| ss_passives_low | 0.864 V | macro | `startup` | startup | met | 43.2477 us (at most 100) at ss_passives_low vref=0.864 vtarget=1.44 |
+| ss_passives_low | 0.864 V | macro | `startup` | startup_overshoot | met | 53.553 mV (at most 150) at ss_passives_low vref=0.864 vtarget=1.44 |
+| ss_passives_low | 0.864 V | macro | `startup` | startup_bias | met | 4.23358 uA (at least 2.5) at ss_passives_low vref=0.864 vtarget=1.44 |
+| ss_passives_low | 0.936 V | macro | `startup` | startup | met | 43.9918 us (at most 100) at ss_passives_low vref=0.936 vtarget=1.56 |
+| ss_passives_low | 0.936 V | macro | `startup` | startup_overshoot | met | 61.237 mV (at most 150) at ss_passives_low vref=0.936 vtarget=1.56 |
+| ss_passives_low | 0.936 V | macro | `startup` | startup_bias | met | 4.23358 uA (at least 2.5) at ss_passives_low vref=0.936 vtarget=1.56 |
+| ff_passives_high | 0.9 V | macro | `startup` | startup | met | 8.14819 us (at most 100) at ff_passives_high |
+| ff_passives_high | 0.9 V | macro | `startup` | startup_overshoot | met | 115.153 mV (at most 150) at ff_passives_high |
+| ff_passives_high | 0.9 V | macro | `startup` | startup_bias | met | 3.97228 uA (at least 2.5) at ff_passives_high |
+| ff_passives_high | 0.864 V | macro | `startup` | startup | met | 7.76352 us (at most 100) at ff_passives_high vref=0.864 vtarget=1.44 |
+| ff_passives_high | 0.864 V | macro | `startup` | startup_overshoot | met | 111.993 mV (at most 150) at ff_passives_high vref=0.864 vtarget=1.44 |
+| ff_passives_high | 0.864 V | macro | `startup` | startup_bias | met | 3.97228 uA (at least 2.5) at ff_passives_high vref=0.864 vtarget=1.44 |
+| ff_passives_high | 0.936 V | macro | `startup` | startup | met | 8.72474 us (at most 100) at ff_passives_high vref=0.936 vtarget=1.56 |
+| ff_passives_high | 0.936 V | macro | `startup` | startup_overshoot | met | 117.71 mV (at most 150) at ff_passives_high vref=0.936 vtarget=1.56 |
+| ff_passives_high | 0.936 V | macro | `startup` | startup_bias | met | 3.97227 uA (at least 2.5) at ff_passives_high vref=0.936 vtarget=1.56 |
+| ss_cold_high | 0.9 V | macro | `startup` | startup | met | 16.1646 us (at most 100) at ss_cold_high |
+| ss_cold_high | 0.9 V | macro | `startup` | startup_overshoot | met | 86.437 mV (at most 150) at ss_cold_high |
+| ss_cold_high | 0.9 V | macro | `startup` | startup_bias | met | 3.15156 uA (at least 2.5) at ss_cold_high |
+| ss_cold_high | 0.864 V | macro | `startup` | startup | met | 15.4632 us (at most 100) at ss_cold_high vref=0.864 vtarget=1.44 |
+| ss_cold_high | 0.864 V | macro | `startup` | startup_overshoot | met | 80.618 mV (at most 150) at ss_cold_high vref=0.864 vtarget=1.44 |
+| ss_cold_high | 0.864 V | macro | `startup` | startup_bias | met | 3.15156 uA (at least 2.5) at ss_cold_high vref=0.864 vtarget=1.44 |
+| ss_cold_high | 0.936 V | macro | `startup` | startup | met | 16.6793 us (at most 100) at ss_cold_high vref=0.936 vtarget=1.56 |
+| ss_cold_high | 0.936 V | macro | `startup` | startup_overshoot | met | 91.314 mV (at most 150) at ss_cold_high vref=0.936 vtarget=1.56 |
+| ss_cold_high | 0.936 V | macro | `startup` | startup_bias | met | 3.15156 uA (at least 2.5) at ss_cold_high vref=0.936 vtarget=1.56 |
+| ss_cold_low | 0.9 V | macro | `regulation` | regulation | met | 0.00728332 pct (at most 1) at ss_cold_low |
+| ss_cold_low | 0.9 V | macro | `regulation` | regulation_reference_off | met | 0.00800076 pct (at most 1) at ss_cold_low vdd=1.7 vref=0.936; 2 values from 0.0073317 to 0.0080008 |
+| ss_cold_low | 0.864 V | macro | `regulation` | regulation | met | 0.00733175 pct (at most 1) at ss_cold_low vref=0.864 |
+| ss_cold_low | 0.864 V | macro | `regulation` | regulation_reference_off | met | 0.00733175 pct (at most 1) at ss_cold_low vdd=1.7 vref=0.864 |
+| ss_cold_low | 0.936 V | macro | `regulation` | regulation | met | 0.00800076 pct (at most 1) at ss_cold_low vref=0.936 |
+| ss_cold_low | 0.936 V | macro | `regulation` | regulation_reference_off | met | 0.00800076 pct (at most 1) at ss_cold_low vdd=1.7 vref=0.936 |
+| ff_hot_low | 0.9 V | macro | `regulation` | regulation | met | 0.0230571 pct (at most 1) at ff_hot_low |
+| ff_hot_low | 0.9 V | macro | `regulation` | regulation_reference_off | met | 0.0297377 pct (at most 1) at ff_hot_low vdd=1.7 vref=0.864; 2 values from 0.018746 to 0.029738 |
+| ff_hot_low | 0.864 V | macro | `regulation` | regulation | met | 0.0297377 pct (at most 1) at ff_hot_low vref=0.864 |
+| ff_hot_low | 0.864 V | macro | `regulation` | regulation_reference_off | met | 0.0297377 pct (at most 1) at ff_hot_low vdd=1.7 vref=0.864 |
+| ff_hot_low | 0.936 V | macro | `regulation` | regulation | met | 0.0187457 pct (at most 1) at ff_hot_low vref=0.936 |
+| ff_hot_low | 0.936 V | macro | `regulation` | regulation_reference_off | met | 0.0187457 pct (at most 1) at ff_hot_low vdd=1.7 vref=0.936 |
+| ff_cold_high | 0.9 V | macro | `regulation` | regulation | met | 0.0100596 pct (at most 1) at ff_cold_high |
+| ff_cold_high | 0.9 V | macro | `regulation` | regulation_reference_off | met | 0.00758108 pct (at most 1) at ff_cold_high vdd=1.7 vref=0.936; 2 values from 0.0073311 to 0.0075811 |
+| ff_cold_high | 0.864 V | macro | `regulation` | regulation | met | 0.0102792 pct (at most 1) at ff_cold_high vref=0.864 |
+| ff_cold_high | 0.864 V | macro | `regulation` | regulation_reference_off | met | 0.00733107 pct (at most 1) at ff_cold_high vdd=1.7 vref=0.864 |
+| ff_cold_high | 0.936 V | macro | `regulation` | regulation | met | 0.0104318 pct (at most 1) at ff_cold_high vref=0.936 |
+| ff_cold_high | 0.936 V | macro | `regulation` | regulation_reference_off | met | 0.00758108 pct (at most 1) at ff_cold_high vdd=1.7 vref=0.936 |
+| ss_passives_low | 0.9 V | macro | `regulation` | regulation | met | 0.00708553 pct (at most 1) at ss_passives_low |
+| ss_passives_low | 0.9 V | macro | `regulation` | regulation_reference_off | met | 0.00783115 pct (at most 1) at ss_passives_low vdd=1.7 vref=0.936; 2 values from 0.0071228 to 0.0078312 |
+| ss_passives_low | 0.864 V | macro | `regulation` | regulation | met | 0.0071228 pct (at most 1) at ss_passives_low vref=0.864 |
+| ss_passives_low | 0.864 V | macro | `regulation` | regulation_reference_off | met | 0.0071228 pct (at most 1) at ss_passives_low vdd=1.7 vref=0.864 |
+| ss_passives_low | 0.936 V | macro | `regulation` | regulation | met | 0.00783115 pct (at most 1) at ss_passives_low vref=0.936 |
+| ss_passives_low | 0.936 V | macro | `regulation` | regulation_reference_off | met | 0.00783115 pct (at most 1) at ss_passives_low vdd=1.7 vref=0.936 |
+| ff_passives_high | 0.9 V | macro | `regulation` | regulation | met | 0.0143709 pct (at most 1) at ff_passives_high |
+| ff_passives_high | 0.9 V | macro | `regulation` | regulation_reference_off | met | 0.0200622 pct (at most 1) at ff_passives_high vdd=1.7 vref=0.864; 2 values from 0.014396 to 0.020062 |
+| ff_passives_high | 0.864 V | macro | `regulation` | regulation | met | 0.0175858 pct (at most 1) at ff_passives_high vref=0.864 |
+| ff_passives_high | 0.864 V | macro | `regulation` | regulation_reference_off | met | 0.0200622 pct (at most 1) at ff_passives_high vdd=1.7 vref=0.864 |
+| ff_passives_high | 0.936 V | macro | `regulation` | regulation | met | 0.0121251 pct (at most 1) at ff_passives_high vref=0.936 |
+| ff_passives_high | 0.936 V | macro | `regulation` | regulation_reference_off | met | 0.0143964 pct (at most 1) at ff_passives_high vdd=1.7 vref=0.936 |
+| ss_cold_high | 0.9 V | macro | `regulation` | regulation | met | 0.0093069 pct (at most 1) at ss_cold_high |
+| ss_cold_high | 0.9 V | macro | `regulation` | regulation_reference_off | met | 0.00813446 pct (at most 1) at ss_cold_high vdd=1.7 vref=0.936; 2 values from 0.0074752 to 0.0081345 |
+| ss_cold_high | 0.864 V | macro | `regulation` | regulation | met | 0.00940286 pct (at most 1) at ss_cold_high vref=0.864 |
+| ss_cold_high | 0.864 V | macro | `regulation` | regulation_reference_off | met | 0.00747519 pct (at most 1) at ss_cold_high vdd=1.7 vref=0.864 |
+| ss_cold_high | 0.936 V | macro | `regulation` | regulation | met | 0.0100028 pct (at most 1) at ss_cold_high vref=0.936 |
+| ss_cold_high | 0.936 V | macro | `regulation` | regulation_reference_off | met | 0.00813446 pct (at most 1) at ss_cold_high vdd=1.7 vref=0.936 |
+| ss_cold_low | 0.9 V | macro | `trim` | trim_accuracy | met | 0.143467 pct (at most 1) at ss_cold_low ref_error=-0.04; 2 values from 0.0061333 to 0.14347 |
+| ff_hot_low | 0.9 V | macro | `trim` | trim_accuracy | met | 0.163467 pct (at most 1) at ff_hot_low ref_error=-0.04; 2 values from 0.0156 to 0.16347 |
+| ff_cold_high | 0.9 V | macro | `trim` | trim_accuracy | met | 0.1642 pct (at most 1) at ff_cold_high ref_error=-0.04; 2 values from 0.031867 to 0.1642 |
+| ss_passives_low | 0.9 V | macro | `trim` | trim_accuracy | met | 0.165267 pct (at most 1) at ss_passives_low ref_error=-0.04; 2 values from 0.033133 to 0.16527 |
+| ff_passives_high | 0.9 V | macro | `trim` | trim_accuracy | met | 0.123467 pct (at most 1) at ff_passives_high ref_error=-0.04; 2 values from 0.029333 to 0.12347 |
+| ss_cold_high | 0.9 V | macro | `trim` | trim_accuracy | met | 0.128133 pct (at most 1) at ss_cold_high ref_error=-0.04; 2 values from 0.011333 to 0.12813 |
 
-4 results missed or did not run.
+3 results missed or did not run.

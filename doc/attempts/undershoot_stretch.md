@@ -43,4 +43,4 @@ The figures above were read with a 20 ns ceiling on the time step, which misses 
 |---|---|---|---|---|---|
 | 4 | M4 from two to four units and M3 from five to ten, in schematic and layout, so the sense branch puts 5.4 uA instead of 2.7 uA into X at rest with the same rest margin | 137.0 | 132.5 | 141.0 | yes |
 
-The baseline of this attempt is the design after the error amplifier's and the compensation's repairs (VR1 at 5/6 of VREF, the amplifier's output side widened, Cz across Rz and six Cc units), which read 145.9 mV at tt, 139.6 mV at ss and 150.0 mV at ff in `signoff run signoff/babreg.toml` with the time-step marks. The attempt's figures are from the same command on the changed core. X is charged by the sense branch's excess current, so doubling both halves of the branch at the same ratio doubles that current and keeps the rest margins: the pull-down margin reads 40.5 mV, 38.0 mV and 44.8 mV at tt, ss and ff (41.9 mV, 38.9 mV and 46.7 mV before) against its 15 mV, and 37.0 mV to 43.8 mV over 10 mismatch samples. The cost is 2.7 uA of quiescent current (45.8 uA to 57.1 uA over 10 samples at tt, against 80 uA), the overshoot, which rises to 158.4 mV at ff, 1.98 V (limit 250 mV), and 10 device units in the core. Every binding row of that run still holds, so the change is kept, and the stretch row is met at every sign-off corner, by 9 mV at ff. The range crossings are in doc/crossings.md.
+The baseline of this attempt is the design after the error amplifier's and the compensation's repairs (VR1 at 5/6 of VREF, the amplifier's output side widened, Cz across Rz and six Cc units), which read 145.9 mV at tt, 139.6 mV at ss and 150.0 mV at ff in `signoff run signoff/babreg.toml` with the time-step marks. The attempt's figures are from the same command on the changed core. X is charged by the sense branch's excess current, so doubling both halves of the branch at the same ratio doubles that current and keeps the rest margins: the pull-down margin reads 40.5 mV, 38.0 mV and 44.8 mV at tt, ss and ff (41.9 mV, 38.9 mV and 46.7 mV before) against its 15 mV, and 37.0 mV to 43.8 mV over 10 mismatch samples. The cost is 2.7 uA of quiescent current (45.8 uA to 57.1 uA over 10 samples at tt, against 80 uA), the overshoot, which rises to 158.4 mV at ff, 1.98 V (limit 250 mV), and 10 device units in the core. Every binding row of that run still holds, so the change is kept, and the stretch row is met at every sign-off corner, by 9 mV at ff. At the range crossings (`make crossings`, doc/crossings.md) the row is met everywhere but with ff devices at 85 C and res and cap high, where it reads 150.6 mV, 151.0 mV with VREF 4 % low and 150.0 mV with VREF 4 % high (162.8 mV, 162.6 mV and 161.6 mV before this attempt), so it stays listed in signoff/pending for that crossing.
