@@ -14,6 +14,6 @@ XCC3 mid VOUT sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5 $ unit 3 of Cc
 XCC4 mid VOUT sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5 $ unit 4 of Cc
 XCC5 mid VOUT sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5 $ unit 5 of Cc
 XCC6 mid VOUT sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5 $ unit 6 of Cc
-XCZ1 GATE mid sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 $ Cz, 0.55 pF in two units, about half the pass device's gate capacitance
+XCZ1 GATE mid sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 $ Cz, 0.55 pF in two units, against the pass device's 0.7 pF to 1.4 pF of gate capacitance
 XCZ2 GATE mid sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 $ unit 2 of Cz
 .ends babreg_comp

@@ -4,7 +4,7 @@
 * bias stack on IB
 XMB yb IB ybs VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode of the bias diode, its gate sets the tail cascode bias
 XMBB ybs yb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ weak inversion, mirror reference for tail and pull-up
-XRB1 yb ybm VSS sky130_fd_pr__res_high_po w=0.35 l=33 $ upper 3/8 of the 0.35 V shift, the output cascodes' bias
+XRB1 yb ybm VSS sky130_fd_pr__res_high_po w=0.35 l=33 $ upper 3/8 of the resistor's drop (0.35 V at tt, 0.46 V at ff), the output cascodes' bias
 XRB2 ybm IB VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ rest of the shift, l = 88 in all keeps the PMOS mirrors saturated at ff, 85 C, where the resistor runs low
 
 * tail
@@ -38,7 +38,7 @@ XM6 s6 a2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 
 * pull-up mirror
 XM7C a3 ybm t7 VIN sky130_fd_pr__pfet_01v8_lvt w=96 l=3 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ one copy of the output cascode, so t7 sits at t8
 XM7 t7 a3 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=96 l=3 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ lvt keeps a3 high enough for XM6C at ss, -20 C; w=96 l=3 for 0.12 V of saturation voltage and output resistance at the top of the swing
-XM8C GATE ybm t8 VIN sky130_fd_pr__pfet_01v8_lvt w=96 l=3 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ output cascode, two copies of XM7C; with XM8A both keep 40 mV above saturation at GATE = VIN - 0.35 V, ff, 85 C
+XM8C GATE ybm t8 VIN sky130_fd_pr__pfet_01v8_lvt w=96 l=3 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ output cascode, two copies of XM7C; with XM8A both keep about 50 mV above saturation at GATE = VIN - 0.35 V, ff, 85 C
 XM8D GATE ybm t8 VIN sky130_fd_pr__pfet_01v8_lvt w=96 l=3 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ second copy
 XM8A t8 a3 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=96 l=3 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ output source, 1:2 from two copies of XM7
 XM8B t8 a3 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=96 l=3 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ second copy

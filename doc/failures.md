@@ -114,3 +114,5 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 **Cz as one MIM unit.** Cz first went into the capacitor column as a single 16 um unit, and LVS found both of its plates on nets of their own: the column's strap code had only been used for columns of several units. Two 11.5 um units connect as the other columns do.
 
 **Handover check read the model's settling.** With the model's built-in typical values refitted to the changed core (`signoff sim signoff/babreg.toml model_step --corner tt` gives a VOUT-to-VFB lag of 204 ns, against 132 ns before), the logic bench failed three lanes with VOUT moving 0.15 mV to 0.17 mV "at the handover": TRIM_EN dropped at the last strobe, and the model was still settling on the searched code, which is the same code as the fused one. The bench now stops TRIM_CLK and waits its 2 us settling time before it drops TRIM_EN and takes VOUT, so its 0.1 mV check sees the handover alone; a fused code one step off still moves VOUT by about 5.6 mV.
+
+**Bias cascode of the amplifier in triode at ff.** Reading every device of the amplifier and the enhancer in the ea_pair runs at ss, -20 C and ff, 85 C (`signoff sim signoff/babreg.toml ea_pair --corner X --at vdd=1.7,1.98 --at vref=0.864,0.936 --schematic`, each device's drain-source voltage less its saturation voltage) showed the bias diode's cascode XMB 133 mV into triode at ff, 1.98 V. Its drain-source voltage is its own source-gate voltage less the bias resistor's drop, and at ff the drop (0.46 V) is larger than that less its saturation voltage; it was so before this change too (66 mV across it). It still carries the reference current, and the tail and output mirrors copy XMBB through their own saturated cascodes, so no row moves, but the cell is not what it is drawn as. Not fixed yet; it stands in signoff/pending. The enhancer's sense devices M3 and M6 sit in triode at rest by design: each branch's reference outsinks or outsources its sense device, which holds X at VSS and Y at VIN.
