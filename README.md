@@ -22,7 +22,7 @@ bias (constant gm, start-up) --> error amplifier, enhancer
 The core (error amplifier, compensation and slew-rate enhancer) is drawn by layout/babreg_core.tcl in Magic from the PDK's device generators, and every bench simulates its capacitance extraction. The pass device, divider, reference divider, bias and comparator are simulated as schematics with junction areas and estimated wire loads. Each figure below is judged by `signoff`. Figures at the slow and fast corners are in [doc/results.md](doc/results.md), and the datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 <!-- results:start -->
-Typical corner (tt, 27 C), extracted core (capacitance only) with the other blocks as schematics, junction areas and estimated wire loads. Run: signoff run signoff/babreg.toml, inputs 535f50282630. Written by doc/results.py.
+Typical corner (tt, 27 C), extracted core (capacitance only) with the other blocks as schematics, junction areas and estimated wire loads. Run: signoff run signoff/babreg.toml, inputs 0f8859905fc6. Written by doc/results.py.
 
 | Row | Limit | tt | Unit | Source |
 |---|---|---|---|---|

@@ -35,7 +35,7 @@ babreg is a capless 1.5 V low-dropout regulator hard macro on SKY130 for digital
 Every electrical figure in this datasheet comes from ngspice, with the drawn core (error amplifier, compensation and slew-rate enhancer) simulated as its capacitance extraction and the other blocks as schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low), each with VREF at 0.9 V. The load step runs at VIN 1.7 V at every corner and the overshoot also at 1.98 V. The PSRR runs at 1.8 V at every corner.
 
 <!-- results:start -->
-Worst value at each corner, extracted core (capacitance only) with the other blocks as schematics. Run: signoff run signoff/babreg.toml, inputs 535f50282630. Written by doc/results.py.
+Worst value at each corner, extracted core (capacitance only) with the other blocks as schematics. Run: signoff run signoff/babreg.toml, inputs 0f8859905fc6. Written by doc/results.py.
 
 | Row | Limit | tt | ss | ff | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -114,7 +114,7 @@ At 1 mA and VREF 0.9 V each code step moves VOUT by 5.61 mV to 5.63 mV at every 
 
 ![VOUT on the 10 us, 50 us and 1 ms VIN ramps](startup.png)
 
-VIN ramps to 1.8 V in 10 us, 50 us and 1 ms with a 15 kohm load (100 uA) and the fuses unblown. On the 10 us ramp VOUT is within 1 % of its final value 8.7 us after VIN reaches 1.7 V. On the slower ramps it is already within 1 % at that point, and the largest overshoot is 13.4 mV, on the 1 ms ramp (doc/plots.py, tt, extracted core). At ss the settling takes up to 48.1 us, and at ff the overshoot reaches 86.3 mV (signoff run signoff/babreg.toml, inputs 535f50282630).
+VIN ramps to 1.8 V in 10 us, 50 us and 1 ms with a 15 kohm load (100 uA) and the fuses unblown. On the 10 us ramp VOUT is within 1 % of its final value 8.7 us after VIN reaches 1.7 V. On the slower ramps it is already within 1 % at that point, and the largest overshoot is 13.4 mV, on the 1 ms ramp (doc/plots.py, tt, extracted core). At ss the settling takes up to 48.1 us, and at ff the overshoot reaches 86.3 mV (signoff run signoff/babreg.toml, inputs 0f8859905fc6).
 
 ### Trim search
 
@@ -180,7 +180,7 @@ Without a parameter file the model holds the typical corner. The benches build a
 | ss | 131.9 | 128.2 | 2.8 | 193.7 | 193.8 |
 | ff | 140.5 | 130.0 | 7.4 | 239.5 | 238.5 |
 
-Each line is from the model_step bench of `signoff run signoff/babreg.toml` (inputs 535f50282630). The model reads the enhancer's worth as 1.66, 1.51 and 1.83 times the undershoot at tt, ss and ff, against 1.58, 1.47 and 1.70 on the transistors. The bench's own transistor run, with a 2 ns ceiling on the time step, reads up to 1.1 mV below the load_step row of the table. The model is a few percent optimistic at every corner, so do not use it to judge an undershoot margin.
+Each line is from the model_step bench of `signoff run signoff/babreg.toml` (inputs 0f8859905fc6). The model reads the enhancer's worth as 1.66, 1.51 and 1.83 times the undershoot at tt, ss and ff, against 1.58, 1.47 and 1.70 on the transistors. The bench's own transistor run, with a 2 ns ceiling on the time step, reads up to 1.1 mV below the load_step row of the table. The model is a few percent optimistic at every corner, so do not use it to judge an undershoot margin.
 
 Over mismatch, each sample's code sweep at 1 mA with VREF 4 % low, nominal and 4 % high, and its comparator offset, come from the transistors, and the trim logic searches them through the model. Over 20 samples at each corner the trimmed VOUT is at most 0.27 % from 1.5 V at tt and ss and 0.54 % at ff, at the worst of the three references, against up to 4.6 %, 4.6 % and 4.7 % before trim (trim_model bench of the same run).
 
@@ -196,7 +196,7 @@ VREF feeds a 120 kohm res_high_po string (six 20 kohm units by their drawn size,
 
 ### Supply and pins
 
-VIN supplies the regulator, the comparator and the trim logic, and the testbenches drive it through 0.2 ohm. At 100 uA of load the macro draws 45.8 uA to 57.1 uA over 10 mismatch samples at tt (signoff run signoff/babreg.toml, inputs 535f50282630). The macro has no power-down pin.
+VIN supplies the regulator, the comparator and the trim logic, and the testbenches drive it through 0.2 ohm. At 100 uA of load the macro draws 45.8 uA to 57.1 uA over 10 mismatch samples at tt (signoff run signoff/babreg.toml, inputs 0f8859905fc6). The macro has no power-down pin.
 
 The digital pins work at VIN levels. In the testbenches TRIM_CLK, TRIM_EN and RST_N are driven through 50 ohm with 5 ns clock edges, and VTRIM through 1 kohm with 2 pF of pad capacitance. In normal operation tie TRIM_EN and TRIM_CLK low and RST_N high, as the load-step testbench does, and drive FUSE_CODE from the fuses. A floating VTRIM or digital input has not been simulated.
 
