@@ -1,9 +1,13 @@
-babreg bias restart from its zero-current state with VIN steady
+babreg bias restart after power-down with VIN steady
 
 * supply, ramped once and then held
 Vin vin 0 pwl(0 0 10u {vdd})
 
-Xdut vin 0 ib_ea ib_sre babreg_bias
+* power-down from 60 us to 80 us, with its complement
+Vpd pd 0 pwl(0 0 60u 0 60.01u {vdd} 80u {vdd} 80.01u 0)
+Vpdb pdb 0 pwl(0 {vdd} 60u {vdd} 60.01u 0 80u 0 80.01u {vdd})
+
+Xdut vin 0 ib_ea ib_sre pd pdb babreg_bias
 
 * error amplifier bias stack on IB_EA, as in the core
 Vea_meter ea_load ib_ea 0
@@ -16,13 +20,7 @@ Vsre_meter sre_load ib_sre 0
 XMB0A sre_load sre_load vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB0B sre_load sre_load vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* clamp the loop's gates to the zero state from 60 us to 80 us
-Vclamp clamp 0 pwl(0 0 60u 0 60.01u 1 80u 1 80.01u 0)
-Sng xdut.ng 0 clamp 0 clamp_switch
-Spg vin xdut.pg clamp 0 clamp_switch
-.model clamp_switch sw vt=0.5 vh=0 ron=10 roff=1e15
-
-* Gear integration, because trapezoidal ringing after the clamp's edges reads as
+* Gear integration, because trapezoidal ringing after the PD edges reads as
 * an unsettled current on the meters
 .option method=gear
 
@@ -31,11 +29,11 @@ set num_threads=1
 save vin i(Vea_meter) v(xdut.ng) v(xdut.pg)
 tran 10n 300u 0 100n
 
-* running value before the clamp, and the clamped value
+* running value before power-down, and the value in power-down
 meas tran running avg i(Vea_meter) from=50u to=60u
-meas tran clamped avg i(Vea_meter) from=75u to=80u
+meas tran held avg i(Vea_meter) from=75u to=80u
 let ib_running = 1e6*running
-let ib_clamped = 1e9*clamped
+let ib_held = 1e9*held
 
 * last time outside a 10 % band after the release
 * A current that never returns gives the whole 220 us window.
@@ -49,13 +47,13 @@ if last_outside lt 80u
   let restart = 0
 end
 
-* a clamp that did not stop the loop proves nothing, so report the whole window
-if abs(clamped) gt 0.01*abs(running)
+* a power-down that did not stop the loop proves nothing, so report the whole window
+if abs(held) gt 0.01*abs(running)
   let restart = 220
 end
 
 echo "restart_us = $&restart"
 echo "ib_running_ua = $&ib_running"
-echo "ib_clamped_na = $&ib_clamped"
+echo "ib_held_na = $&ib_held"
 .endc
 .end

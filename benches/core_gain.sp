@@ -28,7 +28,7 @@ Cfilter outf 0 1
 Efb vfb 0 outf 0 0.5
 Efb1 vfb1 0 outf 0 0.6
 
-Xcore vin 0 gate out vr1 vfb vr2 vfb1 ib_ea ib_sre babreg_core
+Xcore vin 0 gate out vr1 vfb vr2 vfb1 ib_ea ib_sre 0 vin babreg_core
 
 .control
 set num_threads=1

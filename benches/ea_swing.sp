@@ -21,7 +21,7 @@ XMea1 ib_ea ng 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 XMea2 ib_ea ng 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMsre ib_sre ng 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-Xcore vin 0 gate out vr1 vfb vr2 vfb1 ib_ea ib_sre babreg_core
+Xcore vin 0 gate out vr1 vfb vr2 vfb1 ib_ea ib_sre 0 vin babreg_core
 
 .control
 set num_threads=1

@@ -76,6 +76,7 @@ module logic_tb;
         .trim_clk (trim_clk),
         .rst_n    (rst_n[i]),
         .trim_en  (trim_en[i]),
+        .pd       (1'b0),
         .fuse_code(fuse_code[i]),
         .cmp      (cmp),
         .div_code (div_code[i]),
@@ -91,6 +92,7 @@ module logic_tb;
         .iload   (1e-3),
         .div_code(div_code[i]),
         .strobe  (strobe[i]),
+        .pd      (1'b0),
         .vout    (model_vout),
         .cmp     (cmp)
     );
@@ -148,6 +150,204 @@ module logic_tb;
     $display("  %s: %s, %0d unknown output bits (%b)", unknown ? "FAIL" : "pass", what, unknown, outputs);
   endtask
 
+  // Power-down lanes, each the trim logic on a model of its own: PD in the
+  // middle of a search, PD high from power-up with the search enabled, and PD
+  // with TRIM_EN low. They run once the searches above are judged.
+  localparam int PD_LANES = 3;
+  localparam int MID_SEARCH = 0;
+  localparam int FROM_POWER_UP = 1;
+  localparam int ENABLE_LOW = 2;
+  localparam time PD_WIDTH = 10000;
+  localparam time WAKE_WAIT = 15 * PERIOD;
+
+  logic [PD_LANES-1:0]      pd_rst_n = 3'b100;
+  logic [PD_LANES-1:0]      pd_trim_en = 3'b010;
+  logic [PD_LANES-1:0]      pd = 3'b010;
+  logic [PD_LANES-1:0][4:0] pd_fuse_code = {5'b00110, 5'b11010, 5'b00001};
+  logic [PD_LANES-1:0][4:0] pd_div_code;
+  logic [PD_LANES-1:0]      pd_strobe;
+  logic [PD_LANES-1:0][4:0] pd_trim_code;
+  logic [PD_LANES-1:0]      pd_trim_done;
+  logic [PD_LANES-1:0]      pd_finished = '0;
+  real                      pd_vout[PD_LANES];
+  int                       pd_strobes[PD_LANES];
+  int                       pd_dones[PD_LANES];
+  event                     pd_start;
+
+  function automatic string pd_case_name(input int k);
+    if (k == MID_SEARCH) return "PD in mid-search";
+    if (k == FROM_POWER_UP) return "PD from power-up";
+    return "PD with TRIM_EN low";
+  endfunction
+
+  for (genvar k = 0; k < PD_LANES; k++) begin : pd_lane
+    localparam real ERROR = (k == MID_SEARCH) ? 0.027 : (k == FROM_POWER_UP) ? -0.015 : 0.005;
+    string name = pd_case_name(k);
+    real  lane_vref = 0.9 * (1.0 + ERROR);
+    real  model_vout;
+    logic cmp;
+
+    babreg_trim trim (
+        .trim_clk (trim_clk),
+        .rst_n    (pd_rst_n[k]),
+        .trim_en  (pd_trim_en[k]),
+        .pd       (pd[k]),
+        .fuse_code(pd_fuse_code[k]),
+        .cmp      (cmp),
+        .div_code (pd_div_code[k]),
+        .strobe   (pd_strobe[k]),
+        .trim_code(pd_trim_code[k]),
+        .trim_done(pd_trim_done[k])
+    );
+
+    babreg_model model (
+        .vin     (1.8),
+        .vref    (lane_vref),
+        .vtrim   (TARGET),
+        .iload   (1e-3),
+        .div_code(pd_div_code[k]),
+        .strobe  (pd_strobe[k]),
+        .pd      (pd[k]),
+        .vout    (model_vout),
+        .cmp     (cmp)
+    );
+
+    always @* pd_vout[k] = model_vout;
+    always @(posedge pd_strobe[k]) pd_strobes[k]++;
+    always @(posedge pd_trim_done[k]) pd_dones[k]++;
+
+    // check the power-down state: fuses on the divider, the search in reset
+    task automatic check_held(input string when);
+      check(pd_div_code[k] === encode(pd_fuse_code[k]),
+            $sformatf("%s: FUSE_CODE on the divider %s", name, when));
+      check(pd_strobe[k] === 1'b0, $sformatf("%s: STROBE low %s", name, when));
+      check(pd_trim_done[k] === 1'b0, $sformatf("%s: TRIM_DONE low %s", name, when));
+      check(pd_trim_code[k] === 5'b00000, $sformatf("%s: TRIM_CODE as in reset %s", name, when));
+    endtask
+
+    // hold PD for PD_WIDTH and check that VOUT collapses
+    task automatic pulse_pd();
+      pd[k] = 1'b1;
+      #1;
+      check_held("as PD rises");
+      #(PD_WIDTH);
+      check_held("after 10 us of PD");
+      check(pd_vout[k] < 0.05, $sformatf("%s: VOUT %0.3f V after 10 us of PD", name, pd_vout[k]));
+      pd[k] = 1'b0;
+    endtask
+
+    // after PD falls: no search, no TRIM_DONE, and VOUT awake on the fuse code
+    task automatic check_wake();
+      pd_strobes[k] = 0;
+      pd_dones[k] = 0;
+      #(WAKE_WAIT);
+      check(pd_dones[k] == 0 && pd_trim_done[k] === 1'b0,
+            $sformatf("%s: TRIM_DONE stays low for %0d us after PD falls", name, WAKE_WAIT / 1000));
+      check(pd_strobes[k] == 0, $sformatf("%s: %0d strobes after PD falls, expected 0", name, pd_strobes[k]));
+      check(pd_div_code[k] === encode(pd_fuse_code[k]), $sformatf("%s: FUSE_CODE still on the divider", name));
+      check(pd_vout[k] > 1.5 * 0.95 && pd_vout[k] < 1.5 * 1.05,
+            $sformatf("%s: VOUT awake at %0.4f V", name, pd_vout[k]));
+    endtask
+
+    // raise TRIM_EN, then judge the new search as the searches above are judged
+    task automatic search_and_judge();
+      real started, done_time, vout_found;
+      logic [4:0] found;
+      @(posedge trim_clk);
+      #(PERIOD / 5);
+      pd_trim_en[k] = 1'b1;
+      started = $realtime;
+      pd_strobes[k] = 0;
+      done_time = -1.0;
+      fork
+        begin
+          fork
+            begin
+              wait (pd_trim_done[k] === 1'b1);
+              done_time = $realtime;
+            end
+            #(2 * DONE_LIMIT);
+          join_any
+          disable fork;
+        end
+      join
+      check(done_time >= 0.0 && done_time - started <= DONE_LIMIT,
+            $sformatf("%s: new search done %0.2f us after TRIM_EN rises, limit %0.0f us", name,
+                      (done_time - started) / 1000.0, DONE_LIMIT / 1000.0));
+      check(pd_strobes[k] == 5, $sformatf("%s: %0d strobes in the new search, expected 5", name, pd_strobes[k]));
+      #(SETTLE);
+      found = pd_div_code[k];
+      vout_found = pd_vout[k];
+      check(pd_trim_code[k] === encode(found), $sformatf("%s: TRIM_CODE in the fuse encoding", name));
+      check(vout_found <= TARGET || found == 5'd0,
+            $sformatf("%s: VOUT %0.5f V at the searched code %0d, trip %0.5f V", name, vout_found,
+                      signed_code(encode(found)), TARGET));
+
+      // fuse the next code up, which must be above the trip
+      pd_fuse_code[k] = encode(found + 5'd1);
+      pd_trim_en[k] = 1'b0;
+      #(SETTLE);
+      check(pd_vout[k] > TARGET || found == 5'd31,
+            $sformatf("%s: VOUT %0.5f V at fuse code %0d, above the trip", name, pd_vout[k],
+                      signed_code(pd_fuse_code[k])));
+    endtask
+
+    // power-up: PD high, RST_N low, TRIM_EN high on the second lane only
+    initial begin
+      #(PERIOD / 50);
+      if (k == FROM_POWER_UP) begin
+        check_held("at power-up with PD high and TRIM_CLK idle");
+        check(pd_vout[k] < 0.05, $sformatf("%s: VOUT %0.3f V at power-up", name, pd_vout[k]));
+        @start;
+        repeat (2) @(posedge trim_clk);
+        #(PERIOD / 3);
+        pd_rst_n[k] = 1'b1;
+        repeat (4) @(posedge trim_clk);
+        #1;
+        check_held("after RST_N is released with PD still high");
+      end
+    end
+
+    initial begin
+      @pd_start;
+      case (k)
+        MID_SEARCH: begin
+          $display("%s: RST_N pulsed, TRIM_EN raised, PD at the second strobe", name);
+          @(posedge trim_clk);
+          pd_rst_n[k] = 1'b0;
+          #(PERIOD / 5);
+          pd_trim_en[k] = 1'b1;
+          @(posedge trim_clk);
+          #(PERIOD / 5);
+          pd_rst_n[k] = 1'b1;
+          pd_strobes[k] = 0;
+          wait (pd_strobes[k] == 2);
+          #(PERIOD / 2);
+          pulse_pd();
+          check_wake();
+          $display("%s: TRIM_EN taken low over a rising edge and raised again", name);
+          pd_trim_en[k] = 1'b0;
+          search_and_judge();
+        end
+        FROM_POWER_UP: begin
+          $display("%s: PD falls with TRIM_EN high since power-up", name);
+          pd[k] = 1'b0;
+          check_wake();
+          $display("%s: TRIM_EN taken low over a rising edge and raised again", name);
+          pd_trim_en[k] = 1'b0;
+          search_and_judge();
+        end
+        default: begin
+          $display("%s: PD pulsed with TRIM_EN low, then TRIM_EN raised", name);
+          pulse_pd();
+          check_wake();
+          search_and_judge();
+        end
+      endcase
+      pd_finished[k] = 1'b1;
+    end
+  end
+
   // reset test: RST_N low from time 0, TRIM_CLK idle or running, TRIM_EN low or high
   logic reset_clk = 1'b0;
   logic reset_n = 1'b0;
@@ -168,6 +368,7 @@ module logic_tb;
         .trim_clk (clock),
         .rst_n    (reset_n),
         .trim_en  (ENABLED),
+        .pd       (1'b0),
         .fuse_code(5'b10101),
         .cmp      (1'b0),
         .div_code (reset_div),
@@ -276,6 +477,11 @@ module logic_tb;
       check(vout[i] > trip[i] || searched[i] == 5'd31,
             $sformatf("lane %0d: VOUT %0.5f V at fuse code %0d, above the trip", i, vout[i],
                       signed_code(fuse_code[i])));
+
+    $display("power-down");
+    clock_on = 1'b1;
+    ->pd_start;
+    wait (&pd_finished);
 
     $display("%0d checks, %0d failed", checks, failures);
     $display("failures = %0d", failures);

@@ -6,7 +6,7 @@ babreg pass device drive at 200 mV dropout
 Vin vin 0 {vdd}
 Vgate gate 0 0.4
 Vout vout 0 {vdd - 0.2}
-Xdut vin gate vout babreg_pass
+Xdut vin 0 gate vout 0 babreg_pass
 
 .control
 set num_threads=1

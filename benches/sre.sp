@@ -19,7 +19,7 @@ Ibias ib 0 2u
 Vout vout 0 pwl(0 1.5 20u 1.5 25u 1.45 30u 1.35 35u 1.15 40u 0.75 45u -0.05 50u -1.65
 + 70u -1.65 75u -1.6 80u -1.5 85u -1.3 90u -0.9 95u -0.1 100u 1.5 110u 1.5)
 
-Xdut vin 0 vout gate vr2 vfb1 ib babreg_sre
+Xdut vin 0 vout gate vr2 vfb1 ib 0 vin babreg_sre
 
 .control
 set num_threads=1

@@ -25,7 +25,7 @@ Ven trim_en 0 0
 Rrst vin rst_n 10k
 Vfuse fuse 0 0
 
-Xdut vin 0 vout vref vtrim clk trim_en rst_n fuse fuse fuse fuse fuse
+Xdut vin 0 vout vref vtrim 0 clk trim_en rst_n fuse fuse fuse fuse fuse
 + code4 code3 code2 code1 code0 done babreg
 
 * rail decoupling, 100 pF of MIM

@@ -21,7 +21,7 @@ Vrst rst_source 0 pwl(0 0 20u 0 20.005u {vdd})
 Rrst rst_source rst_n 50
 Vfuse fuse 0 0
 
-Xdut vin 0 vout vref vtrim clk trim_en rst_n fuse fuse fuse fuse fuse
+Xdut vin 0 vout vref vtrim 0 clk trim_en rst_n fuse fuse fuse fuse fuse
 + code4 code3 code2 code1 code0 done babreg
 
 * rail decoupling, 100 pF of MIM

@@ -1,4 +1,4 @@
-babreg from power-up through the trim search, the fuse handover and a load step
+babreg from power-up through the trim search, the fuse handover, a power-down and a load step
 
 .include cells/babreg.spice
 .model babreg_trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/babreg_trim.vvp"] delay=300p
@@ -27,15 +27,26 @@ Vrst rst_source 0 pwl(0 0 70u 0 70.005u {vdd})
 Rrst rst_source rst_n 50
 
 * fuses blown from the search result
-* Each FUSE_CODE pin follows TRIM_CODE through a 10 kohm fuse model, so the
-* handover uses whatever code the search left.
-Rfuse4 code4 fuse4 10k
-Rfuse3 code3 fuse3 10k
-Rfuse2 code2 fuse2 10k
-Rfuse1 code1 fuse1 10k
-Rfuse0 code0 fuse0 10k
+* Each FUSE_CODE pin follows TRIM_CODE while TRIM_EN is high and keeps that
+* value on a capacitor once it falls, so the handover uses whatever code the
+* search left and a later power-down, which resets the search, cannot move it.
+Sfuse4 code4 fuse4 trim_en 0 fuse_switch
+Sfuse3 code3 fuse3 trim_en 0 fuse_switch
+Sfuse2 code2 fuse2 trim_en 0 fuse_switch
+Sfuse1 code1 fuse1 trim_en 0 fuse_switch
+Sfuse0 code0 fuse0 trim_en 0 fuse_switch
+Cfuse4 fuse4 0 1p
+Cfuse3 fuse3 0 1p
+Cfuse2 fuse2 0 1p
+Cfuse1 fuse1 0 1p
+Cfuse0 fuse0 0 1p
+.model fuse_switch sw vt=0.8 vh=0 ron=10k roff=1e15
 
-Xdut vin 0 vout vref vtrim clk trim_en rst_n fuse4 fuse3 fuse2 fuse1 fuse0
+* power-down for 30 us after the handover
+Vpd pd_source 0 pwl(0 0 190u 0 190.01u {vdd} 220u {vdd} 220.01u 0)
+Rpd pd_source pd 50
+
+Xdut vin 0 vout vref vtrim pd clk trim_en rst_n fuse4 fuse3 fuse2 fuse1 fuse0
 + code4 code3 code2 code1 code0 done babreg
 
 * rail decoupling, 100 pF of MIM
@@ -45,24 +56,25 @@ Xrail3 vout 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
 Xrail4 vout 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
 
 * load: 100 uA resistive through power-up, 1 mA for the search and the
-* handover, then 100 uA, 10 mA, 100 uA and back to 1 mA
+* handover, 100 uA through the power-down and the wake-up, then 10 mA, 100 uA
+* and back to 1 mA
 * An ideal current load would pull an unpowered rail far below ground, so the
-* current part of the load only starts once VIN is up.
+* current part of the load is off while VIN is low and while PD is high.
 Rload vout 0 15k
-Iload vout 0 pwl(0 0 55u 0 55.5u 0.9m 185u 0.9m 185.5u 0 205u 0 205.5u 9.9m 225u 9.9m 225.5u 0 245u 0 245.5u 0.9m 275u 0.9m)
+Iload vout 0 pwl(0 0 55u 0 55.5u 0.9m 185u 0.9m 185.5u 0 250u 0 250.5u 9.9m 270u 9.9m 270.5u 0 290u 0 290.5u 0.9m 320u 0.9m)
 
 * time-step marks through the first microsecond of each load edge
 * The enhancer rings for the first 50 ns of an edge, which 100 ns steps miss.
 * Each mark is a breakpoint, so the step stays near 1 ns there only.
-Vmark_rise mark_rise 0 pulse(0 1 205u 1n 1n 1n 4n 250)
+Vmark_rise mark_rise 0 pulse(0 1 250u 1n 1n 1n 4n 250)
 Rmark_rise mark_rise 0 1k
-Vmark_fall mark_fall 0 pulse(0 1 225u 1n 1n 1n 4n 250)
+Vmark_fall mark_fall 0 pulse(0 1 270u 1n 1n 1n 4n 250)
 Rmark_fall mark_fall 0 1k
 
 .control
 set num_threads=1
-save vout vref vtrim done code4 code3 code2 code1 code0 trim_en
-tran 10n 275u 0 100n
+save vout vref vtrim done code4 code3 code2 code1 code0 trim_en pd
+tran 10n 320u 0 100n
 
 * search result, read before the handover
 meas tran done_at when v(done)=0.9 rise=1
@@ -82,17 +94,19 @@ let nominal = 1.5*reference/0.9
 let expected = ceil((1 - target/nominal)/0.00375)
 let code_error = abs(code - expected)
 
-* after the handover to the fuses
+* after the handover to the fuses, and after the wake-up
 meas tran vout_fused avg v(vout) from=175u to=185u
-meas tran vout_light avg v(vout) from=200u to=205u
-meas tran vout_low min v(vout) from=205u to=225u
-meas tran vout_final avg v(vout) from=265u to=275u
+meas tran vout_off max v(vout) from=210u to=220u
+meas tran vout_light avg v(vout) from=245u to=250u
+meas tran vout_low min v(vout) from=250u to=270u
+meas tran vout_final avg v(vout) from=310u to=320u
 
 let done_us = 1e6*(done_at - 70u)
 let search_error = 100*abs(vout_searched - 1.5)/1.5
 let handover_mv = 1000*abs(vout_fused - vout_searched)
 let undershoot = 1000*(vout_light - vout_low)
 let error = 100*abs(vout_final - 1.5)/1.5
+let off_mv = 1000*vout_off
 
 echo "done_us = $&done_us"
 echo "trim_code = $&code"
@@ -102,5 +116,6 @@ echo "search_error_pct = $&search_error"
 echo "handover_mv = $&handover_mv"
 echo "undershoot_mv = $&undershoot"
 echo "vout_error_pct = $&error"
+echo "powered_down_mv = $&off_mv"
 .endc
 .end

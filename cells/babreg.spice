@@ -1,13 +1,18 @@
 * babreg top level
 
 * analog top with its logic drivers
-.subckt babreg_analog VIN VSS VOUT VREF VTRIM L_D4 L_D3 L_D2 L_D1 L_D0 L_STROBE L_CMP
-Xbias VIN VSS ib_ea ib_sre babreg_bias
+.subckt babreg_analog VIN VSS VOUT VREF VTRIM PD L_D4 L_D3 L_D2 L_D1 L_D0 L_STROBE L_CMP L_PD
+Xbias VIN VSS ib_ea ib_sre pd_on pd_off babreg_bias
 Xrefdiv VREF VSS vr1 vr2 babreg_refdiv
-Xcore VIN VSS gate VOUT vr1 vfb vr2 vfb1 ib_ea ib_sre babreg_core
-Xpass VIN gate VOUT babreg_pass
+Xcore VIN VSS gate VOUT vr1 vfb vr2 vfb1 ib_ea ib_sre pd_on pd_off babreg_core
+Xpass VIN VSS gate VOUT pd_on babreg_pass
 Xdivider VIN VSS VOUT vfb vfb1 d4 d3 d2 d1 d0 babreg_divider
 Xcmp VIN VSS VOUT VTRIM strobe cmp babreg_cmp
+
+* power-down input, buffered once, and its complement
+Xpd_in PD VSS VSS VIN VIN pd_off sky130_fd_sc_hd__inv_2
+Xpd_buf pd_off VSS VSS VIN VIN pd_on sky130_fd_sc_hd__inv_4
+Xpd_logic pd_on VSS VSS VIN VIN L_PD sky130_fd_sc_hd__buf_1
 
 * code and strobe drivers from the trim logic
 Xdrive4 L_D4 VSS VSS VIN VIN d4 sky130_fd_sc_hd__buf_2
@@ -24,18 +29,18 @@ Xdrive_cmp cmp VSS VSS VIN VIN L_CMP sky130_fd_sc_hd__buf_1
 * macro with the trim logic
 * The logic runs in Icarus through d_cosim. Its model card, babreg_trim_logic,
 * is placed by the testbench because it names the built vvp file.
-.subckt babreg VIN VSS VOUT VREF VTRIM TRIM_CLK TRIM_EN RST_N
+.subckt babreg VIN VSS VOUT VREF VTRIM PD TRIM_CLK TRIM_EN RST_N
 + FUSE_CODE4 FUSE_CODE3 FUSE_CODE2 FUSE_CODE1 FUSE_CODE0
 + TRIM_CODE4 TRIM_CODE3 TRIM_CODE2 TRIM_CODE1 TRIM_CODE0 TRIM_DONE
-Xanalog VIN VSS VOUT VREF VTRIM l_d4 l_d3 l_d2 l_d1 l_d0 l_strobe l_cmp babreg_analog
+Xanalog VIN VSS VOUT VREF VTRIM PD l_d4 l_d3 l_d2 l_d1 l_d0 l_strobe l_cmp l_pd babreg_analog
 
 * pins to the logic
-Aclk_in [TRIM_CLK RST_N TRIM_EN FUSE_CODE4 FUSE_CODE3 FUSE_CODE2 FUSE_CODE1 FUSE_CODE0 l_cmp]
-+ [clk_d rst_n_d trim_en_d fuse4_d fuse3_d fuse2_d fuse1_d fuse0_d cmp_d] logic_in
+Aclk_in [TRIM_CLK RST_N TRIM_EN l_pd FUSE_CODE4 FUSE_CODE3 FUSE_CODE2 FUSE_CODE1 FUSE_CODE0 l_cmp]
++ [clk_d rst_n_d trim_en_d pd_d fuse4_d fuse3_d fuse2_d fuse1_d fuse0_d cmp_d] logic_in
 .model logic_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=100p fall_delay=100p
 
 * trim logic
-Atrim [clk_d rst_n_d trim_en_d fuse4_d fuse3_d fuse2_d fuse1_d fuse0_d cmp_d]
+Atrim [clk_d rst_n_d trim_en_d pd_d fuse4_d fuse3_d fuse2_d fuse1_d fuse0_d cmp_d]
 + [div4_d div3_d div2_d div1_d div0_d strobe_d code4_d code3_d code2_d code1_d code0_d done_d]
 + babreg_trim_logic
 

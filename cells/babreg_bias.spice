@@ -1,6 +1,6 @@
 * babreg bias reference
 
-.subckt babreg_bias VIN VSS IB_EA IB_SRE
+.subckt babreg_bias VIN VSS IB_EA IB_SRE PD PDB
 
 * beta multiplier
 XM1 NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit device, W/L 1 keeps the mirror outputs saturated from 0.3 V
@@ -13,16 +13,22 @@ XM3 NG PG VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 XM4 PG PG VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XM3
 
 * start-up
-* The stack XMU charges SENSE from PG whenever NG sits at VSS, and XMS then draws PG into NG,
-* so the zero-current state is left with VIN steady as well as on a ramp. Once the loop runs,
-* XMK holds SENSE at VSS, XMS sees a negative gate-source voltage, and the stack sees only
-* PG - NG, below its threshold at every corner, so the branch carries leakage only.
-XMU1 PG NG SU1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow regular-Vt device, its threshold sits above PG - NG once running
-XMU2 SU1 NG SU2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second of four, the stack keeps the sub-threshold current in pA
-XMU3 SU2 NG SU3 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ third of four
-XMU4 SU3 NG SENSE VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ fourth of four, still charges SENSE within 1 us at ss, -20 C
-XMK SENSE NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XM1, 2 uA against the stack's pA
+* The stack XMU sources a small current from VIN into SENSE while NG sits low, and XMK,
+* a weak copy of XM1, sinks it only once the loop runs near its working point, so XMS
+* keeps drawing PG into NG through the weak state that a fast VIN ramp leaves (NG near
+* 0.3 V at ss, -20 C). Fed from VIN, the stack's current never enters the loop's own
+* branches, so it leaves the bias current where the loop sets it.
+XMUA SENSE NG SU1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow and long, 49 nA once running at ff, 85 C, 1.98 V
+XMUB SU1 NG SU2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second of three on NG, a stack because the kit bins end at l = 20
+XMUC SU2 NG SU3 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ third on NG
+XMUD SU3 PD VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gate on PD, so power-down stops the stack
+XMK SENSE NG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ W/L a twentieth of XM1, outweighs the stack only near the running current
 XMS PG SENSE NG VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only has to leave the zero state
+
+* power-down holds
+XMHS SENSE PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeps the start-up branch off
+XMHN NG PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ loop held at zero current
+XMHP PG PDB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ PMOS gates of the loop at VIN
 
 * current outputs
 XMEA IB_EA NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XM1, 2 uA

@@ -1,5 +1,5 @@
 * babreg error amplifier
-.subckt babreg_ea VIN VSS VP VN GATE IB
+.subckt babreg_ea VIN VSS VP VN GATE IB PD PDB
 
 * bias stack on IB
 XMB yb IB ybs VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode of the bias diode, its gate sets the tail cascode bias
@@ -42,4 +42,12 @@ XM8C GATE ybm t8 VIN sky130_fd_pr__pfet_01v8_lvt w=96 l=3 ad=27.84 as=27.84 pd=1
 XM8D GATE ybm t8 VIN sky130_fd_pr__pfet_01v8_lvt w=96 l=3 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ second copy
 XM8A t8 a3 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=96 l=3 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ output source, 1:2 from two copies of XM7
 XM8B t8 a3 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=96 l=3 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ second copy
+
+* power-down: every gate line to its off rail and the pass gate to VIN
+XPB yb PDB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tail, bias and output-cascode gates off
+XPN nbn PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ NMOS cascodes off
+XPA1 a1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the diodes float once their cascodes are off
+XPA2 a2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same on the VN side
+XPA3 a3 PDB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ PMOS mirror off
+XPG GATE PDB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, so GATE follows VIN from 0.5 V on a ramp in power-down; long, so its leakage at ff, 85 C costs the amplifier little gain
 .ends babreg_ea

@@ -1,5 +1,5 @@
 * babreg slew-rate enhancer
-.subckt babreg_sre VIN VSS VOUT GATE VR2 VFB1 IB
+.subckt babreg_sre VIN VSS VOUT GATE VR2 VFB1 IB PD PDB
 
 * Multi-finger kit devices scale exactly with nf under the PDK's initialisation
 * (set ngbehavior=hsa). The bias and margin mirrors are still built from single-finger
@@ -60,5 +60,21 @@ XM12A Z W VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XM12B Z W VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 2 of M12, matched to M12A
 XM13 Z Z VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, rests at a sixth of the tail
 XM17 G4 Z VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA output into the M4 bias diode, DC coupled
+
+* pull-up hold during a wake-up
+* While the OTA sees VOUT well below its target, its boost (M13) outweighs 1.5 units of
+* the IB diode and HOLD sits low, so XMHY holds Y at VIN. The pull-up branch would
+* otherwise read the rising VOUT of a wake-up as an overshoot and stall it. HOLD rises
+* while VOUT is still below its target, so the pull-up is back before any overshoot.
+XMHRA HOLD IB VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit of the IB diode, 1 uA
+XMHRB HOLD IB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit more, 1.5 uA in all: the hold lets go early enough for a 1.4 V/us wake-up ramp, late enough not to stall it
+XMHZ HOLD Z VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of M13
+XMHY Y HOLD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outweighs M5's whole current
+
+* power-down: the bias lines and M10's gate off, HOLD low so that Y sits at VIN
+XPI IB PDB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ M6, M16 and the hold reference off
+XPG4 G4 PDB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ M4 off
+XPX X PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ M10 off
+XPH HOLD PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ wake-up starts with the pull-up held
 
 .ends babreg_sre

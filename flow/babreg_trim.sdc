@@ -38,3 +38,10 @@ set_output_delay -min 0 -clock trim_clk [get_ports {div_code[*] strobe}]
 # The tester reads TRIM_CODE and TRIM_DONE on its own strobe, given the same half cycle.
 set_output_delay -max 2500 -clock trim_clk [get_ports {trim_code[*] trim_done}]
 set_output_delay -min 0 -clock trim_clk [get_ports {trim_code[*] trim_done}]
+
+# power-down
+# PD comes from the SoC with no relation to TRIM_CLK and acts through
+# asynchronous clears and sets and the code select. When it falls, the search
+# stays held until TRIM_EN or RST_N is taken low, so its release needs no
+# timing against the clock.
+set_false_path -from [get_ports pd]

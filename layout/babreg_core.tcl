@@ -28,7 +28,14 @@ proc via {n x y} {
     set half [dict get {1 0.13 2 0.14 3 0.16} $n]
     box values [grid [expr {$x - $half}]]um [grid [expr {$y - $half}]]um \
         [grid [expr {$x + $half}]]um [grid [expr {$y + $half}]]um
-    sky130::via${n}_draw
+    if {$n == 1} {
+        # Widen metal1 along the stub, not across it, so that the stubs of
+        # l = 0.15 devices fit at their contact pitch.
+        paint via1
+        rect m1 [expr {$x - $half}] [expr {$y - $half - 0.05}] [expr {$x + $half}] [expr {$y + $half + 0.05}]
+    } else {
+        sky130::via${n}_draw
+    }
 }
 
 proc label_at {name layer x y {port 0}} {
@@ -264,13 +271,16 @@ build_row n VSS {
     {mos nl 3 12 1 {xbn ybn VSS}}
 }
 
-# error amplifier: NMOS cascodes
+# error amplifier: NMOS cascodes, power-down pull-downs
 build_row n VSS {
     {mos nl 8 2 1 {a1 nbn s1}}
     {mos nl 8 2 1 {a2 nbn s2}}
     {mos nl 8 2 2 {GATE nbn s5}}
     {mos nl 8 2 1 {a3 nbn s6}}
     {mos nl 4 2 1 {ybn nbn xbn}}
+    {mos n 0.42 0.15 1 {nbn PD VSS}}
+    {mos n 0.42 0.15 1 {a1 PD VSS}}
+    {mos n 0.42 0.15 1 {a2 PD VSS}}
 }
 
 # bias and compensation resistors
@@ -294,12 +304,19 @@ build_row p VIN {
     {mos pl 48 3 2 {t8 a3 VIN}}
 }
 
-# error amplifier: PMOS cascodes
+# error amplifier: PMOS cascodes, power-down pull-ups
+# The GATE pull-up sits next to the GATE spine and the other two at the far end,
+# so that GATE's track barely grows. The inner tap keeps every p-diffusion of the
+# row within 15 um of a well tap (LU.3).
 build_row p VIN {
+    {mos pl 4 2 1 {GATE PDB VIN}}
     {mos pl 24 1.5 1 {yb IB_EA ybs}}
     {mos pl 24 1.5 2 {tail IB_EA tails}}
     {mos pl 48 3 2 {a3 ybm t7}}
+    {tap}
     {mos pl 48 3 4 {GATE ybm t8}}
+    {mos p 0.42 0.15 1 {a3 PDB VIN}}
+    {mos p 0.42 0.15 1 {yb PDB VIN}}
 }
 
 # error amplifier input pair, ABBA with dummies
@@ -312,11 +329,13 @@ lappend units {mos pl 10 0.5 1 {tail tail tail}}
 build_row p tail $units 1
 
 # enhancer: NMOS units on VH and VB, the OTA's 3:2:1 mirror, output
-# M9 and M10 sit next to the spines, because every femtofarad of wiring on X
-# slows the pull-down burst.
+# M9, M10 and the X pull-down sit next to the spines, because every femtofarad
+# of wiring on X slows the pull-down burst. The HOLD copy of M13 closes the
+# mirror group, so that the group's own order is kept.
 build_row n VSS {
     {mos n 1 0.25 1 {X X VSS}}
     {mos n 6 0.25 1 {GATE X VSS}}
+    {mos n 0.42 0.15 1 {X PD VSS}}
     {tap}
     {mos n 2 2 1 {X VH VSS}}
     {mos n 2 2 1 {X VH VSS}}
@@ -340,15 +359,20 @@ build_row n VSS {
     {mos n 2 2 1 {G4 Z VSS}}
     {mos n 2 2 1 {Z W VSS}}
     {mos n 2 2 1 {W W VSS}}
+    {mos n 2 2 1 {HOLD Z VSS}}
+    {mos n 0.42 0.15 1 {HOLD PD VSS}}
 }
 
-# enhancer: PMOS units on IB and G4, output
+# enhancer: PMOS units on IB and G4, hold, output
+# The HOLD reference closes the IB group, so that the group's own order is kept,
+# and its second, half-width unit sits past the tap, where LU.3 leaves room.
 build_row p VIN {
     {mos p 4 2 1 {X G4 VIN}}
     {mos p 4 2 1 {X G4 VIN}}
     {mos p 4 2 1 {G4 G4 VIN}}
     {mos p 4 2 1 {X G4 VIN}}
     {mos p 4 2 1 {X G4 VIN}}
+    {mos p 0.42 0.15 1 {G4 PDB VIN}}
     {tap}
     {mos p 4 2 1 {IB_SRE IB_SRE VIN}}
     {mos p 4 2 1 {Y IB_SRE VIN}}
@@ -357,7 +381,11 @@ build_row p VIN {
     {mos p 4 2 1 {T IB_SRE VIN}}
     {mos p 4 2 1 {Y IB_SRE VIN}}
     {mos p 4 2 1 {IB_SRE IB_SRE VIN}}
+    {mos p 4 2 1 {HOLD IB_SRE VIN}}
+    {mos p 1 0.15 1 {Y HOLD VIN}}
+    {mos p 0.42 0.15 1 {IB_SRE PDB VIN}}
     {tap}
+    {mos p 2 2 1 {HOLD IB_SRE VIN}}
     {mos p 2 0.25 1 {Y Y VIN}}
     {mos p 10 0.25 1 {GATE Y VIN}}
     {mos p 10 0.25 1 {GATE Y VIN}}
@@ -378,7 +406,7 @@ build_row p T {
 # MIM columns: Cc above C3 and Cz above Cc, each split into equal units
 set cap_step 1.6
 set cap_units [dict create Cc {29.5 mid VOUT 6} C3 {16 VH VOUT 4} Cz {11.5 GATE mid 2}]
-set spine_ports {VOUT VIN VSS GATE VR1 VFB VR2 VFB1 IB_EA IB_SRE}
+set spine_ports {VOUT VIN VSS GATE VR1 VFB VR2 VFB1 IB_EA IB_SRE PD PDB}
 set ybottom -3.0
 
 # stack the columns and note where each plate's strap runs

@@ -12,6 +12,7 @@ module babreg_model #(
     input  real        iload,      // A
     input  logic [4:0] div_code,   // divider code from the trim logic (not the fuse encoding)
     input  logic       strobe,     // comparator strobe, decision taken on the rising edge
+    input  logic       pd,         // power-down, high discharges VOUT
     output real        vout,
     output logic       cmp         // held between strobes, as the cell's set-reset latch holds it
 );
@@ -77,6 +78,15 @@ module babreg_model #(
   real boost_max    = 2.3;        // pull-down gain added at full droop, without a table
   real boost_slope  = 7.4;        // 1/V of droop, without a table
 
+  // power-down and wake-up
+  // The bias delay and the discharge switch come from the bias cell and the
+  // pass cell alone, each a schematic, in the same model_step run at tt. The
+  // hold margin is the design value of the enhancer cell's HOLD branch.
+  real bias_delay   = 6.931e-07;  // s, PD falling to IB_EA within 10 % of its running value
+  real dis_res      = 429.4;      // ohm, discharge switch at 50 mV of VOUT
+  real dis_imax     = 0.0008557;  // A, discharge switch saturated
+  real up_hold      = 0.05;       // V of VOUT below its target that holds the pull-up branch off
+
   // reference and divider
   real fb_tau       = 2.036e-07;  // s, VOUT to VFB through the string and the pair's gates
   real fb1_tau      = 1.394e-07;  // s, VOUT to VFB1
@@ -101,6 +111,8 @@ module babreg_model #(
 
   // state
   logic [4:0] last_code = 5'd15;
+  logic last_pd = 1'b0;
+  realtime wake_at = 0.0;
   real vfb, vfb1, vg, vcc, vh, dvout, i_pole1, i_pole2, i_down, i_up, x_down, x_up, gain_down;
   real vsg, vsd, ipass, gm_pass, gds_pass;
 
@@ -173,6 +185,10 @@ module babreg_model #(
         else if (name == "pass_n") pass_n = value;
         else if (name == "pass_lambda") pass_lambda = value;
         else if (name == "pass_cgate0") pass_cgate0 = value;
+        else if (name == "bias_delay") bias_delay = value;
+        else if (name == "dis_res") dis_res = value;
+        else if (name == "dis_imax") dis_imax = value;
+        else if (name == "up_hold") up_hold = value;
         else $fatal(1, "babreg_model: unknown parameter %s", name);
       end
     end
@@ -324,23 +340,36 @@ module babreg_model #(
   task advance();
     real vr1, beta, vd, i_ea, i_sre, target_down, target_up;
     real c_gate, c_out, gz, e0, i_gate, i_out, a11, a12, a21, a22, det, dg, dv, i_z;
+    bit  biased;
 
-    // amplifier
+    // feedback taps and high-pass
     vr1 = ref_ratio * vref;
     beta = ratio();
     vfb += (beta * vout - vfb) * lag_fb;
     vfb1 += (bank_b_gain * beta * vout - vfb1) * lag_fb1;
-    vd = vfb - vr1;
-    i_pole1 += (ea_drive(vd) - i_pole1) * lag_pole1;
-    i_pole2 += (i_pole1 - i_pole2) * lag_pole2;
-    i_ea = i_pole2 - (vg - ea_v0) / ea_ro;
+    vh = (vh + hp_gain * dvout) * decay_hp;
 
-    // enhancer high-pass and branches
-    if (ENHANCER) begin
-      vh = (vh + hp_gain * dvout) * decay_hp;
+    // amplifier, silent until the bias has restarted
+    biased = ($realtime >= wake_at);
+    if (biased) begin
+      vd = vfb - vr1;
+      i_pole1 += (ea_drive(vd) - i_pole1) * lag_pole1;
+      i_pole2 += (i_pole1 - i_pole2) * lag_pole2;
+      i_ea = i_pole2 - (vg - ea_v0) / ea_ro;
+    end else begin
+      rest_drives();
+      i_ea = 0.0;
+    end
+
+    // enhancer branches
+    // The pull-up branch is held off while VOUT is more than up_hold below its
+    // target, as the cell holds it, so that a rising VOUT on a wake-up is not
+    // taken for an overshoot.
+    if (ENHANCER && biased) begin
       gain_down += (boost(vref - vfb1) - gain_down) * lag_boost;
       target_down = gain_down * branch(-vh, down_margin, down_gain, down_imax);
       target_up = branch(vh, up_margin, up_gain, up_imax);
+      if (vref - vfb1 > up_hold * bank_b_gain * beta) target_up = 0.0;
       gate_charge(target_down, down_charge, decay_down, x_down);
       gate_charge(target_up, up_charge, decay_up, x_up);
       i_down += ((x_down >= down_charge ? target_down : 0.0) - i_down) * lag_down;
@@ -369,12 +398,74 @@ module babreg_model #(
     det = a11 * a22 - a12 * a21;
     dg = ((i_gate - gz * e0) * a22 - a12 * (i_out + gz * e0)) / det;
     dv = (a11 * (i_out + gz * e0) - a21 * (i_gate - gz * e0)) / det;
+
+    // An unpowered load draws nothing, so VOUT stops at 0 V.
+    if (vout + dv < 0.0) begin
+      dv = -vout;
+      dg = (i_gate - gz * e0 - a12 * dv) / a11;
+    end
+
     i_z = gz * (e0 + dg - dv);
     vcc += DT * i_z / comp_cap;
     vg += dg;
     vout += dv;
     dvout = dv;
   endtask
+
+  // amplifier and enhancer outputs at zero, as with no bias
+  task rest_drives();
+    i_pole1 = 0.0;
+    i_pole2 = 0.0;
+    i_down = 0.0;
+    i_up = 0.0;
+    x_down = 0.0;
+    x_up = 0.0;
+    gain_down = 1.0;
+  endtask
+
+  // one time step in power-down
+  // GATE is pulled to VIN and VOUT falls through the discharge switch, a
+  // resistance at low VOUT that saturates at dis_imax.
+  task power_down();
+    real c_out, beta, i_dis, g_dis, dv;
+    beta = ratio();
+    vfb += (beta * vout - vfb) * lag_fb;
+    vfb1 += (bank_b_gain * beta * vout - vfb1) * lag_fb1;
+    vh = (vh + hp_gain * dvout) * decay_hp;
+    rest_drives();
+
+    vg = vin;
+    vsg = 0.0;
+    vsd = vin - vout;
+    pass_device(vsg, vsd, ipass, gm_pass, gds_pass);
+    i_dis = dis_imax * $tanh(vout / (dis_res * dis_imax));
+    g_dis = (1.0 - (i_dis / dis_imax) * (i_dis / dis_imax)) / dis_res;
+    c_out = rail_cap + out_cap;
+    dv = DT * (ipass - iload - vout / div_res - i_dis) / (c_out + DT * (g_dis + gds_pass + 1.0 / div_res));
+    if (vout + dv < 0.0) dv = -vout;
+    vout += dv;
+    dvout = dv;
+    vcc = vg - vout;
+  endtask
+
+  // powered-down rest: VOUT discharged, GATE at VIN
+  task settle_powered_down();
+    if (!$isunknown(div_code)) last_code = div_code;
+    vout = 0.0;
+    vg = vin;
+    vcc = vin;
+    vfb = 0.0;
+    vfb1 = 0.0;
+    vh = 0.0;
+    dvout = 0.0;
+    rest_drives();
+  endtask
+
+  // The bias restarts bias_delay after PD falls, and nothing moves before.
+  always @(pd) begin
+    if (last_pd === 1'b1 && pd === 1'b0) wake_at = $realtime + bias_delay * 1e9;
+    last_pd = pd;
+  end
 
   initial begin
     // divider ratios of the design, VFB over VOUT, then the file
@@ -398,8 +489,12 @@ module babreg_model #(
     cmp = 1'b0;
     vout = 0.0;
     #(STEP_NS);
-    settle_at_rest();
-    forever #(STEP_NS) advance();
+    if (pd === 1'b1) settle_powered_down();
+    else settle_at_rest();
+    forever #(STEP_NS) begin
+      if (pd === 1'b1) power_down();
+      else advance();
+    end
   end
 
   // comparator with its offset

@@ -4,7 +4,7 @@
 * the nfet from GATE to VIN, the pfet from GATE to VSS and the clamp in
 * babreg_clamp must be kept.
 .subckt babreg_core VIN VSS GATE VOUT VR1 VFB VR2 VFB1
-+ IB_EA IB_SRE
++ IB_EA IB_SRE PD PDB
 X0 GATE a_120_40# a_300_40# VSS sky130_fd_pr__nfet_01v8_lvt ad=4.64 as=4.64 pd=32.58 ps=32.58
 + w=16 l=2
 X1 GATE IB_EA a_300_80# VIN sky130_fd_pr__pfet_01v8_lvt ad=13.92 as=13.92 pd=96.58 ps=96.58 w=48 l=1.5

@@ -1,7 +1,7 @@
 * loop whose gain never reaches unity
 * The output stage gives 10 uS, so no crossover exists and no margin may be
 * printed.
-.subckt babreg_bias VIN VSS IB_EA IB_SRE
+.subckt babreg_bias VIN VSS IB_EA IB_SRE PD PDB
 Rea IB_EA VSS 1Meg
 Rsre IB_SRE VSS 1Meg
 .ends
@@ -15,12 +15,12 @@ Rload VOUT VSS 10k
 Ehalf VFB VSS VOUT VSS 0.5
 Ethree VFB1 VSS VOUT VSS 0.75
 .ends
-.subckt babreg_core VIN VSS GATE VOUT VR1 VFB VR2 VFB1 IB_EA IB_SRE
+.subckt babreg_core VIN VSS GATE VOUT VR1 VFB VR2 VFB1 IB_EA IB_SRE PD PDB
 Gerror VSS GATE VFB VR1 100u
 Rgate GATE VSS 1Meg
 Cgate GATE VSS 10p
 .ends
-.subckt babreg_pass VIN GATE VOUT
+.subckt babreg_pass VIN VSS GATE VOUT PD
 Gpass VOUT 0 GATE 0 10u
 Rout VOUT 0 1k
 .ends

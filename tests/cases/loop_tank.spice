@@ -1,7 +1,7 @@
 * loop with a resonant gate load that crosses 0 dB three times
 * As the two-pole loop, with a tank of 30 kohm, 1 pF and tank_l in series
 * with the gate's 1 Mohm and 10 pF.
-.subckt babreg_bias VIN VSS IB_EA IB_SRE
+.subckt babreg_bias VIN VSS IB_EA IB_SRE PD PDB
 Rea IB_EA VSS 1Meg
 Rsre IB_SRE VSS 1Meg
 .ends
@@ -15,7 +15,7 @@ Rload VOUT VSS 10k
 Ehalf VFB VSS VOUT VSS 0.5
 Ethree VFB1 VSS VOUT VSS 0.75
 .ends
-.subckt babreg_core VIN VSS GATE VOUT VR1 VFB VR2 VFB1 IB_EA IB_SRE
+.subckt babreg_core VIN VSS GATE VOUT VR1 VFB VR2 VFB1 IB_EA IB_SRE PD PDB
 Gerror VSS GATE VFB VR1 100u
 Rgate GATE tank 1Meg
 Cgate GATE tank 10p
@@ -23,7 +23,7 @@ Rtank tank VSS 30k
 Ltank tank VSS {tank_l}
 Ctank tank VSS 1p
 .ends
-.subckt babreg_pass VIN GATE VOUT
+.subckt babreg_pass VIN VSS GATE VOUT PD
 Gpass VOUT 0 GATE 0 10m
 Rout VOUT 0 1k
 .ends

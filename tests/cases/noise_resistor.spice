@@ -1,5 +1,5 @@
 * 10 kohm across the rail as the only noise source
-.subckt babreg_analog VIN VSS VOUT VREF VTRIM L_D4 L_D3 L_D2 L_D1 L_D0 L_STROBE L_CMP
+.subckt babreg_analog VIN VSS VOUT VREF VTRIM PD L_D4 L_D3 L_D2 L_D1 L_D0 L_STROBE L_CMP L_PD
 Rnoise VOUT VSS 10k
 Rvin VIN VSS 1Meg noisy=0
 .ends

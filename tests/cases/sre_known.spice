@@ -1,7 +1,7 @@
 * enhancer with known margins: 30 mV down, 25 mV up
 * VH rests at 0.64 V behind a 1 us high-pass; the outputs pass 1 uA at
 * VH = 0.61 V (sink) and 0.665 V (source). XM10 and XM8 stay off.
-.subckt babreg_sre VIN VSS VOUT GATE VR2 VFB1 IB
+.subckt babreg_sre VIN VSS VOUT GATE VR2 VFB1 IB PD PDB
 Vrest rest VSS 0.64
 Rhp rest VH 1Meg
 Chp VOUT VH 1p

@@ -1,5 +1,5 @@
 * enhancer whose outputs never turn on
-.subckt babreg_sre VIN VSS VOUT GATE VR2 VFB1 IB
+.subckt babreg_sre VIN VSS VOUT GATE VR2 VFB1 IB PD PDB
 Vrest rest VSS 0.64
 Rhp rest VH 1Meg
 Chp VOUT VH 1p

@@ -1,5 +1,5 @@
 * trimmed rail 0.6 % low, 4 % low before the search, code k = 6
-.subckt babreg VIN VSS VOUT VREF VTRIM TRIM_CLK TRIM_EN RST_N
+.subckt babreg VIN VSS VOUT VREF VTRIM PD TRIM_CLK TRIM_EN RST_N
 + FUSE_CODE4 FUSE_CODE3 FUSE_CODE2 FUSE_CODE1 FUSE_CODE0
 + TRIM_CODE4 TRIM_CODE3 TRIM_CODE2 TRIM_CODE1 TRIM_CODE0 TRIM_DONE
 Vout VOUT VSS pwl(0 1.44 25u 1.44 26u 1.491 240u 1.491)

@@ -1,0 +1,106 @@
+babreg wake-up from power-down at 100 uA and 10 mA
+
+.include cells/babreg.spice
+
+* supply steady, reference at its value
+Vin vin_source 0 {vdd}
+Rin vin_source vin 0.2
+Vref vref_source 0 {vref}
+Rref vref_source vref 100
+Vtrim vtrim 0 {vtarget*1.001875}
+
+* power-down for 20 us, wake with 100 uA, power-down again, wake with 10 mA
+Vpd pd 0 pwl(0 {vdd} 20u {vdd} 20.01u 0 80u 0 80.01u {vdd} 100u {vdd} 100.01u 0)
+
+* macro at the nominal code, comparator idle
+Xdut vin 0 vout vref vtrim pd 0 vin vin vin vin 0 cmp pd_logic babreg_analog
+
+* rail decoupling, 100 pF of MIM
+Xrail1 vout 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
+Xrail2 vout 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
+Xrail3 vout 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
+Xrail4 vout 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
+
+* A powered-down domain draws nothing from a discharged rail, so both loads are
+* resistors: 100 uA until 80 us, then 10 mA, each at 1.5 V.
+Rlight vout 0 15k
+Vheavy heavy 0 pwl(0 0 80u 0 80.01u 1)
+Sheavy vout load_heavy heavy 0 load_switch
+Rheavy load_heavy 0 151.5
+.model load_switch sw vt=0.5 vh=0 ron=1.5 roff=1e12
+
+.control
+set num_threads=1
+save vout vin i(Vin)
+tran 10n 160u 0 20n
+
+* settled values at the end of each wake-up
+meas tran light_settled avg v(vout) from=70u to=80u
+meas tran heavy_settled avg v(vout) from=150u to=160u
+
+* rail before each wake-up
+meas tran light_start find v(vout) at=20u
+meas tran heavy_start find v(vout) at=100u
+
+* last time outside 1 % of the settled value after each falling edge of PD
+let light_out = (abs(v(vout) - light_settled) gt 0.01*light_settled) * (time ge 20u) * (time le 80u)
+let heavy_out = (abs(v(vout) - heavy_settled) gt 0.01*heavy_settled) * (time ge 100u)
+let light_last = vecmax(light_out*time)
+let heavy_last = vecmax(heavy_out*time)
+let light_wake = 1e6*(light_last - 20u)
+let heavy_wake = 1e6*(heavy_last - 100u)
+if light_last lt 20u
+  let light_wake = 0
+end
+if heavy_last lt 100u
+  let heavy_wake = 0
+end
+
+* A rail still moving at the end of its window is reported as the whole window.
+if light_last ge 79.9u
+  let light_wake = 60
+end
+if heavy_last ge 159.9u
+  let heavy_wake = 60
+end
+let wake = light_wake
+if heavy_wake gt wake
+  let wake = heavy_wake
+end
+
+* overshoot above each settled value
+meas tran light_peak max v(vout) from=20u to=80u
+meas tran heavy_peak max v(vout) from=100u to=160u
+let light_over = 1e3*(light_peak - light_settled)
+let heavy_over = 1e3*(heavy_peak - heavy_settled)
+let over = light_over
+if heavy_over gt over
+  let over = heavy_over
+end
+
+* peak supply current while waking
+meas tran light_supply min i(Vin) from=20u to=80u
+meas tran heavy_supply min i(Vin) from=100u to=160u
+let supply = -1e3*light_supply
+if -1e3*heavy_supply gt supply
+  let supply = -1e3*heavy_supply
+end
+
+* A rail that was not discharged before PD fell makes the wake-up time meaningless.
+let start = light_start
+if heavy_start gt start
+  let start = heavy_start
+end
+if start gt 0.05
+  let wake = 60
+end
+let start_mv = 1e3*start
+
+echo "wakeup_us = $&wake"
+echo "wakeup_light_us = $&light_wake"
+echo "wakeup_heavy_us = $&heavy_wake"
+echo "wakeup_overshoot_mv = $&over"
+echo "wakeup_supply_ma = $&supply"
+echo "wakeup_start_mv = $&start_mv"
+.endc
+.end
