@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of babreg was reviewed before design by reading the requirements and the plan, working concrete cases through it by hand (R1 to R11). A second reading of the plan raised four more cases (S1 to S4). Each row gives the failing case as it was found, its severity, the fix or the reason for none, and the bench or run that covers it now. Rows marked open stand in ``signoff/pending``. The design as built was read again after the first circuit landed (C1 to C9), and each of those rows names the bench that now covers its fix. Figures of the R rows that no sign-off bench printed at the time come from the first bring-up. The block benches in benches/ (bias, bias_restart, core_gain, ea_swing, sre, pass, divider, comparator) now print them at every corner. The design was reviewed once more after every row was met on the drawn core (D1 to D4), with the plan for the power-down mode and the repairs (P1 onwards); the rows below hold the findings that have been built, and D3 is built by the drawing of the pass device and divider, which follows.
+The plan of babreg was reviewed before design by reading the requirements and the plan, working concrete cases through it by hand (R1 to R11). A second reading of the plan raised four more cases (S1 to S4). Each row gives the failing case as it was found, its severity, the fix or the reason for none, and the bench or run that covers it now. Rows marked open stand in ``signoff/pending``. The design as built was read again after the first circuit landed (C1 to C9), and each of those rows names the bench that now covers its fix. Figures of the R rows that no sign-off bench printed at the time come from the first bring-up. The block benches in benches/ (bias, bias_restart, core_gain, ea_swing, sre, pass, divider, comparator) now print them at every corner. The design was reviewed once more after every row was met on the drawn core (D1 to D4), with the plan for the power-down mode and the repairs (P1 to P5); the rows below hold the findings that have been built, and D3 is built by the drawing of the pass device and divider, which follows.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,18 @@ The plan of babreg was reviewed before design by reading the requirements and th
      - risks the loop-gain row and PSRR at ff
      - XM7, XM8A and XM8B are w=96 l=3, the output cascode two w=96 l=3 copies with XM7C one copy, and their gate sits on a tap at 3/8 of the bias resistor, so both keep at least 51.7 mV above saturation at ff, 1.98 V with GATE at VIN - 0.345 V; the amplifier's gain at 10 mA is 2676 at ff.
      - ``ea_pair`` bench, row ea_output_margin; ``core_gain`` bench, row ea_gain; ``loop`` bench, row loop_gain_dc, every corner
+   * - D4
+     - After a 10 us VIN ramp at ss, -20 C the bias sat in a weak state for about 38 us (NG creeping from 0.29 V to 0.5 V, IB_EA near zero): its start-up branch had switched off at the first subthreshold current. The restart bench clamped PG to VIN, which charged the branch's sense node, so it could not see the state.
+     - blocks wake-up, risks start-up
+     - The start-up stack is fed from VIN through a device gated by PD, with its other gates on NG, and XMK, which turns it off, is a twentieth of XM1, so the branch stays on until the loop runs near its working point, carries at most 48.6 nA once it does (ff, 1.98 V), and never adds to the loop's own branches. The new ramp figure read 39.35 us at ss, 1.7 V on the cell before the change and reads 0 us at every corner now; the restart bench starts from 20 us of power-down, and the startup row at ss fell from 48.1 us to 5.6 us.
+     - ``bias`` bench, row bias_after_ramp at VIN 1.7 V and 1.98 V, every corner (ss, 1.98 V is the crossing of ss, -20 C and high supply); ``bias_restart`` bench, rows bias_restart and bias_restart_cold; ``startup`` bench
+   * - P3
+     - A power-down during a search restarted it from the nominal tap on PD falling, so its first decision fell inside the wake-up and TRIM_DONE rose on the top code.
+     - blocks trim accuracy in that sequence
+     - PD resets the search at once, and a hold that PD sets keeps it in reset after PD falls until TRIM_EN or RST_N has been seen low on two clock edges. FUSE_CODE drives the divider meanwhile. A copy of the logic whose PD only gated the search fails 22 checks of the logic bench.
+     - logic bench, cases of PD in mid-search (VOUT collapsing and waking, then a new search after TRIM_EN toggles), PD from power-up and PD with TRIM_EN low; reset test; ``whole`` bench with 30 us of power-down after the fuse handover
+   * - P4
+     - On a wake-up the enhancer's pull-up branch would read the rising VOUT as an overshoot and hold the ramp near the amplifier's pace, and the enhancer amplifier's boost would drive the pull-down hard until VOUT reached its target.
+     - risks wakeup
+     - HOLD, the enhancer amplifier's boost against 1.5 units of the IB diode, holds Y at VIN while VOUT is well below its target and lets go before it gets there, so the pull-up catches the end of the ramp. Without the hold the wake-up took 15.6 us at ss, 1.7 V (schematic); with it the worst wake-up is 7.82 us (ss, 1.7 V, 100 uA) and the worst overshoot 95.9 mV (tt, 1.98 V). The budget is in the datasheet.
+     - ``wakeup`` bench, rows wakeup, wakeup_overshoot and wakeup_supply at 100 uA and 10 mA, VIN 1.7 V and 1.98 V, every corner; ``power_down`` bench, rows pd_recovery, pd_current, pd_current_hot, pd_vout, pd_discharge and pd_ramp_rail

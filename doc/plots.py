@@ -95,10 +95,10 @@ def simulate(name, bench, corner, params, vectors, folder, saves=(), edit=None):
 
 def drive_code(body):
     """Drive the divider code pins of the regulation bench from one swept source."""
-    fixed = "vtrim 0 vin vin vin vin 0 cmp babreg_analog"
+    fixed = "vtrim 0 0 vin vin vin vin 0 cmp pd_logic babreg_analog"
     if fixed not in body or ".control" not in body:
         raise RuntimeError("regulation bench no longer has the nominal code on its pins")
-    body = body.replace(fixed, "vtrim d4 d3 d2 d1 d0 0 cmp babreg_analog")
+    body = body.replace(fixed, "vtrim 0 d4 d3 d2 d1 d0 0 cmp pd_logic babreg_analog")
 
     # code bits at VIN levels through 1 kohm, as the divider bench drives them
     drivers = ["* divider code from one source, bits at VIN levels", "Vcode code 0 0"]
@@ -122,6 +122,7 @@ def jobs():
         runs.append((f"psrr_{corner}", "psrr.sp", corner, {"vdd": 1.8}, ["rejection"], (), None))
         runs.append((f"noise_{corner}", "noise.sp", corner, {}, ["noise1.onoise_spectrum"], (), None))
         runs.append((f"code_{corner}", "regulation.sp", corner, {}, ["v(vout)"], (), drive_code))
+        runs.append((f"wakeup_{corner}", "wakeup.sp", corner, {}, ["v(vout)", "v(pd)", "i(Vin)"], ("pd",), None))
     runs.append(("startup_tt", "startup.sp", "tt", {}, ["v(vout)", "v(vin_source)"], (), None))
     runs.append(("whole_tt", "whole.sp", "tt", {},
                  ["v(vout)", "v(done)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)",
@@ -278,7 +279,7 @@ def plot_startup(results):
 def plot_whole(results):
     columns, _ = results["whole_tt"]
     time = columns[:, 0] * 1e6
-    supply = np.interp(time, [0, 50, 275], [0, 1.8, 1.8])
+    supply = np.interp(time, [0, 50, 320], [0, 1.8, 1.8])
     figure, axis = plt.subplots(figsize=(6, 3))
     axis.plot(time, supply, lw=1, label="VIN")
     axis.plot(time, columns[:, 1], lw=1, label="VOUT")
@@ -287,12 +288,35 @@ def plot_whole(results):
     axis.axvline(160, color="grey", lw=0.5)
     axis.text(71, 1.92, "RST_N high", fontsize=7)
     axis.text(161, 1.92, "TRIM_EN low", fontsize=7)
+    axis.axvspan(190, 220, color="grey", alpha=0.2, lw=0)
+    axis.text(191, 1.84, "PD high", fontsize=7)
     axis.set_ylim(1.3, 2.0)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.legend(fontsize=8, loc="center right")
-    axis.set_title("Power-up, search at VREF -4 %, fuses, load step (tt, extracted core)", fontsize=9)
+    axis.legend(fontsize=8, loc="center left")
+    axis.set_title("Power-up, search at VREF -4 %, fuses, power-down, load step (tt, extracted core)", fontsize=9)
     save(figure, "whole.png")
+
+
+def plot_wakeup(results):
+    figure, axes = plt.subplots(1, 2, sharey=True, figsize=(8, 3))
+    windows = [("100 uA", 20, "wakeup_light_us"), ("10 mA", 100, "wakeup_heavy_us")]
+    for axis, (load, falls, figure_name) in zip(axes, windows):
+        times = []
+        for corner in CORNERS:
+            columns, figures = results[f"wakeup_{corner}"]
+            time = columns[:, 0] * 1e6 - falls
+            picked = (time >= -2) & (time <= 20)
+            axis.plot(time[picked], columns[picked, 1], lw=1, color=COLOURS[corner], label=corner)
+            times.append(f"{corner} {figures[figure_name]:.1f} us")
+        axis.axvline(0, color="grey", lw=0.5)
+        axis.set_title(f"{load}: within 1 % after " + ", ".join(times), fontsize=8)
+        axis.set_xlabel("time from PD falling (us)")
+        axis.grid(lw=0.3)
+    axes[0].set_ylabel("VOUT (V)")
+    axes[0].legend(fontsize=7, loc="lower right")
+    figure.suptitle(f"Wake-up from power-down, resistive loads, {corner_line()}", fontsize=9)
+    save(figure, "wakeup.png")
 
 
 def plot_trim(results):
@@ -360,6 +384,7 @@ def main():
     plot_code(results)
     plot_startup(results)
     plot_whole(results)
+    plot_wakeup(results)
     plot_trim(results)
 
     # figures quoted in the datasheet's captions

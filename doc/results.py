@@ -14,6 +14,17 @@ RESULTS = ROOT / "doc" / "results.md"
 DATASHEET = ROOT / "doc" / "datasheet.md"
 START = "<!-- results:start -->"
 END = "<!-- results:end -->"
+PD_START = "<!-- power-down:start -->"
+PD_END = "<!-- power-down:end -->"
+PD_ROWS = [
+    ("pd_current", "Power-down current", "uA"),
+    ("pd_vout", "VOUT in power-down", "mV"),
+    ("pd_discharge", "VOUT below 150 mV after PD rises", "us"),
+    ("wakeup", "Wake-up, worst of 100 uA and 10 mA", "us"),
+    ("wakeup_overshoot", "Wake-up overshoot", "mV"),
+    ("wakeup_supply", "Peak VIN current while waking", "mA"),
+    ("pd_recovery", "Regulation after a 200 ns pulse and 100 kHz toggling", "us"),
+]
 
 ROWS = [
     ("undershoot", "Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V", "at most 250", "extracted core"),
@@ -38,7 +49,17 @@ ROWS = [
     ("regulation", "Line and load regulation", "at most 1", "extracted core"),
     ("startup", "Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps", "at most 100", "extracted core"),
     ("startup_overshoot", "Start-up overshoot, worst ramp", "at most 150", "extracted core"),
-    ("bias_restart", "Bias restart from zero current, VIN steady", "at most 20", "schematic"),
+    ("bias_restart", "Bias restart after power-down, VIN steady", "at most 5", "schematic"),
+    ("bias_after_ramp", "Bias settling after a 10 us VIN ramp, VIN 1.7 V and 1.98 V", "at most 5", "schematic"),
+    ("wakeup", "Wake-up from power-down to within 1 %, 100 uA and 10 mA, VIN 1.7 V and 1.98 V", "at most 20",
+     "extracted core"),
+    ("wakeup_overshoot", "Wake-up overshoot", "at most 150", "extracted core"),
+    ("wakeup_supply", "Peak VIN current while waking", "at most 30", "extracted core"),
+    ("pd_current", "Power-down current, no load", "at most 1", "extracted core"),
+    ("pd_current_hot", "Power-down current at ff, 85 C, VIN 1.98 V", "at most 40", "extracted core"),
+    ("pd_vout", "VOUT in power-down", "at most 50", "extracted core"),
+    ("pd_discharge", "VOUT below 150 mV after PD rises, no load", "at most 20", "extracted core"),
+    ("pd_recovery", "Regulation after a 200 ns PD pulse and 100 kHz PD toggling", "at most 20", "extracted core"),
     ("ea_gain", "Error amplifier DC gain at 10 mA", "at least 1500", "extracted core"),
     ("ea_pair_margin", "Amplifier pair above saturation, 100 uA, VREF nominal and 4 % low", "at least 50",
      "amplifier schematic"),
@@ -58,7 +79,7 @@ SOURCE = "extracted core (capacitance only) with the other blocks as schematics"
 ENHANCER_ROWS = ("m10_rest", "m8_rest", "enhancer_pulldown_margin", "enhancer_pullup_margin",
                  "enhancer_pulldown_mismatch", "enhancer_pullup_mismatch")
 # rows whose benches hold no part of the core
-SCHEMATIC_ROWS = ("bias_restart", "bias_restart_cold", "bias_ea", "bias_sre", "startup_branch", "pass_drive",
+SCHEMATIC_ROWS = ("bias_restart", "bias_restart_cold", "bias_after_ramp", "bias_ea", "bias_sre", "startup_branch", "pass_drive",
                   "divider_switch", "comparator_offset")
 # rows of the model, the logic and the flow, whose source is their own
 OWN_SOURCES = {row: source for row, _, _, source in ROWS
@@ -112,14 +133,32 @@ def corner_table(figures, corners, caption):
     return lines
 
 
-def fill(path, lines):
+def power_down_table(figures, caption):
+    """Markdown table of the power-down rows at each corner and end of VIN."""
+    places = [("tt", "1.7"), ("tt", "1.98"), ("ss", "1.7"), ("ss", "1.98"), ("ff", "1.7"), ("ff", "1.98")]
+    lines = [caption, "", "| Figure | " + " | ".join(f"{corner}, {vdd} V" for corner, vdd in places) + " | Unit |",
+             "|---|" + "---|" * len(places) + "---|"]
+    for row, label, unit in PD_ROWS:
+        records = figures.get(row, [])
+        if row == "pd_current":
+            records = figures.get("pd_current_corners", [])
+        shown = []
+        for corner, vdd in places:
+            picked = [float(r["value"]) for r in records
+                      if r["where"].split()[0] == corner and f"vdd={vdd}" in r["where"]]
+            shown.append(f"{max(picked):.4g}" if picked else "not run")
+        lines.append(f"| {label} | " + " | ".join(shown) + f" | {unit} |")
+    return lines
+
+
+def fill(path, lines, start=START, end=END):
     """Replace the marked region of a document with generated lines."""
     text = path.read_text()
-    if START not in text or END not in text:
-        sys.exit(f"{path} has no results markers")
-    head, rest = text.split(START, 1)
-    _, tail = rest.split(END, 1)
-    path.write_text(head + START + "\n" + "\n".join(lines) + "\n" + END + tail)
+    if start not in text or end not in text:
+        sys.exit(f"{path} has no {start} and {end} markers")
+    head, rest = text.split(start, 1)
+    _, tail = rest.split(end, 1)
+    path.write_text(head + start + "\n" + "\n".join(lines) + "\n" + end + tail)
 
 
 def main():
@@ -136,6 +175,11 @@ def main():
     fill(DATASHEET, corner_table(
         figures, ("tt", "ss", "ff"),
         f"Worst value at each corner, {SOURCE}. Run: {run_name}. Written by doc/results.py."))
+
+    print("writing the power-down table into doc/datasheet.md", flush=True)
+    fill(DATASHEET, power_down_table(
+        figures, f"Worst value at each corner and VIN, {SOURCE}. Run: {run_name}. Written by doc/results.py."),
+        PD_START, PD_END)
 
     print("writing doc/results.md", flush=True)
     out = [

@@ -14,6 +14,7 @@ babreg is a capless 1.5 V low-dropout regulator hard macro on SKY130 for digital
 | TRIM_CLK | input | VIN levels, 200 kHz | Trim clock |
 | TRIM_EN | input | VIN levels | High: the search drives the divider code. Low: FUSE_CODE drives it, with or without a clock. |
 | RST_N | input | VIN levels | Resets the search, low active. Asserts at once and releases on TRIM_CLK. While it is low, FUSE_CODE drives the divider and TRIM_CODE and TRIM_DONE read 0. |
+| PD | input | VIN levels | Power-down, high active, asynchronous. High: the macro draws leakage only, VOUT is discharged and the search is reset. Low: VOUT is back within 1 % within the wake-up time. |
 | FUSE_CODE[4:0] | input | VIN levels | Fused code k, two's complement |
 | TRIM_CODE[4:0] | output | VIN levels | Result of the search, same encoding, for fusing |
 | TRIM_DONE | output | VIN levels | High once the search has finished |
@@ -35,41 +36,50 @@ babreg is a capless 1.5 V low-dropout regulator hard macro on SKY130 for digital
 Every electrical figure in this datasheet comes from ngspice, with the drawn core (error amplifier, compensation and slew-rate enhancer) simulated as its capacitance extraction and the other blocks as schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low), each with VREF at 0.9 V. The load step runs at VIN 1.7 V at every corner and the overshoot also at 1.98 V. The PSRR runs at 1.8 V at every corner.
 
 <!-- results:start -->
-Worst value at each corner, extracted core (capacitance only) with the other blocks as schematics. Run: signoff run signoff/babreg.toml, inputs 0f8859905fc6. Written by doc/results.py.
+Worst value at each corner, extracted core (capacitance only) with the other blocks as schematics. Run: signoff run signoff/babreg.toml, inputs 24fb6009dc47. Written by doc/results.py.
 
 | Row | Limit | tt | ss | ff | Unit | Source |
 |---|---|---|---|---|---|---|
-| Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V | at most 250 | 137 | 132.5 | 141 | mV | extracted core |
-| Undershoot (stretch), VIN 1.7 V | at most 150 | 137 | 132.5 | 141 | mV | extracted core |
-| Overshoot, 10 mA to 100 uA in 0.5 us | at most 250 | 136.6 | 122.3 | 158.4 | mV | extracted core |
-| Phase margin at 100 uA, 1 mA, 10 mA | at least 45 | 77.49 | 75.26 | 59.14 | deg | extracted core |
-| Phase margin at 100 uA, 1 mA, 10 mA, VIN 1.7 V and 1.98 V | at least 45 | 76.82 | 73.74 | 59.14 | deg | extracted core |
-| Loop gain at 10 Hz, 100 uA to 10 mA, VIN 1.7 V and 1.98 V | at least 60 | 73.62 | 74.78 | 61 | dB | extracted core |
-| Output noise, 10 Hz to 100 kHz, 1 mA | at most 80 | 32.53 | 31.53 | not run | uVrms | extracted core |
+| Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V | at most 250 | 137.5 | 133.1 | 141.6 | mV | extracted core |
+| Undershoot (stretch), VIN 1.7 V | at most 150 | 137.5 | 133.1 | 141.6 | mV | extracted core |
+| Overshoot, 10 mA to 100 uA in 0.5 us | at most 250 | 137.1 | 122.8 | 159.1 | mV | extracted core |
+| Phase margin at 100 uA, 1 mA, 10 mA | at least 45 | 77.38 | 75.14 | 59.02 | deg | extracted core |
+| Phase margin at 100 uA, 1 mA, 10 mA, VIN 1.7 V and 1.98 V | at least 45 | 76.7 | 73.6 | 59.02 | deg | extracted core |
+| Loop gain at 10 Hz, 100 uA to 10 mA, VIN 1.7 V and 1.98 V | at least 60 | 73.62 | 74.78 | 60.99 | dB | extracted core |
+| Output noise, 10 Hz to 100 kHz, 1 mA | at most 80 | 32.54 | 31.53 | not run | uVrms | extracted core |
 | Output noise at the ff corner, 10 Hz to 100 kHz, 1 mA | at most 80 | not run | not run | 34.69 | uVrms | extracted core |
-| Output noise (stretch), 10 Hz to 100 kHz, 1 mA | at most 40 | 32.53 | 31.53 | not run | uVrms | extracted core |
-| VOUT error after trim, reference -4 % and +4 % | at most 1 | 0.1341 | 0.1301 | 0.1611 | pct | extracted core |
-| VOUT error after trim over 20 mismatch samples, reference within 4 % | at most 1 | 0.2611 | 0.2749 | 0.5367 | pct | model search on transistor code sweeps |
-| VOUT error before trim over 20 mismatch samples (stretch, reported) | reported | 4.635 | 4.629 | 4.685 | pct | transistor code sweeps |
+| Output noise (stretch), 10 Hz to 100 kHz, 1 mA | at most 40 | 32.54 | 31.53 | not run | uVrms | extracted core |
+| VOUT error after trim, reference -4 % and +4 % | at most 1 | 0.1341 | 0.1301 | 0.1615 | pct | extracted core |
+| VOUT error after trim over 20 mismatch samples, reference within 4 % | at most 1 | 0.2685 | 0.3884 | 0.4255 | pct | model search on transistor code sweeps |
+| VOUT error before trim over 20 mismatch samples (stretch, reported) | reported | 4.698 | 4.679 | 4.743 | pct | transistor code sweeps |
 | Comparator offset sigma, 30 samples | at most 2.5 | 1.362 | not run | not run | mV | schematic |
-| PSRR at 1 kHz, 10 mA, VIN 1.8 V | at least 40 | 70.64 | 67.15 | 70.38 | dB | extracted core |
-| Quiescent current at 100 uA, 10 samples | at most 80 | 57.1 | not run | not run | uA | extracted core |
+| PSRR at 1 kHz, 10 mA, VIN 1.8 V | at least 40 | 70.8 | 67.29 | 70.5 | dB | extracted core |
+| Quiescent current at 100 uA, 10 samples | at most 80 | 56.03 | not run | not run | uA | extracted core |
 | Whole circuit, VOUT error after trim at 1 mA | at most 1 | 0.1341 | not run | not run | pct | extracted core |
-| Line and load regulation | at most 1 | 0.008301 | 0.007422 | 0.02075 | pct | extracted core |
-| Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps | at most 100 | 8.685 | 48.13 | 4.055 | us | extracted core |
-| Start-up overshoot, worst ramp | at most 150 | 13.42 | 78.76 | 86.27 | mV | extracted core |
-| Bias restart from zero current, VIN steady | at most 20 | 0.5911 | 0.6661 | 0.5121 | us | schematic |
-| Error amplifier DC gain at 10 mA | at least 1500 | 4470 | 5011 | 2676 | V/V | extracted core |
-| Amplifier pair above saturation, 100 uA, VREF nominal and 4 % low | at least 50 | 288.4 | 476 | 66.59 | mV | amplifier schematic |
-| Amplifier output side above saturation, 100 uA | at least 0 | 57.67 | 56.6 | 51.66 | mV | amplifier schematic |
-| Loop gain margin, 100 uA to 10 mA | at least 10 | 30.24 | 31.21 | 30.69 | dB | extracted core |
-| Model undershoot against the transistors' | at most 20 | 4.638 | 2.826 | 7.434 | pct | model and extracted core |
-| Model undershoot without the enhancer over with it | at least 1.2 | 1.657 | 1.511 | 1.834 |  | model |
+| Line and load regulation | at most 1 | 0.008302 | 0.007422 | 0.0208 | pct | extracted core |
+| Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps | at most 100 | 3.201 | 5.607 | 1.559 | us | extracted core |
+| Start-up overshoot, worst ramp | at most 150 | 75.7 | 78.94 | 86.07 | mV | extracted core |
+| Bias restart after power-down, VIN steady | at most 5 | 0.5884 | 0.7474 | 0.4464 | us | schematic |
+| Bias settling after a 10 us VIN ramp, VIN 1.7 V and 1.98 V | at most 5 | 0 | 0 | 0 | us | schematic |
+| Wake-up from power-down to within 1 %, 100 uA and 10 mA, VIN 1.7 V and 1.98 V | at most 20 | 5.564 | 7.822 | 4.208 | us | extracted core |
+| Wake-up overshoot | at most 150 | 95.94 | 51.82 | 45.69 | mV | extracted core |
+| Peak VIN current while waking | at most 30 | 10.61 | 10.71 | 10.3 | mA | extracted core |
+| Power-down current, no load | at most 1 | 0.08553 | not run | not run | uA | extracted core |
+| Power-down current at ff, 85 C, VIN 1.98 V | at most 40 | not run | not run | 30.87 | uA | extracted core |
+| VOUT in power-down | at most 50 | 0.04686 | 0.0006502 | 11.8 | mV | extracted core |
+| VOUT below 150 mV after PD rises, no load | at most 20 | 0.2394 | 0.2588 | 0.3191 | us | extracted core |
+| Regulation after a 200 ns PD pulse and 100 kHz PD toggling | at most 20 | 3.43 | 3.692 | 2.996 | us | extracted core |
+| Error amplifier DC gain at 10 mA | at least 1500 | 4470 | 5011 | 2655 | V/V | extracted core |
+| Amplifier pair above saturation, 100 uA, VREF nominal and 4 % low | at least 50 | 288.4 | 476 | 66.61 | mV | amplifier schematic |
+| Amplifier output side above saturation, 100 uA | at least 0 | 57.67 | 56.6 | 51.68 | mV | amplifier schematic |
+| Loop gain margin, 100 uA to 10 mA | at least 10 | 30.28 | 31.24 | 30.72 | dB | extracted core |
+| Model undershoot against the transistors' | at most 20 | 5.166 | 1.101 | 8.297 | pct | model and extracted core |
+| Model undershoot without the enhancer over with it | at least 1.2 | 1.663 | 1.481 | 1.847 |  | model |
 | Trim logic testbench around the model, failed checks | at most 0 | 0 | not run | not run |  | RTL and model |
 | Trim logic outputs unknown in reset | at most 0 | 0 | not run | not run |  | RTL |
 | Trim logic routing violations, OpenROAD on sky130hd | at most 0 | 0 | not run | not run |  | routed trim logic |
 | Trim logic setup slack, slow and fast, 5 % derate | at least 0 | 1496 | not run | not run | ns | routed trim logic |
-| Trim logic hold slack, slow and fast, 5 % derate | at least 0 | 0.0661 | not run | not run | ns | routed trim logic |
+| Trim logic hold slack, slow and fast, 5 % derate | at least 0 | 0.1499 | not run | not run | ns | routed trim logic |
 <!-- results:end -->
 
 A row marked not run is held by the specification at fewer corners: noise at tt and ss, and the comparator offset, quiescent current and whole-circuit run at tt. The trim logic's rows are one run each, and the flow's slack covers its own slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The figures of every run at every corner are in [results.md](results.md).
@@ -84,19 +94,19 @@ Each plot is written by doc/plots.py, which runs copies of the project's testben
 
 ![Load step at the three corners](load_step.png)
 
-The load steps from 100 uA to 10 mA and back in 0.5 us with VIN at 1.7 V. VOUT falls by 137 mV at tt, 133 mV at ss and 141 mV at ff, and rises by 137 mV, 122 mV and 158 mV on the way back (doc/plots.py, tt, ss and ff, extracted core). At ss a ripple rides on VOUT while the load ramps and stops when the ramp ends. Over the last 10 us before each following step the peak-to-peak VOUT reads 0 mV at every corner (same runs).
+The load steps from 100 uA to 10 mA and back in 0.5 us with VIN at 1.7 V. VOUT falls by 138 mV at tt, 133 mV at ss and 142 mV at ff, and rises by 137 mV, 123 mV and 158 mV on the way back (doc/plots.py, tt, ss and ff, extracted core). At ss a ripple rides on VOUT while the load ramps and stops when the ramp ends. Over the last 10 us before each following step the peak-to-peak VOUT reads 0 mV at every corner (same runs).
 
 ### Loop gain
 
 ![Loop gain and phase at 100 uA, 1 mA and 10 mA](loop_gain.png)
 
-The loop is opened at VOUT by Tian's method, so the enhancer's paths are inside the measured loop. At each corner's own VIN the phase margin is 84, 77 and 86 degrees at 100 uA, 1 mA and 10 mA at tt, 94, 75 and 109 degrees at ss, and 59, 82 and 83 degrees at ff (doc/plots.py, extracted core). The worst case is ff at 100 uA, where the loop crosses 0 dB at 1.1 MHz; at 10 mA it crosses near 44 MHz, where the capacitor Cz across Rz keeps the margin. The DC loop gain is at least 61 dB, at ff and 100 uA, and 74 dB to 85 dB elsewhere (same runs). Over both ends of VIN the worst margin is 59.1 degrees and the lowest DC loop gain 61.0 dB (rows phase_margin_supply and loop_gain_dc of the sign-off run).
+The loop is opened at VOUT by Tian's method, so the enhancer's paths are inside the measured loop. At each corner's own VIN the phase margin is 83, 77 and 86 degrees at 100 uA, 1 mA and 10 mA at tt, 94, 75 and 109 degrees at ss, and 59, 82 and 83 degrees at ff (doc/plots.py, extracted core). The worst case is ff at 100 uA, where the loop crosses 0 dB at 1.1 MHz; at 10 mA it crosses near 44 MHz, where the capacitor Cz across Rz keeps the margin. The DC loop gain is at least 61 dB, at ff and 100 uA, and 74 dB to 85 dB elsewhere (same runs). Over both ends of VIN the worst margin is 59.0 degrees and the lowest DC loop gain 61.0 dB, both at ff, 1.98 V, 100 uA (rows phase_margin_supply and loop_gain_dc of the sign-off run).
 
 ### Supply rejection
 
 ![PSRR against frequency](psrr.png)
 
-At 10 mA and VIN 1.8 V the rejection is 70.6 dB at tt, 67.2 dB at ss and 70.4 dB at ff at 1 kHz, and 31.1 dB, 27.3 dB and 30.9 dB at 100 kHz (doc/plots.py, extracted core). Above about 1 MHz the rejection is near 0 dB, and supply ripple there reaches VOUT unattenuated.
+At 10 mA and VIN 1.8 V the rejection is 70.8 dB at tt, 67.3 dB at ss and 70.5 dB at ff at 1 kHz, and 31.3 dB, 27.4 dB and 31.0 dB at 100 kHz (doc/plots.py, extracted core). Above about 1 MHz the rejection is near 0 dB, and supply ripple there reaches VOUT unattenuated.
 
 ### Output noise
 
@@ -114,7 +124,13 @@ At 1 mA and VREF 0.9 V each code step moves VOUT by 5.61 mV to 5.63 mV at every 
 
 ![VOUT on the 10 us, 50 us and 1 ms VIN ramps](startup.png)
 
-VIN ramps to 1.8 V in 10 us, 50 us and 1 ms with a 15 kohm load (100 uA) and the fuses unblown. On the 10 us ramp VOUT is within 1 % of its final value 8.7 us after VIN reaches 1.7 V. On the slower ramps it is already within 1 % at that point, and the largest overshoot is 13.4 mV, on the 1 ms ramp (doc/plots.py, tt, extracted core). At ss the settling takes up to 48.1 us, and at ff the overshoot reaches 86.3 mV (signoff run signoff/babreg.toml, inputs 0f8859905fc6).
+VIN ramps to 1.8 V in 10 us, 50 us and 1 ms with a 15 kohm load (100 uA) and the fuses unblown. On the 10 us ramp VOUT is within 1 % of its final value 3.2 us after VIN reaches 1.7 V. On the slower ramps it is already within 1 % at that point, and the largest overshoot is 75.7 mV, on the 10 us ramp (doc/plots.py, tt, extracted core). At ss the settling takes up to 5.6 us, and at ff the overshoot reaches 86.1 mV (signoff run signoff/babreg.toml, inputs 24fb6009dc47).
+
+### Wake-up
+
+![VOUT after PD falls at the three corners](wakeup.png)
+
+PD falls after VOUT has discharged, with 100 uA and then 10 mA of resistive load (doc/plots.py, extracted core, each corner at its own VIN). At 100 uA VOUT stays within 1 % of its settled value 5.4 us, 7.8 us and 3.9 us after PD falls at tt, ss and ff, and at 10 mA after 4.0 us, 4.3 us and 3.4 us. The largest overshoot is 80 mV, at tt and 100 uA. At 100 uA the loop rings for a few microseconds after the pull-up lets go, and that settling is the largest part of the wake-up at every corner (Wake-up budget).
 
 ### Trim search
 
@@ -124,7 +140,47 @@ With VREF 4 % low the untrimmed VOUT is 1.439 V. The search tries k = -1, -9, -1
 
 ![Power-up, trim search, fuse handover and load step](whole.png)
 
-The same run from power-up. VIN ramps in 50 us, the search runs, TRIM_EN drops at 160 us to hand the divider to the fuses, and the load then steps between 100 uA and 10 mA. After the handover VOUT is 0.134 % from 1.5 V at 1 mA, and the step from 100 uA to 10 mA undershoots by 135.0 mV (doc/plots.py, tt, extracted core).
+The same run from power-up. VIN ramps in 50 us, the search runs, TRIM_EN drops at 160 us to hand the divider to the fuses, PD is high from 190 us to 220 us, and the load then steps between 100 uA and 10 mA. TRIM_DONE falls with the power-down, which resets the search, while the fused code keeps the divider. After the wake-up VOUT is 0.134 % from 1.5 V at 1 mA, and the step from 100 uA to 10 mA undershoots by 135.4 mV (doc/plots.py, tt, extracted core).
+
+## Power-down
+
+Take PD high to switch the rail off. PD is buffered once inside the macro, and the buffered signal and its complement hold the bias loop at zero current with its start-up branch disabled, pull the pass gate to VIN, tie every bias and mirror line of the error amplifier and the enhancer to its off rail, and turn on an NMOS switch (about 300 ohm) from VOUT to VSS beside the pass device. The trim search is reset at once, and FUSE_CODE keeps driving the divider. What remains is leakage, most of it the pass device's, which the discharge switch carries to VSS. The reference divider keeps drawing its 7.5 uA from VREF, so switch the reference off yourself where that matters.
+
+<!-- power-down:start -->
+Worst value at each corner and VIN, extracted core (capacitance only) with the other blocks as schematics. Run: signoff run signoff/babreg.toml, inputs 24fb6009dc47. Written by doc/results.py.
+
+| Figure | tt, 1.7 V | tt, 1.98 V | ss, 1.7 V | ss, 1.98 V | ff, 1.7 V | ff, 1.98 V | Unit |
+|---|---|---|---|---|---|---|---|
+| Power-down current | 0.06727 | 0.1299 | 0.0009581 | 0.001498 | 17.72 | 30.87 | uA |
+| VOUT in power-down | 0.02793 | 0.04686 | 0.0005924 | 0.0006502 | 7.662 | 11.8 | mV |
+| VOUT below 150 mV after PD rises | 0.2394 | 0.1891 | 0.2588 | 0.1967 | 0.3191 | 0.2815 | us |
+| Wake-up, worst of 100 uA and 10 mA | 5.564 | 5.11 | 7.822 | 7.095 | 4.208 | 3.904 | us |
+| Wake-up overshoot | 71.93 | 95.94 | 17.4 | 51.82 | 30.96 | 45.69 | mV |
+| Peak VIN current while waking | 10.26 | 10.61 | 10.08 | 10.71 | 10.07 | 10.3 | mA |
+| Regulation after a 200 ns pulse and 100 kHz toggling | 3.43 | 2.984 | 3.692 | 3.091 | 2.996 | 2.677 | us |
+<!-- power-down:end -->
+
+The power-down current is taken with no load once the rail has discharged, and the wake-up with resistive loads of 100 uA and 10 mA at 1.5 V, because a domain that is switched off draws nothing from a discharged rail. An ideal current source as the load would pull VOUT below VSS in power-down. The limits are 1 uA at tt and 40 uA at ff, 85 C, 1.98 V for the current, 50 mV for VOUT, 20 us for the wake-up and 150 mV for its overshoot.
+
+### Wake-up budget
+
+When PD falls, the bias restarts, the error amplifier pulls GATE down from VIN until the pass device conducts, VOUT ramps, and the loop settles. While VOUT is well below its target the enhancer's amplifier holds the pull-up branch off, because that branch would read the rising VOUT as an overshoot and hold the ramp back. It lets go before VOUT reaches its target, so that the pull-up still limits the overshoot. The phases at 100 uA and VIN 1.7 V, where the wake-up is slowest, are these.
+
+| Phase | tt | ss | ff | Set by |
+|---|---|---|---|---|
+| Bias restart, IB_EA within 10 % | 0.62 | 0.72 | 0.55 | start-up branch and bias loop |
+| GATE slew, until VOUT reaches 10 % | 0.34 | 0.49 | 0.21 | amplifier's output current into the gate capacitance and Cc |
+| VOUT ramp, 10 % to 90 % | 0.90 | 1.46 | 0.72 | pass current against the 100 pF rail, the enhancer's pull-down on |
+| Settling to within 1 % | 3.70 | 5.15 | 2.73 | the loop at 100 uA after the pull-up lets go |
+| Wake-up | 5.56 | 7.82 | 4.21 | |
+
+The figures are in us, from copies of the wakeup bench's runs at VIN 1.7 V of the sign-off run named above (signoff run signoff/babreg.toml, inputs 24fb6009dc47), rerun with GATE and the bias's output current saved. Each copy gives the same wake-up time as its run. The 20 us limit leaves 12 us over the slowest corner.
+
+A PD pulse of 200 ns and PD toggled at 100 kHz for 50 us both leave the macro regulating within the wake-up time of the last falling edge (row pd_recovery in the table above). A VIN ramp with PD high leaves VOUT discharged. During a 50 us ramp VOUT reaches 136 mV at most while VIN is still below about 1 V, where neither the switch nor the gate pull-up is fully on yet, it is at most 11.5 mV at the end of the ramp, and VIN draws at most 32 uA on the way, at ff, 85 C, 1.98 V (power_down bench of the same run).
+
+### Sequencing
+
+Power the macro with PD high or low, in either order with VIN. Take PD low at least the wake-up time before the domain needs its rail. Trim with PD low (Trim procedure). A search that a power-down interrupts is reset and does not finish on its own.
 
 ## Fuse encoding
 
@@ -166,23 +222,25 @@ The search counts rising edges of TRIM_CLK from the release of RST_N.
 
 TRIM_DONE therefore rises on the 13th rising edge after the release, 60 us to 65 us later at 200 kHz, depending on where in the clock cycle RST_N is released. Each code stays on the divider for a full cycle (5 us) before STROBE rises, and STROBE stays high for one cycle.
 
+Trim with PD low. A PD pulse during a search resets the search at once and hands the divider to FUSE_CODE. After PD falls the search stays in reset, and TRIM_DONE stays low, until you take TRIM_EN low and high again or pulse RST_N, each low for at least two TRIM_CLK cycles because the logic samples them on the clock. Restart the search no sooner than the wake-up time after PD falls, so that its first decision sees a settled VOUT. A search enabled while PD is high waits in the same way.
+
 TRIM_EN has its own two-stage synchroniser, and until it has seen two clock edges FUSE_CODE still drives the divider. Raise TRIM_EN no later than you release RST_N, because the search waits for that synchroniser. TRIM_CODE and TRIM_DONE hold their values until RST_N is asserted again, even after TRIM_EN is dropped. Dropping TRIM_EN hands the divider to FUSE_CODE at once, with or without a clock, because the pin itself gates the selection. While TRIM_EN is low, STROBE stays low and the comparator draws only leakage.
 
 ## Behavioural model
 
-For simulation of the SoC's logic you can use model/babreg_model.sv in place of the transistors. It is real-number SystemVerilog for Icarus Verilog (`iverilog -g2012`) with a fixed 1 ns step. It models the error amplifier as a transconductance with its poles, GATE with the compensation and the pass device's gate capacitance, the pass device from a current table, the enhancer's branches driven through its high-pass, the 100 pF rail, the divider ratio of each code and the comparator with its offset. Its ports are VIN, VREF, VTRIM and the load current as reals, the divider code and STROBE as logic, and VOUT and the comparator decision as outputs. Connect it to rtl/babreg_trim.sv as the logic testbench (benches/logic_tb.sv) does. doc/model.md lists its ports, parameters and parameter file.
+For simulation of the SoC's logic you can use model/babreg_model.sv in place of the transistors. It is real-number SystemVerilog for Icarus Verilog (`iverilog -g2012`) with a fixed 1 ns step. It models the error amplifier as a transconductance with its poles, GATE with the compensation and the pass device's gate capacitance, the pass device from a current table, the enhancer's branches driven through its high-pass, the 100 pF rail, the divider ratio of each code and the comparator with its offset. Its ports are VIN, VREF, VTRIM and the load current as reals, the divider code, STROBE and PD as logic, and VOUT and the comparator decision as outputs. With PD high it discharges VOUT, and when PD falls it wakes after the bias cell's restart time at the same corner (doc/model.md). Connect it to rtl/babreg_trim.sv as the logic testbench (benches/logic_tb.sv) does. doc/model.md lists its ports, parameters and parameter file.
 
 Without a parameter file the model holds the typical corner. The benches build a parameter file at each corner from block simulations of the extracted core and the other blocks, and compare the model's load step with a transistor load step run at the same corner (100 uA to 10 mA in 0.5 us, VIN 1.7 V, 2 ns time step).
 
 | Corner | Transistors (mV) | Model (mV) | Error (%) | Transistors without M10 and M8 (mV) | Model without the enhancer (mV) |
 |---|---|---|---|---|---|
-| tt | 135.9 | 129.6 | 4.6 | 215.3 | 214.7 |
-| ss | 131.9 | 128.2 | 2.8 | 193.7 | 193.8 |
-| ff | 140.5 | 130.0 | 7.4 | 239.5 | 238.5 |
+| tt | 136.4 | 129.4 | 5.2 | 215.6 | 215.1 |
+| ss | 132.6 | 131.1 | 1.1 | 194.0 | 194.2 |
+| ff | 141.1 | 129.4 | 8.3 | 239.8 | 238.9 |
 
-Each line is from the model_step bench of `signoff run signoff/babreg.toml` (inputs 0f8859905fc6). The model reads the enhancer's worth as 1.66, 1.51 and 1.83 times the undershoot at tt, ss and ff, against 1.58, 1.47 and 1.70 on the transistors. The bench's own transistor run, with a 2 ns ceiling on the time step, reads up to 1.1 mV below the load_step row of the table. The model is a few percent optimistic at every corner, so do not use it to judge an undershoot margin.
+Each line is from the model_step bench of `signoff run signoff/babreg.toml` (inputs 24fb6009dc47). The model reads the enhancer's worth as 1.66, 1.48 and 1.85 times the undershoot at tt, ss and ff, against 1.58, 1.46 and 1.70 on the transistors. The bench's own transistor run, with a 2 ns ceiling on the time step, reads up to 1.1 mV below the load_step row of the table. The model is a few percent optimistic at every corner, so do not use it to judge an undershoot margin.
 
-Over mismatch, each sample's code sweep at 1 mA with VREF 4 % low, nominal and 4 % high, and its comparator offset, come from the transistors, and the trim logic searches them through the model. Over 20 samples at each corner the trimmed VOUT is at most 0.27 % from 1.5 V at tt and ss and 0.54 % at ff, at the worst of the three references, against up to 4.6 %, 4.6 % and 4.7 % before trim (trim_model bench of the same run).
+Over mismatch, each sample's code sweep at 1 mA with VREF 4 % low, nominal and 4 % high, and its comparator offset, come from the transistors, and the trim logic searches them through the model. Over 20 samples at each corner the trimmed VOUT is at most 0.27 % from 1.5 V at tt, 0.39 % at ss and 0.43 % at ff, at the worst of the three references, against up to 4.7 % at each corner before trim (trim_model bench of the same run).
 
 ## Integration notes
 
@@ -196,15 +254,15 @@ VREF feeds a 120 kohm res_high_po string (six 20 kohm units by their drawn size,
 
 ### Supply and pins
 
-VIN supplies the regulator, the comparator and the trim logic, and the testbenches drive it through 0.2 ohm. At 100 uA of load the macro draws 45.8 uA to 57.1 uA over 10 mismatch samples at tt (signoff run signoff/babreg.toml, inputs 0f8859905fc6). The macro has no power-down pin.
+VIN supplies the regulator, the comparator and the trim logic, and the testbenches drive it through 0.2 ohm. At 100 uA of load the macro draws 46.4 uA to 56.0 uA over 10 mismatch samples at tt (signoff run signoff/babreg.toml, inputs 24fb6009dc47). With PD high it draws leakage only, given under Power-down.
 
-The digital pins work at VIN levels. In the testbenches TRIM_CLK, TRIM_EN and RST_N are driven through 50 ohm with 5 ns clock edges, and VTRIM through 1 kohm with 2 pF of pad capacitance. In normal operation tie TRIM_EN and TRIM_CLK low and RST_N high, as the load-step testbench does, and drive FUSE_CODE from the fuses. A floating VTRIM or digital input has not been simulated.
+The digital pins work at VIN levels. In the testbenches TRIM_CLK, TRIM_EN and RST_N are driven through 50 ohm with 5 ns clock edges, and VTRIM through 1 kohm with 2 pF of pad capacitance. In normal operation tie TRIM_EN and TRIM_CLK low and RST_N high, as the load-step testbench does, drive FUSE_CODE from the fuses, and drive PD from the SoC or tie it low. A floating VTRIM or digital input has not been simulated.
 
 ### Placement of the drawn core
 
 ![Drawn core](layout.png)
 
-The drawn core measures 143.25 um by 302.40 um (0.0433 mm2), as `make plot` prints from the layout. Its ten ports (VOUT, VIN, VSS, GATE, VR1, VFB, VR2, VFB1, IB_EA and IB_SRE) are labelled on metal3 along its bottom edge. It uses metal1 to metal4 and the MIM layer, with the compensation capacitors Cc and Cz and the enhancer's high-pass capacitor in the column on its left, and leaves metal5 free. The extraction holds only the core's own wiring, and any routing over the core must be extracted with it.
+The drawn core measures 145.25 um by 302.40 um (0.0439 mm2), as `make plot` prints from the layout. Its twelve ports (VOUT, VIN, VSS, GATE, VR1, VFB, VR2, VFB1, IB_EA, IB_SRE, PD and PDB) are labelled on metal3 along its bottom edge. PD and PDB are the buffered power-down signal and its complement, which the macro's top level drives. It uses metal1 to metal4 and the MIM layer, with the compensation capacitors Cc and Cz and the enhancer's high-pass capacitor in the column on its left, and leaves metal5 free. The extraction holds only the core's own wiring, and any routing over the core must be extracted with it.
 
 GATE runs from the core to the pass device. It is the loop's only high-impedance node ahead of the output, and the testbenches load it with an estimated 20 ohm and 50 fF of wire only. Place the pass device against the core's bottom edge to keep GATE short. The pass device's source and drain straps are estimated at 0.15 ohm each.
 

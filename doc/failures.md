@@ -116,3 +116,21 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 **Handover check read the model's settling.** With the model's built-in typical values refitted to the changed core (`signoff sim signoff/babreg.toml model_step --corner tt` gives a VOUT-to-VFB lag of 204 ns, against 132 ns before), the logic bench failed three lanes with VOUT moving 0.15 mV to 0.17 mV "at the handover": TRIM_EN dropped at the last strobe, and the model was still settling on the searched code, which is the same code as the fused one. The bench now stops TRIM_CLK and waits its 2 us settling time before it drops TRIM_EN and takes VOUT, so its 0.1 mV check sees the handover alone; a fused code one step off still moves VOUT by about 5.6 mV.
 
 **Bias cascode of the amplifier in triode at ff.** Reading every device of the amplifier and the enhancer in the ea_pair runs at ss, -20 C and ff, 85 C (`signoff sim signoff/babreg.toml ea_pair --corner X --at vdd=1.7,1.98 --at vref=0.864,0.936 --schematic`, each device's drain-source voltage less its saturation voltage) showed the bias diode's cascode XMB 133 mV into triode at ff, 1.98 V. Its drain-source voltage is its own source-gate voltage less the bias resistor's drop, and at ff the drop (0.46 V) is larger than that less its saturation voltage; it was so before this change too (66 mV across it). It still carries the reference current, and the tail and output mirrors copy XMBB through their own saturated cascodes, so no row moves, but the cell is not what it is drawn as. Not fixed yet; it stands in signoff/pending. The enhancer's sense devices M3 and M6 sit in triode at rest by design: each branch's reference outsinks or outsources its sense device, which holds X at VSS and Y at VIN.
+
+**Start-up branch off in the weak state after a fast ramp.** The bias bench's new ramp figure (IB_EA within 10 % of its running value after VIN reaches its final value on a 10 us ramp) read 39.35 us at ss, -20 C, 1.7 V and 6.35 us at ss, 1.98 V on the cell as it was, against 5 us (`signoff sim signoff/babreg.toml bias --corner ss --at vdd=1.7,1.98`, before the change). SENSE never rose above 0.22 V: the stack that charged it was fed from PG with its gates on NG, and after the ramp PG - NG was about 1.0 V, below the threshold of a long regular-Vt device at ss, -20 C, while XMK, a full copy of XM1, sank the few hundred pA that the loop carried at NG = 0.3 V. Three versions followed. The stack fed from VIN with its gates on PD carried 97 nA to 208 nA once running (tt to ff, 85 C, 1.98 V), against the 100 nA of the startup_branch row. Fed from PG with its gates on PD and XMK cut to a twentieth of XM1, it settled in 2.55 us at ss, 1.7 V and carried 68 nA at ff, but that current leaves the loop's PMOS diode and so unbalances the beta multiplier: IB_EA rose from 5.67 uA to 5.96 uA at ff, 1.98 V, and the loop's DC gain at ff, 1.98 V, 100 uA fell from 61.0 dB to 60.1 dB against the 60 dB of loop_gain_dc (`signoff sim signoff/babreg.toml loop --corner ff --at iload=100u --at vdd=1.98`, 60.99 dB with the stack removed). The stack is now fed from VIN through a device gated by PD, with three l=20 devices on NG, so it conducts while NG is low and its current never enters the loop's branches: IB_EA is 5.67 uA at ff again, the branch carries at most 48.6 nA once running, the ramp figure is 0 us at every corner (the bias is within 10 % before the ramp ends), the loop gain is back at 61.0 dB, and the startup row at ss is 5.6 us against 48.1 us before.
+
+**Clamp-based restart bench.** The old restart bench clamped NG to VSS and PG to VIN, which also charged SENSE, so it read 0.75 us on the cell that stalled for 38 us after a ramp. The bench now restarts from 20 us of power-down, and the ramp is the bias bench's. A copy with the start-up stack's gates on PDB instead of PD, which leaves the start-up off while running, reads the whole 220 us window.
+
+**Pass-gate pull-up leaked at ff.** The GATE pull-up of the power-down mode first went in as w=4 l=0.15. Its off-state leakage at ff, 85 C lowered the amplifier's gain at 10 mA from 2676 to 1630 on the drawn core (core_gain bench), 9 % above the 1500 of ea_gain. At l=0.5 the same bench reads 2535 on the schematic, and the device still pulls GATE to VIN well within a microsecond.
+
+**Pass gate behind VIN on a ramp in power-down.** With the GATE pull-up at w=2 l=0.5 (standard threshold), a 50 us VIN ramp with PD high drew 115 uA from VIN at tt and lifted VOUT to 264 mV near VIN = 1 V (power_down bench, extracted core): below about 0.9 V the pull-up was off, GATE lagged VIN, and the pass device conducted into the discharge switch. A w=4 l=0.15 device kept up (8 uA) but cost the amplifier its gain at ff, as above. The pull-up is a pfet_01v8_lvt at w=4 l=2, which conducts from a lower VIN and leaks little: 6.6 uA and 75 mV on the same run, and ea_gain at ff 2516 on the schematic against 2535 without it.
+
+**Enhancer pull-up against the wake-up ramp.** With Y left free during a wake-up, the pull-up branch reads the rising VOUT as an overshoot and holds the ramp back: 15.6 us at ss, -20 C, 1.7 V on the wakeup bench (schematic) against 8.5 us with the hold. The hold (HOLD, from the enhancer amplifier's boost against a copy of the IB diode) keeps Y at VIN while VOUT is well below its target and releases before it gets there, and during a load step it keeps the pull-up idle through the droop.
+
+**Wake-up overshoot on the drawn core.** With the hold's reference at one unit of the IB diode (1 uA, three times the boost's rest current), the wakeup bench on the extracted core read 147 mV of overshoot at tt, 1.7 V and 181 mV at tt, 1.98 V at 100 uA, against 81 mV on the schematic, because VOUT ramps at about 1.4 V/us and the hold released about 100 mV late. Two units (2 uA) release it earlier: 110.6 mV at tt, 1.98 V, with the wake-up at 5.3 us. Three units left 6.4 mV but took 9.7 us at tt, since the pull-up then holds the last part of the ramp back.
+
+**Fuses that followed TRIM_CODE.** The whole-circuit bench modelled the fuses as resistors from TRIM_CODE to FUSE_CODE. Power-down resets the search and with it TRIM_CODE, so the bench's fuses would have followed it to the nominal code. They are now sampled while TRIM_EN is high and kept on capacitors, as blown fuses would be.
+
+**A trim run that did not trim.** In the CI run of the previous landing the trim bench at ss with VREF 4 % low printed a trimmed error of 4.0874 %, exactly the untrimmed error, so the divider kept the nominal code to the end; every other corner and the earlier clean-clone runs read 0.13 %. The same deck rerun 26 times here, 16 of them at once on 8 cores and four with glibc's FMA and AVX code paths switched off, read 0.130 % every time. The cause was not found. The trim logic runs in Icarus in a thread of its own beside ngspice, the one part of the run whose timing these reruns could not vary.
+
+**The power-down benches on broken copies.** Each new bench was run once on a copy with a slip that it must catch, so that a bench which cannot fail is not mistaken for a pass. The bias bench's ramp figure read 39.35 us on the cell before the start-up change (above). The restart bench read its whole 220 us window with the start-up stack's gates on PDB. The wakeup bench read its whole 60 us window with the amplifier's a1 clamp gated by PDB, which holds the mirror off while running (ss, 1.7 V, schematic). The power_down bench reads 57.2 uA at tt with the start-up branch ungated, the planted fault startup_ungated. The whole-circuit bench read a final error of 4.09 % on a copy of the trim logic that left the divider on the reset search code instead of FUSE_CODE while the wake-up hold was set, with the fused code right before the power-down (tt, extracted core). The logic bench fails 22 checks with the logic that only gated the search with PD.

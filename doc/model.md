@@ -12,6 +12,7 @@ model/babreg_model.sv is a real-number SystemVerilog model of the analog macro f
 | `iload` | input | real | Load current, A |
 | `div_code[4:0]` | input | logic | Divider code from the trim logic (not the fuse encoding) |
 | `strobe` | input | logic | Comparator strobe, decision taken on the rising edge |
+| `pd` | input | logic | Power-down, high discharges VOUT and stops the loop |
 | `vout` | output | real | Regulated output, V |
 | `cmp` | output | logic | Comparator decision, held between strobes |
 
@@ -21,7 +22,20 @@ model/babreg_model.sv is a real-number SystemVerilog model of the analog macro f
 | `CMP_OFFSET` | 0.0 | Comparator input offset, V; `cmp` is 1 when `vout > vtrim + CMP_OFFSET` |
 | `ENHANCER` | 1 | 0 removes the enhancer's output currents |
 
-The model starts at the DC operating point of the code, load, supply and reference that it sees 1 ns after time 0. An unknown `div_code`, as before the trim logic's reset, keeps the last known code (15 at start). At 1 mA a code change of up to 8 codes, the largest that the search makes, settles within a quarter of a code step in 0.85 us, a sixth of the trim clock period.
+The model starts at the DC operating point of the code, load, supply and reference that it sees 1 ns after time 0, or discharged with GATE at VIN if `pd` is high then. An unknown `div_code`, as before the trim logic's reset, keeps the last known code (15 at start). At 1 mA a code change of up to 8 codes, the largest that the search makes, settles within a quarter of a code step in 0.85 us, a sixth of the trim clock period.
+
+## Power-down and wake-up
+
+While `pd` is high, GATE is held at VIN, the amplifier and the enhancer carry no current, and VOUT falls through the discharge switch against the rail capacitance and the load. The switch is a resistance at low VOUT that saturates at a maximum current. VOUT stops at 0 V, because an unpowered load draws nothing. When `pd` falls, nothing moves for the bias delay, the time the bias cell takes to restart its currents. The amplifier then pulls GATE down from VIN with its output current, and VOUT ramps at the rate that this current sets through Cc. The enhancer's pull-up branch is held off while VOUT is more than 50 mV below its target, as the HOLD branch of the enhancer cell holds it, so that the rising VOUT is not taken for an overshoot.
+
+| Parameter | Typical | Source |
+|---|---|---|
+| `bias_delay` | 0.69 us | Bias cell alone, PD falling with VIN at 1.7 V, until IB_EA is within 10 % of its running value |
+| `dis_res` | 429 ohm | Pass cell alone in power-down, VOUT at 50 mV |
+| `dis_imax` | 0.86 mA | The same sweep, the current at 1.5 V of VOUT |
+| `up_hold` | 50 mV | Design value of the enhancer cell's HOLD branch, not measured |
+
+The first three are written by `benches/model_step` at each corner, and the typical values are those of its run at tt (the bias and pass cells are schematics in every run). The model's wake-up has not been compared with the transistors' yet. It is good enough to exercise the trim logic, but it is not a prediction of the macro's wake-up time.
 
 ## Typical values
 
@@ -42,7 +56,7 @@ An unknown name stops the simulation.
 
 ## Benches
 
-`benches/model_step` builds the parameter file at each corner from block simulations of the amplifier, pass device, compensation, divider taps and enhancer, runs the transistor load step (100 uA to 10 mA in 0.5 us at VIN 1.7 V) with and without the enhancer's output devices M10 and M8, and compares the model's undershoots with them. In the extracted core the output devices are found as the transistors that tie GATE straight to a rail.
+`benches/model_step` builds the parameter file at each corner from block simulations of the amplifier, pass device, compensation, divider taps, enhancer, bias wake-up and discharge switch, runs the transistor load step (100 uA to 10 mA in 0.5 us at VIN 1.7 V) with and without the enhancer's output devices M10 and M8, and compares the model's undershoots with them. In the extracted core the output devices are found as the transistors that tie GATE straight to a rail, other than the power-down switches. Every block is connected by its pin names with PD low and PDB at VIN, and the load step holds the blocks of the analog top in its order with the logic's drivers replaced by their steady levels.
 
 `benches/trim_model` takes one mismatch sample at a time. It sweeps the 32 codes at 1 mA in a closed-loop transient (1 us a code) at each of the references 4 % low, nominal and 4 % high, finds the comparator's offset by successive approximation, and then lets rtl/babreg_trim.sv search each table through the model against a target of 1.5 V x 1.001875. The four runs go side by side, each in a deck that holds every block in the same order and differs only in its sources, because the seeded mismatch is drawn device by device in netlist order. On tt sample 1 the split runs give the same comparator offset (0.625 mV) and the same three codes as one deck holding all four parts, and the VOUT tables agree within 0.8 mV, the settling left after 1 us a code.
 
