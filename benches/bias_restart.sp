@@ -4,8 +4,10 @@ babreg bias restart after power-down with VIN steady
 Vin vin 0 pwl(0 0 10u {vdd})
 
 * power-down from 60 us to 80 us, with its complement
-Vpd pd 0 pwl(0 0 60u 0 60.01u {vdd} 80u {vdd} 80.01u 0)
-Vpdb pdb 0 pwl(0 {vdd} 60u {vdd} 60.01u 0 80u 0 80.01u {vdd})
+Vpd pd_source 0 pwl(0 0 60u 0 60.01u {vdd} 80u {vdd} 80.01u 0)
+Rpd pd_source pd 50
+Vpdb pdb_source 0 pwl(0 {vdd} 60u {vdd} 60.01u 0 80u 0 80.01u {vdd})
+Rpdb pdb_source pdb 50
 
 Xdut vin 0 ib_ea ib_sre pd pdb babreg_bias
 

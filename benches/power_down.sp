@@ -11,11 +11,16 @@ Vtrim vtrim 0 {vtarget*1.001875}
 
 * PD follows VIN until 60 us; wake, power down at 100 us, wake at 160 us,
 * a 200 ns pulse at 200 us, then 100 kHz for 50 us from 240 us
-Vpd pd 0 pwl(0 0 50u {vdd} 60u {vdd} 60.01u 0 100u 0 100.01u {vdd} 160u {vdd} 160.01u 0
+Vpd pd_source 0 pwl(0 0 50u {vdd} 60u {vdd} 60.01u 0 100u 0 100.01u {vdd} 160u {vdd} 160.01u 0
 + 200u 0 200.01u {vdd} 200.2u {vdd} 200.21u 0
 + 240u 0 240.01u {vdd} 245u {vdd} 245.01u 0 250u 0 250.01u {vdd} 255u {vdd} 255.01u 0
 + 260u 0 260.01u {vdd} 265u {vdd} 265.01u 0 270u 0 270.01u {vdd} 275u {vdd} 275.01u 0
 + 280u 0 280.01u {vdd} 285u {vdd} 285.01u 0 290u 0 290.01u {vdd} 295u {vdd} 295.01u 0)
+Rpd pd_source pd 50
+
+* nominal code's output at the 0.9 V reference, for the check that the rail came up
+Vexpected expected 0 {vtarget}
+Rexpected expected 0 1meg
 
 * macro at the nominal code, comparator idle
 Xdut vin 0 vout vref vtrim pd 0 vin vin vin vin 0 cmp pd_logic babreg_analog
@@ -35,7 +40,7 @@ Rload load_node 0 15k
 
 .control
 set num_threads=1
-save vout vin i(Vin)
+save vout vin i(Vin) expected
 tran 10n 340u 0 20n
 
 * during the supply ramp with PD high
@@ -79,6 +84,17 @@ end
 let recovery = pulse_recovery
 if toggle_recovery gt recovery
   let recovery = toggle_recovery
+end
+
+meas tran expected_level avg v(expected) from=0 to=10u
+* A rail that never came up settles too, so the running value must lie within
+* 5 % of the nominal code's output, and so must the rail at the end.
+meas tran final avg v(vout) from=330u to=340u
+if abs(settled - expected_level) gt 0.05*expected_level
+  let recovery = 45
+end
+if abs(final - expected_level) gt 0.05*expected_level
+  let recovery = 45
 end
 
 echo "pd_current_ua = $&pd_ua"

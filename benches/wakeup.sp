@@ -10,7 +10,12 @@ Rref vref_source vref 100
 Vtrim vtrim 0 {vtarget*1.001875}
 
 * power-down for 20 us, wake with 100 uA, power-down again, wake with 10 mA
-Vpd pd 0 pwl(0 {vdd} 20u {vdd} 20.01u 0 80u 0 80.01u {vdd} 100u {vdd} 100.01u 0)
+Vpd pd_source 0 pwl(0 {vdd} 20u {vdd} 20.01u 0 80u 0 80.01u {vdd} 100u {vdd} 100.01u 0)
+Rpd pd_source pd 50
+
+* nominal code's output at the 0.9 V reference, for the check that the rail came up
+Vexpected expected 0 {vtarget}
+Rexpected expected 0 1meg
 
 * macro at the nominal code, comparator idle
 Xdut vin 0 vout vref vtrim pd 0 vin vin vin vin 0 cmp pd_logic babreg_analog
@@ -31,7 +36,7 @@ Rheavy load_heavy 0 151.5
 
 .control
 set num_threads=1
-save vout vin i(Vin)
+save vout vin i(Vin) expected
 tran 10n 160u 0 20n
 
 * settled values at the end of each wake-up
@@ -92,6 +97,16 @@ if heavy_start gt start
   let start = heavy_start
 end
 if start gt 0.05
+  let wake = 60
+end
+
+meas tran expected_level avg v(expected) from=0 to=10u
+* A rail that never came up settles too, so each settled value must lie within
+* 5 % of the nominal code's output.
+if abs(light_settled - expected_level) gt 0.05*expected_level
+  let wake = 60
+end
+if abs(heavy_settled - expected_level) gt 0.05*expected_level
   let wake = 60
 end
 let start_mv = 1e3*start

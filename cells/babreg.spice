@@ -10,9 +10,9 @@ Xdivider VIN VSS VOUT vfb vfb1 d4 d3 d2 d1 d0 babreg_divider
 Xcmp VIN VSS VOUT VTRIM strobe cmp babreg_cmp
 
 * power-down input, buffered once, and its complement
-Xpd_in PD VSS VSS VIN VIN pd_off sky130_fd_sc_hd__inv_2
-Xpd_buf pd_off VSS VSS VIN VIN pd_on sky130_fd_sc_hd__inv_4
-Xpd_logic pd_on VSS VSS VIN VIN L_PD sky130_fd_sc_hd__buf_1
+Xpd_in PD VSS VSS VIN VIN pd_off sky130_fd_sc_hd__inv_2 $ drives the PMOS holds, the GATE pull-up among them, and the next inverter
+Xpd_buf pd_off VSS VSS VIN VIN pd_on sky130_fd_sc_hd__inv_4 $ drives the PD line: the NMOS holds, the start-up stack's last gate and the discharge switch, the largest gate on it
+Xpd_logic pd_on VSS VSS VIN VIN L_PD sky130_fd_sc_hd__buf_1 $ the logic's copy, kept off the analog line
 
 * code and strobe drivers from the trim logic
 Xdrive4 L_D4 VSS VSS VIN VIN d4 sky130_fd_sc_hd__buf_2

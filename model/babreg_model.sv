@@ -321,16 +321,12 @@ module babreg_model #(
     end
     vfb = ratio() * vout;
     vfb1 = bank_b_gain * vfb;
+    rest_drives();
     i_pole1 = ea_drive(vd);
     i_pole2 = i_pole1;
     vcc = vg - vout;
     vh = 0.0;
     dvout = 0.0;
-    i_down = 0.0;
-    i_up = 0.0;
-    x_down = 0.0;
-    x_up = 0.0;
-    gain_down = 1.0;
   endtask
 
   // one time step

@@ -209,12 +209,13 @@ CASES_TABLE = [
     ("tests/cases/poly_noise.sp", None, {}, {"poly_noise_uvrms": ("thermal_noise_uvrms", 0.02)}),
     ("benches/whole.sp", "macro_missing.spice", {}, {"vout_error_pct": None}),
     ("benches/wakeup.sp", "wakeup_rc.spice", {},
-     {"wakeup_us": (2.76, 0.05), "wakeup_heavy_us": (0.06, 0.02), "wakeup_overshoot_mv": (0, 0.5),
-      "wakeup_supply_ma": (0.15, 0.002)}),
+     {"wakeup_us": (4.6, 0.05), "wakeup_heavy_us": (4.6, 0.05), "wakeup_overshoot_mv": (0, 0.5),
+      "wakeup_supply_ma": (9.9, 0.1)}),
     ("benches/wakeup.sp", "macro_missing.spice", {}, {"wakeup_us": None}),
+    ("benches/wakeup.sp", "rail_held_down.spice", {}, {"wakeup_us": (60, 0)}),
     ("benches/power_down.sp", "power_down_known.spice", {},
-     {"pd_current_ua": (2.0, 0.01), "pd_vout_mv": (30, 0.1), "pd_discharge_us": (0.2, 0.01),
-      "pd_recovery_us": (2.74, 0.05), "pd_ramp_rail_mv": (28.1, 0.2)}),
+     {"pd_current_ua": (2.0, 0.01), "pd_vout_mv": (30, 0.1), "pd_discharge_us": (2.51, 0.02),
+      "pd_pulse_recovery_us": (2.88, 0.03), "pd_recovery_us": (4.58, 0.03), "pd_ramp_rail_mv": (30, 0.1)}),
     ("benches/power_down.sp", "macro_missing.spice", {}, {"pd_current_ua": None, "pd_recovery_us": None}),
 ]
 

@@ -129,8 +129,17 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 
 **Wake-up overshoot on the drawn core.** With the hold's reference at one unit of the IB diode (1 uA, three times the boost's rest current), the wakeup bench on the extracted core read 147 mV of overshoot at tt, 1.7 V and 181 mV at tt, 1.98 V at 100 uA, against 81 mV on the schematic, because VOUT ramps at about 1.4 V/us and the hold released about 100 mV late. Two units (2 uA) release it earlier: 110.6 mV at tt, 1.98 V, with the wake-up at 5.3 us. Three units left 6.4 mV but took 9.7 us at tt, since the pull-up then holds the last part of the ramp back.
 
+**Start-up overshoot with the first hold.** The same 1 uA hold reference also failed the startup_overshoot row in a full sign-off run: 158.8 mV at tt on the 10 us ramp against 150 mV, because the faster bias start let VOUT rise as fast as on a wake-up. With the final 1.5 uA reference the row reads 75.7 mV at tt and at most 86.1 mV (ff).
+
+**Trim model bench with the new port left open.** After PD was added to the trim logic and the model, the trim_model bench's generated testbench still instantiated both without it. The open input read as unknown, the search never left reset, and every run stopped with "search did not finish", so the trim_mismatch row gave no value in that sign-off run. Both instances now tie PD low.
+
+**Layout rule checks on the new devices.** In the drawn core, the first placement of the power-down devices shifted a PMOS row so that a p-diffusion lay more than 15 um from a well tap (LU.3), and the kit's metal1 landing under a metal1-to-metal2 via crossed the 0.44 um contact pitch of the l=0.15 devices, which Magic's DRC flagged as metal1 spacing. A tap was added between XM7C and XM8C/D and the landing now runs along the stub. The second unit of the hold reference later pushed the enhancer's IB row past LU.3 again, and it now sits past that row's second tap.
+
 **Fuses that followed TRIM_CODE.** The whole-circuit bench modelled the fuses as resistors from TRIM_CODE to FUSE_CODE. Power-down resets the search and with it TRIM_CODE, so the bench's fuses would have followed it to the nominal code. They are now sampled while TRIM_EN is high and kept on capacitors, as blown fuses would be.
 
 **A trim run that did not trim.** In the CI run of the previous landing the trim bench at ss with VREF 4 % low printed a trimmed error of 4.0874 %, exactly the untrimmed error, so the divider kept the nominal code to the end; every other corner and the earlier clean-clone runs read 0.13 %. The same deck rerun 26 times here, 16 of them at once on 8 cores and four with glibc's FMA and AVX code paths switched off, read 0.130 % every time. The cause was not found. The trim logic runs in Icarus in a thread of its own beside ngspice, the one part of the run whose timing these reruns could not vary.
 
 **The power-down benches on broken copies.** Each new bench was run once on a copy with a slip that it must catch, so that a bench which cannot fail is not mistaken for a pass. The bias bench's ramp figure read 39.35 us on the cell before the start-up change (above). The restart bench read its whole 220 us window with the start-up stack's gates on PDB. The wakeup bench read its whole 60 us window with the amplifier's a1 clamp gated by PDB, which holds the mirror off while running (ss, 1.7 V, schematic). The power_down bench reads 57.2 uA at tt with the start-up branch ungated, the planted fault startup_ungated. The whole-circuit bench read a final error of 4.09 % on a copy of the trim logic that left the divider on the reset search code instead of FUSE_CODE while the wake-up hold was set, with the fused code right before the power-down (tt, extracted core). The logic bench fails 22 checks with the logic that only gated the search with PD.
+
+**Wake-up and recovery benches passed a rail that never came up.** Rerun on a copy with PD held high, the wakeup bench read 0 us: the rail settled at 27 uV and stayed within 1 % of that. The same held for the power_down bench's recovery, which compared VOUT with its own running value. Both benches now also require each settled value, and in power_down the rail at the end, to lie within 5 % of the nominal code's output, and report the whole window otherwise: the held copy reads 60 us, and a known-answer case with the rail held at VSS (tests/cases/rail_held_down.spice) checks it. The PD sources of the new benches also gained 50 ohm of source resistance.
+
