@@ -34,7 +34,7 @@ PD --> bias held at zero, amplifier and enhancer off, GATE to VIN, VOUT discharg
 The core (error amplifier, compensation and slew-rate enhancer) is drawn by layout/babreg_core.tcl in Magic from the PDK's device generators, and every bench simulates its capacitance extraction. The pass device, divider, reference divider, bias and comparator are simulated as schematics with junction areas and estimated wire loads. Each figure below is judged by `signoff`. Figures at the slow and fast corners are in [doc/results.md](doc/results.md), and the datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 <!-- results:start -->
-Typical corner (tt, 27 C), extracted core (capacitance only) with the other blocks as schematics, junction areas and estimated wire loads. Run: signoff run signoff/babreg.toml, inputs 24fb6009dc47. Written by doc/results.py.
+Typical corner (tt, 27 C), extracted core (capacitance only) with the other blocks as schematics, junction areas and estimated wire loads. Run: signoff run signoff/babreg.toml, inputs a02cbd51d638. Written by doc/results.py.
 
 | Row | Limit | tt | Unit | Source |
 |---|---|---|---|---|
@@ -57,10 +57,10 @@ Typical corner (tt, 27 C), extracted core (capacitance only) with the other bloc
 | Line and load regulation | at most 1 | 0.008302 | pct | extracted core |
 | Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps | at most 100 | 3.201 | us | extracted core |
 | Start-up overshoot, worst ramp | at most 150 | 75.7 | mV | extracted core |
-| Bias restart after power-down, VIN steady | at most 5 | 0.5884 | us | schematic |
+| Bias restart after power-down, VIN steady | at most 5 | 0.5883 | us | schematic |
 | Bias settling after a 10 us VIN ramp, VIN 1.7 V and 1.98 V | at most 5 | 0 | us | schematic |
-| Wake-up from power-down to within 1 %, 100 uA and 10 mA, VIN 1.7 V and 1.98 V | at most 20 | 5.564 | us | extracted core |
-| Wake-up overshoot | at most 150 | 95.94 | mV | extracted core |
+| Wake-up from power-down to within 1 %, 100 uA and 10 mA, VIN 1.7 V and 1.98 V | at most 20 | 5.565 | us | extracted core |
+| Wake-up overshoot | at most 150 | 95.93 | mV | extracted core |
 | Peak VIN current while waking | at most 30 | 10.61 | mA | extracted core |
 | Power-down current, no load | at most 1 | 0.08553 | uA | extracted core |
 | Power-down current at ff, 85 C, VIN 1.98 V | at most 40 | not run | uA | extracted core |

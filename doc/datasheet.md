@@ -36,7 +36,7 @@ babreg is a capless 1.5 V low-dropout regulator hard macro on SKY130 for digital
 Every electrical figure in this datasheet comes from ngspice, with the drawn core (error amplifier, compensation and slew-rate enhancer) simulated as its capacitance extraction and the other blocks as schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low), each with VREF at 0.9 V. The load step runs at VIN 1.7 V at every corner and the overshoot also at 1.98 V. The PSRR runs at 1.8 V at every corner.
 
 <!-- results:start -->
-Worst value at each corner, extracted core (capacitance only) with the other blocks as schematics. Run: signoff run signoff/babreg.toml, inputs 24fb6009dc47. Written by doc/results.py.
+Worst value at each corner, extracted core (capacitance only) with the other blocks as schematics. Run: signoff run signoff/babreg.toml, inputs a02cbd51d638. Written by doc/results.py.
 
 | Row | Limit | tt | ss | ff | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -59,10 +59,10 @@ Worst value at each corner, extracted core (capacitance only) with the other blo
 | Line and load regulation | at most 1 | 0.008302 | 0.007422 | 0.0208 | pct | extracted core |
 | Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps | at most 100 | 3.201 | 5.607 | 1.559 | us | extracted core |
 | Start-up overshoot, worst ramp | at most 150 | 75.7 | 78.94 | 86.07 | mV | extracted core |
-| Bias restart after power-down, VIN steady | at most 5 | 0.5884 | 0.7474 | 0.4464 | us | schematic |
+| Bias restart after power-down, VIN steady | at most 5 | 0.5883 | 0.7522 | 0.4464 | us | schematic |
 | Bias settling after a 10 us VIN ramp, VIN 1.7 V and 1.98 V | at most 5 | 0 | 0 | 0 | us | schematic |
-| Wake-up from power-down to within 1 %, 100 uA and 10 mA, VIN 1.7 V and 1.98 V | at most 20 | 5.564 | 7.822 | 4.208 | us | extracted core |
-| Wake-up overshoot | at most 150 | 95.94 | 51.82 | 45.69 | mV | extracted core |
+| Wake-up from power-down to within 1 %, 100 uA and 10 mA, VIN 1.7 V and 1.98 V | at most 20 | 5.565 | 7.823 | 4.207 | us | extracted core |
+| Wake-up overshoot | at most 150 | 95.93 | 51.81 | 45.69 | mV | extracted core |
 | Peak VIN current while waking | at most 30 | 10.61 | 10.71 | 10.3 | mA | extracted core |
 | Power-down current, no load | at most 1 | 0.08553 | not run | not run | uA | extracted core |
 | Power-down current at ff, 85 C, VIN 1.98 V | at most 40 | not run | not run | 30.87 | uA | extracted core |
@@ -124,7 +124,7 @@ At 1 mA and VREF 0.9 V each code step moves VOUT by 5.61 mV to 5.63 mV at every 
 
 ![VOUT on the 10 us, 50 us and 1 ms VIN ramps](startup.png)
 
-VIN ramps to 1.8 V in 10 us, 50 us and 1 ms with a 15 kohm load (100 uA) and the fuses unblown. On the 10 us ramp VOUT is within 1 % of its final value 3.2 us after VIN reaches 1.7 V. On the slower ramps it is already within 1 % at that point, and the largest overshoot is 75.7 mV, on the 10 us ramp (doc/plots.py, tt, extracted core). At ss the settling takes up to 5.6 us, and at ff the overshoot reaches 86.1 mV (signoff run signoff/babreg.toml, inputs 24fb6009dc47).
+VIN ramps to 1.8 V in 10 us, 50 us and 1 ms with a 15 kohm load (100 uA) and the fuses unblown. On the 10 us ramp VOUT is within 1 % of its final value 3.2 us after VIN reaches 1.7 V. On the slower ramps it is already within 1 % at that point, and the largest overshoot is 75.7 mV, on the 10 us ramp (doc/plots.py, tt, extracted core). At ss the settling takes up to 5.6 us, and at ff the overshoot reaches 86.1 mV (signoff run signoff/babreg.toml, inputs a02cbd51d638).
 
 ### Wake-up
 
@@ -147,15 +147,15 @@ The same run from power-up. VIN ramps in 50 us, the search runs, TRIM_EN drops a
 Take PD high to switch the rail off. PD is buffered once inside the macro, and the buffered signal and its complement hold the bias loop at zero current with its start-up branch disabled, pull the pass gate to VIN, tie every bias and mirror line of the error amplifier and the enhancer to its off rail, and turn on an NMOS switch (about 300 ohm) from VOUT to VSS beside the pass device. The trim search is reset at once, and FUSE_CODE keeps driving the divider. What remains is leakage, most of it the pass device's, which the discharge switch carries to VSS. The reference divider keeps drawing its 7.5 uA from VREF, so switch the reference off yourself where that matters.
 
 <!-- power-down:start -->
-Worst value at each corner and VIN, extracted core (capacitance only) with the other blocks as schematics. Run: signoff run signoff/babreg.toml, inputs 24fb6009dc47. Written by doc/results.py.
+Worst value at each corner and VIN, extracted core (capacitance only) with the other blocks as schematics. Run: signoff run signoff/babreg.toml, inputs a02cbd51d638. Written by doc/results.py.
 
 | Figure | tt, 1.7 V | tt, 1.98 V | ss, 1.7 V | ss, 1.98 V | ff, 1.7 V | ff, 1.98 V | Unit |
 |---|---|---|---|---|---|---|---|
 | Power-down current | 0.06727 | 0.1299 | 0.0009581 | 0.001498 | 17.72 | 30.87 | uA |
 | VOUT in power-down | 0.02793 | 0.04686 | 0.0005924 | 0.0006502 | 7.662 | 11.8 | mV |
 | VOUT below 150 mV after PD rises | 0.2394 | 0.1891 | 0.2588 | 0.1967 | 0.3191 | 0.2815 | us |
-| Wake-up, worst of 100 uA and 10 mA | 5.564 | 5.11 | 7.822 | 7.095 | 4.208 | 3.904 | us |
-| Wake-up overshoot | 71.93 | 95.94 | 17.4 | 51.82 | 30.96 | 45.69 | mV |
+| Wake-up, worst of 100 uA and 10 mA | 5.565 | 5.11 | 7.823 | 7.095 | 4.207 | 3.904 | us |
+| Wake-up overshoot | 71.79 | 95.93 | 17.36 | 51.81 | 30.92 | 45.69 | mV |
 | Peak VIN current while waking | 10.26 | 10.61 | 10.08 | 10.71 | 10.07 | 10.3 | mA |
 | Regulation after a 200 ns pulse and 100 kHz toggling | 3.43 | 2.984 | 3.692 | 3.091 | 2.996 | 2.677 | us |
 <!-- power-down:end -->
@@ -171,10 +171,10 @@ When PD falls, the bias restarts, the error amplifier pulls GATE down from VIN u
 | Bias restart, IB_EA within 10 % | 0.62 | 0.72 | 0.55 | start-up branch and bias loop |
 | GATE slew, until VOUT reaches 10 % | 0.34 | 0.49 | 0.21 | amplifier's output current into the gate capacitance and Cc |
 | VOUT ramp, 10 % to 90 % | 0.90 | 1.46 | 0.72 | pass current against the 100 pF rail, the enhancer's pull-down on |
-| Settling to within 1 % | 3.70 | 5.15 | 2.73 | the loop at 100 uA after the pull-up lets go |
-| Wake-up | 5.56 | 7.82 | 4.21 | |
+| Settling to within 1 % | 3.71 | 5.15 | 2.73 | the loop at 100 uA after the pull-up lets go |
+| Wake-up | 5.57 | 7.82 | 4.21 | |
 
-The figures are in us, from copies of the wakeup bench's runs at VIN 1.7 V of the sign-off run named above (signoff run signoff/babreg.toml, inputs 24fb6009dc47), rerun with GATE and the bias's output current saved. Each copy gives the same wake-up time as its run. The 20 us limit leaves 12 us over the slowest corner.
+The figures are in us, from copies of the wakeup bench's runs at VIN 1.7 V of the sign-off run named above (signoff run signoff/babreg.toml, inputs a02cbd51d638), rerun with GATE and the bias's output current saved. Each copy gives the same wake-up time as its run. The 20 us limit leaves 12 us over the slowest corner.
 
 A PD pulse of 200 ns and PD toggled at 100 kHz for 50 us both leave the macro regulating within the wake-up time of the last falling edge (row pd_recovery in the table above). A VIN ramp with PD high leaves VOUT discharged. During a 50 us ramp VOUT reaches 136 mV at most while VIN is still below about 1 V, where neither the switch nor the gate pull-up is fully on yet, it is at most 11.5 mV at the end of the ramp, and VIN draws at most 32 uA on the way, at ff, 85 C, 1.98 V (power_down bench of the same run).
 
@@ -238,7 +238,7 @@ Without a parameter file the model holds the typical corner. The benches build a
 | ss | 132.6 | 131.1 | 1.1 | 194.0 | 194.2 |
 | ff | 141.1 | 129.4 | 8.3 | 239.8 | 238.9 |
 
-Each line is from the model_step bench of `signoff run signoff/babreg.toml` (inputs 24fb6009dc47). The model reads the enhancer's worth as 1.66, 1.48 and 1.85 times the undershoot at tt, ss and ff, against 1.58, 1.46 and 1.70 on the transistors. The bench's own transistor run, with a 2 ns ceiling on the time step, reads up to 1.1 mV below the load_step row of the table. The model is a few percent optimistic at every corner, so do not use it to judge an undershoot margin.
+Each line is from the model_step bench of `signoff run signoff/babreg.toml` (inputs a02cbd51d638). The model reads the enhancer's worth as 1.66, 1.48 and 1.85 times the undershoot at tt, ss and ff, against 1.58, 1.46 and 1.70 on the transistors. The bench's own transistor run, with a 2 ns ceiling on the time step, reads up to 1.1 mV below the load_step row of the table. The model is a few percent optimistic at every corner, so do not use it to judge an undershoot margin.
 
 Over mismatch, each sample's code sweep at 1 mA with VREF 4 % low, nominal and 4 % high, and its comparator offset, come from the transistors, and the trim logic searches them through the model. Over 20 samples at each corner the trimmed VOUT is at most 0.27 % from 1.5 V at tt, 0.39 % at ss and 0.43 % at ff, at the worst of the three references, against up to 4.7 % at each corner before trim (trim_model bench of the same run).
 
@@ -254,7 +254,7 @@ VREF feeds a 120 kohm res_high_po string (six 20 kohm units by their drawn size,
 
 ### Supply and pins
 
-VIN supplies the regulator, the comparator and the trim logic, and the testbenches drive it through 0.2 ohm. At 100 uA of load the macro draws 46.4 uA to 56.0 uA over 10 mismatch samples at tt (signoff run signoff/babreg.toml, inputs 24fb6009dc47). With PD high it draws leakage only, given under Power-down.
+VIN supplies the regulator, the comparator and the trim logic, and the testbenches drive it through 0.2 ohm. At 100 uA of load the macro draws 46.4 uA to 56.0 uA over 10 mismatch samples at tt (signoff run signoff/babreg.toml, inputs a02cbd51d638). With PD high it draws leakage only, given under Power-down.
 
 The digital pins work at VIN levels. In the testbenches TRIM_CLK, TRIM_EN and RST_N are driven through 50 ohm with 5 ns clock edges, and VTRIM through 1 kohm with 2 pF of pad capacitance. In normal operation tie TRIM_EN and TRIM_CLK low and RST_N high, as the load-step testbench does, drive FUSE_CODE from the fuses, and drive PD from the SoC or tie it low. A floating VTRIM or digital input has not been simulated.
 
