@@ -2,18 +2,24 @@
 
 BUILD := build
 RTL := rtl/babreg_trim.sv
-VVP := $(BUILD)/rtl/babreg_trim.vvp
+LOGIC := $(BUILD)/rtl/babreg_trim.spice
+FINAL := $(BUILD)/rtl/flow/results/sky130hd/babreg_trim/base/6_final.v
 
 .PHONY: all rtl clean
 
 all: rtl
 
-rtl: $(VVP)
+rtl: $(LOGIC)
 
-# compile the trim logic for ngspice d_cosim
-$(VVP): $(RTL)
-	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $(RTL)
+# route the trim logic with the stock flow
+# A run that stops after writing the netlist removes it, so the next make runs the flow again.
+$(FINAL): $(RTL) flow/config.mk flow/babreg_trim.sdc flow/run.sh flow/sta.tcl flow/results.py
+	SIGNOFF_DIR=$(BUILD)/rtl/flow bash flow/run.sh || { rm -f $@; exit 1; }
+
+# write the routed logic as kit cells in SPICE
+$(LOGIC): $(FINAL) flow/netlist.py
+	@rm -f $@
+	python3 flow/netlist.py --order $(RTL) $(FINAL) $@
 
 clean:
 	rm -rf $(BUILD)
@@ -50,6 +56,12 @@ layout:
 # plot of the drawn core for the documents
 plot: layout
 	$(PYTHON_EXE) doc/layout_plot.py
+
+.PHONY: records
+
+# trim logic on transistors at the runs that CI does not make; writes doc/records.md
+records: rtl layout
+	python3 records/run.py 4
 
 .PHONY: logic flow
 

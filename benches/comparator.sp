@@ -28,10 +28,18 @@ cout out 0 5f
 * nanoseconds with both inputs idle, a numerical artefact that tighter steps remove.
 .option method=gear trtol=1
 
+* time-step marks every 0.5 ns through the first 8 ns of each strobe edge
+* The latch decides within those nanoseconds, and the slow ramp between
+* strobes needs no 2 ns steps. Each corner of a mark is a breakpoint.
+vmark mark 0 pwl(0n 0 0.5n 1 1n 0 1.5n 1 2n 0 2.5n 1 3n 0 3.5n 1 4n 0 4.5n 1 5n 0 5.5n 1
++ 6n 0 6.5n 1 7n 0 7.5n 1 8n 0 501n 0 501.5n 1 502n 0 502.5n 1 503n 0 503.5n 1 504n 0
++ 504.5n 1 505n 0 505.5n 1 506n 0 506.5n 1 507n 0 507.5n 1 508n 0 508.5n 1 509n 0 1000n 0) td=0.5u r=0
+rmark mark 0 1k
+
 .control
 set num_threads=1
 save v(out) v(ramp) v(trim) v(strobe) v(vin) i(vin)
-tran 2n 301u
+tran 2n 301u 0 50n
 let half = v(vin)[0] / 2
 
 * supply current late in the last precharge phase

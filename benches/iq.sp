@@ -1,7 +1,9 @@
 babreg quiescent current at 100 uA
 
 .include cells/babreg.spice
-.model babreg_trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/babreg_trim.vvp"] delay=300p
+
+* the sparse solver, faster on the whole macro
+.option klu
 
 * supply and reference
 Vin vin_source 0 {vdd}
@@ -12,14 +14,10 @@ Vtrim vtarget_source 0 {vtarget*1.001875}
 Rtrim vtarget_source vtrim 1k
 Cpad vtrim 0 2p
 
-* tester pins idle, fuses unblown
-Vclk clk 0 0
-Ven trim_en 0 0
-Vrst rst_n 0 {vdd}
-Vfuse fuse 0 0
-
-Xdut vin 0 vout vref vtrim 0 clk trim_en rst_n fuse fuse fuse fuse fuse
-+ code4 code3 code2 code1 code0 done babreg
+* macro at the nominal code, comparator idle
+* The trim logic only holds the unfused code here, so the analog part is run
+* with its code pins tied at that code and its own buffers driving the divider.
+Xdut vin 0 vout vref vtrim 0 0 vin vin vin vin 0 cmp pd_logic babreg_analog
 
 * rail decoupling, 100 pF of MIM
 Xrail1 vout 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65

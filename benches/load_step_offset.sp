@@ -2,6 +2,9 @@ babreg load step with an offset at the enhancer amplifier
 
 .include cells/babreg.spice
 
+* the sparse solver, faster on the whole macro
+.option klu
+
 * supply and reference
 Vin vin_source 0 {vdd}
 Rin vin_source vin 0.2

@@ -2,6 +2,9 @@ babreg power-down current, discharge and recovery
 
 .include cells/babreg.spice
 
+* the sparse solver, faster on the whole macro
+.option klu
+
 * supply ramped in 50 us with PD high, then held
 Vin vin_source 0 pwl(0 0 50u {vdd})
 Rin vin_source vin 0.2

@@ -2,6 +2,9 @@ babreg wake-up from power-down at 100 uA and 10 mA
 
 .include cells/babreg.spice
 
+* the sparse solver, faster on the whole macro
+.option klu
+
 * supply steady, reference at its value
 Vin vin_source 0 {vdd}
 Rin vin_source vin 0.2

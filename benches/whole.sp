@@ -1,7 +1,9 @@
 babreg from power-up through the trim search, the fuse handover, a power-down and a load step
 
 .include cells/babreg.spice
-.model babreg_trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/babreg_trim.vvp"] delay=300p
+
+* the sparse solver, several times faster on the logic's cells
+.option klu
 
 .param ref_low = -0.04
 
@@ -17,8 +19,8 @@ Rtrim vtarget_source vtrim 1k
 Cpad vtrim 0 2p
 
 * tester: 200 kHz clock until 150 us, reset held until 70 us, TRIM_EN high 50 us to 160 us
-Vclk clk_free 0 pulse(0 {vdd} 2.5u 5n 5n 2.495u 5u)
-Bclk clk_source 0 v = v(clk_free)*(time < 150u ? 1 : 0)
+* The clock source stops by its pulse count, so every edge it makes is a breakpoint.
+Vclk clk_source 0 pulse(0 {vdd} 2.5u 5n 5n 2.495u 5u 30)
 Rclk clk_source clk 50
 Cclk clk 0 1p
 Ven en_source 0 pwl(0 0 50u 0 50.005u {vdd} 160u {vdd} 160.005u 0)
@@ -62,6 +64,27 @@ Xrail4 vout 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
 * current part of the load is off while VIN is low and while PD is high.
 Rload vout 0 15k
 Iload vout 0 pwl(0 0 55u 0 55.5u 0.9m 185u 0.9m 185.5u 0 250u 0 250.5u 9.9m 270u 9.9m 270.5u 0 290u 0 290.5u 0.9m 320u 0.9m)
+
+* time-step marks every 0.2 ns from 1.5 ns to 7 ns after each clock edge
+* The flip-flops switch about 3 ns into the 5 ns edge. A step that spans
+* that moment solves every flip-flop of the counter at once, so one can
+* take its neighbour's new state and the count skips. Across a falling edge
+* such a step let a flip-flop toggle at ss. Each corner of a mark is a
+* breakpoint, so the step stays short there only.
+Vmark_clk0 mark_clk0 0 pulse(0 1 2.5015u 0.2n 0.2n 0.2n 2.5u 60)
+Rmark_clk0 mark_clk0 0 1k
+Vmark_clk1 mark_clk1 0 pulse(0 1 2.5023u 0.2n 0.2n 0.2n 2.5u 60)
+Rmark_clk1 mark_clk1 0 1k
+Vmark_clk2 mark_clk2 0 pulse(0 1 2.5031u 0.2n 0.2n 0.2n 2.5u 60)
+Rmark_clk2 mark_clk2 0 1k
+Vmark_clk3 mark_clk3 0 pulse(0 1 2.5039u 0.2n 0.2n 0.2n 2.5u 60)
+Rmark_clk3 mark_clk3 0 1k
+Vmark_clk4 mark_clk4 0 pulse(0 1 2.5047u 0.2n 0.2n 0.2n 2.5u 60)
+Rmark_clk4 mark_clk4 0 1k
+Vmark_clk5 mark_clk5 0 pulse(0 1 2.5055u 0.2n 0.2n 0.2n 2.5u 60)
+Rmark_clk5 mark_clk5 0 1k
+Vmark_clk6 mark_clk6 0 pulse(0 1 2.5063u 0.2n 0.2n 0.2n 2.5u 60)
+Rmark_clk6 mark_clk6 0 1k
 
 * time-step marks through the first microsecond of each load edge
 * The enhancer rings for the first 50 ns of an edge, which 100 ns steps miss.

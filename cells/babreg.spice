@@ -27,27 +27,17 @@ Xdrive_cmp cmp VSS VSS VIN VIN L_CMP sky130_fd_sc_hd__buf_1
 .ends
 
 * macro with the trim logic
-* The logic runs in Icarus through d_cosim. Its model card, babreg_trim_logic,
-* is placed by the testbench because it names the built vvp file.
+* The logic is the flow's routed netlist of the PDK's standard cells, which
+* make rtl converts into build/rtl/babreg_trim.spice, with its ports in the
+* order of rtl/babreg_trim.sv. The sign-off configuration includes it.
 .subckt babreg VIN VSS VOUT VREF VTRIM PD TRIM_CLK TRIM_EN RST_N
 + FUSE_CODE4 FUSE_CODE3 FUSE_CODE2 FUSE_CODE1 FUSE_CODE0
 + TRIM_CODE4 TRIM_CODE3 TRIM_CODE2 TRIM_CODE1 TRIM_CODE0 TRIM_DONE
 Xanalog VIN VSS VOUT VREF VTRIM PD l_d4 l_d3 l_d2 l_d1 l_d0 l_strobe l_cmp l_pd babreg_analog
 
-* pins to the logic
-Aclk_in [TRIM_CLK RST_N TRIM_EN l_pd FUSE_CODE4 FUSE_CODE3 FUSE_CODE2 FUSE_CODE1 FUSE_CODE0 l_cmp]
-+ [clk_d rst_n_d trim_en_d pd_d fuse4_d fuse3_d fuse2_d fuse1_d fuse0_d cmp_d] logic_in
-.model logic_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=100p fall_delay=100p
-
 * trim logic
-Atrim [clk_d rst_n_d trim_en_d pd_d fuse4_d fuse3_d fuse2_d fuse1_d fuse0_d cmp_d]
-+ [div4_d div3_d div2_d div1_d div0_d strobe_d code4_d code3_d code2_d code1_d code0_d done_d]
-+ babreg_trim_logic
-
-* logic outputs at VIN levels
-Aout [div4_d div3_d div2_d div1_d div0_d strobe_d code4_d code3_d code2_d code1_d code0_d done_d]
-+ [l_d4 l_d3 l_d2 l_d1 l_d0 l_strobe l_code4 l_code3 l_code2 l_code1 l_code0 l_done] logic_out
-.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
+Xlogic VIN VSS TRIM_CLK RST_N TRIM_EN l_pd FUSE_CODE4 FUSE_CODE3 FUSE_CODE2 FUSE_CODE1 FUSE_CODE0 l_cmp
++ l_d4 l_d3 l_d2 l_d1 l_d0 l_strobe l_code4 l_code3 l_code2 l_code1 l_code0 l_done babreg_trim
 
 * result pins
 Xpin_code4 l_code4 VSS VSS VIN VIN TRIM_CODE4 sky130_fd_sc_hd__buf_2

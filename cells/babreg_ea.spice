@@ -2,15 +2,15 @@
 .subckt babreg_ea VIN VSS VP VN GATE IB PD PDB
 
 * bias stack on IB
-XMB yb IB ybs VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode of the bias diode, its gate sets the tail cascode bias
+XMB yb ybm ybs VIN sky130_fd_pr__pfet_01v8_lvt w=96 l=1.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ cascode of the bias diode, gated from ybm since the whole drop to IB put it in triode at ff, 85 C, and w=96 for a low saturation voltage
 XMBB ybs yb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ weak inversion, mirror reference for tail and pull-up
-XRB1 yb ybm VSS sky130_fd_pr__res_high_po w=0.35 l=33 $ upper 3/8 of the resistor's drop (0.35 V at tt, 0.46 V at ff), the output cascodes' bias
-XRB2 ybm IB VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ rest of the shift, l = 88 in all keeps the PMOS mirrors saturated at ff, 85 C, where the resistor runs low
+XRB1 yb ybm VSS sky130_fd_pr__res_high_po w=0.35 l=33 $ 3/8 of the whole drop (0.13 V at tt, 0.17 V at ff), the gate bias of XMB, XMTC and the output cascodes
+XRB2 ybm IB VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ drives no gate, only sets the drain voltage of the bias cell's output
 
 * tail
 XMT1 tails yb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 uA per copy
 XMT2 tails yb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ second copy, 8 uA tail
-XMTC tail IB tails VIN sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ cascode, so the tail stays at twice the bias current over VIN
+XMTC tail ybm tails VIN sky130_fd_pr__pfet_01v8_lvt w=192 l=1.5 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ cascode, twice XMB on the same gate, so the tail copies sit at XMBB's drain voltage and the tail stays at twice the bias current over VIN
 
 * NMOS cascode bias
 XMBN nbn yb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 uA into the NMOS stack

@@ -177,3 +177,24 @@ The plan of babreg was reviewed before design by reading the requirements and th
      - risks wakeup
      - HOLD, the enhancer amplifier's boost against 1.5 units of the IB diode, holds Y at VIN while VOUT is well below its target and lets go before it gets there, so the pull-up catches the end of the ramp. Without the hold the wake-up took 15.6 us at ss, 1.7 V (schematic); with it the worst wake-up is 7.82 us (ss, 1.7 V, 100 uA) and the worst overshoot 95.9 mV (tt, 1.98 V). The budget is in the datasheet.
      - ``wakeup`` bench, rows wakeup, wakeup_overshoot and wakeup_supply at 100 uA and 10 mA, VIN 1.7 V and 1.98 V, every corner; ``power_down`` bench, rows pd_recovery, pd_current, pd_current_hot, pd_vout, pd_discharge and pd_ramp_rail
+   * - T1
+     - One CI run read the trim bench at ss with VREF 4 % low as 4.0874 %, the untrimmed error: the search never moved the code. 36 reruns of the same deck read 0.13013 % every time. The trim logic ran in Icarus through d_cosim, whose shim hands over between ngspice and the VVP thread through condition variables with no predicate loop, the one part of a run that reruns cannot vary.
+     - blocks trim_accuracy and whole (a run is not a function of its deck)
+     - The co-simulation and its XSPICE bridges are gone. `make rtl` takes the RTL through the flow once and flow/netlist.py writes the routed netlist as the PDK's cells, which the macro instantiates between the comparator's buffer and the code drivers.
+     - ``trim`` bench, every corner and both reference errors, rows trim_accuracy, trim_code and trim_done; ``whole`` bench; the trim bench at ss with VREF 4 % low run twice with identical figures (doc/records.md)
+   * - E1
+     - The routed logic in the whole bench at tt with `tran 10n 320u 0 100n`: TRIM_DONE never rises and the step counter jumps from 7 to 12. With 100 ps edges the B-source that stops TRIM_CLK jumps without a breakpoint and flips wake_hold, so TRIM_CODE reads 0.
+     - blocks trim_accuracy and whole on transistor logic
+     - TRIM_CLK comes from pulse sources, stopped in the whole bench by its pulse count, and seven mark sources put a breakpoint every 0.2 ns from 1.5 ns to 7 ns after each rising edge. Marks 1 ns apart were not enough (doc/failures.md). Every run that contains the logic checks TRIM_DONE and the code it ends on.
+     - ``trim`` bench, rows trim_code and trim_done at every corner and both reference errors; ``whole`` bench, rows whole_done and whole_code; the trim bench without its marks (doc/records.md)
+   * - E2
+     - The benches would simulate a netlist of their own while the macro places the flow's routed block, with port buffers, a clock tree and hold buffers, so the macro's LVS would compare something no bench ran.
+     - blocks the macro's LVS, risks trim
+     - The flow's final netlist, 6_final.v, converted to SPICE, is what the benches simulate, with its ports in the RTL's order and each cell's pins in the order of the PDK's own definitions. The converter stops on a cell, pin or port it cannot map.
+     - ``trim`` and ``whole`` benches on build/rtl/babreg_trim.spice; known-answer tests of flow/netlist.py; the macro's LVS once it is drawn
+   * - E3
+     - CI summed about 13,400 CPU seconds, above the 10,000 that 120 minutes on 2 cores allow, and the logic as cells costs several times the co-simulation's run time.
+     - blocks landing on a 2-core machine
+     - The sparse solver (KLU) on the transient benches, the analog part alone where the logic only holds the unfused code, a shorter trim transient, marks on the rising clock edges only, and a cheaper trim_model bench. The CPU time of every bench is in doc/results.md.
+     - CPU sum of a clean-clone CI run, in README
+

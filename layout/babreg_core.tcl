@@ -306,12 +306,13 @@ build_row p VIN {
 
 # error amplifier: PMOS cascodes, power-down pull-ups
 # The GATE pull-up sits next to the GATE spine and the other two at the far end,
-# so that GATE's track barely grows. The inner tap keeps every p-diffusion of the
+# so that GATE's track barely grows. The inner taps keep every p-diffusion of the
 # row within 15 um of a well tap (LU.3).
 build_row p VIN {
     {mos pl 4 2 1 {GATE PDB VIN}}
-    {mos pl 24 1.5 1 {yb IB_EA ybs}}
-    {mos pl 24 1.5 2 {tail IB_EA tails}}
+    {mos pl 24 1.5 4 {yb ybm ybs}}
+    {tap}
+    {mos pl 24 1.5 8 {tail ybm tails}}
     {mos pl 48 3 2 {a3 ybm t7}}
     {tap}
     {mos pl 48 3 4 {GATE ybm t8}}

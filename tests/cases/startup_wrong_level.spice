@@ -1,13 +1,7 @@
 * start-up that settles at 1.45 V, 3.3 % below the expected rail, with no overshoot
-.subckt babreg VIN VSS VOUT VREF VTRIM PD TRIM_CLK TRIM_EN RST_N
-+ FUSE_CODE4 FUSE_CODE3 FUSE_CODE2 FUSE_CODE1 FUSE_CODE0
-+ TRIM_CODE4 TRIM_CODE3 TRIM_CODE2 TRIM_CODE1 TRIM_CODE0 TRIM_DONE
+.subckt babreg_analog VIN VSS VOUT VREF VTRIM PD L_D4 L_D3 L_D2 L_D1 L_D0 L_STROBE L_CMP L_PD
 Vout VOUT VSS pwl(0 0 10u 1.45 200u 1.45 210u 0 260u 0 310u 1.45 460u 1.45 470u 0 520u 0
 + 1520u 1.45 1720u 1.45)
-Xanalog VIN VSS startup_fixture_analog
-.ends
-
-.subckt startup_fixture_analog VIN VSS
 Xbias VIN VSS startup_fixture_bias
 .ends
 

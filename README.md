@@ -89,8 +89,8 @@ The project needs these tools on the PATH, with the SKY130 PDK (sky130A) under `
 | Tool | Used for |
 |---|---|
 | `signoff` | The project's sign-off command. Only a run that ends in `SIGNOFF PASS` is signed off. |
-| ngspice with XSPICE's d_cosim | Every transistor bench, with the trim logic running inside it |
-| Icarus Verilog | The trim logic in ngspice, the behavioural model and the logic testbench |
+| ngspice | Every transistor bench, with the trim logic as the PDK's standard cells |
+| Icarus Verilog | The behavioural model, the logic testbench and the reset test |
 | Magic and netgen | Drawing the core from its script, extraction and LVS |
 | KLayout with its Python module | DRC and the layout plot |
 | OpenROAD, Yosys and OpenROAD-flow-scripts (`$FLOW_HOME`) | The trim logic's place and route on sky130hd and its timing |
@@ -121,12 +121,13 @@ Each bench instantiates the macro as it is built from the kit's devices, with th
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit per block, and `babreg.spice` at the top. `babreg_divider.spice` is typed out by `gen_divider.py`. |
-| `rtl/` | The trim logic in SystemVerilog. `make` compiles it for ngspice's d_cosim. |
+| `rtl/` | The trim logic in SystemVerilog. `make rtl` takes it through the flow and writes the routed netlist as a SPICE subcircuit of the PDK's cells (build/rtl/babreg_trim.spice), which the benches simulate. |
 | `benches/` | The ngspice testbenches of the specification's rows and each block's shortest bench, the model's two command benches (`model_step`, `trim_model`), and the logic testbench around the model. |
 | `model/` | The behavioural model of the macro in real-number SystemVerilog ([doc/model.md](doc/model.md)). |
-| `flow/` | The trim logic's place and route through OpenROAD-flow-scripts on sky130hd, and its timing at the slow and fast corners. |
+| `flow/` | The trim logic's place and route through OpenROAD-flow-scripts on sky130hd, its timing at the slow and fast corners, and `netlist.py`, which converts the routed netlist to SPICE with each cell's port order read from the PDK's own cell definitions. |
 | `layout/` | The Magic script that draws the core. |
 | `signoff/` | The sign-off configurations of the macro and of the drawn core, the locked limits and the pending list. |
 | `crossings/` | The range crossings that `make crossings` runs. |
+| `records/` | The runs of the trim logic on transistors that `make records` makes outside CI (held reset from power-up, power-down in mid-search, the fuse handover at ss, and the trim bench twice), written to doc/records.md. |
 | `tests/` | Known-answer tests of the benches' and the flow's measurements, with their cases in `tests/cases/`, and the planted faults in `tests/faults/`. |
 | `doc/` | Datasheet, results, crossings, design review, failure log and recorded attempts. |

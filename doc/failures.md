@@ -18,6 +18,8 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 
 **Gain below 1500 at ff, 85 C.** With the bias doubled for noise, the PMOS output mirror XM8A/B ran at 0.2 V drain-source voltage at ff, where the resistor that sets the cascode bias runs low, and the gain at 10 mA fell to 1010 on the schematic and 1123 on the extracted core (`signoff sim signoff/babreg_core.toml core_gain --corner ff`). Raising XRB's drop to 0.35 V alone gave 2399 at ff, but it took headroom from the top of the swing, where the pass gate sits at light load. At the crossing of ff, 85 C, VIN 1.7 V with VREF 4 % low the regulation row then read 1.05 % (0.57 % with the old drop), and at the ff corner 0.68 % instead of 0.32 %. The PMOS mirror XM7, XM8A and XM8B now have l=3 (w=48, the same current density) with the 0.35 V drop, which gives 3477 at ff on the extracted core and 0.64 % at that crossing (doc/crossings.md). That case is now the row regulation_reference_off.
 
+**Bias cascode out of saturation at ff, 85 C.** XMB, the cascode of the bias diode XMBB, had its gate on IB and sat 118 mV below saturation at ff, 85 C, 1.7 V and 133 mV below at 1.98 V. The drain-source voltages of XMB and XMBB add up to XMBB's source-gate voltage, which falls from 0.69 V at ss, -20 C to 0.39 V at ff, 85 C, while the drop across XRB1 and XRB2 rises from 0.28 V to 0.46 V because the constant-gm bias makes it grow with temperature. With its gate on IB, XMB kept only its own source-gate voltage less the whole drop, 66 mV at ff. At w=24 the two saturation voltages (about 0.15 V each at ff) leave little of 0.39 V, so a tap alone does not help much: at 48/88 of the resistor XMB kept 29.6 mV and XMBB 44.1 mV at ff, and at 43/88 XMB kept 50.4 mV and XMBB 25.6 mV. XMB now takes its gate from ybm, 3/8 of the drop, and is four times wider (w=96, four 24 um fingers), which lowers its saturation voltage. That alone left XMBB's drain about 0.1 V above the tail copies' drains, so XMT1 and XMT2 carried 5 % more than XMBB and the loop's DC gain at ff, 1.98 V, 100 uA fell from 60.99 dB to 60.42 dB. The tail cascode XMTC therefore moved to ybm as well, at twice XMB's width (w=192), so the tail copies sit at XMBB's drain voltage again. XRB2 then drives no gate and only sets the drain voltage of the bias cell's output. In the ea_pair runs on the schematic at ss, -20 C and ff, 85 C, VIN 1.7 V and 1.98 V and VREF nominal and 4 % off, XMB now keeps at least 71.4 mV above saturation, XMBB 64.5 mV and XMT1 and XMT2 64.6 mV. The lowest of the other devices are XM7C at 40.2 mV (43.6 mV before), XM8C and XM8D at 49.0 mV (51.7 mV) and XMN1C at 68.5 mV (86.2 mV), all at ff, 1.98 V. On the extracted core the loop's DC gain at ff, 1.98 V, 100 uA reads 61.09 dB (60.99 dB before) and ea_gain at ff 2838 (2655), and the largest move among the rows is the wake-up overshoot at tt, 1.98 V, 101.9 mV against 95.9 mV before.
+
 ## Bias
 
 **No restart with VIN steady.** The beta multiplier started only from a VIN edge through a MIM kick. Held at zero current and released with VIN steady, it stayed off for the whole 220 us window of the bias_restart bench at tt and ss, and restarted after 37 us at ff. A start-up branch now senses the zero state continuously (a long pfet stack charges a sense node while NG sits at VSS) and is switched off by a copy of the running current. It restarts in 0.6 us to 1.1 us and draws at most 0.13 nA once running.
@@ -49,6 +51,10 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 ## Trim logic
 
 **Unknown outputs with RST_N held from power-up.** The reset test holds RST_N low from time 0. With TRIM_CLK idle no clock edge or falling RST_N ever reached the registers' clears in Icarus, so TRIM_CODE and TRIM_DONE stayed unknown, and with TRIM_EN high the divider code and STROBE as well, because the enable synchroniser had never been cleared either (18 unknown output bits in the reset test of benches/logic_tb.sv). The search enable, TRIM_CODE and TRIM_DONE are now also gated by the raw RST_N pin, so a part in reset drives its reset values and takes FUSE_CODE onto the divider whatever its registers hold. The transistor benches release RST_N with the fuses at the nominal code, so they see the same divider code as before. After the change the whole-circuit bench at tt still ends on code -11 with TRIM_DONE 62.5 us after the release, and the trim bench on -11 and +10 at references 4 % low and high (`signoff sim signoff/babreg.toml whole --corner tt`, and likewise trim).
+
+**The cells' counter skipped states at the clock edge.** The first transistor run of the routed logic in the trim bench (tt, VREF 4 % low, time-step marks 1 ns apart through the first 12 ns of each clock edge) skipped the strobe at 67.5 us, so the step counter went from 7 to 12 and TRIM_DONE never rose. The code read at 105 us happened to be the right one, in the middle of a second search that the wrapped counter had started. A plain 100 ns step, and in a run of the logic alone even a 1 ns maximum step, let one step span the moment about 3 ns into the 5 ns edge where the flip-flops switch. Every flip-flop of the counter is then solved at once, and one takes its neighbour's new state. Marks every 0.2 ns from 1.5 ns to 7 ns after each rising edge fix it. With them the same run searches in the right order, TRIM_DONE rises at 62.5 us and the trimmed error is 0.134 %, the figure of the Icarus runs. The trim bench now also prints the distance of its code from the one the divider law gives and the time of TRIM_DONE, held by the rows trim_code and trim_done at every corner. doc/records.md keeps a run of the trim bench with the marks taken out.
+
+**The routed netlist lists its ports in an order of its own.** The flow writes the module's ports sorted by name, not in the order of rtl/babreg_trim.sv, and another flow version could change it. flow/netlist.py writes the subcircuit's ports in the order of the RTL header and stops when the two port lists differ, so the instance in babreg.spice cannot be connected by a stale order.
 
 ## Layout
 
@@ -115,7 +121,7 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 
 **Handover check read the model's settling.** With the model's built-in typical values refitted to the changed core (`signoff sim signoff/babreg.toml model_step --corner tt` gives a VOUT-to-VFB lag of 204 ns, against 132 ns before), the logic bench failed three lanes with VOUT moving 0.15 mV to 0.17 mV "at the handover": TRIM_EN dropped at the last strobe, and the model was still settling on the searched code, which is the same code as the fused one. The bench now stops TRIM_CLK and waits its 2 us settling time before it drops TRIM_EN and takes VOUT, so its 0.1 mV check sees the handover alone; a fused code one step off still moves VOUT by about 5.6 mV.
 
-**Bias cascode of the amplifier in triode at ff.** Reading every device of the amplifier and the enhancer in the ea_pair runs at ss, -20 C and ff, 85 C (`signoff sim signoff/babreg.toml ea_pair --corner X --at vdd=1.7,1.98 --at vref=0.864,0.936 --schematic`, each device's drain-source voltage less its saturation voltage) showed the bias diode's cascode XMB 133 mV into triode at ff, 1.98 V. Its drain-source voltage is its own source-gate voltage less the bias resistor's drop, and at ff the drop (0.46 V) is larger than that less its saturation voltage; it was so before this change too (66 mV across it). It still carries the reference current, and the tail and output mirrors copy XMBB through their own saturated cascodes, so no row moves, but the cell is not what it is drawn as. Not fixed yet; it stands in signoff/pending. The enhancer's sense devices M3 and M6 sit in triode at rest by design: each branch's reference outsinks or outsources its sense device, which holds X at VSS and Y at VIN.
+**Bias cascode of the amplifier in triode at ff.** Reading every device of the amplifier and the enhancer in the ea_pair runs at ss, -20 C and ff, 85 C (`signoff sim signoff/babreg.toml ea_pair --corner X --at vdd=1.7,1.98 --at vref=0.864,0.936 --schematic`, each device's drain-source voltage less its saturation voltage) showed the bias diode's cascode XMB 133 mV into triode at ff, 1.98 V. Its drain-source voltage is its own source-gate voltage less the bias resistor's drop, and at ff the drop (0.46 V) is larger than that less its saturation voltage; it was so before this change too (66 mV across it). It still carries the reference current, and the tail and output mirrors copy XMBB through their own saturated cascodes, so no row moves, but the cell is not what it is drawn as. It was repaired later (below, under Error amplifier). The enhancer's sense devices M3 and M6 sit in triode at rest by design: each branch's reference outsinks or outsources its sense device, which holds X at VSS and Y at VIN.
 
 **Start-up branch off in the weak state after a fast ramp.** The bias bench's new ramp figure (IB_EA within 10 % of its running value after VIN reaches its final value on a 10 us ramp) read 39.35 us at ss, -20 C, 1.7 V and 6.35 us at ss, 1.98 V on the cell as it was, against 5 us (`signoff sim signoff/babreg.toml bias --corner ss --at vdd=1.7,1.98`, before the change). SENSE never rose above 0.22 V: the stack that charged it was fed from PG with its gates on NG, and after the ramp PG - NG was about 1.0 V, below the threshold of a long regular-Vt device at ss, -20 C, while XMK, a full copy of XM1, sank the few hundred pA that the loop carried at NG = 0.3 V. Three versions followed. The stack fed from VIN with its gates on PD carried 97 nA to 208 nA once running (tt to ff, 85 C, 1.98 V), against the 100 nA of the startup_branch row. Fed from PG with its gates on PD and XMK cut to a twentieth of XM1, it settled in 2.55 us at ss, 1.7 V and carried 68 nA at ff, but that current leaves the loop's PMOS diode and so unbalances the beta multiplier: IB_EA rose from 5.67 uA to 5.96 uA at ff, 1.98 V, and the loop's DC gain at ff, 1.98 V, 100 uA fell from 61.0 dB to 60.1 dB against the 60 dB of loop_gain_dc (`signoff sim signoff/babreg.toml loop --corner ff --at iload=100u --at vdd=1.98`, 60.99 dB with the stack removed). The stack is now fed from VIN through a device gated by PD, with three l=20 devices on NG, so it conducts while NG is low and its current never enters the loop's branches: IB_EA is 5.67 uA at ff again, the branch carries at most 48.6 nA once running, the ramp figure is 0 us at every corner (the bias is within 10 % before the ramp ends), the loop gain is back at 61.0 dB, and the startup row at ss is 5.6 us against 48.1 us before.
 
@@ -137,7 +143,7 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 
 **Fuses that followed TRIM_CODE.** The whole-circuit bench modelled the fuses as resistors from TRIM_CODE to FUSE_CODE. Power-down resets the search and with it TRIM_CODE, so the bench's fuses would have followed it to the nominal code. They are now sampled while TRIM_EN is high and kept on capacitors, as blown fuses would be.
 
-**A trim run that did not trim.** In the CI run of the previous landing the trim bench at ss with VREF 4 % low printed a trimmed error of 4.0874 %, exactly the untrimmed error, so the divider kept the nominal code to the end; every other corner and the earlier clean-clone runs read 0.13 %. The same deck rerun 26 times here, 16 of them at once on 8 cores and four with glibc's FMA and AVX code paths switched off, read 0.130 % every time. The cause was not found. The trim logic runs in Icarus in a thread of its own beside ngspice, the one part of the run whose timing these reruns could not vary.
+**A trim run that did not trim.** In the CI run of an earlier landing the trim bench at ss with VREF 4 % low printed a trimmed error of 4.0874 %, exactly the untrimmed error, so the divider kept the nominal code to the end; every other corner and the earlier clean-clone runs read 0.13 %. The same deck rerun 36 times more read 0.130 % every time, 16 of them at once on 8 cores and four with glibc's FMA and AVX code paths switched off. At that time the trim logic ran in Icarus through ngspice's d_cosim, in a thread of its own beside ngspice. ngspice's Icarus shim hands over between the two threads through condition variables that it waits on without a predicate loop, so a spurious wake-up can let the two sides run out of step. That is the one part of the run that reruns could not vary, and it is the most likely cause, but the failure was never reproduced. The co-simulation was removed. Every bench now simulates the flow's routed netlist of the trim logic as the PDK's standard cells, so a run is a pure function of its deck, and the trim bench at ss with VREF 4 % low, run twice, prints identical figures (doc/records.md).
 
 **The power-down benches on broken copies.** Each new bench was run once on a copy with a slip that it must catch, so that a bench which cannot fail is not mistaken for a pass. The bias bench's ramp figure read 39.35 us on the cell before the start-up change (above). The restart bench read its whole 220 us window with the start-up stack's gates on PDB. The wakeup bench read its whole 60 us window with the amplifier's a1 clamp gated by PDB, which holds the mirror off while running (ss, 1.7 V, schematic). The power_down bench reads 57.2 uA at tt with the start-up branch ungated, the planted fault startup_ungated. The whole-circuit bench read a final error of 4.09 % on a copy of the trim logic that left the divider on the reset search code instead of FUSE_CODE while the wake-up hold was set, with the fused code right before the power-down (tt, extracted core). The logic bench fails 22 checks with the logic that only gated the search with PD.
 
