@@ -42,6 +42,14 @@ if cascode8 < source8
   let output = 1000 * cascode8
 end
 
+* bias diode XMBB and its cascode XMB, the worse of the two
+let diode = abs(@m.xea.xmbb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xea.xmbb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let cascode = abs(@m.xea.xmb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xea.xmb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let bias = 1000 * diode
+if cascode < diode
+  let bias = 1000 * cascode
+end
+
 * tail source and cascode together
 let tail = v(vin) - v(xea.tail)
 let gate_headroom = v(vin) - v(gate)
@@ -51,5 +59,6 @@ echo "gate_headroom_v = $&gate_headroom"
 echo "pair_margin_mv = $&pair"
 echo "output_margin_mv = $&output"
 echo "tail_headroom_v = $&tail"
+echo "bias_margin_mv = $&bias"
 .endc
 .end

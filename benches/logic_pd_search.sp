@@ -64,13 +64,12 @@ tran 10n 150u 0 100n
 
 * held after the power-down: TRIM_DONE low, the pins at k = 0, the rail at the fused code
 meas tran done_held max v(done) from=45u to=90u
-meas tran bit4 find v(code4) at=65u
-meas tran bit3 find v(code3) at=65u
-meas tran bit2 find v(code2) at=65u
-meas tran bit1 find v(code1) at=65u
-meas tran bit0 find v(code0) at=65u
-let code = -16*(bit4 gt 0.9) + 8*(bit3 gt 0.9) + 4*(bit2 gt 0.9) + 2*(bit1 gt 0.9) + (bit0 gt 0.9)
-let held_code = code
+meas tran held4 find v(code4) at=65u
+meas tran held3 find v(code3) at=65u
+meas tran held2 find v(code2) at=65u
+meas tran held1 find v(code1) at=65u
+meas tran held0 find v(code0) at=65u
+let held_code = -16*(held4 gt 0.9) + 8*(held3 gt 0.9) + 4*(held2 gt 0.9) + 2*(held1 gt 0.9) + (held0 gt 0.9)
 meas tran vout_held avg v(vout) from=60u to=70u
 meas tran reference avg v(vref) from=60u to=70u
 let nominal = 1.5*reference/0.9

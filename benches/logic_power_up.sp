@@ -55,7 +55,7 @@ Iload vout 0 1m
 
 .control
 set num_threads=1
-save vout done code4 code3 code2 code1 code0
+save vout vref done code4 code3 code2 code1 code0
 tran 10n 30u 0 100n
 
 * code read on the pins, TRIM_DONE and the rail at the fused code
@@ -67,7 +67,8 @@ meas tran bit0 find v(code0) at=28u
 let code = -16*(bit4 gt 0.9) + 8*(bit3 gt 0.9) + 4*(bit2 gt 0.9) + 2*(bit1 gt 0.9) + (bit0 gt 0.9)
 meas tran done_high max v(done) from=1u to=30u
 meas tran vout_held avg v(vout) from=20u to=30u
-let nominal = 1.5*vref/0.9
+meas tran reference avg v(vref) from=20u to=30u
+let nominal = 1.5*reference/0.9
 let error = 100*abs(vout_held - nominal)/nominal
 
 echo "held_code = $&code"

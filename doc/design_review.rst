@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of babreg was reviewed before design by reading the requirements and the plan, working concrete cases through it by hand (R1 to R11). A second reading of the plan raised four more cases (S1 to S4). Each row gives the failing case as it was found, its severity, the fix or the reason for none, and the bench or run that covers it now. Rows marked open stand in ``signoff/pending``. The design as built was read again after the first circuit landed (C1 to C9), and each of those rows names the bench that now covers its fix. Figures of the R rows that no sign-off bench printed at the time come from the first bring-up. The block benches in benches/ (bias, bias_restart, core_gain, ea_swing, sre, pass, divider, comparator) now print them at every corner. The design was reviewed once more after every row was met on the drawn core (D1 to D4), with the plan for the power-down mode and the repairs (P1 to P5); the rows below hold the findings that have been built, and D3 is built by the drawing of the pass device and divider, which follows.
+The plan of babreg was reviewed before design by reading the requirements and the plan, working concrete cases through it by hand (R1 to R11). A second reading of the plan raised four more cases (S1 to S4). Each row gives the failing case as it was found, its severity, the fix or the reason for none, and the bench or run that covers it now. Rows marked open stand in ``signoff/pending``. The design as built was read again after the first circuit landed (C1 to C9), and each of those rows names the bench that now covers its fix. Figures of the R rows that no sign-off bench printed at the time come from the first bring-up. The block benches in benches/ (bias, bias_restart, core_gain, ea_swing, sre, pass, divider, comparator) now print them at every corner. The design was reviewed once more after every row was met on the drawn core (D1 to D4), with the plan for the power-down mode and the repairs (P1 to P5); the rows below hold the findings that have been built, and D3 is built by the drawing of the pass device and divider, which follows. The plan for the protection blocks and for the trim logic as the PDK's cells was reviewed too (E1 to E5). T1 is the trim run that did not trim, and E1 to E3 are built with the logic as cells; E4 and E5 belong to the current limit and power-good blocks, which follow.
 
 .. list-table::
    :header-rows: 1
@@ -195,6 +195,6 @@ The plan of babreg was reviewed before design by reading the requirements and th
    * - E3
      - CI summed about 13,400 CPU seconds, above the 10,000 that 120 minutes on 2 cores allow, and the logic as cells costs several times the co-simulation's run time.
      - blocks landing on a 2-core machine
-     - The sparse solver (KLU) on the transient benches, the analog part alone where the logic only holds the unfused code, a shorter trim transient, marks on the rising clock edges only, and a cheaper trim_model bench. The CPU time of every bench is in doc/results.md.
+     - The CPU time of every bench was read first (doc/failures.md). The transient benches of the whole macro use the sparse solver KLU, load_step, iq and startup run the analog part alone because their logic only holds the unfused code, the trim bench releases its reset at 10 us and stops at 85 us, trim_model runs each sample in one process, the comparator bench takes short steps only around its strobe edges, and the comparator fault is judged on five samples at tt. The run time of every bench is in doc/results.md.
      - CPU sum of a clean-clone CI run, in README
 

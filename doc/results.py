@@ -75,7 +75,8 @@ ROWS = [
 ]
 
 # where each bench's figures come from
-SOURCE = "extracted core (capacitance only) with the other blocks as schematics"
+SOURCE = ("extracted core (capacitance only) with the other blocks as schematics and the trim logic "
+          "as the flow's routed netlist of the PDK's cells")
 ENHANCER_ROWS = ("m10_rest", "m8_rest", "enhancer_pulldown_margin", "enhancer_pullup_margin",
                  "enhancer_pulldown_mismatch", "enhancer_pullup_mismatch")
 # rows whose benches hold no part of the core
@@ -85,7 +86,7 @@ SCHEMATIC_ROWS = ("bias_restart", "bias_restart_cold", "bias_after_ramp", "bias_
 OWN_SOURCES = {row: source for row, _, _, source in ROWS
                if row.startswith(("model_", "logic_", "flow_", "trim_mismatch", "untrimmed"))}
 # the amplifier's headroom bench probes the amplifier's and enhancer's schematics
-AMPLIFIER_ROWS = ("ea_pair_margin", "ea_output_margin", "ea_tail_headroom")
+AMPLIFIER_ROWS = ("ea_pair_margin", "ea_output_margin", "ea_tail_headroom", "ea_bias_margin")
 AMPLIFIER_SOURCE = "amplifier and enhancer schematics (DC figures, which a capacitance-only extraction leaves unchanged)"
 ENHANCER_SOURCE = "enhancer schematic (DC figures, which a capacitance-only extraction leaves unchanged)"
 
@@ -151,6 +152,38 @@ def power_down_table(figures, caption):
     return lines
 
 
+def run_seconds(folder):
+    """Seconds from the first to the last file written in a run folder."""
+    deck, log = folder / "run.sp", folder / "run.log"
+    if deck.exists() and log.exists():
+        return log.stat().st_mtime - deck.stat().st_mtime
+    times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
+    return max(times) - min(times) if times else 0.0
+
+
+def time_table():
+    """Markdown table of each bench's summed run time, in the rows and under the faults."""
+    benches = {}
+    for stage, spec in [("rows", RUN / "spec")] + [(f"fault {path.name}", path / "run" / "spec")
+                                                  for path in sorted((RUN / "faults").glob("*"))]:
+        if not spec.is_dir():
+            continue
+        for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+            runs = [folder for folder in bench.iterdir() if folder.is_dir()]
+            if runs:
+                entry = benches.setdefault((bench.name, stage), [0, 0.0])
+                entry[0] += len(runs)
+                entry[1] += sum(run_seconds(folder) for folder in runs)
+    if not benches:
+        sys.exit(f"no run folders under {RUN / 'spec'}")
+    lines = ["| Bench | Stage | Runs | Run time | Unit |", "|---|---|---|---|---|"]
+    for (bench, stage), (count, seconds) in sorted(benches.items(), key=lambda item: -item[1][1]):
+        lines.append(f"| {bench} | {stage} | {count} | {seconds:.0f} | s |")
+    total = sum(seconds for _, seconds in benches.values())
+    lines.append(f"| all | | {sum(count for count, _ in benches.values())} | {total:.0f} | s |")
+    return lines
+
+
 def fill(path, lines, start=START, end=END):
     """Replace the marked region of a document with generated lines."""
     text = path.read_text()
@@ -208,6 +241,17 @@ def main():
             else:
                 sys.exit(f"row {row} gives no netlist in the run")
             out.append(f"| {row} | {record['where']} | {float(record['value']):.4g} | {record['unit']} | {source} |")
+    out += [
+        "",
+        "## Run time of each bench",
+        "",
+        f"Summed over the run folders of {run_name}, from each deck's start to its log's last line. "
+        "Every run is one single-threaded ngspice process, and CI runs one per core, so a deck's run time is close "
+        "to its CPU time. The command benches model_step and flow run several processes at once, so theirs is wall time. "
+        "Builds, the measurement tests and the drawn core's own sign-off are not in the table; the README gives the "
+        "CPU time of a whole CI run.",
+        "",
+    ] + time_table()
     RESULTS.write_text("\n".join(out) + "\n")
     print(f"done, verdict of that run: {verdict}")
 

@@ -10,8 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORDS = "records/babreg_records.toml"
-SIGNOFF = "signoff/babreg.toml"
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+PAIR = re.compile(r"(\w+)=([-+0-9.eE]+)(?=, |$)")
 
 # what each run must show, as figure and test
 HELD = {"held_code": lambda v: v == 0, "held_done_v": lambda v: v < 0.9, "held_error_pct": lambda v: v < 1}
@@ -20,10 +19,10 @@ RUNS = [
     ("held reset from power-up", RECORDS, "logic_power_up", "ss", [], HELD),
     ("held reset from power-up", RECORDS, "logic_power_up", "ff", [], HELD),
     ("power-down in mid-search, then a new search", RECORDS, "logic_pd_search", "ss", [], {**HELD, **SEARCH}),
-    ("search, fuse handover, power-down and load step", SIGNOFF, "whole", "ss", [],
+    ("search, fuse handover, power-down and load step", RECORDS, "whole", "ss", [],
      {"code_error": lambda v: v == 0, "done_us": lambda v: v <= 65, "vout_error_pct": lambda v: v < 1}),
-    ("search, first run", SIGNOFF, "trim", "ss", ["ref_error=-0.04"], SEARCH),
-    ("search, second run", SIGNOFF, "trim", "ss", ["ref_error=-0.04"], SEARCH),
+    ("search, first run", RECORDS, "trim", "ss", ["ref_error=-0.04"], SEARCH),
+    ("search, second run", RECORDS, "trim", "ss", ["ref_error=-0.04"], SEARCH),
     ("search with the clock-edge marks taken out", RECORDS, "trim_unmarked", "tt", ["ref_error=-0.04"], {}),
 ]
 
@@ -44,14 +43,12 @@ def run(job):
         command += ["--at", point]
     print("running " + " ".join(command[2:]), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=7200)
+    # signoff sim prints each run's figures on one line: BENCH CORNER [POINT]: name=value, ...
     figures = {}
     for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
+        if line.startswith(f"{bench} {corner}") and ": " in line:
+            for name, value in PAIR.findall(line.split(": ", 1)[1]):
+                figures[name] = float(value)
     problems = [f"{name} missing" for name in checks if name not in figures]
     problems += [f"{name} = {figures[name]:g}" for name, test in checks.items()
                  if name in figures and not test(figures[name])]

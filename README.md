@@ -31,7 +31,7 @@ PD --> bias held at zero, amplifier and enhancer off, GATE to VIN, VOUT discharg
 
 ## Results
 
-The core (error amplifier, compensation and slew-rate enhancer) is drawn by layout/babreg_core.tcl in Magic from the PDK's device generators, and every bench simulates its capacitance extraction. The pass device, divider, reference divider, bias and comparator are simulated as schematics with junction areas and estimated wire loads. Each figure below is judged by `signoff`. Figures at the slow and fast corners are in [doc/results.md](doc/results.md), and the datasheet is [doc/datasheet.md](doc/datasheet.md).
+The core (error amplifier, compensation and slew-rate enhancer) is drawn by layout/babreg_core.tcl in Magic from the PDK's device generators, and every bench simulates its capacitance extraction. The pass device, divider, reference divider, bias and comparator are simulated as schematics with junction areas and estimated wire loads. The trim logic is simulated as the flow's routed netlist of the PDK's standard cells, which `make rtl` writes from rtl/babreg_trim.sv, so every transistor run is a function of its deck alone. Each figure below is judged by `signoff`. Figures at the slow and fast corners are in [doc/results.md](doc/results.md), and the datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 <!-- results:start -->
 Typical corner (tt, 27 C), extracted core (capacitance only) with the other blocks as schematics, junction areas and estimated wire loads. Run: signoff run signoff/babreg.toml, inputs a02cbd51d638. Written by doc/results.py.
@@ -110,7 +110,7 @@ Run every test and the sign-off, as CI does:
 make test
 ```
 
-`make layout` draws the core into build/layout, and `make test` does so first. The results tables are written by `python3 doc/results.py` from the last sign-off run, the plots by `python3 doc/plots.py`, which needs matplotlib (`pip install matplotlib`), and doc/layout.png by `make plot`. `make crossings` runs each block's shortest bench at the crossings of the operating range and writes doc/crossings.md.
+`make layout` draws the core into build/layout and `make rtl` writes the routed trim logic into build/rtl, and `make test` does both first. <!-- ci-time --> `make records` makes the runs of the trim logic on transistors that CI does not make and writes doc/records.md. The results tables are written by `python3 doc/results.py` from the last sign-off run, the plots by `python3 doc/plots.py`, which needs matplotlib (`pip install matplotlib`), and doc/layout.png by `make plot`. `make crossings` runs each block's shortest bench at the crossings of the operating range and writes doc/crossings.md.
 
 ## Testbenches
 

@@ -18,7 +18,7 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 
 **Gain below 1500 at ff, 85 C.** With the bias doubled for noise, the PMOS output mirror XM8A/B ran at 0.2 V drain-source voltage at ff, where the resistor that sets the cascode bias runs low, and the gain at 10 mA fell to 1010 on the schematic and 1123 on the extracted core (`signoff sim signoff/babreg_core.toml core_gain --corner ff`). Raising XRB's drop to 0.35 V alone gave 2399 at ff, but it took headroom from the top of the swing, where the pass gate sits at light load. At the crossing of ff, 85 C, VIN 1.7 V with VREF 4 % low the regulation row then read 1.05 % (0.57 % with the old drop), and at the ff corner 0.68 % instead of 0.32 %. The PMOS mirror XM7, XM8A and XM8B now have l=3 (w=48, the same current density) with the 0.35 V drop, which gives 3477 at ff on the extracted core and 0.64 % at that crossing (doc/crossings.md). That case is now the row regulation_reference_off.
 
-**Bias cascode out of saturation at ff, 85 C.** XMB, the cascode of the bias diode XMBB, had its gate on IB and sat 118 mV below saturation at ff, 85 C, 1.7 V and 133 mV below at 1.98 V. The drain-source voltages of XMB and XMBB add up to XMBB's source-gate voltage, which falls from 0.69 V at ss, -20 C to 0.39 V at ff, 85 C, while the drop across XRB1 and XRB2 rises from 0.28 V to 0.46 V because the constant-gm bias makes it grow with temperature. With its gate on IB, XMB kept only its own source-gate voltage less the whole drop, 66 mV at ff. At w=24 the two saturation voltages (about 0.15 V each at ff) leave little of 0.39 V, so a tap alone does not help much: at 48/88 of the resistor XMB kept 29.6 mV and XMBB 44.1 mV at ff, and at 43/88 XMB kept 50.4 mV and XMBB 25.6 mV. XMB now takes its gate from ybm, 3/8 of the drop, and is four times wider (w=96, four 24 um fingers), which lowers its saturation voltage. That alone left XMBB's drain about 0.1 V above the tail copies' drains, so XMT1 and XMT2 carried 5 % more than XMBB and the loop's DC gain at ff, 1.98 V, 100 uA fell from 60.99 dB to 60.42 dB. The tail cascode XMTC therefore moved to ybm as well, at twice XMB's width (w=192), so the tail copies sit at XMBB's drain voltage again. XRB2 then drives no gate and only sets the drain voltage of the bias cell's output. In the ea_pair runs on the schematic at ss, -20 C and ff, 85 C, VIN 1.7 V and 1.98 V and VREF nominal and 4 % off, XMB now keeps at least 71.4 mV above saturation, XMBB 64.5 mV and XMT1 and XMT2 64.6 mV. The lowest of the other devices are XM7C at 40.2 mV (43.6 mV before), XM8C and XM8D at 49.0 mV (51.7 mV) and XMN1C at 68.5 mV (86.2 mV), all at ff, 1.98 V. On the extracted core the loop's DC gain at ff, 1.98 V, 100 uA reads 61.09 dB (60.99 dB before) and ea_gain at ff 2838 (2655), and the largest move among the rows is the wake-up overshoot at tt, 1.98 V, 101.9 mV against 95.9 mV before.
+**Bias cascode out of saturation at ff, 85 C.** XMB, the cascode of the bias diode XMBB, had its gate on IB and sat 118 mV below saturation at ff, 85 C, 1.7 V and 133 mV below at 1.98 V. The drain-source voltages of XMB and XMBB add up to XMBB's source-gate voltage, which falls from 0.69 V at ss, -20 C to 0.39 V at ff, 85 C, while the drop across XRB1 and XRB2 rises from 0.28 V to 0.46 V because the constant-gm bias makes it grow with temperature. With its gate on IB, XMB kept only its own source-gate voltage less the whole drop, 66 mV at ff. At w=24 the two saturation voltages (about 0.15 V each at ff) leave little of 0.39 V, so a tap alone does not help much: at 48/88 of the resistor XMB kept 29.6 mV and XMBB 44.1 mV at ff, and at 43/88 XMB kept 50.4 mV and XMBB 25.6 mV. XMB now takes its gate from ybm, 3/8 of the drop, and is four times wider (w=96, four 24 um fingers), which lowers its saturation voltage. That alone left XMBB's drain about 0.1 V above the tail copies' drains, so XMT1 and XMT2 carried 5 % more than XMBB and the loop's DC gain at ff, 1.98 V, 100 uA fell from 60.99 dB to 60.42 dB. The tail cascode XMTC therefore moved to ybm as well, at twice XMB's width (w=192), so the tail copies sit at XMBB's drain voltage again. XRB2 then drives no gate and only sets the drain voltage of the bias cell's output. In the ea_pair runs on the schematic at ss, -20 C and ff, 85 C, VIN 1.7 V and 1.98 V and VREF nominal and 4 % off, XMB now keeps at least 71.4 mV above saturation, XMBB 64.5 mV and XMT1 and XMT2 64.6 mV. The lowest of the other devices are XM7C at 40.2 mV (43.6 mV before), XM8C and XM8D at 49.0 mV (51.7 mV) and XMN1C at 68.5 mV (86.2 mV), all at ff, 1.98 V. On the extracted core the loop's DC gain at ff, 1.98 V, 100 uA reads 61.09 dB (60.99 dB before) and ea_gain at ff 2838 (2655), and the largest move among the rows is the wake-up overshoot at tt, 1.98 V, 101.9 mV against 95.9 mV before. The ea_pair bench now prints the worse of XMBB's and XMB's margins, held by the project row ea_bias_margin at 20 mV or more; the cell before the repair reads -132.7 mV there.
 
 ## Bias
 
@@ -73,6 +73,8 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 **Start-up row that could not fail.** The start-up bench took its 1 % band around its own late average and opened it only when the ramp ended, so a rail that settled at a wrong level read 0 us. The band is now around 1.5 V, timed from VIN crossing 1.7 V, over 10 us, 50 us and 1 ms ramps. With VREF at 0.6 V the rail settles at 1.0 V and the bench reads 256 us (`signoff sim signoff/babreg.toml startup --corner tt --at vref=0.6`).
 
 **Whole-circuit row blind to the search.** At VREF 0.9 V the nominal code already gave 1.4985 V, so a search that never ran passed. The bench now runs with VREF 4 % low and checks the searched code and TRIM_DONE. With RST_N held low it fails, because TRIM_DONE never rises.
+
+**CI over its CPU budget.** A clean-clone CI run summed 13,442 CPU seconds, above the 10,000 that 120 minutes on a 2-core machine allow, and a run here with other work on the machine summed 14,746. Its run folders put trim_model and its comparator fault, load_step, load_step_offset, the comparator bench and regulation at the top. The trim logic as cells then cost about six times the co-simulation in the trim bench (163 s against about 27 s a run). The cuts: the sparse solver KLU in every transient bench of the whole macro (load_step at tt 112 s to 79 s a run, the undershoot moving by 3 uV, and 324 s to 136 s for the trim bench); the analog part alone in load_step, iq and startup, whose logic only holds the unfused code; trim_model in one ngspice process per sample, about 1.5 times cheaper (a DC sweep of the code fell back to gmin stepping at every code and cost more than the transient); the comparator fault judged on the first five samples at tt (row trim_mismatch_typical) instead of all 60 runs; the comparator bench with marks every 0.5 ns through the first 8 ns of each strobe edge and 50 ns steps elsewhere, in place of 2 ns steps throughout (593 s against about 1,100 s for its 30 samples, every offset the same as before); and the trim bench's reset released at 10 us, so that it stops at 85 us. <!-- ci-cpu -->
 
 **Rz at a tenth of its length is no fault.** A planted fault with the nulling resistor at 0.4 um instead of 4 um left at least 55 degrees of phase margin at every load and corner on the schematic, so the loop does not depend on Rz as closely as its first sizing assumed. The planted compensation fault is a Miller capacitor unit typed as 9.5 um for 29.5 um, which the phase_margin row catches.
 
