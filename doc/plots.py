@@ -21,7 +21,8 @@ sys.path.insert(0, str(ROOT / "tests"))
 from run_tests import CORNERS, KIT_INIT, corner_header  # noqa: E402
 
 EXTRACTED = ROOT / "build" / "extracted" / "babreg_core.spice"
-CELLS = ["babreg_core", "babreg_pass", "babreg_divider", "babreg_refdiv", "babreg_bias", "babreg_cmp"]
+LOGIC = ROOT / "build" / "rtl" / "babreg_trim.spice"
+CELLS = ["babreg_core", "babreg_pass", "babreg_divider", "babreg_refdiv", "babreg_bias", "babreg_cmp", "babreg_trim"]
 DOC = ROOT / "doc"
 DPI = 90
 PARALLEL = 3
@@ -34,6 +35,8 @@ def cell_netlist(name):
     """The drawn core's extraction, the schematic for every other block."""
     if name == "babreg_core":
         return EXTRACTED
+    if name == "babreg_trim":
+        return LOGIC
     return ROOT / "cells" / f"{name}.spice"
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORDS = "records/babreg_records.toml"
-PAIR = re.compile(r"(\w+)=([-+0-9.eE]+)(?=, |$)")
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 
 # what each run must show, as figure and test
 HELD = {"held_code": lambda v: v == 0, "held_done_v": lambda v: v < 0.9, "held_error_pct": lambda v: v < 1}
@@ -43,12 +43,19 @@ def run(job):
         command += ["--at", point]
     print("running " + " ".join(command[2:]), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=7200)
-    # signoff sim prints each run's figures on one line: BENCH CORNER [POINT]: name=value, ...
+    # Read the figures at full precision from the run's own log, where the
+    # deck echoes them as name = value; signoff sim prints them rounded.
     figures = {}
-    for line in result.stdout.splitlines():
-        if line.startswith(f"{bench} {corner}") and ": " in line:
-            for name, value in PAIR.findall(line.split(": ", 1)[1]):
-                figures[name] = float(value)
+    name = Path(config).stem
+    logs = sorted((ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench).glob(f"{corner}*/run.log"))
+    if result.returncode == 0 and len(logs) == 1:
+        for line in logs[0].read_text().splitlines():
+            match = FIGURE.match(line)
+            if match:
+                try:
+                    figures[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    pass
     problems = [f"{name} missing" for name in checks if name not in figures]
     problems += [f"{name} = {figures[name]:g}" for name, test in checks.items()
                  if name in figures and not test(figures[name])]
@@ -93,7 +100,8 @@ def main():
         lines.append(f"| {label} | `{command}` | {shown} | {verdict} |")
     first, second = ordered[4][2], ordered[5][2]
     same = bool(first) and first == second
-    lines += ["", f"The two runs of the trim bench at ss with VREF 4 % low printed {'identical' if same else 'different'} figures.", ""]
+    lines += ["", f"The two runs of the trim bench at ss with VREF 4 % low printed {'identical' if same else 'different'} "
+              "figures, compared as their logs print them.", ""]
     (ROOT / "doc" / "records.md").write_text("\n".join(lines))
     print(f"wrote doc/records.md, {misses} runs not as expected")
 

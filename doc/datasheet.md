@@ -266,4 +266,4 @@ The drawn core measures 145.25 um by 302.40 um (0.0439 mm2), as `make plot` prin
 
 GATE runs from the core to the pass device. It is the loop's only high-impedance node ahead of the output, and the testbenches load it with an estimated 20 ohm and 50 fF of wire only. Place the pass device against the core's bottom edge to keep GATE short. The pass device's source and drain straps are estimated at 0.15 ohm each.
 
-Only the core is drawn so far. The pass device, divider, reference divider, bias and comparator are schematics with estimated wire loads, and the trim logic is RTL that has not been through the place-and-route flow. The outline of the whole macro is therefore not fixed yet.
+Only the core is drawn so far. The pass device, divider, reference divider, bias and comparator are schematics with estimated wire loads. The trim logic is the flow's routed block on sky130hd (a 60 um by 60 um die), and the benches simulate its final netlist as the PDK's cells, but it is not yet placed in a layout of the whole macro, whose outline is therefore not fixed yet.

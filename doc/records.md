@@ -6,12 +6,12 @@ Each run simulates the macro with the trim logic as the flow's routed netlist of
 
 | Run | Command | Figures | Result |
 |---|---|---|---|
-| held reset from power-up | `signoff sim records/babreg_records.toml logic_power_up --corner ss` | none | held_code missing; held_done_v missing; held_error_pct missing; no figures: logic_power_up ss: ngspice: Error: RHS "1.5*vref/0.9" invalid, Error: RHS "100*abs(vout_held - nominal)/nominal" invalid and 3 more; see build/signoff/babreg_records.sim.logic_power_up/spec/logic_power_up/ss/run.log Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, babreg_bias, babreg_refdiv, babreg_pass, babreg_divider and 4 more; runs in build/signoff/babreg_records.sim.logic_power_up/spec |
-| held reset from power-up | `signoff sim records/babreg_records.toml logic_power_up --corner ff` | none | held_code missing; held_done_v missing; held_error_pct missing; no figures: logic_power_up ff: ngspice: Error: RHS "1.5*vref/0.9" invalid, Error: RHS "100*abs(vout_held - nominal)/nominal" invalid and 3 more; see build/signoff/babreg_records.sim.logic_power_up/spec/logic_power_up/ff/run.log Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, babreg_bias, babreg_refdiv, babreg_pass, babreg_divider and 4 more; runs in build/signoff/babreg_records.sim.logic_power_up/spec |
-| power-down in mid-search, then a new search | `signoff sim records/babreg_records.toml logic_pd_search --corner ss` | none | held_code missing; held_done_v missing; held_error_pct missing; code_error missing; done_us missing; vout_error_pct missing; no figures: logic_pd_search ss: done_held=5.9538e-06, bit4=3.3751e-09..1.6998, bit3=3.375e-09..3.3751e-09, bit2=3.3751e-09..1.6998, bit1=3.375e-09..3.3751e-09, bit0=3.3751e-09..1.6998, vout_held=1.4387, reference=0.86335, done_at=0.0001425, target=1.5028, vout_trimmed=1.4981, held_done_v=5.9538e-06, held_code=0, held_error_pct=0.015058, done_us=62.504, trim_code=-11, expected_code=-11, code_error=0, vout_error_pct=0.12947 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, babreg_bias, babreg_refdiv, babreg_pass, babreg_divider and 4 more; runs in build/signoff/babreg_records.sim.logic_pd_search/spec |
-| search, fuse handover, power-down and load step | `signoff sim records/babreg_records.toml whole --corner ss` | none | code_error missing; done_us missing; vout_error_pct missing; no figures: row whole_undershoot, met on the schematic: 132.343 mV (at most 250) at ss Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, babreg_bias, babreg_refdiv, babreg_pass, babreg_divider and 4 more; runs in build/signoff/babreg_records.sim.whole/spec |
-| search, first run | `signoff sim records/babreg_records.toml trim --corner ss --at ref_error=-0.04` | none | code_error missing; done_us missing; vout_error_pct missing; no figures: row trim_code, met on the schematic: 0 codes (at most 0) at ss ref_error=-0.04 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, babreg_bias, babreg_refdiv, babreg_pass, babreg_divider and 4 more; runs in build/signoff/babreg_records.sim.trim/spec |
-| search, second run | `signoff sim records/babreg_records.toml trim --corner ss --at ref_error=-0.04` | none | code_error missing; done_us missing; vout_error_pct missing; no figures: row trim_code, met on the schematic: 0 codes (at most 0) at ss ref_error=-0.04 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, babreg_bias, babreg_refdiv, babreg_pass, babreg_divider and 4 more; runs in build/signoff/babreg_records.sim.trim/spec |
-| search with the clock-edge marks taken out | `signoff sim records/babreg_records.toml trim_unmarked --corner tt --at ref_error=-0.04` | none | no figures: trim_unmarked tt ref_error=-0.04: vout_untrimmed=1.4387, done_at=4.7503e-05, vout_trimmed=1.4009, bit4=-6.5753e-08, bit3=-6.5753e-08, bit2=1.7998, bit1=1.7998, bit0=1.7998, reference=0.86328, target=1.5028, vout_error_pct=6.6069, untrimmed_error_pct=4.0891, trim_code=7, done_us=37.503, expected_code=-11, code_error=18 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, babreg_bias, babreg_refdiv, babreg_pass, babreg_divider and 4 more; runs in build/signoff/babreg_records.sim.trim_unmarked/spec |
+| held reset from power-up | `signoff sim records/babreg_records.toml logic_power_up --corner ss` | bit4 3.375e-09, bit3 3.375e-09, bit2 3.375e-09, bit1 3.375e-09, bit0 3.375e-09, done_high 4.1743e-06, vout_held 1.4987, reference 0.89932, held_code 0, held_done_v 4.1743e-06, held_error_pct 0.014711 | as expected |
+| held reset from power-up | `signoff sim records/babreg_records.toml logic_power_up --corner ff` | bit4 9.7301e-08, bit3 9.7301e-08, bit2 9.7301e-08, bit1 9.7301e-08, bit0 9.7301e-08, done_high 1.1381e-05, vout_held 1.4983, reference 0.89916, held_code 0, held_done_v 1.1381e-05, held_error_pct 0.022176 | as expected |
+| power-down in mid-search, then a new search | `signoff sim records/babreg_records.toml logic_pd_search --corner ss` | done_held 5.9538e-06, held4 3.3751e-09, held3 3.3751e-09, held2 3.3751e-09, held1 3.3751e-09, held0 3.3751e-09, vout_held 1.4387, reference 0.86335, done_at 0.0001425, bit4 1.6998, bit3 3.375e-09, bit2 1.6998, bit1 3.375e-09, bit0 1.6998, target 1.5028, vout_trimmed 1.4981, held_done_v 5.9538e-06, held_code 0, held_error_pct 0.015058, done_us 62.504, trim_code -11, expected_code -11, code_error 0, vout_error_pct 0.12947 | as expected |
+| search, fuse handover, power-down and load step | `signoff sim records/babreg_records.toml whole --corner ss` | done_at 0.0001325, vout_searched 1.4981, bit4 1.6998, bit3 3.375e-09, bit2 1.6998, bit1 3.375e-09, bit0 1.6998, reference 0.86335, target 1.5028, vout_fused 1.4981, vout_off 1.3095e-06, vout_light 1.4981, vout_low 1.3658, vout_final 1.4981, done_us 62.504, trim_code -11, expected_code -11, code_error 0, search_error_pct 0.12947, handover_mv 0, undershoot_mv 132.34, vout_error_pct 0.12947, powered_down_mv 0.0013095 | as expected |
+| search, first run | `signoff sim records/babreg_records.toml trim --corner ss --at ref_error=-0.04` | vout_untrimmed 1.4387, done_at 7.2504e-05, vout_trimmed 1.4981, bit4 1.6998, bit3 3.3751e-09, bit2 1.6998, bit1 3.3751e-09, bit0 1.6998, reference 0.86335, target 1.5028, vout_error_pct 0.12947, untrimmed_error_pct 4.0868, trim_code -11, done_us 62.504, expected_code -11, code_error 0 | as expected |
+| search, second run | `signoff sim records/babreg_records.toml trim --corner ss --at ref_error=-0.04` | vout_untrimmed 1.4387, done_at 7.2504e-05, vout_trimmed 1.4981, bit4 1.6998, bit3 3.3751e-09, bit2 1.6998, bit1 3.3751e-09, bit0 1.6998, reference 0.86335, target 1.5028, vout_error_pct 0.12947, untrimmed_error_pct 4.0868, trim_code -11, done_us 62.504, expected_code -11, code_error 0 | as expected |
+| search with the clock-edge marks taken out | `signoff sim records/babreg_records.toml trim_unmarked --corner tt --at ref_error=-0.04` | vout_untrimmed 1.4387, done_at 4.7503e-05, vout_trimmed 1.4009, bit4 -6.5753e-08, bit3 -6.5753e-08, bit2 1.7998, bit1 1.7998, bit0 1.7998, reference 0.86328, target 1.5028, vout_error_pct 6.6069, untrimmed_error_pct 4.0891, trim_code 7, done_us 37.503, expected_code -11, code_error 18 | as expected |
 
-The two runs of the trim bench at ss with VREF 4 % low printed different figures.
+The two runs of the trim bench at ss with VREF 4 % low printed identical figures.
