@@ -254,9 +254,9 @@ VREF feeds a 120 kohm res_high_po string (six 20 kohm units by their drawn size,
 
 ### Supply and pins
 
-VIN supplies the regulator, the comparator and the trim logic, and the testbenches drive it through 0.2 ohm. At 100 uA of load the macro draws 46.4 uA to 56.0 uA over 10 mismatch samples at tt (signoff run signoff/babreg.toml, inputs a02cbd51d638). With PD high it draws leakage only, given under Power-down.
+VIN supplies the regulator, the comparator and the trim logic, and the testbenches drive it through 0.2 ohm. At 100 uA of load the macro draws 46.4 uA to 56.0 uA over 10 mismatch samples at tt (signoff run signoff/babreg.toml, inputs a02cbd51d638). The quiescent bench runs the analog part with the unfused code on its pins, so the figure leaves out the trim logic's cells, which with TRIM_CLK stopped draw only their leakage. No bench measures that leakage yet. With PD high it draws leakage only, given under Power-down.
 
-The digital pins work at VIN levels. In the testbenches TRIM_CLK, TRIM_EN and RST_N are driven through 50 ohm with 5 ns clock edges, and VTRIM through 1 kohm with 2 pF of pad capacitance. In normal operation tie TRIM_EN and TRIM_CLK low and RST_N high, as the load-step testbench does, drive FUSE_CODE from the fuses, and drive PD from the SoC or tie it low. A floating VTRIM or digital input has not been simulated.
+The digital pins work at VIN levels. In the testbenches TRIM_CLK, TRIM_EN and RST_N are driven through 50 ohm with 5 ns clock edges, and VTRIM through 1 kohm with 2 pF of pad capacitance. In normal operation tie TRIM_EN and TRIM_CLK low and RST_N high, as the whole-circuit testbench does after its fuse handover, drive FUSE_CODE from the fuses, and drive PD from the SoC or tie it low. A floating VTRIM or digital input has not been simulated.
 
 ### Placement of the drawn core
 
