@@ -5,8 +5,11 @@ babreg quiescent current at 100 uA
 * the sparse solver, faster on the whole macro
 .option klu
 
-* supply and reference
-Vin vin_source 0 {vdd}
+* supply ramped from zero in 10 us, and reference
+* A run that starts from the operating point at full supply leaves the
+* comparator's NAND latch at its metastable point, where it draws about
+* 25 uA that a real power-up never leaves it in.
+Vin vin_source 0 pwl(0 0 10u {vdd})
 Rin vin_source vin 0.2
 Vref vref_source 0 {vref}
 Rref vref_source vref 100
@@ -25,7 +28,8 @@ Xrail2 vout 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
 Xrail3 vout 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
 Xrail4 vout 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
 
-Iload vout 0 100u
+* 100 uA once the rail is up, so that the ramp does not pull it below ground
+Iload vout 0 pwl(0 0 15u 0 15.5u 100u)
 
 .control
 set num_threads=1
