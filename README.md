@@ -34,45 +34,45 @@ PD --> bias held at zero, amplifier and enhancer off, GATE to VIN, VOUT discharg
 The core (error amplifier, compensation and slew-rate enhancer) is drawn by layout/babreg_core.tcl in Magic from the PDK's device generators, and every bench simulates its capacitance extraction. The pass device, divider, reference divider, bias and comparator are simulated as schematics with junction areas and estimated wire loads. The trim logic is simulated as the flow's routed netlist of the PDK's standard cells, which `make rtl` writes from rtl/babreg_trim.sv, so every transistor run is a function of its deck alone. Each figure below is judged by `signoff`. Figures at the slow and fast corners are in [doc/results.md](doc/results.md), and the datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 <!-- results:start -->
-Typical corner (tt, 27 C), extracted core (capacitance only) with the other blocks as schematics, junction areas and estimated wire loads. Run: signoff run signoff/babreg.toml, inputs a02cbd51d638. Written by doc/results.py.
+Typical corner (tt, 27 C), extracted core (capacitance only) with the other blocks as schematics and the trim logic as the flow's routed netlist of the PDK's cells, junction areas and estimated wire loads. Run: signoff run signoff/babreg.toml, inputs 0b09b1449f04. Written by doc/results.py.
 
 | Row | Limit | tt | Unit | Source |
 |---|---|---|---|---|
-| Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V | at most 250 | 137.5 | mV | extracted core |
-| Undershoot (stretch), VIN 1.7 V | at most 150 | 137.5 | mV | extracted core |
+| Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V | at most 250 | 137.2 | mV | extracted core |
+| Undershoot (stretch), VIN 1.7 V | at most 150 | 137.2 | mV | extracted core |
 | Overshoot, 10 mA to 100 uA in 0.5 us | at most 250 | 137.1 | mV | extracted core |
-| Phase margin at 100 uA, 1 mA, 10 mA | at least 45 | 77.38 | deg | extracted core |
-| Phase margin at 100 uA, 1 mA, 10 mA, VIN 1.7 V and 1.98 V | at least 45 | 76.7 | deg | extracted core |
-| Loop gain at 10 Hz, 100 uA to 10 mA, VIN 1.7 V and 1.98 V | at least 60 | 73.62 | dB | extracted core |
-| Output noise, 10 Hz to 100 kHz, 1 mA | at most 80 | 32.54 | uVrms | extracted core |
+| Phase margin at 100 uA, 1 mA, 10 mA | at least 45 | 77.35 | deg | extracted core |
+| Phase margin at 100 uA, 1 mA, 10 mA, VIN 1.7 V and 1.98 V | at least 45 | 76.67 | deg | extracted core |
+| Loop gain at 10 Hz, 100 uA to 10 mA, VIN 1.7 V and 1.98 V | at least 60 | 74.08 | dB | extracted core |
+| Output noise, 10 Hz to 100 kHz, 1 mA | at most 80 | 32.55 | uVrms | extracted core |
 | Output noise at the ff corner, 10 Hz to 100 kHz, 1 mA | at most 80 | not run | uVrms | extracted core |
-| Output noise (stretch), 10 Hz to 100 kHz, 1 mA | at most 40 | 32.54 | uVrms | extracted core |
-| VOUT error after trim, reference -4 % and +4 % | at most 1 | 0.1341 | pct | extracted core |
-| VOUT error after trim over 20 mismatch samples, reference within 4 % | at most 1 | 0.2685 | pct | model search on transistor code sweeps |
-| VOUT error before trim over 20 mismatch samples (stretch, reported) | reported | 4.698 | pct | transistor code sweeps |
-| Comparator offset sigma, 30 samples | at most 2.5 | 1.362 | mV | schematic |
-| PSRR at 1 kHz, 10 mA, VIN 1.8 V | at least 40 | 70.8 | dB | extracted core |
-| Quiescent current at 100 uA, 10 samples | at most 80 | 56.03 | uA | extracted core |
-| Whole circuit, VOUT error after trim at 1 mA | at most 1 | 0.1341 | pct | extracted core |
-| Line and load regulation | at most 1 | 0.008302 | pct | extracted core |
-| Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps | at most 100 | 3.201 | us | extracted core |
-| Start-up overshoot, worst ramp | at most 150 | 75.7 | mV | extracted core |
+| Output noise (stretch), 10 Hz to 100 kHz, 1 mA | at most 40 | 32.55 | uVrms | extracted core |
+| VOUT error after trim, reference -4 % and +4 % | at most 1 | 0.1335 | pct | extracted core |
+| VOUT error after trim over 20 mismatch samples, reference within 4 % | at most 1 | 0.2951 | pct | model search on transistor code sweeps |
+| VOUT error before trim over 20 mismatch samples (stretch, reported) | reported | 4.559 | pct | transistor code sweeps |
+| Comparator offset sigma, 30 samples | at most 2.5 | 1.36 | mV | schematic |
+| PSRR at 1 kHz, 10 mA, VIN 1.8 V | at least 40 | 71.04 | dB | extracted core |
+| Quiescent current at 100 uA, 10 samples | at most 80 | 56.8 | uA | extracted core |
+| Whole circuit, VOUT error after trim at 1 mA | at most 1 | 0.1335 | pct | extracted core |
+| Line and load regulation | at most 1 | 0.00782 | pct | extracted core |
+| Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps | at most 100 | 3.3 | us | extracted core |
+| Start-up overshoot, worst ramp | at most 150 | 42.26 | mV | extracted core |
 | Bias restart after power-down, VIN steady | at most 5 | 0.5883 | us | schematic |
 | Bias settling after a 10 us VIN ramp, VIN 1.7 V and 1.98 V | at most 5 | 0 | us | schematic |
-| Wake-up from power-down to within 1 %, 100 uA and 10 mA, VIN 1.7 V and 1.98 V | at most 20 | 5.565 | us | extracted core |
-| Wake-up overshoot | at most 150 | 95.93 | mV | extracted core |
-| Peak VIN current while waking | at most 30 | 10.61 | mA | extracted core |
-| Power-down current, no load | at most 1 | 0.08553 | uA | extracted core |
+| Wake-up from power-down to within 1 %, 100 uA and 10 mA, VIN 1.7 V and 1.98 V | at most 20 | 5.66 | us | extracted core |
+| Wake-up overshoot | at most 150 | 102.1 | mV | extracted core |
+| Peak VIN current while waking | at most 30 | 10.52 | mA | extracted core |
+| Power-down current, no load | at most 1 | 0.08555 | uA | extracted core |
 | Power-down current at ff, 85 C, VIN 1.98 V | at most 40 | not run | uA | extracted core |
 | VOUT in power-down | at most 50 | 0.04686 | mV | extracted core |
-| VOUT below 150 mV after PD rises, no load | at most 20 | 0.2394 | us | extracted core |
-| Regulation after a 200 ns PD pulse and 100 kHz PD toggling | at most 20 | 3.43 | us | extracted core |
-| Error amplifier DC gain at 10 mA | at least 1500 | 4470 | V/V | extracted core |
+| VOUT below 150 mV after PD rises, no load | at most 20 | 0.2397 | us | extracted core |
+| Regulation after a 200 ns PD pulse and 100 kHz PD toggling | at most 20 | 3.508 | us | extracted core |
+| Error amplifier DC gain at 10 mA | at least 1500 | 4721 | V/V | extracted core |
 | Amplifier pair above saturation, 100 uA, VREF nominal and 4 % low | at least 50 | 288.4 | mV | amplifier schematic |
-| Amplifier output side above saturation, 100 uA | at least 0 | 57.67 | mV | amplifier schematic |
-| Loop gain margin, 100 uA to 10 mA | at least 10 | 30.28 | dB | extracted core |
-| Model undershoot against the transistors' | at most 20 | 5.166 | pct | model and extracted core |
-| Model undershoot without the enhancer over with it | at least 1.2 | 1.663 |  | model |
+| Amplifier output side above saturation, 100 uA | at least 0 | 60.42 | mV | amplifier schematic |
+| Loop gain margin, 100 uA to 10 mA | at least 10 | 30.29 | dB | extracted core |
+| Model undershoot against the transistors' | at most 20 | 4.948 | pct | model and extracted core |
+| Model undershoot without the enhancer over with it | at least 1.2 | 1.661 |  | model |
 | Trim logic testbench around the model, failed checks | at most 0 | 0 |  | RTL and model |
 | Trim logic outputs unknown in reset | at most 0 | 0 |  | RTL |
 | Trim logic routing violations, OpenROAD on sky130hd | at most 0 | 0 |  | routed trim logic |
@@ -80,7 +80,7 @@ Typical corner (tt, 27 C), extracted core (capacitance only) with the other bloc
 | Trim logic hold slack, slow and fast, 5 % derate | at least 0 | 0.1499 | ns | routed trim logic |
 <!-- results:end -->
 
-Both stretch goals are met at every sign-off corner in the run of the table above: 150 mV of undershoot (137.5 mV at tt, 133.1 mV at ss and 141.6 mV at ff) and 40 uVrms of noise (32.5 uVrms at tt and 31.5 uVrms at ss), after the attempts recorded in doc/attempts/undershoot_stretch.md and doc/attempts/noise_stretch.md. At the range crossings (doc/crossings.md, from `make crossings`, last run before the power-down mode was added) the undershoot reads 150.6 mV and 151.0 mV with ff devices at 85 C and res and cap high, and the loop's DC gain 58.5 dB at ff, 85 C, VIN 1.98 V, 100 uA with VREF 4 % low, against the 60 dB of the project's loop_gain_dc row, which is met at every sign-off corner. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+Both stretch goals are met at every sign-off corner in the run of the table above: 150 mV of undershoot (137.2 mV at tt, 132.8 mV at ss and 141.3 mV at ff) and 40 uVrms of noise (32.6 uVrms at tt and 31.6 uVrms at ss), after the attempts recorded in doc/attempts/undershoot_stretch.md and doc/attempts/noise_stretch.md. At the range crossings (doc/crossings.md, from `make crossings`, last run before the power-down mode was added) the undershoot reads 150.6 mV and 151.0 mV with ff devices at 85 C and res and cap high, and the loop's DC gain 58.5 dB at ff, 85 C, VIN 1.98 V, 100 uA with VREF 4 % low, against the 60 dB of the project's loop_gain_dc row, which is met at every sign-off corner (61.1 dB at its lowest, ff, 1.98 V, 100 uA). With the repaired bias cascode that crossing reads 58.56 dB; one attempt to meet it is recorded in doc/attempts/loop_gain_dc_crossing.md. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
@@ -110,7 +110,7 @@ Run every test and the sign-off, as CI does:
 make test
 ```
 
-`make layout` draws the core into build/layout and `make rtl` writes the routed trim logic into build/rtl, and `make test` does both first. <!-- ci-time --> `make records` makes the runs of the trim logic on transistors that CI does not make and writes doc/records.md. The results tables are written by `python3 doc/results.py` from the last sign-off run, the plots by `python3 doc/plots.py`, which needs matplotlib (`pip install matplotlib`), and doc/layout.png by `make plot`. `make crossings` runs each block's shortest bench at the crossings of the operating range and writes doc/crossings.md.
+`make layout` draws the core into build/layout and `make rtl` writes the routed trim logic into build/rtl, and `make test` does both first. A clean-clone run of `.ci/run` at commit a6d384b took 18.0 minutes on 8 cores and summed 7,150 CPU seconds (user 7,041, system 109), within the 10,000 that 120 minutes on a 2-core machine allow; doc/results.md lists each bench's run time. `make records` makes the runs of the trim logic on transistors that CI does not make and writes doc/records.md. The results tables are written by `python3 doc/results.py` from the last sign-off run, the plots by `python3 doc/plots.py`, which needs matplotlib (`pip install matplotlib`), and doc/layout.png by `make plot`. `make crossings` runs each block's shortest bench at the crossings of the operating range and writes doc/crossings.md.
 
 ## Testbenches
 

@@ -36,45 +36,45 @@ babreg is a capless 1.5 V low-dropout regulator hard macro on SKY130 for digital
 Every electrical figure in this datasheet comes from ngspice, with the drawn core (error amplifier, compensation and slew-rate enhancer) simulated as its capacitance extraction and the other blocks as schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low), each with VREF at 0.9 V. The load step runs at VIN 1.7 V at every corner and the overshoot also at 1.98 V. The PSRR runs at 1.8 V at every corner.
 
 <!-- results:start -->
-Worst value at each corner, extracted core (capacitance only) with the other blocks as schematics. Run: signoff run signoff/babreg.toml, inputs a02cbd51d638. Written by doc/results.py.
+Worst value at each corner, extracted core (capacitance only) with the other blocks as schematics and the trim logic as the flow's routed netlist of the PDK's cells. Run: signoff run signoff/babreg.toml, inputs 0b09b1449f04. Written by doc/results.py.
 
 | Row | Limit | tt | ss | ff | Unit | Source |
 |---|---|---|---|---|---|---|
-| Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V | at most 250 | 137.5 | 133.1 | 141.6 | mV | extracted core |
-| Undershoot (stretch), VIN 1.7 V | at most 150 | 137.5 | 133.1 | 141.6 | mV | extracted core |
+| Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V | at most 250 | 137.2 | 132.8 | 141.3 | mV | extracted core |
+| Undershoot (stretch), VIN 1.7 V | at most 150 | 137.2 | 132.8 | 141.3 | mV | extracted core |
 | Overshoot, 10 mA to 100 uA in 0.5 us | at most 250 | 137.1 | 122.8 | 159.1 | mV | extracted core |
-| Phase margin at 100 uA, 1 mA, 10 mA | at least 45 | 77.38 | 75.14 | 59.02 | deg | extracted core |
-| Phase margin at 100 uA, 1 mA, 10 mA, VIN 1.7 V and 1.98 V | at least 45 | 76.7 | 73.6 | 59.02 | deg | extracted core |
-| Loop gain at 10 Hz, 100 uA to 10 mA, VIN 1.7 V and 1.98 V | at least 60 | 73.62 | 74.78 | 60.99 | dB | extracted core |
-| Output noise, 10 Hz to 100 kHz, 1 mA | at most 80 | 32.54 | 31.53 | not run | uVrms | extracted core |
-| Output noise at the ff corner, 10 Hz to 100 kHz, 1 mA | at most 80 | not run | not run | 34.69 | uVrms | extracted core |
-| Output noise (stretch), 10 Hz to 100 kHz, 1 mA | at most 40 | 32.54 | 31.53 | not run | uVrms | extracted core |
-| VOUT error after trim, reference -4 % and +4 % | at most 1 | 0.1341 | 0.1301 | 0.1615 | pct | extracted core |
-| VOUT error after trim over 20 mismatch samples, reference within 4 % | at most 1 | 0.2685 | 0.3884 | 0.4255 | pct | model search on transistor code sweeps |
-| VOUT error before trim over 20 mismatch samples (stretch, reported) | reported | 4.698 | 4.679 | 4.743 | pct | transistor code sweeps |
-| Comparator offset sigma, 30 samples | at most 2.5 | 1.362 | not run | not run | mV | schematic |
-| PSRR at 1 kHz, 10 mA, VIN 1.8 V | at least 40 | 70.8 | 67.29 | 70.5 | dB | extracted core |
-| Quiescent current at 100 uA, 10 samples | at most 80 | 56.03 | not run | not run | uA | extracted core |
-| Whole circuit, VOUT error after trim at 1 mA | at most 1 | 0.1341 | not run | not run | pct | extracted core |
-| Line and load regulation | at most 1 | 0.008302 | 0.007422 | 0.0208 | pct | extracted core |
-| Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps | at most 100 | 3.201 | 5.607 | 1.559 | us | extracted core |
-| Start-up overshoot, worst ramp | at most 150 | 75.7 | 78.94 | 86.07 | mV | extracted core |
+| Phase margin at 100 uA, 1 mA, 10 mA | at least 45 | 77.35 | 75.11 | 59.06 | deg | extracted core |
+| Phase margin at 100 uA, 1 mA, 10 mA, VIN 1.7 V and 1.98 V | at least 45 | 76.67 | 73.57 | 59.06 | deg | extracted core |
+| Loop gain at 10 Hz, 100 uA to 10 mA, VIN 1.7 V and 1.98 V | at least 60 | 74.08 | 75.2 | 61.09 | dB | extracted core |
+| Output noise, 10 Hz to 100 kHz, 1 mA | at most 80 | 32.55 | 31.57 | not run | uVrms | extracted core |
+| Output noise at the ff corner, 10 Hz to 100 kHz, 1 mA | at most 80 | not run | not run | 34.72 | uVrms | extracted core |
+| Output noise (stretch), 10 Hz to 100 kHz, 1 mA | at most 40 | 32.55 | 31.57 | not run | uVrms | extracted core |
+| VOUT error after trim, reference -4 % and +4 % | at most 1 | 0.1335 | 0.1295 | 0.1612 | pct | extracted core |
+| VOUT error after trim over 20 mismatch samples, reference within 4 % | at most 1 | 0.2951 | 0.3182 | 0.4878 | pct | model search on transistor code sweeps |
+| VOUT error before trim over 20 mismatch samples (stretch, reported) | reported | 4.559 | 4.564 | 4.623 | pct | transistor code sweeps |
+| Comparator offset sigma, 30 samples | at most 2.5 | 1.36 | not run | not run | mV | schematic |
+| PSRR at 1 kHz, 10 mA, VIN 1.8 V | at least 40 | 71.04 | 67.35 | 70.61 | dB | extracted core |
+| Quiescent current at 100 uA, 10 samples | at most 80 | 56.8 | not run | not run | uA | extracted core |
+| Whole circuit, VOUT error after trim at 1 mA | at most 1 | 0.1335 | not run | not run | pct | extracted core |
+| Line and load regulation | at most 1 | 0.00782 | 0.007031 | 0.02025 | pct | extracted core |
+| Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps | at most 100 | 3.3 | 5.642 | 1.419 | us | extracted core |
+| Start-up overshoot, worst ramp | at most 150 | 42.26 | 78.55 | 86.54 | mV | extracted core |
 | Bias restart after power-down, VIN steady | at most 5 | 0.5883 | 0.7522 | 0.4464 | us | schematic |
 | Bias settling after a 10 us VIN ramp, VIN 1.7 V and 1.98 V | at most 5 | 0 | 0 | 0 | us | schematic |
-| Wake-up from power-down to within 1 %, 100 uA and 10 mA, VIN 1.7 V and 1.98 V | at most 20 | 5.565 | 7.823 | 4.207 | us | extracted core |
-| Wake-up overshoot | at most 150 | 95.93 | 51.81 | 45.69 | mV | extracted core |
-| Peak VIN current while waking | at most 30 | 10.61 | 10.71 | 10.3 | mA | extracted core |
-| Power-down current, no load | at most 1 | 0.08553 | not run | not run | uA | extracted core |
+| Wake-up from power-down to within 1 %, 100 uA and 10 mA, VIN 1.7 V and 1.98 V | at most 20 | 5.66 | 8 | 4.234 | us | extracted core |
+| Wake-up overshoot | at most 150 | 102.1 | 57.74 | 49.99 | mV | extracted core |
+| Peak VIN current while waking | at most 30 | 10.52 | 10.28 | 10.38 | mA | extracted core |
+| Power-down current, no load | at most 1 | 0.08555 | not run | not run | uA | extracted core |
 | Power-down current at ff, 85 C, VIN 1.98 V | at most 40 | not run | not run | 30.87 | uA | extracted core |
-| VOUT in power-down | at most 50 | 0.04686 | 0.0006502 | 11.8 | mV | extracted core |
-| VOUT below 150 mV after PD rises, no load | at most 20 | 0.2394 | 0.2588 | 0.3191 | us | extracted core |
-| Regulation after a 200 ns PD pulse and 100 kHz PD toggling | at most 20 | 3.43 | 3.692 | 2.996 | us | extracted core |
-| Error amplifier DC gain at 10 mA | at least 1500 | 4470 | 5011 | 2655 | V/V | extracted core |
-| Amplifier pair above saturation, 100 uA, VREF nominal and 4 % low | at least 50 | 288.4 | 476 | 66.61 | mV | amplifier schematic |
-| Amplifier output side above saturation, 100 uA | at least 0 | 57.67 | 56.6 | 51.68 | mV | amplifier schematic |
-| Loop gain margin, 100 uA to 10 mA | at least 10 | 30.28 | 31.24 | 30.72 | dB | extracted core |
-| Model undershoot against the transistors' | at most 20 | 5.166 | 1.101 | 8.297 | pct | model and extracted core |
-| Model undershoot without the enhancer over with it | at least 1.2 | 1.663 | 1.481 | 1.847 |  | model |
+| VOUT in power-down | at most 50 | 0.04686 | 0.0006501 | 11.8 | mV | extracted core |
+| VOUT below 150 mV after PD rises, no load | at most 20 | 0.2397 | 0.259 | 0.3191 | us | extracted core |
+| Regulation after a 200 ns PD pulse and 100 kHz PD toggling | at most 20 | 3.508 | 3.8 | 3.035 | us | extracted core |
+| Error amplifier DC gain at 10 mA | at least 1500 | 4721 | 4782 | 2838 | V/V | extracted core |
+| Amplifier pair above saturation, 100 uA, VREF nominal and 4 % low | at least 50 | 288.4 | 476.1 | 67.54 | mV | amplifier schematic |
+| Amplifier output side above saturation, 100 uA | at least 0 | 60.42 | 59 | 48.96 | mV | amplifier schematic |
+| Loop gain margin, 100 uA to 10 mA | at least 10 | 30.29 | 31.27 | 30.74 | dB | extracted core |
+| Model undershoot against the transistors' | at most 20 | 4.948 | 2.649 | 8.093 | pct | model and extracted core |
+| Model undershoot without the enhancer over with it | at least 1.2 | 1.661 | 1.507 | 1.847 |  | model |
 | Trim logic testbench around the model, failed checks | at most 0 | 0 | not run | not run |  | RTL and model |
 | Trim logic outputs unknown in reset | at most 0 | 0 | not run | not run |  | RTL |
 | Trim logic routing violations, OpenROAD on sky130hd | at most 0 | 0 | not run | not run |  | routed trim logic |
@@ -147,17 +147,17 @@ The same run from power-up. VIN ramps in 50 us, the search runs, TRIM_EN drops a
 Take PD high to switch the rail off. PD is buffered once inside the macro, and the buffered signal and its complement hold the bias loop at zero current with its start-up branch disabled, pull the pass gate to VIN, tie every bias and mirror line of the error amplifier and the enhancer to its off rail, and turn on an NMOS switch (about 300 ohm) from VOUT to VSS beside the pass device. The trim search is reset at once, and FUSE_CODE keeps driving the divider. What remains is leakage, most of it the pass device's, which the discharge switch carries to VSS. The reference divider keeps drawing its 7.5 uA from VREF, so switch the reference off yourself where that matters.
 
 <!-- power-down:start -->
-Worst value at each corner and VIN, extracted core (capacitance only) with the other blocks as schematics. Run: signoff run signoff/babreg.toml, inputs a02cbd51d638. Written by doc/results.py.
+Worst value at each corner and VIN, extracted core (capacitance only) with the other blocks as schematics and the trim logic as the flow's routed netlist of the PDK's cells. Run: signoff run signoff/babreg.toml, inputs 0b09b1449f04. Written by doc/results.py.
 
 | Figure | tt, 1.7 V | tt, 1.98 V | ss, 1.7 V | ss, 1.98 V | ff, 1.7 V | ff, 1.98 V | Unit |
 |---|---|---|---|---|---|---|---|
-| Power-down current | 0.06727 | 0.1299 | 0.0009581 | 0.001498 | 17.72 | 30.87 | uA |
-| VOUT in power-down | 0.02793 | 0.04686 | 0.0005924 | 0.0006502 | 7.662 | 11.8 | mV |
-| VOUT below 150 mV after PD rises | 0.2394 | 0.1891 | 0.2588 | 0.1967 | 0.3191 | 0.2815 | us |
-| Wake-up, worst of 100 uA and 10 mA | 5.565 | 5.11 | 7.823 | 7.095 | 4.207 | 3.904 | us |
-| Wake-up overshoot | 71.79 | 95.93 | 17.36 | 51.81 | 30.92 | 45.69 | mV |
-| Peak VIN current while waking | 10.26 | 10.61 | 10.08 | 10.71 | 10.07 | 10.3 | mA |
-| Regulation after a 200 ns pulse and 100 kHz toggling | 3.43 | 2.984 | 3.692 | 3.091 | 2.996 | 2.677 | us |
+| Power-down current | 0.06728 | 0.1299 | 0.0009977 | 0.001538 | 17.72 | 30.87 | uA |
+| VOUT in power-down | 0.02793 | 0.04686 | 0.0005924 | 0.0006501 | 7.662 | 11.8 | mV |
+| VOUT below 150 mV after PD rises | 0.2397 | 0.189 | 0.259 | 0.1967 | 0.3191 | 0.2814 | us |
+| Wake-up, worst of 100 uA and 10 mA | 5.66 | 5.217 | 8 | 7.251 | 4.234 | 3.928 | us |
+| Wake-up overshoot | 71.93 | 102.1 | 20.38 | 57.74 | 33.57 | 49.99 | mV |
+| Peak VIN current while waking | 10.24 | 10.52 | 10.03 | 10.28 | 10.15 | 10.38 | mA |
+| Regulation after a 200 ns pulse and 100 kHz toggling | 3.508 | 3.07 | 3.8 | 3.192 | 3.035 | 2.707 | us |
 <!-- power-down:end -->
 
 The power-down current is taken with no load once the rail has discharged, and the wake-up with resistive loads of 100 uA and 10 mA at 1.5 V, because a domain that is switched off draws nothing from a discharged rail. An ideal current source as the load would pull VOUT below VSS in power-down. The limits are 1 uA at tt and 40 uA at ff, 85 C, 1.98 V for the current, 50 mV for VOUT, 20 us for the wake-up and 150 mV for its overshoot.
@@ -174,7 +174,7 @@ When PD falls, the bias restarts, the error amplifier pulls GATE down from VIN u
 | Settling to within 1 % | 3.71 | 5.15 | 2.73 | the loop at 100 uA after the pull-up lets go |
 | Wake-up | 5.57 | 7.82 | 4.21 | |
 
-The figures are in us, from copies of the wakeup bench's runs at VIN 1.7 V of the sign-off run named above (signoff run signoff/babreg.toml, inputs a02cbd51d638), rerun with GATE and the bias's output current saved. Each copy gives the same wake-up time as its run. The 20 us limit leaves 12 us over the slowest corner.
+The figures are in us, from copies of the wakeup bench's runs at VIN 1.7 V of an earlier sign-off run, before the repair of the amplifier's bias cascode (signoff run signoff/babreg.toml, inputs a02cbd51d638), rerun with GATE and the bias's output current saved. Each copy gives the same wake-up time as its run. The 20 us limit leaves 12 us over the slowest corner.
 
 A PD pulse of 200 ns and PD toggled at 100 kHz for 50 us both leave the macro regulating within the wake-up time of the last falling edge (row pd_recovery in the table above). A VIN ramp with PD high leaves VOUT discharged. During a 50 us ramp VOUT reaches 136 mV at most while VIN is still below about 1 V, where neither the switch nor the gate pull-up is fully on yet, it is at most 11.5 mV at the end of the ramp, and VIN draws at most 32 uA on the way, at ff, 85 C, 1.98 V (power_down bench of the same run).
 
@@ -238,9 +238,9 @@ Without a parameter file the model holds the typical corner. The benches build a
 | ss | 132.6 | 131.1 | 1.1 | 194.0 | 194.2 |
 | ff | 141.1 | 129.4 | 8.3 | 239.8 | 238.9 |
 
-Each line is from the model_step bench of `signoff run signoff/babreg.toml` (inputs a02cbd51d638). The model reads the enhancer's worth as 1.66, 1.48 and 1.85 times the undershoot at tt, ss and ff, against 1.58, 1.46 and 1.70 on the transistors. The bench's own transistor run, with a 2 ns ceiling on the time step, reads up to 1.1 mV below the load_step row of the table. The model is a few percent optimistic at every corner, so do not use it to judge an undershoot margin.
+Each line is from the model_step bench of an earlier run, before the repair of the amplifier's bias cascode (`signoff run signoff/babreg.toml`, inputs a02cbd51d638). In the run of the table above the model's error is 4.9 %, 2.6 % and 8.1 % and its enhancer ratio 1.66, 1.51 and 1.85 at tt, ss and ff. The model reads the enhancer's worth as 1.66, 1.48 and 1.85 times the undershoot at tt, ss and ff, against 1.58, 1.46 and 1.70 on the transistors. The bench's own transistor run, with a 2 ns ceiling on the time step, reads up to 1.1 mV below the load_step row of the table. The model is a few percent optimistic at every corner, so do not use it to judge an undershoot margin.
 
-Over mismatch, each sample's code sweep at 1 mA with VREF 4 % low, nominal and 4 % high, and its comparator offset, come from the transistors, and the trim logic searches them through the model. Over 20 samples at each corner the trimmed VOUT is at most 0.27 % from 1.5 V at tt, 0.39 % at ss and 0.43 % at ff, at the worst of the three references, against up to 4.7 % at each corner before trim (trim_model bench of the same run).
+Over mismatch, each sample's code sweep at 1 mA with VREF 4 % low, nominal and 4 % high, and its comparator offset, come from the transistors, and the trim logic searches them through the model. Over 20 samples at each corner the trimmed VOUT is at most 0.30 % from 1.5 V at tt, 0.32 % at ss and 0.49 % at ff, at the worst of the three references, against up to 4.6 % at each corner before trim (trim_model bench of signoff run signoff/babreg.toml, inputs 0b09b1449f04).
 
 ## Integration notes
 
@@ -254,7 +254,7 @@ VREF feeds a 120 kohm res_high_po string (six 20 kohm units by their drawn size,
 
 ### Supply and pins
 
-VIN supplies the regulator, the comparator and the trim logic, and the testbenches drive it through 0.2 ohm. At 100 uA of load the macro draws 46.4 uA to 56.0 uA over 10 mismatch samples at tt (signoff run signoff/babreg.toml, inputs a02cbd51d638). The quiescent bench runs the analog part with the unfused code on its pins, so the figure leaves out the trim logic's cells, which with TRIM_CLK stopped draw only their leakage. No bench measures that leakage yet. With PD high it draws leakage only, given under Power-down.
+VIN supplies the regulator, the comparator and the trim logic, and the testbenches drive it through 0.2 ohm. At 100 uA of load the macro draws 45.9 uA to 56.8 uA over 10 mismatch samples at tt (signoff run signoff/babreg.toml, inputs 0b09b1449f04). The quiescent bench runs the analog part with the unfused code on its pins, so the figure leaves out the trim logic's cells, which with TRIM_CLK stopped draw only their leakage. No bench measures that leakage yet. With PD high it draws leakage only, given under Power-down.
 
 The digital pins work at VIN levels. In the testbenches TRIM_CLK, TRIM_EN and RST_N are driven through 50 ohm with 5 ns clock edges, and VTRIM through 1 kohm with 2 pF of pad capacitance. In normal operation tie TRIM_EN and TRIM_CLK low and RST_N high, as the whole-circuit testbench does after its fuse handover, drive FUSE_CODE from the fuses, and drive PD from the SoC or tie it low. A floating VTRIM or digital input has not been simulated.
 

@@ -76,7 +76,7 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 
 **Quiescent current from a metastable comparator latch.** With the analog part run alone from its operating point at full supply, the quiescent row read 80.05 uA at tt in sample 1 (limit 80 uA) and 45.9 uA to 80.1 uA over the ten samples, against 46.4 uA to 56.0 uA before. The operating point leaves the comparator's NAND latch, whose inputs both rest high with STROBE low, at its metastable point, where its gates and the output buffer draw about 25 uA, and a transient has no noise to move it off. In the co-simulation the bridges' unknown start had kicked the latch, so the figure was right by accident. A VIN ramp from zero, as on silicon, resolves the latch: the same sample reads 56.8 uA. The quiescent bench now ramps VIN over 10 us and applies the 100 uA load once the rail is up, and reads 45.9 uA to 56.8 uA.
 
-**CI over its CPU budget.** A clean-clone CI run summed 13,442 CPU seconds, above the 10,000 that 120 minutes on a 2-core machine allow, and a run here with other work on the machine summed 14,746. Its run folders put trim_model and its comparator fault, load_step, load_step_offset, the comparator bench and regulation at the top. The trim logic as cells then cost about six times the co-simulation in the trim bench (163 s against about 27 s a run). The cuts: the sparse solver KLU in every transient bench of the whole macro (load_step at tt 112 s to 79 s a run, the undershoot moving by 3 uV, and 324 s to 136 s for the trim bench); the analog part alone in load_step, iq and startup, whose logic only holds the unfused code; trim_model in one ngspice process per sample, about 1.5 times cheaper (a DC sweep of the code fell back to gmin stepping at every code and cost more than the transient); the comparator fault judged on the first five samples at tt (row trim_mismatch_typical) instead of all 60 runs; the comparator bench with marks every 0.5 ns through the first 8 ns of each strobe edge and 50 ns steps elsewhere, in place of 2 ns steps throughout (593 s against about 1,100 s for its 30 samples, every offset the same as before); and the trim bench's reset released at 10 us, so that it stops at 85 us. <!-- ci-cpu -->
+**CI over its CPU budget.** A clean-clone CI run summed 13,442 CPU seconds, above the 10,000 that 120 minutes on a 2-core machine allow, and a run here with other work on the machine summed 14,746. Its run folders put trim_model and its comparator fault, load_step, load_step_offset, the comparator bench and regulation at the top. The trim logic as cells then cost about six times the co-simulation in the trim bench (163 s against about 27 s a run). The cuts: the sparse solver KLU in every transient bench of the whole macro (load_step at tt 112 s to 79 s a run, the undershoot moving by 3 uV, and 324 s to 136 s for the trim bench); the analog part alone in load_step, iq and startup, whose logic only holds the unfused code; trim_model in one ngspice process per sample, about 1.5 times cheaper (a DC sweep of the code fell back to gmin stepping at every code and cost more than the transient); the comparator fault judged on the first five samples at tt (row trim_mismatch_typical) instead of all 60 runs; the comparator bench with marks every 0.5 ns through the first 8 ns of each strobe edge and 50 ns steps elsewhere, in place of 2 ns steps throughout (593 s against about 1,100 s for its 30 samples, every offset the same as before); and the trim bench's reset released at 10 us, so that it stops at 85 us. A clean-clone CI run at commit a6d384b summed 7,150 CPU seconds and took 18.0 minutes on 8 cores, and doc/results.md lists each bench's run time.
 
 **Rz at a tenth of its length is no fault.** A planted fault with the nulling resistor at 0.4 um instead of 4 um left at least 55 degrees of phase margin at every load and corner on the schematic, so the loop does not depend on Rz as closely as its first sizing assumed. The planted compensation fault is a Miller capacitor unit typed as 9.5 um for 29.5 um, which the phase_margin row catches.
 
