@@ -185,7 +185,7 @@ The plan of babreg was reviewed before design by reading the requirements and th
    * - E1
      - The routed logic in the whole bench at tt with `tran 10n 320u 0 100n`: TRIM_DONE never rises and the step counter jumps from 7 to 12. With 100 ps edges the B-source that stops TRIM_CLK jumps without a breakpoint and flips wake_hold, so TRIM_CODE reads 0.
      - blocks trim_accuracy and whole on transistor logic
-     - TRIM_CLK comes from pulse sources, stopped in the whole bench by its pulse count, and seven mark sources put a breakpoint every 0.2 ns from 1.5 ns to 7 ns after each rising edge. Marks 1 ns apart were not enough (doc/failures.md). Every run that contains the logic checks TRIM_DONE and the code it ends on.
+     - TRIM_CLK comes from pulse sources, stopped in the whole bench by its pulse count, and seven mark sources put a breakpoint every 0.2 ns from 1.5 ns to 7 ns after each rising and falling edge. Marks 1 ns apart were not enough (doc/failures.md). Every run that contains the logic checks TRIM_DONE and the code it ends on.
      - ``trim`` bench, rows trim_code and trim_done at every corner and both reference errors; ``whole`` bench, rows whole_done and whole_code; the trim bench without its marks (doc/records.md)
    * - E2
      - The benches would simulate a netlist of their own while the macro places the flow's routed block, with port buffers, a clock tree and hold buffers, so the macro's LVS would compare something no bench ran.

@@ -94,25 +94,25 @@ Each plot is written by doc/plots.py, which runs copies of the project's testben
 
 ![Load step at the three corners](load_step.png)
 
-The load steps from 100 uA to 10 mA and back in 0.5 us with VIN at 1.7 V. VOUT falls by 138 mV at tt, 133 mV at ss and 142 mV at ff, and rises by 137 mV, 123 mV and 158 mV on the way back (doc/plots.py, tt, ss and ff, extracted core). At ss a ripple rides on VOUT while the load ramps and stops when the ramp ends. Over the last 10 us before each following step the peak-to-peak VOUT reads 0 mV at every corner (same runs).
+The load steps from 100 uA to 10 mA and back in 0.5 us with VIN at 1.7 V. VOUT falls by 137 mV at tt, 133 mV at ss and 141 mV at ff, and rises by 137 mV, 123 mV and 158 mV on the way back (doc/plots.py, tt, ss and ff, extracted core). At ss a ripple rides on VOUT while the load ramps and stops when the ramp ends. Over the last 10 us before each following step the peak-to-peak VOUT reads 0 mV at every corner (same runs).
 
 ### Loop gain
 
 ![Loop gain and phase at 100 uA, 1 mA and 10 mA](loop_gain.png)
 
-The loop is opened at VOUT by Tian's method, so the enhancer's paths are inside the measured loop. At each corner's own VIN the phase margin is 83, 77 and 86 degrees at 100 uA, 1 mA and 10 mA at tt, 94, 75 and 109 degrees at ss, and 59, 82 and 83 degrees at ff (doc/plots.py, extracted core). The worst case is ff at 100 uA, where the loop crosses 0 dB at 1.1 MHz; at 10 mA it crosses near 44 MHz, where the capacitor Cz across Rz keeps the margin. The DC loop gain is at least 61 dB, at ff and 100 uA, and 74 dB to 85 dB elsewhere (same runs). Over both ends of VIN the worst margin is 59.0 degrees and the lowest DC loop gain 61.0 dB, both at ff, 1.98 V, 100 uA (rows phase_margin_supply and loop_gain_dc of the sign-off run).
+The loop is opened at VOUT by Tian's method, so the enhancer's paths are inside the measured loop. At each corner's own VIN the phase margin is 83, 77 and 86 degrees at 100 uA, 1 mA and 10 mA at tt, 94, 75 and 109 degrees at ss, and 59, 82 and 83 degrees at ff (doc/plots.py, extracted core). The worst case is ff at 100 uA, where the loop crosses 0 dB at 1.1 MHz; at 10 mA it crosses near 44 MHz, where the capacitor Cz across Rz keeps the margin. The DC loop gain is at least 61 dB, at ff and 100 uA, and 75 dB to 86 dB elsewhere (same runs). Over both ends of VIN the worst margin is 59.1 degrees and the lowest DC loop gain 61.1 dB, both at ff, 1.98 V, 100 uA (rows phase_margin_supply and loop_gain_dc, signoff run signoff/babreg.toml, inputs 0b09b1449f04).
 
 ### Supply rejection
 
 ![PSRR against frequency](psrr.png)
 
-At 10 mA and VIN 1.8 V the rejection is 70.8 dB at tt, 67.3 dB at ss and 70.5 dB at ff at 1 kHz, and 31.3 dB, 27.4 dB and 31.0 dB at 100 kHz (doc/plots.py, extracted core). Above about 1 MHz the rejection is near 0 dB, and supply ripple there reaches VOUT unattenuated.
+At 10 mA and VIN 1.8 V the rejection is 71.0 dB at tt, 67.4 dB at ss and 70.6 dB at ff at 1 kHz, and 31.3 dB, 27.3 dB and 30.9 dB at 100 kHz (doc/plots.py, extracted core). Above about 1 MHz the rejection is near 0 dB, and supply ripple there reaches VOUT unattenuated.
 
 ### Output noise
 
 ![Output noise density at 1 mA](noise.png)
 
-At 1 mA the output noise from 10 Hz to 100 kHz is 32.5 uVrms at tt, 31.5 uVrms at ss and 34.7 uVrms at ff, with a density of 189 nV/rtHz, 176 nV/rtHz and 211 nV/rtHz at 1 kHz (doc/plots.py, extracted core). The figures exclude the reference, whose own noise reaches VOUT with a gain of 1.67 inside the loop bandwidth.
+At 1 mA the output noise from 10 Hz to 100 kHz is 32.6 uVrms at tt, 31.6 uVrms at ss and 34.7 uVrms at ff, with a density of 189 nV/rtHz, 176 nV/rtHz and 211 nV/rtHz at 1 kHz (doc/plots.py, extracted core). The figures exclude the reference, whose own noise reaches VOUT with a gain of 1.67 inside the loop bandwidth.
 
 ### Output code
 
@@ -124,13 +124,13 @@ At 1 mA and VREF 0.9 V each code step moves VOUT by 5.61 mV to 5.63 mV at every 
 
 ![VOUT on the 10 us, 50 us and 1 ms VIN ramps](startup.png)
 
-VIN ramps to 1.8 V in 10 us, 50 us and 1 ms with a 15 kohm load (100 uA) and the fuses unblown. On the 10 us ramp VOUT is within 1 % of its final value 3.2 us after VIN reaches 1.7 V. On the slower ramps it is already within 1 % at that point, and the largest overshoot is 75.7 mV, on the 10 us ramp (doc/plots.py, tt, extracted core). At ss the settling takes up to 5.6 us, and at ff the overshoot reaches 86.1 mV (signoff run signoff/babreg.toml, inputs a02cbd51d638).
+VIN ramps to 1.8 V in 10 us, 50 us and 1 ms with a 15 kohm load (100 uA) and the fuses unblown. On the 10 us ramp VOUT is within 1 % of its final value 3.3 us after VIN reaches 1.7 V. On the slower ramps it is already within 1 % at that point, and the largest overshoot is 42.3 mV, on the 10 us ramp (doc/plots.py, tt, extracted core). At ss the settling takes up to 5.6 us, and at ff the overshoot reaches 86.5 mV (signoff run signoff/babreg.toml, inputs 0b09b1449f04).
 
 ### Wake-up
 
 ![VOUT after PD falls at the three corners](wakeup.png)
 
-PD falls after VOUT has discharged, with 100 uA and then 10 mA of resistive load (doc/plots.py, extracted core, each corner at its own VIN). At 100 uA VOUT stays within 1 % of its settled value 5.4 us, 7.8 us and 3.9 us after PD falls at tt, ss and ff, and at 10 mA after 4.0 us, 4.3 us and 3.4 us. The largest overshoot is 80 mV, at tt and 100 uA. At 100 uA the loop rings for a few microseconds after the pull-up lets go, and that settling is the largest part of the wake-up at every corner (Wake-up budget).
+PD falls after VOUT has discharged, with 100 uA and then 10 mA of resistive load (doc/plots.py, extracted core, each corner at its own VIN). At 100 uA VOUT stays within 1 % of its settled value 5.5 us, 8.0 us and 3.9 us after PD falls at tt, ss and ff, and at 10 mA after 4.0 us, 4.4 us and 3.5 us. The largest overshoot is 93 mV, at tt and 100 uA. At 100 uA the loop rings for a few microseconds after the pull-up lets go, and that settling is the largest part of the wake-up at every corner (Wake-up budget).
 
 ### Trim search
 
@@ -140,7 +140,7 @@ With VREF 4 % low the untrimmed VOUT is 1.439 V. The search tries k = -1, -9, -1
 
 ![Power-up, trim search, fuse handover and load step](whole.png)
 
-The same run from power-up. VIN ramps in 50 us, the search runs, TRIM_EN drops at 160 us to hand the divider to the fuses, PD is high from 190 us to 220 us, and the load then steps between 100 uA and 10 mA. TRIM_DONE falls with the power-down, which resets the search, while the fused code keeps the divider. After the wake-up VOUT is 0.134 % from 1.5 V at 1 mA, and the step from 100 uA to 10 mA undershoots by 135.4 mV (doc/plots.py, tt, extracted core).
+The same run from power-up. VIN ramps in 50 us, the search runs, TRIM_EN drops at 160 us to hand the divider to the fuses, PD is high from 190 us to 220 us, and the load then steps between 100 uA and 10 mA. TRIM_DONE falls with the power-down, which resets the search, while the fused code keeps the divider. After the wake-up VOUT is 0.134 % from 1.5 V at 1 mA, and the step from 100 uA to 10 mA undershoots by 135.1 mV (doc/plots.py, tt, extracted core, with the trim logic as the PDK's cells).
 
 ## Power-down
 

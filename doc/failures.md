@@ -52,7 +52,7 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 
 **Unknown outputs with RST_N held from power-up.** The reset test holds RST_N low from time 0. With TRIM_CLK idle no clock edge or falling RST_N ever reached the registers' clears in Icarus, so TRIM_CODE and TRIM_DONE stayed unknown, and with TRIM_EN high the divider code and STROBE as well, because the enable synchroniser had never been cleared either (18 unknown output bits in the reset test of benches/logic_tb.sv). The search enable, TRIM_CODE and TRIM_DONE are now also gated by the raw RST_N pin, so a part in reset drives its reset values and takes FUSE_CODE onto the divider whatever its registers hold. The transistor benches release RST_N with the fuses at the nominal code, so they see the same divider code as before. After the change the whole-circuit bench at tt still ends on code -11 with TRIM_DONE 62.5 us after the release, and the trim bench on -11 and +10 at references 4 % low and high (`signoff sim signoff/babreg.toml whole --corner tt`, and likewise trim).
 
-**The cells' counter skipped states at the clock edge.** The first transistor run of the routed logic in the trim bench (tt, VREF 4 % low, time-step marks 1 ns apart through the first 12 ns of each clock edge) skipped the strobe at 67.5 us, so the step counter went from 7 to 12 and TRIM_DONE never rose. The code read at 105 us happened to be the right one, in the middle of a second search that the wrapped counter had started. A plain 100 ns step, and in a run of the logic alone even a 1 ns maximum step, let one step span the moment about 3 ns into the 5 ns edge where the flip-flops switch. Every flip-flop of the counter is then solved at once, and one takes its neighbour's new state. Marks every 0.2 ns from 1.5 ns to 7 ns after each rising edge fix it. With them the same run searches in the right order, TRIM_DONE rises at 62.5 us and the trimmed error is 0.134 %, the figure of the Icarus runs. The trim bench now also prints the distance of its code from the one the divider law gives and the time of TRIM_DONE, held by the rows trim_code and trim_done at every corner. doc/records.md keeps a run of the trim bench with the marks taken out.
+**The cells' counter skipped states at the clock edge.** The first transistor run of the routed logic in the trim bench (tt, VREF 4 % low, time-step marks 1 ns apart through the first 12 ns of each clock edge) skipped the strobe at 67.5 us, so the step counter went from 7 to 12 and TRIM_DONE never rose. The code read at 105 us happened to be the right one, in the middle of a second search that the wrapped counter had started. A plain 100 ns step, and in a run of the logic alone even a 1 ns maximum step, let one step span the moment about 3 ns into the 5 ns edge where the flip-flops switch. Every flip-flop of the counter is then solved at once, and one takes its neighbour's new state. Marks every 0.2 ns from 1.5 ns to 7 ns after each rising edge fixed it at tt and ff: the same run searched in the right order, TRIM_DONE rose 62.5 us after the reset and the trimmed error was 0.134 %, the figure of the Icarus runs. At ss both trim runs still failed, because across the unmarked falling edges the step counter's lowest bit toggled, so the counter moved on both edges and the search never moved the code (4.087 % after trim). The marks now follow both edges, and every corner searches right. The trim bench now also prints the distance of its code from the one the divider law gives and the time of TRIM_DONE, held by the rows trim_code and trim_done at every corner. doc/records.md keeps a run of the trim bench with the marks taken out.
 
 **The routed netlist lists its ports in an order of its own.** The flow writes the module's ports sorted by name, not in the order of rtl/babreg_trim.sv, and another flow version could change it. flow/netlist.py writes the subcircuit's ports in the order of the RTL header and stops when the two port lists differ, so the instance in babreg.spice cannot be connected by a stale order.
 
