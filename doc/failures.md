@@ -54,6 +54,8 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 
 **The cells' counter skipped states at the clock edge.** The first transistor run of the routed logic in the trim bench (tt, VREF 4 % low, time-step marks 1 ns apart through the first 12 ns of each clock edge) skipped the strobe at 67.5 us, so the step counter went from 7 to 12 and TRIM_DONE never rose. The code read at 105 us happened to be the right one, in the middle of a second search that the wrapped counter had started. A plain 100 ns step, and in a run of the logic alone even a 1 ns maximum step, let one step span the moment about 3 ns into the 5 ns edge where the flip-flops switch. Every flip-flop of the counter is then solved at once, and one takes its neighbour's new state. Marks every 0.2 ns from 1.5 ns to 7 ns after each rising edge fixed it at tt and ff: the same run searched in the right order, TRIM_DONE rose 62.5 us after the reset and the trimmed error was 0.134 %, the figure of the Icarus runs. At ss both trim runs still failed, because across the unmarked falling edges the step counter's lowest bit toggled, so the counter moved on both edges and the search never moved the code (4.087 % after trim). The marks now follow both edges, and every corner searches right. The trim bench now also prints the distance of its code from the one the divider law gives and the time of TRIM_DONE, held by the rows trim_code and trim_done at every corner. doc/records.md keeps a run of the trim bench with the marks taken out.
 
+**The new logic benches on broken copies.** Each new check was run once on a copy that it must catch. Without its clock-edge marks the trim bench at tt ends on k = 7 with 6.61 % of error, which the row trim_code (18 codes) catches (doc/records.md), and at ss with marks on the rising edges only TRIM_DONE never rose, so trim_done had no value. The held-reset deck with RST_N released from power-up reads k = 7 and VOUT 1.88 % from nominal at tt (`signoff sim records/babreg_records.toml logic_power_up --corner tt` on the copy), against k = 0 and 0.02 % with the reset held. The amplifier's bias cell before its repair reads -132.7 mV in the row ea_bias_margin.
+
 **The routed netlist lists its ports in an order of its own.** The flow writes the module's ports sorted by name, not in the order of rtl/babreg_trim.sv, and another flow version could change it. flow/netlist.py writes the subcircuit's ports in the order of the RTL header and stops when the two port lists differ, so the instance in babreg.spice cannot be connected by a stale order.
 
 ## Layout
