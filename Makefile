@@ -44,12 +44,17 @@ crossings: rtl layout
 
 .PHONY: layout
 
-# draw the core from its script into build/layout
-layout:
-	@mkdir -p $(BUILD)/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/babreg_core.tcl > $(BUILD)/layout/magic.log 2>&1 || (tail -20 $(BUILD)/layout/magic.log; exit 1)
-	@grep -q "Generating output for cell babreg_core" $(BUILD)/layout/magic.log || (tail -20 $(BUILD)/layout/magic.log; exit 1)
-	@echo "wrote $(BUILD)/layout/babreg_core.mag and .gds"
+# draw every block from its script into build/layout/BLOCK
+BLOCKS := $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BLOCKS:%=layout-%)
+
+layout-%: layout/%.tcl
+	@mkdir -p $(BUILD)/layout/$*
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/$*/magic.log 2>&1 || (tail -20 $(BUILD)/layout/$*/magic.log; exit 1)
+	@grep -q "Generating output for cell $*" $(BUILD)/layout/$*/magic.log || (tail -20 $(BUILD)/layout/$*/magic.log; exit 1)
+	@echo "wrote $(BUILD)/layout/$*/$*.mag and .gds"
 
 .PHONY: plot
 

@@ -1,6 +1,6 @@
 """Plot of the drawn core.
 
-This script generates doc/layout.png from build/layout/babreg_core.gds.
+This script generates doc/layout.png from build/layout/babreg_core/babreg_core.gds.
 Run it with KLayout's Python after `make layout`.
 """
 
@@ -11,7 +11,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build", "layout", "babreg_core.gds")
+GDS = os.path.join(ROOT, "build", "layout", "babreg_core", "babreg_core.gds")
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 PNG = os.path.join(ROOT, "doc", "layout.png")
 

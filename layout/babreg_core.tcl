@@ -1,7 +1,7 @@
 # babreg core layout
 
-file mkdir build/layout
-cd build/layout
+file mkdir build/layout/babreg_core
+cd build/layout/babreg_core
 foreach old [glob -nocomplain *.mag *.gds] { file delete $old }
 load babreg_core
 snap internal
