@@ -45,16 +45,24 @@ crossings: rtl layout
 .PHONY: layout
 
 # draw every block from its script into build/layout/BLOCK
-BLOCKS := $(basename $(notdir $(wildcard layout/*.tcl)))
+BLOCKS := $(filter-out extract paint,$(basename $(notdir $(wildcard layout/*.tcl))))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BLOCKS:%=layout-%)
+layout: $(BLOCKS:%=layout-%) extract-babreg_pass extract-babreg_divider
+
+REDUCE_babreg_divider := --keep VOUT VFB VFB1 VIN VSS
 
 layout-%: layout/%.tcl
 	@mkdir -p $(BUILD)/layout/$*
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/$*/magic.log 2>&1 || (tail -20 $(BUILD)/layout/$*/magic.log; exit 1)
 	@grep -q "Generating output for cell $*" $(BUILD)/layout/$*/magic.log || (tail -20 $(BUILD)/layout/$*/magic.log; exit 1)
 	@echo "wrote $(BUILD)/layout/$*/$*.mag and .gds"
+
+# extract a block for simulation, with identical fingers folded
+# The divider's coupling is reduced except where it touches a listed net.
+extract-%: layout-% layout/extract.tcl layout/reduce.py
+	BLOCK=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > $(BUILD)/layout/$*/extract.log 2>&1 || (tail -20 $(BUILD)/layout/$*/extract.log; exit 1)
+	python3 layout/reduce.py $* cells/$*.spice $(BUILD)/layout/$*/$*_magic.spice $(BUILD)/layout/$*/$*.spice $(REDUCE_$*)
 
 .PHONY: plot
 

@@ -16,7 +16,9 @@ SHEET_HEAD = 345.8312
 TC1 = 0.514e-3
 TC2 = 0.122e-5
 TNOM = 30.0
-GRID = 0.005
+# Lengths sit on a 10 nm grid because Magic's extraction writes res_high_po
+# lengths to 0.01 um, and a unit drawn at 1.375 um would simulate as 1.38 um.
+GRID = 0.01
 MIN_LENGTH = 0.5
 KIT_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 

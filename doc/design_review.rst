@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of babreg was reviewed before design by reading the requirements and the plan, working concrete cases through it by hand (R1 to R11). A second reading of the plan raised four more cases (S1 to S4). Each row gives the failing case as it was found, its severity, the fix or the reason for none, and the bench or run that covers it now. Rows marked open stand in ``signoff/pending``. The design as built was read again after the first circuit landed (C1 to C9), and each of those rows names the bench that now covers its fix. Figures of the R rows that no sign-off bench printed at the time come from the first bring-up. The block benches in benches/ (bias, bias_restart, core_gain, ea_swing, sre, pass, divider, comparator) now print them at every corner. The design was reviewed once more after every row was met on the drawn core (D1 to D4), with the plan for the power-down mode and the repairs (P1 to P5); the rows below hold the findings that have been built, and D3 is built by the drawing of the pass device and divider, which follows. The plan for the protection blocks and for the trim logic as the PDK's cells was reviewed too (E1 to E5). T1 is the trim run that did not trim, and E1 to E3 are built with the logic as cells; E4 and E5 belong to the current limit and power-good blocks, which follow.
+The plan of babreg was reviewed before design by reading the requirements and the plan, working concrete cases through it by hand (R1 to R11). A second reading of the plan raised four more cases (S1 to S4). Each row gives the failing case as it was found, its severity, the fix or the reason for none, and the bench or run that covers it now. Rows marked open stand in ``signoff/pending``. The design as built was read again after the first circuit landed (C1 to C9), and each of those rows names the bench that now covers its fix. Figures of the R rows that no sign-off bench printed at the time come from the first bring-up. The block benches in benches/ (bias, bias_restart, core_gain, ea_swing, sre, pass, divider, comparator) now print them at every corner. The design was reviewed once more after every row was met on the drawn core (D1 to D4), with the plan for the power-down mode and the repairs (P1 to P5); the rows below hold the findings that have been built, D3 among them with the drawing of the pass device and divider. The plan for the protection blocks and for the trim logic as the PDK's cells was reviewed too (E1 to E5). T1 is the trim run that did not trim, and E1 to E3 are built with the logic as cells; E4 and E5 belong to the current limit and power-good blocks, which follow.
 
 .. list-table::
    :header-rows: 1
@@ -145,8 +145,8 @@ The plan of babreg was reviewed before design by reading the requirements and th
    * - D3
      - The pass device's gate wiring, which loads GATE at the 10 mA crossover, is an estimate, and the divider's 504 units and switch trees are a schematic.
      - risks phase margin and undershoot once drawn
-     - Not built yet: the pass device and the divider are drawn and extracted in the work that follows. Until then the margins above stand on the estimated 20 ohm and 50 fF of gate wiring; zeroing them in a copy of the loop run moved the 10 mA margin at ss, 1.98 V by 0.3 degrees before Cz was added.
-     - the drawn blocks' own sign-off, to come; every row on their extraction
+     - The pass device and the divider are drawn, each by its own script with a configuration of kind analog, and every macro bench simulates their extractions (layout/reduce.py folds the pass device's identical fingers and reduces the divider's coupling, doc/failures.md). GATE carries 164 fF of drawn wiring against the estimated 50 fF. On the three drawn blocks the worst phase margin is 58.5 degrees (ff, 100 uA, 1.98 V) against 59.1 before, and at 10 mA it rose by 2.3 to 2.5 degrees at 1.98 V. The undershoot moved by 0.8 to 0.9 mV and the overshoot by 1.0 to 1.4 mV. The divider's string capacitance delays VFB and VFB1 during the wake-up ramp, so the wake-up overshoot rose by 11 to 31 mV, to 133.4 mV at tt, 1.98 V against 150 mV. The tap ratios hold to 7.3e-5 of their design at every corner (signoff run signoff/babreg.toml, inputs 6b63d9f06136, and the blocks' own configurations).
+     - ``signoff run`` of signoff/babreg_pass.toml (pass_drive) and signoff/babreg_divider.toml (tap_ratio, and the planted tap slip caught by LVS); every row of signoff/babreg.toml on the extractions
    * - P1
      - With VR1 at 0.75 V and bank B left at 1.5 times bank A's ratio, VFB1 would sit 225 mV above VR2 and rail the enhancer's amplifier.
      - blocks undershoot

@@ -22,6 +22,7 @@ from run_tests import CORNERS, KIT_INIT, corner_header  # noqa: E402
 
 EXTRACTED = ROOT / "build" / "extracted" / "babreg_core.spice"
 LOGIC = ROOT / "build" / "rtl" / "babreg_trim.spice"
+DRAWN = {name: ROOT / "build" / "layout" / name / f"{name}.spice" for name in ("babreg_pass", "babreg_divider")}
 CELLS = ["babreg_core", "babreg_pass", "babreg_divider", "babreg_refdiv", "babreg_bias", "babreg_cmp", "babreg_trim"]
 DOC = ROOT / "doc"
 DPI = 90
@@ -32,9 +33,11 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 def cell_netlist(name):
-    """The drawn core's extraction, the schematic for every other block."""
+    """The drawn blocks' extractions, the schematic for every other block."""
     if name == "babreg_core":
         return EXTRACTED
+    if name in DRAWN:
+        return DRAWN[name]
     if name == "babreg_trim":
         return LOGIC
     return ROOT / "cells" / f"{name}.spice"
@@ -361,11 +364,12 @@ def plot_trim(results):
 
 
 def main():
-    print("extracting the drawn core", flush=True)
+    print("extracting the drawn blocks", flush=True)
     subprocess.run(["make", "rtl", "layout"], cwd=ROOT, check=True)
     subprocess.run(["signoff", "extract", "signoff/babreg.toml", "babreg_core"], cwd=ROOT, check=True)
-    if not EXTRACTED.exists():
-        sys.exit(f"no extracted core at {EXTRACTED}")
+    for netlist in [EXTRACTED, *DRAWN.values()]:
+        if not netlist.exists():
+            sys.exit(f"no extraction at {netlist}")
 
     # run every deck, three at a time
     runs = jobs()

@@ -27,45 +27,45 @@ PD_ROWS = [
 ]
 
 ROWS = [
-    ("undershoot", "Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V", "at most 250", "extracted core"),
-    ("undershoot_stretch", "Undershoot (stretch), VIN 1.7 V", "at most 150", "extracted core"),
-    ("overshoot", "Overshoot, 10 mA to 100 uA in 0.5 us", "at most 250", "extracted core"),
-    ("phase_margin", "Phase margin at 100 uA, 1 mA, 10 mA", "at least 45", "extracted core"),
+    ("undershoot", "Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V", "at most 250", "extracted blocks"),
+    ("undershoot_stretch", "Undershoot (stretch), VIN 1.7 V", "at most 150", "extracted blocks"),
+    ("overshoot", "Overshoot, 10 mA to 100 uA in 0.5 us", "at most 250", "extracted blocks"),
+    ("phase_margin", "Phase margin at 100 uA, 1 mA, 10 mA", "at least 45", "extracted blocks"),
     ("phase_margin_supply", "Phase margin at 100 uA, 1 mA, 10 mA, VIN 1.7 V and 1.98 V", "at least 45",
-     "extracted core"),
-    ("loop_gain_dc", "Loop gain at 10 Hz, 100 uA to 10 mA, VIN 1.7 V and 1.98 V", "at least 60", "extracted core"),
-    ("noise", "Output noise, 10 Hz to 100 kHz, 1 mA", "at most 80", "extracted core"),
-    ("noise_hot", "Output noise at the ff corner, 10 Hz to 100 kHz, 1 mA", "at most 80", "extracted core"),
-    ("noise_stretch", "Output noise (stretch), 10 Hz to 100 kHz, 1 mA", "at most 40", "extracted core"),
-    ("trim_accuracy", "VOUT error after trim, reference -4 % and +4 %", "at most 1", "extracted core"),
+     "extracted blocks"),
+    ("loop_gain_dc", "Loop gain at 10 Hz, 100 uA to 10 mA, VIN 1.7 V and 1.98 V", "at least 60", "extracted blocks"),
+    ("noise", "Output noise, 10 Hz to 100 kHz, 1 mA", "at most 80", "extracted blocks"),
+    ("noise_hot", "Output noise at the ff corner, 10 Hz to 100 kHz, 1 mA", "at most 80", "extracted blocks"),
+    ("noise_stretch", "Output noise (stretch), 10 Hz to 100 kHz, 1 mA", "at most 40", "extracted blocks"),
+    ("trim_accuracy", "VOUT error after trim, reference -4 % and +4 %", "at most 1", "extracted blocks"),
     ("trim_mismatch", "VOUT error after trim over 20 mismatch samples, reference within 4 %", "at most 1",
      "model search on transistor code sweeps"),
     ("untrimmed_spread", "VOUT error before trim over 20 mismatch samples (stretch, reported)", "reported",
      "transistor code sweeps"),
     ("comparator_offset", "Comparator offset sigma, 30 samples", "at most 2.5", "schematic"),
-    ("psrr", "PSRR at 1 kHz, 10 mA, VIN 1.8 V", "at least 40", "extracted core"),
-    ("quiescent", "Quiescent current at 100 uA, 10 samples", "at most 80", "extracted core"),
-    ("whole", "Whole circuit, VOUT error after trim at 1 mA", "at most 1", "extracted core"),
-    ("regulation", "Line and load regulation", "at most 1", "extracted core"),
-    ("startup", "Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps", "at most 100", "extracted core"),
-    ("startup_overshoot", "Start-up overshoot, worst ramp", "at most 150", "extracted core"),
+    ("psrr", "PSRR at 1 kHz, 10 mA, VIN 1.8 V", "at least 40", "extracted blocks"),
+    ("quiescent", "Quiescent current at 100 uA, 10 samples", "at most 80", "extracted blocks"),
+    ("whole", "Whole circuit, VOUT error after trim at 1 mA", "at most 1", "extracted blocks"),
+    ("regulation", "Line and load regulation", "at most 1", "extracted blocks"),
+    ("startup", "Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps", "at most 100", "extracted blocks"),
+    ("startup_overshoot", "Start-up overshoot, worst ramp", "at most 150", "extracted blocks"),
     ("bias_restart", "Bias restart after power-down, VIN steady", "at most 5", "schematic"),
     ("bias_after_ramp", "Bias settling after a 10 us VIN ramp, VIN 1.7 V and 1.98 V", "at most 5", "schematic"),
     ("wakeup", "Wake-up from power-down to within 1 %, 100 uA and 10 mA, VIN 1.7 V and 1.98 V", "at most 20",
-     "extracted core"),
-    ("wakeup_overshoot", "Wake-up overshoot", "at most 150", "extracted core"),
-    ("wakeup_supply", "Peak VIN current while waking", "at most 30", "extracted core"),
-    ("pd_current", "Power-down current, no load", "at most 1", "extracted core"),
-    ("pd_current_hot", "Power-down current at ff, 85 C, VIN 1.98 V", "at most 40", "extracted core"),
-    ("pd_vout", "VOUT in power-down", "at most 50", "extracted core"),
-    ("pd_discharge", "VOUT below 150 mV after PD rises, no load", "at most 20", "extracted core"),
-    ("pd_recovery", "Regulation after a 200 ns PD pulse and 100 kHz PD toggling", "at most 20", "extracted core"),
-    ("ea_gain", "Error amplifier DC gain at 10 mA", "at least 1500", "extracted core"),
+     "extracted blocks"),
+    ("wakeup_overshoot", "Wake-up overshoot", "at most 150", "extracted blocks"),
+    ("wakeup_supply", "Peak VIN current while waking", "at most 30", "extracted blocks"),
+    ("pd_current", "Power-down current, no load", "at most 1", "extracted blocks"),
+    ("pd_current_hot", "Power-down current at ff, 85 C, VIN 1.98 V", "at most 40", "extracted blocks"),
+    ("pd_vout", "VOUT in power-down", "at most 50", "extracted blocks"),
+    ("pd_discharge", "VOUT below 150 mV after PD rises, no load", "at most 20", "extracted blocks"),
+    ("pd_recovery", "Regulation after a 200 ns PD pulse and 100 kHz PD toggling", "at most 20", "extracted blocks"),
+    ("ea_gain", "Error amplifier DC gain at 10 mA", "at least 1500", "extracted blocks"),
     ("ea_pair_margin", "Amplifier pair above saturation, 100 uA, VREF nominal and 4 % low", "at least 50",
      "amplifier schematic"),
     ("ea_output_margin", "Amplifier output side above saturation, 100 uA", "at least 0", "amplifier schematic"),
-    ("gain_margin", "Loop gain margin, 100 uA to 10 mA", "at least 10", "extracted core"),
-    ("model_undershoot", "Model undershoot against the transistors'", "at most 20", "model and extracted core"),
+    ("gain_margin", "Loop gain margin, 100 uA to 10 mA", "at least 10", "extracted blocks"),
+    ("model_undershoot", "Model undershoot against the transistors'", "at most 20", "model and extracted blocks"),
     ("model_enhancer", "Model undershoot without the enhancer over with it", "at least 1.2", "model"),
     ("logic_bench", "Trim logic testbench around the model, failed checks", "at most 0", "RTL and model"),
     ("logic_reset", "Trim logic outputs unknown in reset", "at most 0", "RTL"),
@@ -75,13 +75,15 @@ ROWS = [
 ]
 
 # where each bench's figures come from
-SOURCE = ("extracted core (capacitance only) with the other blocks as schematics and the trim logic "
-          "as the flow's routed netlist of the PDK's cells")
+SOURCE = ("drawn core, pass device and divider as their capacitance extractions, with the other blocks "
+          "as schematics and the trim logic as the flow's routed netlist of the PDK's cells")
 ENHANCER_ROWS = ("m10_rest", "m8_rest", "enhancer_pulldown_margin", "enhancer_pullup_margin",
                  "enhancer_pulldown_mismatch", "enhancer_pullup_mismatch")
 # rows whose benches hold no part of the core
-SCHEMATIC_ROWS = ("bias_restart", "bias_restart_cold", "bias_after_ramp", "bias_ea", "bias_sre", "startup_branch", "pass_drive",
-                  "divider_switch", "comparator_offset")
+SCHEMATIC_ROWS = ("bias_restart", "bias_restart_cold", "bias_after_ramp", "bias_ea", "bias_sre", "startup_branch",
+                  "comparator_offset")
+# rows whose benches hold one drawn block alone
+BLOCK_ROWS = {"pass_drive": "extracted pass device", "divider_switch": "extracted divider"}
 # rows of the model, the logic and the flow, whose source is their own
 OWN_SOURCES = {row: source for row, _, _, source in ROWS
                if row.startswith(("model_", "logic_", "flow_", "trim_mismatch", "untrimmed"))}
@@ -202,7 +204,7 @@ def main():
     print("writing the typical table into README.md", flush=True)
     fill(README, corner_table(
         figures, ("tt",),
-        f"Typical corner (tt, 27 C), {SOURCE}, junction areas and estimated wire loads. Run: {run_name}. Written by doc/results.py."))
+        f"Typical corner (tt, 27 C), {SOURCE}, with junction areas. Run: {run_name}. Written by doc/results.py."))
 
     print("writing the corner table into doc/datasheet.md", flush=True)
     fill(DATASHEET, corner_table(
@@ -234,10 +236,12 @@ def main():
                 source = AMPLIFIER_SOURCE
             elif row in SCHEMATIC_ROWS:
                 source = "schematic"
+            elif row in BLOCK_ROWS:
+                source = BLOCK_ROWS[row]
             elif netlist in ("layout", "configured"):
-                source = "extracted core"
+                source = "extracted blocks"
             elif netlist == "schematic":
-                source = "extracted core, other blocks schematic"
+                source = "extracted blocks, other blocks schematic"
             else:
                 sys.exit(f"row {row} gives no netlist in the run")
             out.append(f"| {row} | {record['where']} | {float(record['value']):.4g} | {record['unit']} | {source} |")

@@ -199,6 +199,9 @@ CASES_TABLE = [
     ("benches/divider.sp", "divider_paths_b.spice", {},
      {"path_a_kohm": (2.0, 0.01), "path_b_kohm": (8.0, 0.01), "path_kohm": (8.0, 0.01)}),
     ("benches/divider.sp", "divider_no_tap.spice", {}, {"path_kohm": None}),
+    ("benches/divider_ratio.sp", "divider_ratios_off.spice", {}, {"ratio_error": (2e-3, 1e-6)}),
+    ("benches/divider_ratio.sp", "divider_ratios_low.spice", {}, {"ratio_error": (3e-3, 1e-6)}),
+    ("benches/divider_ratio.sp", "macro_missing.spice", {}, {"ratio_error": None}),
     ("benches/pass.sp", "pass_known.spice", {}, {"drive_ma": (10.0, 0.01)}),
     ("benches/pass.sp", "macro_missing.spice", {}, {"drive_ma": None}),
     ("benches/core_gain.sp", "core_gain_known.spice", {}, {"ea_gain": (2000.0, 1.0)}),
@@ -320,6 +323,39 @@ def netlist_refused_case(name, word):
     if result.returncode == 0:
         return ["converted without an error"]
     problems = [] if word in result.stderr else [f"message without {word!r}: {result.stderr.strip()}"]
+    return problems + (["wrote a netlist"] if written else [])
+
+
+def reduce_case():
+    """Fold and couple tests/cases/reduce_magic.spice and compare with the expected netlist."""
+    with tempfile.TemporaryDirectory() as folder:
+        output = Path(folder) / "reduce_cell.spice"
+        result = subprocess.run([sys.executable, "layout/reduce.py", "reduce_cell", "tests/cases/reduce_cell.spice",
+                                 "tests/cases/reduce_magic.spice", str(output), "--keep", "VOUT", "VIN", "VSS"],
+                                cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0:
+            return [f"failed: {result.stdout}{result.stderr}".strip()]
+        written = output.read_text().splitlines()
+    expected = (CASES / "reduce_expected.spice").read_text().splitlines()
+    problems = [f"line {number} is {line!r}, expected {answer!r}"
+                for number, (line, answer) in enumerate(zip(written, expected), 1) if line != answer]
+    if len(written) != len(expected):
+        problems.append(f"{len(written)} lines, expected {len(expected)}")
+    return problems
+
+
+def reduce_refused_case():
+    """A line that the script cannot read must stop it."""
+    with tempfile.TemporaryDirectory() as folder:
+        broken = Path(folder) / "broken.spice"
+        broken.write_text((CASES / "reduce_magic.spice").read_text() + "L0 VOUT VIN 1n\n")
+        output = Path(folder) / "reduce_cell.spice"
+        result = subprocess.run([sys.executable, "layout/reduce.py", "reduce_cell", "tests/cases/reduce_cell.spice",
+                                 str(broken), str(output)], cwd=ROOT, capture_output=True, text=True)
+        written = output.exists()
+    if result.returncode == 0:
+        return ["reduced a netlist with an unknown element"]
+    problems = [] if "unparsed line" in result.stderr else [f"message: {result.stderr.strip()}"]
     return problems + (["wrote a netlist"] if written else [])
 
 
@@ -573,6 +609,8 @@ def main():
     tests += [(f"flow/netlist.py refuses tests/cases/netlist_{name}.v",
                lambda name=name, word=word: guarded(lambda: netlist_refused_case(name, word)))
               for name, word in NETLIST_REFUSED]
+    tests.append(("layout/reduce.py with tests/cases/reduce_magic.spice", lambda: guarded(reduce_case)))
+    tests.append(("layout/reduce.py refuses an element it cannot read", lambda: guarded(reduce_refused_case)))
     tests += [(f"{bench} with {fixture}" if fixture else bench,
                lambda case=(bench, fixture, params, expected): bench_problems(*case))
               for bench, fixture, params, expected in CASES_TABLE]

@@ -1,6 +1,6 @@
 # babreg
 
-babreg is a capless 1.5 V low-dropout regulator hard macro on SKY130 for the digital and clock rails of handheld SoCs. It runs from VIN of 1.7 V to 1.98 V, delivers 100 uA to 10 mA, and needs only the 100 pF of MIM decoupling that the rail already has. A power-down pin switches the rail off and discharges it, and on its falling edge VOUT is back within 1 % within 8.0 us at every corner (8.0 us at ss, VIN 1.7 V, in the run of the results table below). A slew-rate enhancer watches VOUT through a high-pass and pushes a burst of current into the pass gate on a load step, so the error amplifier never slews the gate alone. A StrongARM comparator and a successive-approximation search in the trim logic find the divider code against a target that the tester forces on the VTRIM pad, and that code is then fused.
+babreg is a capless 1.5 V low-dropout regulator hard macro on SKY130 for the digital and clock rails of handheld SoCs. It runs from VIN of 1.7 V to 1.98 V, delivers 100 uA to 10 mA, and needs only the 100 pF of MIM decoupling that the rail already has. A power-down pin switches the rail off and discharges it, and on its falling edge VOUT is back within 1 % within 8 us at every corner (7.89 us at ss, VIN 1.7 V, in the run of the results table below). A slew-rate enhancer watches VOUT through a high-pass and pushes a burst of current into the pass gate on a load step, so the error amplifier never slews the gate alone. A StrongARM comparator and a successive-approximation search in the trim logic find the divider code against a target that the tester forces on the VTRIM pad, and that code is then fused.
 
 ```
 VREF -> refdiv --VR1--> error amplifier --------+--> GATE --> pass pfet_01v8 --+--> VOUT (100 pF MIM)
@@ -31,48 +31,48 @@ PD --> bias held at zero, amplifier and enhancer off, GATE to VIN, VOUT discharg
 
 ## Results
 
-The core (error amplifier, compensation and slew-rate enhancer) is drawn by layout/babreg_core.tcl in Magic from the PDK's device generators, and every bench simulates its capacitance extraction. The pass device, divider, reference divider, bias and comparator are simulated as schematics with junction areas and estimated wire loads. The trim logic is simulated as the flow's routed netlist of the PDK's standard cells, which `make rtl` writes from rtl/babreg_trim.sv, so every transistor run is a function of its deck alone. Each figure below is judged by `signoff`. Figures at the slow and fast corners are in [doc/results.md](doc/results.md), and the datasheet is [doc/datasheet.md](doc/datasheet.md).
+The core (error amplifier, compensation and slew-rate enhancer), the pass device and the feedback divider are drawn, each by its own script in layout/ in Magic from the PDK's device generators, and every bench simulates their capacitance extractions. The reference divider, bias and comparator are still simulated as schematics with junction areas. The trim logic is simulated as the flow's routed netlist of the PDK's standard cells, which `make rtl` writes from rtl/babreg_trim.sv, so every transistor run is a function of its deck alone. Each figure below is judged by `signoff`. Figures at the slow and fast corners are in [doc/results.md](doc/results.md), and the datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 <!-- results:start -->
-Typical corner (tt, 27 C), extracted core (capacitance only) with the other blocks as schematics and the trim logic as the flow's routed netlist of the PDK's cells, junction areas and estimated wire loads. Run: signoff run signoff/babreg.toml, inputs 0b09b1449f04. Written by doc/results.py.
+Typical corner (tt, 27 C), drawn core, pass device and divider as their capacitance extractions, with the other blocks as schematics and the trim logic as the flow's routed netlist of the PDK's cells, with junction areas. Run: signoff run signoff/babreg.toml, inputs 6b63d9f06136. Written by doc/results.py.
 
 | Row | Limit | tt | Unit | Source |
 |---|---|---|---|---|
-| Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V | at most 250 | 137.2 | mV | extracted core |
-| Undershoot (stretch), VIN 1.7 V | at most 150 | 137.2 | mV | extracted core |
-| Overshoot, 10 mA to 100 uA in 0.5 us | at most 250 | 137.1 | mV | extracted core |
-| Phase margin at 100 uA, 1 mA, 10 mA | at least 45 | 77.35 | deg | extracted core |
-| Phase margin at 100 uA, 1 mA, 10 mA, VIN 1.7 V and 1.98 V | at least 45 | 76.67 | deg | extracted core |
-| Loop gain at 10 Hz, 100 uA to 10 mA, VIN 1.7 V and 1.98 V | at least 60 | 74.08 | dB | extracted core |
-| Output noise, 10 Hz to 100 kHz, 1 mA | at most 80 | 32.55 | uVrms | extracted core |
-| Output noise at the ff corner, 10 Hz to 100 kHz, 1 mA | at most 80 | not run | uVrms | extracted core |
-| Output noise (stretch), 10 Hz to 100 kHz, 1 mA | at most 40 | 32.55 | uVrms | extracted core |
-| VOUT error after trim, reference -4 % and +4 % | at most 1 | 0.1335 | pct | extracted core |
-| VOUT error after trim over 20 mismatch samples, reference within 4 % | at most 1 | 0.2951 | pct | model search on transistor code sweeps |
-| VOUT error before trim over 20 mismatch samples (stretch, reported) | reported | 4.559 | pct | transistor code sweeps |
+| Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V | at most 250 | 138 | mV | extracted blocks |
+| Undershoot (stretch), VIN 1.7 V | at most 150 | 138 | mV | extracted blocks |
+| Overshoot, 10 mA to 100 uA in 0.5 us | at most 250 | 138.2 | mV | extracted blocks |
+| Phase margin at 100 uA, 1 mA, 10 mA | at least 45 | 77.76 | deg | extracted blocks |
+| Phase margin at 100 uA, 1 mA, 10 mA, VIN 1.7 V and 1.98 V | at least 45 | 77.08 | deg | extracted blocks |
+| Loop gain at 10 Hz, 100 uA to 10 mA, VIN 1.7 V and 1.98 V | at least 60 | 74.48 | dB | extracted blocks |
+| Output noise, 10 Hz to 100 kHz, 1 mA | at most 80 | 32.58 | uVrms | extracted blocks |
+| Output noise at the ff corner, 10 Hz to 100 kHz, 1 mA | at most 80 | not run | uVrms | extracted blocks |
+| Output noise (stretch), 10 Hz to 100 kHz, 1 mA | at most 40 | 32.58 | uVrms | extracted blocks |
+| VOUT error after trim, reference -4 % and +4 % | at most 1 | 0.1327 | pct | extracted blocks |
+| VOUT error after trim over 20 mismatch samples, reference within 4 % | at most 1 | 0.2475 | pct | model search on transistor code sweeps |
+| VOUT error before trim over 20 mismatch samples (stretch, reported) | reported | 4.56 | pct | transistor code sweeps |
 | Comparator offset sigma, 30 samples | at most 2.5 | 1.36 | mV | schematic |
-| PSRR at 1 kHz, 10 mA, VIN 1.8 V | at least 40 | 71.04 | dB | extracted core |
-| Quiescent current at 100 uA, 10 samples | at most 80 | 56.8 | uA | extracted core |
-| Whole circuit, VOUT error after trim at 1 mA | at most 1 | 0.1335 | pct | extracted core |
-| Line and load regulation | at most 1 | 0.00782 | pct | extracted core |
-| Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps | at most 100 | 3.3 | us | extracted core |
-| Start-up overshoot, worst ramp | at most 150 | 42.26 | mV | extracted core |
+| PSRR at 1 kHz, 10 mA, VIN 1.8 V | at least 40 | 72.88 | dB | extracted blocks |
+| Quiescent current at 100 uA, 10 samples | at most 80 | 56.84 | uA | extracted blocks |
+| Whole circuit, VOUT error after trim at 1 mA | at most 1 | 0.1327 | pct | extracted blocks |
+| Line and load regulation | at most 1 | 0.007733 | pct | extracted blocks |
+| Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps | at most 100 | 3.11 | us | extracted blocks |
+| Start-up overshoot, worst ramp | at most 150 | 83.46 | mV | extracted blocks |
 | Bias restart after power-down, VIN steady | at most 5 | 0.5883 | us | schematic |
 | Bias settling after a 10 us VIN ramp, VIN 1.7 V and 1.98 V | at most 5 | 0 | us | schematic |
-| Wake-up from power-down to within 1 %, 100 uA and 10 mA, VIN 1.7 V and 1.98 V | at most 20 | 5.66 | us | extracted core |
-| Wake-up overshoot | at most 150 | 102.1 | mV | extracted core |
-| Peak VIN current while waking | at most 30 | 10.52 | mA | extracted core |
-| Power-down current, no load | at most 1 | 0.08555 | uA | extracted core |
-| Power-down current at ff, 85 C, VIN 1.98 V | at most 40 | not run | uA | extracted core |
-| VOUT in power-down | at most 50 | 0.04686 | mV | extracted core |
-| VOUT below 150 mV after PD rises, no load | at most 20 | 0.2397 | us | extracted core |
-| Regulation after a 200 ns PD pulse and 100 kHz PD toggling | at most 20 | 3.508 | us | extracted core |
-| Error amplifier DC gain at 10 mA | at least 1500 | 4721 | V/V | extracted core |
+| Wake-up from power-down to within 1 %, 100 uA and 10 mA, VIN 1.7 V and 1.98 V | at most 20 | 5.607 | us | extracted blocks |
+| Wake-up overshoot | at most 150 | 133.4 | mV | extracted blocks |
+| Peak VIN current while waking | at most 30 | 10.73 | mA | extracted blocks |
+| Power-down current, no load | at most 1 | 0.08591 | uA | extracted blocks |
+| Power-down current at ff, 85 C, VIN 1.98 V | at most 40 | not run | uA | extracted blocks |
+| VOUT in power-down | at most 50 | 0.047 | mV | extracted blocks |
+| VOUT below 150 mV after PD rises, no load | at most 20 | 0.2408 | us | extracted blocks |
+| Regulation after a 200 ns PD pulse and 100 kHz PD toggling | at most 20 | 3.407 | us | extracted blocks |
+| Error amplifier DC gain at 10 mA | at least 1500 | 4721 | V/V | extracted blocks |
 | Amplifier pair above saturation, 100 uA, VREF nominal and 4 % low | at least 50 | 288.4 | mV | amplifier schematic |
 | Amplifier output side above saturation, 100 uA | at least 0 | 60.42 | mV | amplifier schematic |
-| Loop gain margin, 100 uA to 10 mA | at least 10 | 30.29 | dB | extracted core |
-| Model undershoot against the transistors' | at most 20 | 4.948 | pct | model and extracted core |
-| Model undershoot without the enhancer over with it | at least 1.2 | 1.661 |  | model |
+| Loop gain margin, 100 uA to 10 mA | at least 10 | 30.66 | dB | extracted blocks |
+| Model undershoot against the transistors' | at most 20 | 3.97 | pct | model and extracted blocks |
+| Model undershoot without the enhancer over with it | at least 1.2 | 1.677 |  | model |
 | Trim logic testbench around the model, failed checks | at most 0 | 0 |  | RTL and model |
 | Trim logic outputs unknown in reset | at most 0 | 0 |  | RTL |
 | Trim logic routing violations, OpenROAD on sky130hd | at most 0 | 0 |  | routed trim logic |
@@ -110,7 +110,7 @@ Run every test and the sign-off, as CI does:
 make test
 ```
 
-`make layout` draws the core into build/layout and `make rtl` writes the routed trim logic into build/rtl, and `make test` does both first. A clean-clone run of `.ci/run` at commit a6d384b took 18.0 minutes on 8 cores and summed 7,150 CPU seconds (user 7,041, system 109), within the 10,000 that 120 minutes on a 2-core machine allow; doc/results.md lists each bench's run time. `make records` makes the runs of the trim logic on transistors that CI does not make and writes doc/records.md. The results tables are written by `python3 doc/results.py` from the last sign-off run, the plots by `python3 doc/plots.py`, which needs matplotlib (`pip install matplotlib`), and doc/layout.png by `make plot`. `make crossings` runs each block's shortest bench at the crossings of the operating range and writes doc/crossings.md.
+`make layout` draws the three blocks into build/layout and extracts the pass device and divider for simulation, and `make rtl` writes the routed trim logic into build/rtl, and `make test` does both first. A clean-clone run of `.ci/run` at commit a6d384b took 18.0 minutes on 8 cores and summed 7,150 CPU seconds (user 7,041, system 109), within the 10,000 that 120 minutes on a 2-core machine allow; doc/results.md lists each bench's run time. `make records` makes the runs of the trim logic on transistors that CI does not make and writes doc/records.md. The results tables are written by `python3 doc/results.py` from the last sign-off run, the plots by `python3 doc/plots.py`, which needs matplotlib (`pip install matplotlib`), and doc/layout.png by `make plot`. `make crossings` runs each block's shortest bench at the crossings of the operating range and writes doc/crossings.md.
 
 ## Testbenches
 
@@ -125,8 +125,8 @@ Each bench instantiates the macro as it is built from the kit's devices, with th
 | `benches/` | The ngspice testbenches of the specification's rows and each block's shortest bench, the model's two command benches (`model_step`, `trim_model`), and the logic testbench around the model. |
 | `model/` | The behavioural model of the macro in real-number SystemVerilog ([doc/model.md](doc/model.md)). |
 | `flow/` | The trim logic's place and route through OpenROAD-flow-scripts on sky130hd, its timing at the slow and fast corners, and `netlist.py`, which converts the routed netlist to SPICE with each cell's port order read from the PDK's own cell definitions. |
-| `layout/` | The Magic script that draws the core. |
-| `signoff/` | The sign-off configurations of the macro and of the drawn core, the locked limits and the pending list. |
+| `layout/` | One Magic script per drawn block (core, pass device, divider) and their shared paint helpers (`paint.tcl`), and `extract.tcl` and `reduce.py`, which write the pass device's and divider's extractions that the benches simulate. |
+| `signoff/` | The sign-off configurations of the macro and of each drawn block, the locked limits and the pending list. |
 | `crossings/` | The range crossings that `make crossings` runs. |
 | `records/` | The runs of the trim logic on transistors that `make records` makes outside CI (held reset from power-up, power-down in mid-search, the fuse handover at ss, and the trim bench twice), written to doc/records.md. |
 | `tests/` | Known-answer tests of the benches' and the flow's measurements, with their cases in `tests/cases/`, and the planted faults in `tests/faults/`. |

@@ -33,48 +33,48 @@ babreg is a capless 1.5 V low-dropout regulator hard macro on SKY130 for digital
 
 ## Electrical characteristics
 
-Every electrical figure in this datasheet comes from ngspice, with the drawn core (error amplifier, compensation and slew-rate enhancer) simulated as its capacitance extraction and the other blocks as schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low), each with VREF at 0.9 V. The load step runs at VIN 1.7 V at every corner and the overshoot also at 1.98 V. The PSRR runs at 1.8 V at every corner.
+Every electrical figure in this datasheet comes from ngspice, with the drawn core (error amplifier, compensation and slew-rate enhancer), pass device and feedback divider simulated as their capacitance extractions and the other blocks as schematics with junction areas. The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low), each with VREF at 0.9 V. The load step runs at VIN 1.7 V at every corner and the overshoot also at 1.98 V. The PSRR runs at 1.8 V at every corner.
 
 <!-- results:start -->
-Worst value at each corner, extracted core (capacitance only) with the other blocks as schematics and the trim logic as the flow's routed netlist of the PDK's cells. Run: signoff run signoff/babreg.toml, inputs 0b09b1449f04. Written by doc/results.py.
+Worst value at each corner, drawn core, pass device and divider as their capacitance extractions, with the other blocks as schematics and the trim logic as the flow's routed netlist of the PDK's cells. Run: signoff run signoff/babreg.toml, inputs 6b63d9f06136. Written by doc/results.py.
 
 | Row | Limit | tt | ss | ff | Unit | Source |
 |---|---|---|---|---|---|---|
-| Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V | at most 250 | 137.2 | 132.8 | 141.3 | mV | extracted core |
-| Undershoot (stretch), VIN 1.7 V | at most 150 | 137.2 | 132.8 | 141.3 | mV | extracted core |
-| Overshoot, 10 mA to 100 uA in 0.5 us | at most 250 | 137.1 | 122.8 | 159.1 | mV | extracted core |
-| Phase margin at 100 uA, 1 mA, 10 mA | at least 45 | 77.35 | 75.11 | 59.06 | deg | extracted core |
-| Phase margin at 100 uA, 1 mA, 10 mA, VIN 1.7 V and 1.98 V | at least 45 | 76.67 | 73.57 | 59.06 | deg | extracted core |
-| Loop gain at 10 Hz, 100 uA to 10 mA, VIN 1.7 V and 1.98 V | at least 60 | 74.08 | 75.2 | 61.09 | dB | extracted core |
-| Output noise, 10 Hz to 100 kHz, 1 mA | at most 80 | 32.55 | 31.57 | not run | uVrms | extracted core |
-| Output noise at the ff corner, 10 Hz to 100 kHz, 1 mA | at most 80 | not run | not run | 34.72 | uVrms | extracted core |
-| Output noise (stretch), 10 Hz to 100 kHz, 1 mA | at most 40 | 32.55 | 31.57 | not run | uVrms | extracted core |
-| VOUT error after trim, reference -4 % and +4 % | at most 1 | 0.1335 | 0.1295 | 0.1612 | pct | extracted core |
-| VOUT error after trim over 20 mismatch samples, reference within 4 % | at most 1 | 0.2951 | 0.3182 | 0.4878 | pct | model search on transistor code sweeps |
-| VOUT error before trim over 20 mismatch samples (stretch, reported) | reported | 4.559 | 4.564 | 4.623 | pct | transistor code sweeps |
+| Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V | at most 250 | 138 | 133.6 | 142.2 | mV | extracted blocks |
+| Undershoot (stretch), VIN 1.7 V | at most 150 | 138 | 133.6 | 142.2 | mV | extracted blocks |
+| Overshoot, 10 mA to 100 uA in 0.5 us | at most 250 | 138.2 | 123.9 | 160.5 | mV | extracted blocks |
+| Phase margin at 100 uA, 1 mA, 10 mA | at least 45 | 77.76 | 75.52 | 58.45 | deg | extracted blocks |
+| Phase margin at 100 uA, 1 mA, 10 mA, VIN 1.7 V and 1.98 V | at least 45 | 77.08 | 73.97 | 58.45 | deg | extracted blocks |
+| Loop gain at 10 Hz, 100 uA to 10 mA, VIN 1.7 V and 1.98 V | at least 60 | 74.48 | 75.63 | 60.83 | dB | extracted blocks |
+| Output noise, 10 Hz to 100 kHz, 1 mA | at most 80 | 32.58 | 31.61 | not run | uVrms | extracted blocks |
+| Output noise at the ff corner, 10 Hz to 100 kHz, 1 mA | at most 80 | not run | not run | 34.75 | uVrms | extracted blocks |
+| Output noise (stretch), 10 Hz to 100 kHz, 1 mA | at most 40 | 32.58 | 31.61 | not run | uVrms | extracted blocks |
+| VOUT error after trim, reference -4 % and +4 % | at most 1 | 0.1327 | 0.1287 | 0.1597 | pct | extracted blocks |
+| VOUT error after trim over 20 mismatch samples, reference within 4 % | at most 1 | 0.2475 | 0.318 | 0.4467 | pct | model search on transistor code sweeps |
+| VOUT error before trim over 20 mismatch samples (stretch, reported) | reported | 4.56 | 4.566 | 4.63 | pct | transistor code sweeps |
 | Comparator offset sigma, 30 samples | at most 2.5 | 1.36 | not run | not run | mV | schematic |
-| PSRR at 1 kHz, 10 mA, VIN 1.8 V | at least 40 | 71.04 | 67.35 | 70.61 | dB | extracted core |
-| Quiescent current at 100 uA, 10 samples | at most 80 | 56.8 | not run | not run | uA | extracted core |
-| Whole circuit, VOUT error after trim at 1 mA | at most 1 | 0.1335 | not run | not run | pct | extracted core |
-| Line and load regulation | at most 1 | 0.00782 | 0.007031 | 0.02025 | pct | extracted core |
-| Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps | at most 100 | 3.3 | 5.642 | 1.419 | us | extracted core |
-| Start-up overshoot, worst ramp | at most 150 | 42.26 | 78.55 | 86.54 | mV | extracted core |
+| PSRR at 1 kHz, 10 mA, VIN 1.8 V | at least 40 | 72.88 | 68.9 | 72.2 | dB | extracted blocks |
+| Quiescent current at 100 uA, 10 samples | at most 80 | 56.84 | not run | not run | uA | extracted blocks |
+| Whole circuit, VOUT error after trim at 1 mA | at most 1 | 0.1327 | not run | not run | pct | extracted blocks |
+| Line and load regulation | at most 1 | 0.007733 | 0.006941 | 0.02067 | pct | extracted blocks |
+| Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps | at most 100 | 3.11 | 5.548 | 1.559 | us | extracted blocks |
+| Start-up overshoot, worst ramp | at most 150 | 83.46 | 80.15 | 87.58 | mV | extracted blocks |
 | Bias restart after power-down, VIN steady | at most 5 | 0.5883 | 0.7522 | 0.4464 | us | schematic |
 | Bias settling after a 10 us VIN ramp, VIN 1.7 V and 1.98 V | at most 5 | 0 | 0 | 0 | us | schematic |
-| Wake-up from power-down to within 1 %, 100 uA and 10 mA, VIN 1.7 V and 1.98 V | at most 20 | 5.66 | 8 | 4.234 | us | extracted core |
-| Wake-up overshoot | at most 150 | 102.1 | 57.74 | 49.99 | mV | extracted core |
-| Peak VIN current while waking | at most 30 | 10.52 | 10.28 | 10.38 | mA | extracted core |
-| Power-down current, no load | at most 1 | 0.08555 | not run | not run | uA | extracted core |
-| Power-down current at ff, 85 C, VIN 1.98 V | at most 40 | not run | not run | 30.87 | uA | extracted core |
-| VOUT in power-down | at most 50 | 0.04686 | 0.0006501 | 11.8 | mV | extracted core |
-| VOUT below 150 mV after PD rises, no load | at most 20 | 0.2397 | 0.259 | 0.3191 | us | extracted core |
-| Regulation after a 200 ns PD pulse and 100 kHz PD toggling | at most 20 | 3.508 | 3.8 | 3.035 | us | extracted core |
-| Error amplifier DC gain at 10 mA | at least 1500 | 4721 | 4782 | 2838 | V/V | extracted core |
-| Amplifier pair above saturation, 100 uA, VREF nominal and 4 % low | at least 50 | 288.4 | 476.1 | 67.54 | mV | amplifier schematic |
-| Amplifier output side above saturation, 100 uA | at least 0 | 60.42 | 59 | 48.96 | mV | amplifier schematic |
-| Loop gain margin, 100 uA to 10 mA | at least 10 | 30.29 | 31.27 | 30.74 | dB | extracted core |
-| Model undershoot against the transistors' | at most 20 | 4.948 | 2.649 | 8.093 | pct | model and extracted core |
-| Model undershoot without the enhancer over with it | at least 1.2 | 1.661 | 1.507 | 1.847 |  | model |
+| Wake-up from power-down to within 1 %, 100 uA and 10 mA, VIN 1.7 V and 1.98 V | at most 20 | 5.607 | 7.89 | 4.146 | us | extracted blocks |
+| Wake-up overshoot | at most 150 | 133.4 | 72.66 | 74.67 | mV | extracted blocks |
+| Peak VIN current while waking | at most 30 | 10.73 | 10.79 | 10.55 | mA | extracted blocks |
+| Power-down current, no load | at most 1 | 0.08591 | not run | not run | uA | extracted blocks |
+| Power-down current at ff, 85 C, VIN 1.98 V | at most 40 | not run | not run | 31.42 | uA | extracted blocks |
+| VOUT in power-down | at most 50 | 0.047 | 0.000784 | 12.02 | mV | extracted blocks |
+| VOUT below 150 mV after PD rises, no load | at most 20 | 0.2408 | 0.2601 | 0.3221 | us | extracted blocks |
+| Regulation after a 200 ns PD pulse and 100 kHz PD toggling | at most 20 | 3.407 | 3.708 | 2.933 | us | extracted blocks |
+| Error amplifier DC gain at 10 mA | at least 1500 | 4721 | 4782 | 2838 | V/V | extracted blocks |
+| Amplifier pair above saturation, 100 uA, VREF nominal and 4 % low | at least 50 | 288.4 | 476.1 | 67.55 | mV | amplifier schematic |
+| Amplifier output side above saturation, 100 uA | at least 0 | 60.42 | 59.01 | 47.46 | mV | amplifier schematic |
+| Loop gain margin, 100 uA to 10 mA | at least 10 | 30.66 | 31.49 | 31.16 | dB | extracted blocks |
+| Model undershoot against the transistors' | at most 20 | 3.97 | 1.305 | 7.335 | pct | model and extracted blocks |
+| Model undershoot without the enhancer over with it | at least 1.2 | 1.677 | 1.523 | 1.864 |  | model |
 | Trim logic testbench around the model, failed checks | at most 0 | 0 | not run | not run |  | RTL and model |
 | Trim logic outputs unknown in reset | at most 0 | 0 | not run | not run |  | RTL |
 | Trim logic routing violations, OpenROAD on sky130hd | at most 0 | 0 | not run | not run |  | routed trim logic |
@@ -88,76 +88,76 @@ The output noise at ff, which the specification does not hold, is 34.7 uVrms (ro
 
 ## Typical performance curves
 
-Each plot is written by doc/plots.py, which runs copies of the project's testbenches on the extracted core at the conditions in its title. The figures in the captions are those that the same runs print, and they agree with the sign-off run above.
+Each plot is written by doc/plots.py, which runs copies of the project's testbenches on the extractions of the drawn core, pass device and divider at the conditions in its title. The figures in the captions are those that the same runs print, and they agree with the sign-off run above.
 
 ### Load step
 
 ![Load step at the three corners](load_step.png)
 
-The load steps from 100 uA to 10 mA and back in 0.5 us with VIN at 1.7 V. VOUT falls by 137 mV at tt, 133 mV at ss and 141 mV at ff, and rises by 137 mV, 123 mV and 158 mV on the way back (doc/plots.py, tt, ss and ff, extracted core). At ss a ripple rides on VOUT while the load ramps and stops when the ramp ends. Over the last 10 us before each following step the peak-to-peak VOUT reads 0 mV at every corner (same runs).
+The load steps from 100 uA to 10 mA and back in 0.5 us with VIN at 1.7 V. VOUT falls by 138 mV at tt, 134 mV at ss and 142 mV at ff, and rises by 138 mV, 124 mV and 159 mV on the way back (doc/plots.py, tt, ss and ff, extracted blocks). At ss a ripple rides on VOUT while the load ramps and stops when the ramp ends. Over the last 10 us before each following step the peak-to-peak VOUT reads 0 mV at every corner (same runs).
 
 ### Loop gain
 
 ![Loop gain and phase at 100 uA, 1 mA and 10 mA](loop_gain.png)
 
-The loop is opened at VOUT by Tian's method, so the enhancer's paths are inside the measured loop. At each corner's own VIN the phase margin is 83, 77 and 86 degrees at 100 uA, 1 mA and 10 mA at tt, 94, 75 and 109 degrees at ss, and 59, 82 and 83 degrees at ff (doc/plots.py, extracted core). The worst case is ff at 100 uA, where the loop crosses 0 dB at 1.1 MHz; at 10 mA it crosses near 44 MHz, where the capacitor Cz across Rz keeps the margin. The DC loop gain is at least 61 dB, at ff and 100 uA, and 75 dB to 86 dB elsewhere (same runs). Over both ends of VIN the worst margin is 59.1 degrees and the lowest DC loop gain 61.1 dB, both at ff, 1.98 V, 100 uA (rows phase_margin_supply and loop_gain_dc, signoff run signoff/babreg.toml, inputs 0b09b1449f04).
+The loop is opened at VOUT by Tian's method, so the enhancer's paths are inside the measured loop. At each corner's own VIN the phase margin is 92, 78 and 88 degrees at 100 uA, 1 mA and 10 mA at tt, 95, 76 and 109 degrees at ss, and 58, 82 and 85 degrees at ff (doc/plots.py, extracted blocks). The worst case is ff at 100 uA, where the loop crosses 0 dB at 0.97 MHz. At 10 mA it crosses near 41 MHz, where the capacitor Cz across Rz keeps the margin. The DC loop gain is at least 60.8 dB, at ff and 100 uA, and 75 dB to 86 dB elsewhere (same runs). Over both ends of VIN the worst margin is 58.5 degrees and the lowest DC loop gain 60.8 dB, both at ff, 1.98 V, 100 uA (rows phase_margin_supply and loop_gain_dc, signoff run signoff/babreg.toml, inputs 6b63d9f06136).
 
 ### Supply rejection
 
 ![PSRR against frequency](psrr.png)
 
-At 10 mA and VIN 1.8 V the rejection is 71.0 dB at tt, 67.4 dB at ss and 70.6 dB at ff at 1 kHz, and 31.3 dB, 27.3 dB and 30.9 dB at 100 kHz (doc/plots.py, extracted core). Above about 1 MHz the rejection is near 0 dB, and supply ripple there reaches VOUT unattenuated.
+At 10 mA and VIN 1.8 V the rejection is 72.9 dB at tt, 68.9 dB at ss and 72.2 dB at ff at 1 kHz, and 32.6 dB, 28.5 dB and 32.2 dB at 100 kHz (doc/plots.py, extracted blocks). Above about 1 MHz the rejection is near 0 dB, and supply ripple there reaches VOUT unattenuated.
 
 ### Output noise
 
 ![Output noise density at 1 mA](noise.png)
 
-At 1 mA the output noise from 10 Hz to 100 kHz is 32.6 uVrms at tt, 31.6 uVrms at ss and 34.7 uVrms at ff, with a density of 189 nV/rtHz, 176 nV/rtHz and 211 nV/rtHz at 1 kHz (doc/plots.py, extracted core). The figures exclude the reference, whose own noise reaches VOUT with a gain of 1.67 inside the loop bandwidth.
+At 1 mA the output noise from 10 Hz to 100 kHz is 32.6 uVrms at tt, 31.6 uVrms at ss and 34.8 uVrms at ff, with a density of 189 nV/rtHz, 176 nV/rtHz and 211 nV/rtHz at 1 kHz (doc/plots.py, extracted blocks). The figures exclude the reference, whose own noise reaches VOUT with a gain of 1.67 inside the loop bandwidth.
 
 ### Output code
 
 ![VOUT against the divider code](code.png)
 
-At 1 mA and VREF 0.9 V each code step moves VOUT by 5.61 mV to 5.63 mV at every corner. VOUT lies 1.3 mV to 1.5 mV below the fuse formula at tt and ss, and 1.6 mV to 1.9 mV below it at ff (doc/plots.py, extracted core). The divider code is driven directly in this run, with no trim logic.
+At 1 mA and VREF 0.9 V each code step moves VOUT by 5.59 mV to 5.64 mV at every corner. VOUT lies 1.3 mV to 1.5 mV below the fuse formula at tt and ss, and 1.6 mV to 1.9 mV below it at ff (doc/plots.py, extracted blocks). The divider code is driven directly in this run, with no trim logic.
 
 ### Power-up
 
 ![VOUT on the 10 us, 50 us and 1 ms VIN ramps](startup.png)
 
-VIN ramps to 1.8 V in 10 us, 50 us and 1 ms with a 15 kohm load (100 uA) and the fuses unblown. On the 10 us ramp VOUT is within 1 % of its final value 3.3 us after VIN reaches 1.7 V. On the slower ramps it is already within 1 % at that point, and the largest overshoot is 42.3 mV, on the 10 us ramp (doc/plots.py, tt, extracted core). At ss the settling takes up to 5.6 us, and at ff the overshoot reaches 86.5 mV (signoff run signoff/babreg.toml, inputs 0b09b1449f04).
+VIN ramps to 1.8 V in 10 us, 50 us and 1 ms with a 15 kohm load (100 uA) and the fuses unblown. On the 10 us ramp VOUT is within 1 % of its final value 3.1 us after VIN reaches 1.7 V. On the slower ramps it is already within 1 % at that point, and the largest overshoot is 83.5 mV, on the 10 us ramp (doc/plots.py, tt, extracted blocks). The divider's string capacitance delays VFB on the fast ramp, which doubled this overshoot from the 42.3 mV of the schematic divider. At ss the settling takes up to 5.5 us, and at ff the overshoot reaches 87.6 mV (signoff run signoff/babreg.toml, inputs 6b63d9f06136).
 
 ### Wake-up
 
 ![VOUT after PD falls at the three corners](wakeup.png)
 
-PD falls after VOUT has discharged, with 100 uA and then 10 mA of resistive load (doc/plots.py, extracted core, each corner at its own VIN). At 100 uA VOUT stays within 1 % of its settled value 5.5 us, 8.0 us and 3.9 us after PD falls at tt, ss and ff, and at 10 mA after 4.0 us, 4.4 us and 3.5 us. The largest overshoot is 93 mV, at tt and 100 uA. At 100 uA the loop rings for a few microseconds after the pull-up lets go, and that settling is the largest part of the wake-up at every corner (Wake-up budget).
+PD falls after VOUT has discharged, with 100 uA and then 10 mA of resistive load (doc/plots.py, extracted blocks, each corner at its own VIN). At 100 uA VOUT stays within 1 % of its settled value 5.4 us, 7.9 us and 3.8 us after PD falls at tt, ss and ff, and at 10 mA after 3.9 us, 4.3 us and 3.3 us. The largest overshoot is 119 mV, at tt. The divider's string capacitance delays VFB and VFB1 behind the rising VOUT, so the enhancer's boost lets go later than on the schematic divider, which read 93 mV here. Over both ends of VIN the overshoot reaches 133.4 mV at tt, 1.98 V (row wakeup_overshoot, signoff run signoff/babreg.toml, inputs 6b63d9f06136). At 100 uA the loop rings for a few microseconds after the pull-up lets go, and that settling is the largest part of the wake-up at every corner (Wake-up budget).
 
 ### Trim search
 
 ![Trim search with VREF 4 % low](trim_search.png)
 
-With VREF 4 % low the untrimmed VOUT is 1.439 V. The search tries k = -1, -9, -13, -11 and -12 and ends on k = -11, the lowest code whose VOUT stays at or below VTRIM. TRIM_DONE rises 62.5 us after RST_N is released (doc/plots.py, tt, extracted core).
+With VREF 4 % low the untrimmed VOUT is 1.439 V. The search tries k = -1, -9, -13, -11 and -12 and ends on k = -11, the lowest code whose VOUT stays at or below VTRIM. TRIM_DONE rises 62.5 us after RST_N is released (doc/plots.py, tt, extracted blocks).
 
 ![Power-up, trim search, fuse handover and load step](whole.png)
 
-The same run from power-up. VIN ramps in 50 us, the search runs, TRIM_EN drops at 160 us to hand the divider to the fuses, PD is high from 190 us to 220 us, and the load then steps between 100 uA and 10 mA. TRIM_DONE falls with the power-down, which resets the search, while the fused code keeps the divider. After the wake-up VOUT is 0.134 % from 1.5 V at 1 mA, and the step from 100 uA to 10 mA undershoots by 135.1 mV (doc/plots.py, tt, extracted core, with the trim logic as the PDK's cells).
+The same run from power-up. VIN ramps in 50 us, the search runs, TRIM_EN drops at 160 us to hand the divider to the fuses, PD is high from 190 us to 220 us, and the load then steps between 100 uA and 10 mA. TRIM_DONE falls with the power-down, which resets the search, while the fused code keeps the divider. After the wake-up VOUT is 0.133 % from 1.5 V at 1 mA, and the step from 100 uA to 10 mA undershoots by 135.9 mV (doc/plots.py, tt, extracted blocks, with the trim logic as the PDK's cells).
 
 ## Power-down
 
 Take PD high to switch the rail off. PD is buffered once inside the macro, and the buffered signal and its complement hold the bias loop at zero current with its start-up branch disabled, pull the pass gate to VIN, tie every bias and mirror line of the error amplifier and the enhancer to its off rail, and turn on an NMOS switch (about 300 ohm) from VOUT to VSS beside the pass device. The trim search is reset at once, and FUSE_CODE keeps driving the divider. What remains is leakage, most of it the pass device's, which the discharge switch carries to VSS. The reference divider keeps drawing its 7.5 uA from VREF, so switch the reference off yourself where that matters.
 
 <!-- power-down:start -->
-Worst value at each corner and VIN, extracted core (capacitance only) with the other blocks as schematics and the trim logic as the flow's routed netlist of the PDK's cells. Run: signoff run signoff/babreg.toml, inputs 0b09b1449f04. Written by doc/results.py.
+Worst value at each corner and VIN, drawn core, pass device and divider as their capacitance extractions, with the other blocks as schematics and the trim logic as the flow's routed netlist of the PDK's cells. Run: signoff run signoff/babreg.toml, inputs 6b63d9f06136. Written by doc/results.py.
 
 | Figure | tt, 1.7 V | tt, 1.98 V | ss, 1.7 V | ss, 1.98 V | ff, 1.7 V | ff, 1.98 V | Unit |
 |---|---|---|---|---|---|---|---|
-| Power-down current | 0.06728 | 0.1299 | 0.0009977 | 0.001538 | 17.72 | 30.87 | uA |
-| VOUT in power-down | 0.02793 | 0.04686 | 0.0005924 | 0.0006501 | 7.662 | 11.8 | mV |
-| VOUT below 150 mV after PD rises | 0.2397 | 0.189 | 0.259 | 0.1967 | 0.3191 | 0.2814 | us |
-| Wake-up, worst of 100 uA and 10 mA | 5.66 | 5.217 | 8 | 7.251 | 4.234 | 3.928 | us |
-| Wake-up overshoot | 71.93 | 102.1 | 20.38 | 57.74 | 33.57 | 49.99 | mV |
-| Peak VIN current while waking | 10.24 | 10.52 | 10.03 | 10.28 | 10.15 | 10.38 | mA |
-| Regulation after a 200 ns pulse and 100 kHz toggling | 3.508 | 3.07 | 3.8 | 3.192 | 3.035 | 2.707 | us |
+| Power-down current | 0.06762 | 0.1303 | 0.001337 | 0.001933 | 18.04 | 31.42 | uA |
+| VOUT in power-down | 0.02806 | 0.047 | 0.0007252 | 0.000784 | 7.801 | 12.02 | mV |
+| VOUT below 150 mV after PD rises | 0.2408 | 0.1898 | 0.2601 | 0.1974 | 0.3221 | 0.2841 | us |
+| Wake-up, worst of 100 uA and 10 mA | 5.607 | 5.163 | 7.89 | 7.117 | 4.146 | 3.831 | us |
+| Wake-up overshoot | 94.86 | 133.4 | 31.64 | 72.66 | 57.32 | 74.67 | mV |
+| Peak VIN current while waking | 10.33 | 10.73 | 10.17 | 10.79 | 10.24 | 10.55 | mA |
+| Regulation after a 200 ns pulse and 100 kHz toggling | 3.407 | 2.957 | 3.708 | 3.16 | 2.933 | 2.62 | us |
 <!-- power-down:end -->
 
 The power-down current is taken with no load once the rail has discharged, and the wake-up with resistive loads of 100 uA and 10 mA at 1.5 V, because a domain that is switched off draws nothing from a discharged rail. An ideal current source as the load would pull VOUT below VSS in power-down. The limits are 1 uA at tt and 40 uA at ff, 85 C, 1.98 V for the current, 50 mV for VOUT, 20 us for the wake-up and 150 mV for its overshoot.
@@ -230,7 +230,7 @@ TRIM_EN has its own two-stage synchroniser, and until it has seen two clock edge
 
 For simulation of the SoC's logic you can use model/babreg_model.sv in place of the transistors. It is real-number SystemVerilog for Icarus Verilog (`iverilog -g2012`) with a fixed 1 ns step. It models the error amplifier as a transconductance with its poles, GATE with the compensation and the pass device's gate capacitance, the pass device from a current table, the enhancer's branches driven through its high-pass, the 100 pF rail, the divider ratio of each code and the comparator with its offset. Its ports are VIN, VREF, VTRIM and the load current as reals, the divider code, STROBE and PD as logic, and VOUT and the comparator decision as outputs. With PD high it discharges VOUT, and when PD falls it wakes after the bias cell's restart time at the same corner (doc/model.md). Connect it to rtl/babreg_trim.sv as the logic testbench (benches/logic_tb.sv) does. doc/model.md lists its ports, parameters and parameter file.
 
-Without a parameter file the model holds the typical corner. The benches build a parameter file at each corner from block simulations of the extracted core and the other blocks, and compare the model's load step with a transistor load step run at the same corner (100 uA to 10 mA in 0.5 us, VIN 1.7 V, 2 ns time step).
+Without a parameter file the model holds the typical corner. The benches build a parameter file at each corner from block simulations of the drawn blocks' extractions and the other blocks' schematics, and compare the model's load step with a transistor load step run at the same corner (100 uA to 10 mA in 0.5 us, VIN 1.7 V, 2 ns time step).
 
 | Corner | Transistors (mV) | Model (mV) | Error (%) | Transistors without M10 and M8 (mV) | Model without the enhancer (mV) |
 |---|---|---|---|---|---|
@@ -238,9 +238,9 @@ Without a parameter file the model holds the typical corner. The benches build a
 | ss | 132.6 | 131.1 | 1.1 | 194.0 | 194.2 |
 | ff | 141.1 | 129.4 | 8.3 | 239.8 | 238.9 |
 
-Each line is from the model_step bench of an earlier run, before the repair of the amplifier's bias cascode (`signoff run signoff/babreg.toml`, inputs a02cbd51d638). In the run of the table above the model's error is 4.9 %, 2.6 % and 8.1 % and its enhancer ratio 1.66, 1.51 and 1.85 at tt, ss and ff. The model reads the enhancer's worth as 1.66, 1.48 and 1.85 times the undershoot at tt, ss and ff, against 1.58, 1.46 and 1.70 on the transistors. The bench's own transistor run, with a 2 ns ceiling on the time step, reads up to 1.1 mV below the load_step row of the table. The model is a few percent optimistic at every corner, so do not use it to judge an undershoot margin.
+Each line is from the model_step bench of an earlier run, before the repair of the amplifier's bias cascode (`signoff run signoff/babreg.toml`, inputs a02cbd51d638). In the run of the results tables above, on the three drawn blocks (inputs 6b63d9f06136), the model's error is 4.0 %, 1.3 % and 7.3 % and its enhancer ratio 1.68, 1.52 and 1.86 at tt, ss and ff. The model reads the enhancer's worth as 1.66, 1.48 and 1.85 times the undershoot at tt, ss and ff, against 1.58, 1.46 and 1.70 on the transistors. The bench's own transistor run, with a 2 ns ceiling on the time step, reads up to 1.1 mV below the load_step row of the table. The model is a few percent optimistic at every corner, so do not use it to judge an undershoot margin.
 
-Over mismatch, each sample's code sweep at 1 mA with VREF 4 % low, nominal and 4 % high, and its comparator offset, come from the transistors, and the trim logic searches them through the model. Over 20 samples at each corner the trimmed VOUT is at most 0.30 % from 1.5 V at tt, 0.32 % at ss and 0.49 % at ff, at the worst of the three references, against up to 4.6 % at each corner before trim (trim_model bench of signoff run signoff/babreg.toml, inputs 0b09b1449f04).
+Over mismatch, each sample's code sweep at 1 mA with VREF 4 % low, nominal and 4 % high, and its comparator offset, come from the transistors, and the trim logic searches them through the model. Over 20 samples at each corner the trimmed VOUT is at most 0.25 % from 1.5 V at tt, 0.32 % at ss and 0.45 % at ff, at the worst of the three references, against up to 4.6 % at each corner before trim (trim_model bench of signoff run signoff/babreg.toml, inputs 6b63d9f06136). The samples draw different mismatch from those of earlier runs, because the drawn divider adds 41 dummy units and the pass device is two devices.
 
 ## Integration notes
 
@@ -254,16 +254,28 @@ VREF feeds a 120 kohm res_high_po string (six 20 kohm units by their drawn size,
 
 ### Supply and pins
 
-VIN supplies the regulator, the comparator and the trim logic, and the testbenches drive it through 0.2 ohm. At 100 uA of load the macro draws 45.9 uA to 56.8 uA over 10 mismatch samples at tt (signoff run signoff/babreg.toml, inputs 0b09b1449f04). The quiescent bench runs the analog part with the unfused code on its pins, so the figure leaves out the trim logic's cells, which with TRIM_CLK stopped draw only their leakage. No bench measures that leakage yet. With PD high it draws leakage only, given under Power-down.
+VIN supplies the regulator, the comparator and the trim logic, and the testbenches drive it through 0.2 ohm. At 100 uA of load the macro draws 45.9 uA to 56.8 uA over 10 mismatch samples at tt (signoff run signoff/babreg.toml, inputs 6b63d9f06136). The quiescent bench runs the analog part with the unfused code on its pins, so the figure leaves out the trim logic's cells, which with TRIM_CLK stopped draw only their leakage. No bench measures that leakage yet. With PD high it draws leakage only, given under Power-down.
 
 The digital pins work at VIN levels. In the testbenches TRIM_CLK, TRIM_EN and RST_N are driven through 50 ohm with 5 ns clock edges, and VTRIM through 1 kohm with 2 pF of pad capacitance. In normal operation tie TRIM_EN and TRIM_CLK low and RST_N high, as the whole-circuit testbench does after its fuse handover, drive FUSE_CODE from the fuses, and drive PD from the SoC or tie it low. A floating VTRIM or digital input has not been simulated.
 
-### Placement of the drawn core
+### Drawn blocks
 
-![Drawn core](layout.png)
+![Drawn blocks](layout.png)
 
-The drawn core measures 145.25 um by 302.40 um (0.0439 mm2), as `make plot` prints from the layout. Its twelve ports (VOUT, VIN, VSS, GATE, VR1, VFB, VR2, VFB1, IB_EA, IB_SRE, PD and PDB) are labelled on metal3 along its bottom edge. PD and PDB are the buffered power-down signal and its complement, which the macro's top level drives. It uses metal1 to metal4 and the MIM layer, with the compensation capacitors Cc and Cz and the enhancer's high-pass capacitor in the column on its left, and leaves metal5 free. The extraction holds only the core's own wiring, and any routing over the core must be extracted with it.
+The figure shows, from left to right, the core, the feedback divider and the pass device, each as its own script in layout/ draws it. `make plot` prints each outline from the layout.
 
-GATE runs from the core to the pass device. It is the loop's only high-impedance node ahead of the output, and the testbenches load it with an estimated 20 ohm and 50 fF of wire only. Place the pass device against the core's bottom edge to keep GATE short. The pass device's source and drain straps are estimated at 0.15 ohm each.
+| Block | Width | Height | Area | Layers |
+|---|---|---|---|---|
+| Core (error amplifier, compensation, slew-rate enhancer) | 144.25 um | 302.40 um | 0.0436 mm2 | metal1 to metal4, MIM |
+| Feedback divider (string, switch trees, code inverters) | 183.19 um | 161.79 um | 0.0296 mm2 | metal1 to metal3 |
+| Pass device with the discharge switch | 106.50 um | 31.20 um | 0.0033 mm2 | metal1 to metal4 |
 
-Only the core is drawn so far. The pass device, divider, reference divider, bias and comparator are schematics with estimated wire loads. The trim logic is the flow's routed block on sky130hd (a 60 um by 60 um die), and the benches simulate its final netlist as the PDK's cells, but it is not yet placed in a layout of the whole macro, whose outline is therefore not fixed yet.
+The core's twelve ports (VOUT, VIN, VSS, GATE, VR1, VFB, VR2, VFB1, IB_EA, IB_SRE, PD and PDB) are labelled on metal3 along its bottom edge. PD and PDB are the buffered power-down signal and its complement, which the macro's top level drives. The compensation capacitors Cc and Cz and the enhancer's high-pass capacitor sit in the column on its left.
+
+The pass device is one row of 200 fingers of 5 um with a gate contact at both ends of every finger, fed by a balanced tree from GATE at the block's left edge, which faces the core. VIN and VOUT run along the top and bottom edges on metal4 over the full width. Their straps drop about 1.5 mV from VIN to VOUT at 10 mA and 85 C by the script's estimate (1.8 mV with high sheet resistance). VSS and PD, for the power-down discharge switch, are on metal2 at the right edge. GATE carries 164 fF of wiring in the extraction, about three times the 50 fF estimate that the loop figures stood on before the block was drawn.
+
+The divider's 498 res_high_po units of 2.85 um width lie in 11 rows of 47 on one pitch, run as a serpentine, with a dummy at each end of every row. Bank A's 32 taps sit in one row and bank B's in the next, each tap line running straight down to its switch tree. VIN, VSS and D4 to D0 are on the bottom edge, VFB and VFB1 on the right edge and VOUT on the top edge.
+
+Each extraction is capacitance only and holds only the block's own wiring, so any routing over a block must be extracted with it. The benches simulate the pass device with its identical fingers folded into two devices, and the divider with the coupling among its string's nodes replaced by equivalent capacitors to VOUT and VSS and the coupling of its code lines taken to VSS. doc/failures.md gives the reason for each and its effect on the figures.
+
+The reference divider, bias and comparator are still schematics with junction areas, and GATE, VFB and the other nets between blocks carry no wiring yet. The trim logic is the flow's routed block on sky130hd (a 60 um by 60 um die), and the benches simulate its final netlist as the PDK's cells, but it is not yet placed in a layout of the whole macro, whose outline is therefore not fixed yet.

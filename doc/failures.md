@@ -48,6 +48,12 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 
 **A latch glitch read as a decision.** Taking the first rising crossing of OUT caught a brief pulse while the latch resolved, and one mismatch sample read -11.95 mV instead of +0.55 mV. The isolating inverters switch near 0.4 V so the dip of the losing node never reaches OUT, and the offset bench reads the latched decision late in each strobe.
 
+## Pass device
+
+**Unused gate pad below metal1's minimum area.** The discharge switch XMD is drawn with gate contacts at both ends, and only the top one carries PD. The bottom pad's metal1 (0.29 um by 0.23 um, 0.067 um2) failed the 0.083 um2 minimum area of met1.6 in both Magic's and KLayout's rules. The script now extends that pad's metal1 downward to 0.099 um2. A generated pad that no wire reaches needs the same care in any block.
+
+**Every finger simulated as a transistor.** Magic extracts each of the 200 fingers as a device of its own. With the extraction as Magic writes it, the load step at tt, VIN 1.7 V took 77 s of CPU against 48 s with the one nf=200 device of the schematic, and CI would have passed its 10,000 CPU seconds. make layout now extracts the block itself (layout/extract.tcl) and layout/reduce.py folds identical fingers in parallel into one device with m and the kit's mult, which scales the mismatch to the group's whole area. The 200 fingers become two devices, the 198 inner ones and the 2 outer ones with their larger VIN junction, and every capacitor is kept. signoff runs LVS on this netlist through the configuration's extracted key, and pass_drive reads 34.09, 20.25 and 50.10 mA at tt, ss and ff, the same as on the unfolded extraction.
+
 ## Trim logic
 
 **Unknown outputs with RST_N held from power-up.** The reset test holds RST_N low from time 0. With TRIM_CLK idle no clock edge or falling RST_N ever reached the registers' clears in Icarus, so TRIM_CODE and TRIM_DONE stayed unknown, and with TRIM_EN high the divider code and STROBE as well, because the enable synchroniser had never been cleared either (18 unknown output bits in the reset test of benches/logic_tb.sv). The search enable, TRIM_CODE and TRIM_DONE are now also gated by the raw RST_N pin, so a part in reset drives its reset values and takes FUSE_CODE onto the divider whatever its registers hold. The transistor benches release RST_N with the fuses at the nominal code, so they see the same divider code as before. After the change the whole-circuit bench at tt still ends on code -11 with TRIM_DONE 62.5 us after the release, and the trim bench on -11 and +10 at references 4 % low and high (`signoff sim signoff/babreg.toml whole --corner tt`, and likewise trim).
@@ -70,6 +76,18 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 
 **An odd number of resistor segments.** Drawn in seven segments, XRB had one end at the top of its row, where no wire reaches, and LVS found an extra resistor net. It is now eight segments of 11 um (88 um).
 
+## Divider layout
+
+**Resistor lengths rounded at extraction.** The string was first generated on a 5 nm length grid, but Magic's extraction writes res_high_po lengths to 0.01 um. The 237 units of 1.375 um therefore extracted as 1.38 um, and LVS still matched them within its 1 %. With the lengths rounded as the extraction rounds them, the worst tap ratio error was 7.9e-4 at tt, 8.1e-4 at ss and 7.5e-4 at ff, against 5e-6 to 6.4e-5 on the schematic, which used most of the 1e-3 of the row tap_ratio. cells/gen_divider.py now puts every length on a 10 nm grid, and the extracted divider reads 9.6e-6 at tt, 5.4e-5 at ss and 6.8e-5 at ff, the same as its schematic (`signoff run signoff/babreg_divider.toml`).
+
+**Implant spacing between rows.** At a row pitch of 7.0 um the precision-resistor implant (rpm) of a 1.2 um unit in one row and a 2.0 um unit in the row above came 0.839 um apart corner to corner, under the 0.84 um of rpm.2 in the PDK's KLayout deck. The rows are now 7.7 um apart, which keeps the longest units of facing rows clear.
+
+**Via enclosure at the inverter pins.** The metal2 stubs from the inverters' pins were 0.3 um wide and flush with the via on one side, which failed m2.5 in the KLayout deck and met2.5 in Magic. They are now 0.34 um wide and overhang the via on both sides.
+
+**Kit cells written back into the PDK.** A plain `writeall force` in the layout script also saved sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__tapvpwrvgnd_1 into the PDK's own library folder, and Magic had truncated two mask-hint properties of the tap cell while reading it. The script now writes only the block's own cells.
+
+**Coupling capacitors that doubled the macro's run time.** Magic's extraction of the divider holds 4,920 coupling capacitors between its 539 resistors, its switch trees and its code lines. They doubled the run time of every macro bench (load step at tt, VIN 1.7 V: 98 s of CPU against 48 s on the schematic) with the number of simulated time points unchanged, so the cost is in loading and factoring the larger matrix. A first reduction kept only the capacitors that touch VOUT, VFB, VFB1, VIN or VSS and took every other one to VSS at both ends. It was fast, but it counted the coupling between neighbouring units of the string twice, which slowed the string, and the wake-up overshoot at tt, VIN 1.98 V rose to 191.6 mV against 133 mV with every capacitor kept, failing wakeup_overshoot. layout/reduce.py now treats each kind of net by how it moves. The string's nodes move in proportion to VOUT, so a capacitor between two of them is replaced by the two grounded and VOUT-referred capacitors that draw the same currents, the code lines hold still and their coupling goes to VSS, and the coupling of the switch trees' inner nodes, which follow their taps through the switches that are on, is kept. That leaves 1,803 capacitors. At tt, VIN 1.98 V the wake-up peaks at 1.6321 V and 1.6008 V (light and heavy load) against 1.6317 V and 1.6000 V with every capacitor kept, and the load step at 1.7 V reads 138.04 mV of undershoot and 138.20 mV of overshoot against 138.10 mV and 138.19 mV, for 57 s of CPU against 45 s with the divider's schematic (each run `signoff sim ... --samples 0`, the kept-capacitor one through a copy of signoff/babreg.toml without the divider's extracted key).
+
 ## Testbenches and tools
 
 **Start-up row that could not fail.** The start-up bench took its 1 % band around its own late average and opened it only when the ramp ended, so a rail that settled at a wrong level read 0 us. The band is now around 1.5 V, timed from VIN crossing 1.7 V, over 10 us, 50 us and 1 ms ramps. With VREF at 0.6 V the rail settles at 1.0 V and the bench reads 256 us (`signoff sim signoff/babreg.toml startup --corner tt --at vref=0.6`).
@@ -77,6 +95,8 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 **Whole-circuit row blind to the search.** At VREF 0.9 V the nominal code already gave 1.4985 V, so a search that never ran passed. The bench now runs with VREF 4 % low and checks the searched code and TRIM_DONE. With RST_N held low it fails, because TRIM_DONE never rises.
 
 **Quiescent current from a metastable comparator latch.** With the analog part run alone from its operating point at full supply, the quiescent row read 80.05 uA at tt in sample 1 (limit 80 uA) and 45.9 uA to 80.1 uA over the ten samples, against 46.4 uA to 56.0 uA before. The operating point leaves the comparator's NAND latch, whose inputs both rest high with STROBE low, at its metastable point, where its gates and the output buffer draw about 25 uA, and a transient has no noise to move it off. In the co-simulation the bridges' unknown start had kicked the latch, so the figure was right by accident. A VIN ramp from zero, as on silicon, resolves the latch: the same sample reads 56.8 uA. The quiescent bench now ramps VIN over 10 us and applies the 100 uA load once the rail is up, and reads 45.9 uA to 56.8 uA.
+
+**Code lines driven by jumping sources.** trim_model drove the divider's code pins straight from B-sources whose floor() output jumps between codes. On the schematic the pins met only gate charge, but the extraction puts linear capacitance on each code line, and at every jump ngspice stopped with "Timestep too small; trouble with node bcode0#branch" and retried, so one sample at ss ran for more than 18 minutes of CPU before it was stopped. The bench now drives the code lines through the kit's buf_2, as the macro does, and a sample at ss takes about 26 s again.
 
 **CI over its CPU budget.** A clean-clone CI run summed 13,442 CPU seconds, above the 10,000 that 120 minutes on a 2-core machine allow, and a run here with other work on the machine summed 14,746. Its run folders put trim_model and its comparator fault, load_step, load_step_offset, the comparator bench and regulation at the top. The trim logic as cells then cost about six times the co-simulation in the trim bench (163 s against about 27 s a run). The cuts: the sparse solver KLU in every transient bench of the whole macro (load_step at tt 112 s to 79 s a run, the undershoot moving by 3 uV, and 324 s to 136 s for the trim bench); the analog part alone in load_step, iq and startup, whose logic only holds the unfused code; trim_model in one ngspice process per sample, about 1.5 times cheaper (a DC sweep of the code fell back to gmin stepping at every code and cost more than the transient); the comparator fault judged on the first five samples at tt (row trim_mismatch_typical) instead of all 60 runs; the comparator bench with marks every 0.5 ns through the first 8 ns of each strobe edge and 50 ns steps elsewhere, in place of 2 ns steps throughout (593 s against about 1,100 s for its 30 samples, every offset the same as before); and the trim bench's reset released at 10 us, so that it stops at 85 us. A clean-clone CI run at commit a6d384b summed 7,150 CPU seconds and took 18.0 minutes on 8 cores, and doc/results.md lists each bench's run time.
 
