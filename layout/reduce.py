@@ -38,31 +38,57 @@ def parameters(fields, line):
 
 
 def string_ratios(devices, bottom, top):
-    """Return each node's share of the voltage on a resistor string from BOTTOM to TOP.
+    """Return each node's share of the voltage on a resistor network from BOTTOM to TOP.
 
     Each resistor counts as its length plus 1.25 um for its heads and contacts,
-    near enough for the reduction's factors. Dummies with both ends on one net
-    are skipped, and a string that branches stops the script."""
+    near enough for the reduction's factors. Nodes are solved by elimination in
+    the order reached from BOTTOM, which keeps a string's matrix banded, and
+    nodes that reach neither end are left out."""
     links = {}
     for nets, model, values in devices:
-        if "res_" not in model:
+        if "res_" not in model or nets[0] == nets[1]:
             continue
-        first, second = nets[0], nets[1]
-        if first == second:
-            continue
-        length = float(dict(values)["l"]) + 1.25
-        links.setdefault(first, []).append((second, length))
-        links.setdefault(second, []).append((first, length))
-    path = [(bottom, 0.0)]
-    previous, node, position = None, bottom, 0.0
-    while node != top:
-        ahead = [(other, length) for other, length in links.get(node, []) if other != previous]
-        if len(ahead) != 1:
-            sys.exit("ERROR: the string branches or stops at %s, %d resistors onward" % (node, len(ahead)))
-        previous, (node, length) = node, ahead[0]
-        position += length
-        path.append((node, position))
-    return {name: place / position for name, place in path[1:-1]}
+        conductance = 1.0 / (float(dict(values)["l"]) + 1.25)
+        for here, there in ((nets[0], nets[1]), (nets[1], nets[0])):
+            row = links.setdefault(here, {})
+            row[there] = row.get(there, 0.0) + conductance
+
+    # order the inner nodes as they are reached from either end
+    order, seen, queue = [], {bottom, top}, [bottom, top]
+    while queue:
+        node = queue.pop(0)
+        for other in links.get(node, {}):
+            if other not in seen:
+                seen.add(other)
+                order.append(other)
+                queue.append(other)
+
+    # eliminate, then substitute back
+    matrix = {node: {} for node in order}
+    drive = {node: 0.0 for node in order}
+    for node in order:
+        for other, conductance in links[node].items():
+            matrix[node][node] = matrix[node].get(node, 0.0) + conductance
+            if other == top:
+                drive[node] += conductance
+            elif other != bottom:
+                matrix[node][other] = matrix[node].get(other, 0.0) - conductance
+    done = set()
+    for node in order:
+        pivot = matrix[node][node]
+        done.add(node)
+        for other in [name for name in matrix[node] if name not in done]:
+            factor = matrix[other][node] / pivot
+            for column, value in matrix[node].items():
+                if column not in done:
+                    matrix[other][column] = matrix[other].get(column, 0.0) - factor * value
+            drive[other] -= factor * drive[node]
+    ratios = {}
+    for node in reversed(order):
+        total = drive[node] - sum(value * ratios[column] for column, value in matrix[node].items()
+                                  if column != node and column in ratios)
+        ratios[node] = total / matrix[node][node]
+    return ratios
 
 
 def main():

@@ -96,6 +96,8 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 
 **Quiescent current from a metastable comparator latch.** With the analog part run alone from its operating point at full supply, the quiescent row read 80.05 uA at tt in sample 1 (limit 80 uA) and 45.9 uA to 80.1 uA over the ten samples, against 46.4 uA to 56.0 uA before. The operating point leaves the comparator's NAND latch, whose inputs both rest high with STROBE low, at its metastable point, where its gates and the output buffer draw about 25 uA, and a transient has no noise to move it off. In the co-simulation the bridges' unknown start had kicked the latch, so the figure was right by accident. A VIN ramp from zero, as on silicon, resolves the latch: the same sample reads 56.8 uA. The quiescent bench now ramps VIN over 10 us and applies the 100 uA load once the rail is up, and reads 45.9 uA to 56.8 uA.
 
+**A reduction that refused the planted tap slip.** The first version of layout/reduce.py found each string node's ratio by walking the string from VSS and stopped where it branched. The planted fault that lands TA15's tap line on TA14's joint shorts two string nodes, so its build stopped in the reduction, and signoff counted the fault as not caught, since a build that fails is no catch (first clean-clone CI run of this layout). The ratios now come from a nodal solution of the resistor network, which holds for any network, and the fault's build runs through to the LVS that catches it. The two methods agree to 7e-6 on the intact divider.
+
 **Code lines driven by jumping sources.** trim_model drove the divider's code pins straight from B-sources whose floor() output jumps between codes. On the schematic the pins met only gate charge, but the extraction puts linear capacitance on each code line, and at every jump ngspice stopped with "Timestep too small; trouble with node bcode0#branch" and retried, so one sample at ss ran for more than 18 minutes of CPU before it was stopped. The bench now drives the code lines through the kit's buf_2, as the macro does, and a sample at ss takes about 26 s again.
 
 **CI over its CPU budget.** A clean-clone CI run summed 13,442 CPU seconds, above the 10,000 that 120 minutes on a 2-core machine allow, and a run here with other work on the machine summed 14,746. Its run folders put trim_model and its comparator fault, load_step, load_step_offset, the comparator bench and regulation at the top. The trim logic as cells then cost about six times the co-simulation in the trim bench (163 s against about 27 s a run). The cuts: the sparse solver KLU in every transient bench of the whole macro (load_step at tt 112 s to 79 s a run, the undershoot moving by 3 uV, and 324 s to 136 s for the trim bench); the analog part alone in load_step, iq and startup, whose logic only holds the unfused code; trim_model in one ngspice process per sample, about 1.5 times cheaper (a DC sweep of the code fell back to gmin stepping at every code and cost more than the transient); the comparator fault judged on the first five samples at tt (row trim_mismatch_typical) instead of all 60 runs; the comparator bench with marks every 0.5 ns through the first 8 ns of each strobe edge and 50 ns steps elsewhere, in place of 2 ns steps throughout (593 s against about 1,100 s for its 30 samples, every offset the same as before); and the trim bench's reset released at 10 us, so that it stops at 85 us. A clean-clone CI run at commit a6d384b summed 7,150 CPU seconds and took 18.0 minutes on 8 cores, and doc/results.md lists each bench's run time.
