@@ -34,7 +34,7 @@ PD --> bias held at zero, amplifier and enhancer off, GATE to VIN, VOUT discharg
 The core (error amplifier, compensation and slew-rate enhancer), the pass device and the feedback divider are drawn, each by its own script in layout/ in Magic from the PDK's device generators, and every bench simulates their capacitance extractions. The reference divider, bias and comparator are still simulated as schematics with junction areas. The trim logic is simulated as the flow's routed netlist of the PDK's standard cells, which `make rtl` writes from rtl/babreg_trim.sv, so every transistor run is a function of its deck alone. Each figure below is judged by `signoff`. Figures at the slow and fast corners are in [doc/results.md](doc/results.md), and the datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 <!-- results:start -->
-Typical corner (tt, 27 C), drawn core, pass device and divider as their capacitance extractions, with the other blocks as schematics and the trim logic as the flow's routed netlist of the PDK's cells, with junction areas. Run: signoff run signoff/babreg.toml, inputs 6b63d9f06136. Written by doc/results.py.
+Typical corner (tt, 27 C), drawn core, pass device and divider as their capacitance extractions, with the other blocks as schematics and the trim logic as the flow's routed netlist of the PDK's cells, with junction areas. Run: signoff run signoff/babreg.toml, inputs 413c37b8e78c. Written by doc/results.py.
 
 | Row | Limit | tt | Unit | Source |
 |---|---|---|---|---|
@@ -110,7 +110,7 @@ Run every test and the sign-off, as CI does:
 make test
 ```
 
-`make layout` draws the three blocks into build/layout and extracts the pass device and divider for simulation, and `make rtl` writes the routed trim logic into build/rtl, and `make test` does both first. A clean-clone run of `.ci/run` at commit a6d384b took 18.0 minutes on 8 cores and summed 7,150 CPU seconds (user 7,041, system 109), within the 10,000 that 120 minutes on a 2-core machine allow; doc/results.md lists each bench's run time. `make records` makes the runs of the trim logic on transistors that CI does not make and writes doc/records.md. The results tables are written by `python3 doc/results.py` from the last sign-off run, the plots by `python3 doc/plots.py`, which needs matplotlib (`pip install matplotlib`), and doc/layout.png by `make plot`. `make crossings` runs each block's shortest bench at the crossings of the operating range and writes doc/crossings.md.
+`make layout` draws the three blocks into build/layout and extracts the pass device and divider for simulation, and `make rtl` writes the routed trim logic into build/rtl, and `make test` does both first. A clean-clone run of `.ci/run` at commit cd4eaa1 took 24.3 minutes on 8 cores and summed 9,861 CPU seconds (user 9,742, system 119), within the 10,000 that 120 minutes on a 2-core machine allow, and doc/results.md lists each bench's run time in that run. The sum varies with the machine's load by about a fifth. A sign-off run of the same benches in a working tree an hour earlier summed 8,064 s of run time against 9,919 s in the clean clone, and the comparator bench, which the drawn blocks do not touch, took 534 s against 669 s, so the margin under the budget is thin. `make records` makes the runs of the trim logic on transistors that CI does not make and writes doc/records.md. The results tables are written by `python3 doc/results.py` from the last sign-off run, the plots by `python3 doc/plots.py`, which needs matplotlib (`pip install matplotlib`), and doc/layout.png by `make plot`. `make crossings` runs each block's shortest bench at the crossings of the operating range and writes doc/crossings.md.
 
 ## Testbenches
 

@@ -36,7 +36,7 @@ babreg is a capless 1.5 V low-dropout regulator hard macro on SKY130 for digital
 Every electrical figure in this datasheet comes from ngspice, with the drawn core (error amplifier, compensation and slew-rate enhancer), pass device and feedback divider simulated as their capacitance extractions and the other blocks as schematics with junction areas. The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low), each with VREF at 0.9 V. The load step runs at VIN 1.7 V at every corner and the overshoot also at 1.98 V. The PSRR runs at 1.8 V at every corner.
 
 <!-- results:start -->
-Worst value at each corner, drawn core, pass device and divider as their capacitance extractions, with the other blocks as schematics and the trim logic as the flow's routed netlist of the PDK's cells. Run: signoff run signoff/babreg.toml, inputs 6b63d9f06136. Written by doc/results.py.
+Worst value at each corner, drawn core, pass device and divider as their capacitance extractions, with the other blocks as schematics and the trim logic as the flow's routed netlist of the PDK's cells. Run: signoff run signoff/babreg.toml, inputs 413c37b8e78c. Written by doc/results.py.
 
 | Row | Limit | tt | ss | ff | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ Worst value at each corner, drawn core, pass device and divider as their capacit
 | Whole circuit, VOUT error after trim at 1 mA | at most 1 | 0.1327 | not run | not run | pct | extracted blocks |
 | Line and load regulation | at most 1 | 0.007733 | 0.006941 | 0.02067 | pct | extracted blocks |
 | Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps | at most 100 | 3.11 | 5.548 | 1.559 | us | extracted blocks |
-| Start-up overshoot, worst ramp | at most 150 | 83.46 | 80.15 | 87.58 | mV | extracted blocks |
+| Start-up overshoot, worst ramp | at most 150 | 83.46 | 80.15 | 87.54 | mV | extracted blocks |
 | Bias restart after power-down, VIN steady | at most 5 | 0.5883 | 0.7522 | 0.4464 | us | schematic |
 | Bias settling after a 10 us VIN ramp, VIN 1.7 V and 1.98 V | at most 5 | 0 | 0 | 0 | us | schematic |
 | Wake-up from power-down to within 1 %, 100 uA and 10 mA, VIN 1.7 V and 1.98 V | at most 20 | 5.607 | 7.89 | 4.146 | us | extracted blocks |
@@ -100,7 +100,7 @@ The load steps from 100 uA to 10 mA and back in 0.5 us with VIN at 1.7 V. VOUT f
 
 ![Loop gain and phase at 100 uA, 1 mA and 10 mA](loop_gain.png)
 
-The loop is opened at VOUT by Tian's method, so the enhancer's paths are inside the measured loop. At each corner's own VIN the phase margin is 92, 78 and 88 degrees at 100 uA, 1 mA and 10 mA at tt, 95, 76 and 109 degrees at ss, and 58, 82 and 85 degrees at ff (doc/plots.py, extracted blocks). The worst case is ff at 100 uA, where the loop crosses 0 dB at 0.97 MHz. At 10 mA it crosses near 41 MHz, where the capacitor Cz across Rz keeps the margin. The DC loop gain is at least 60.8 dB, at ff and 100 uA, and 75 dB to 86 dB elsewhere (same runs). Over both ends of VIN the worst margin is 58.5 degrees and the lowest DC loop gain 60.8 dB, both at ff, 1.98 V, 100 uA (rows phase_margin_supply and loop_gain_dc, signoff run signoff/babreg.toml, inputs 6b63d9f06136).
+The loop is opened at VOUT by Tian's method, so the enhancer's paths are inside the measured loop. At each corner's own VIN the phase margin is 92, 78 and 88 degrees at 100 uA, 1 mA and 10 mA at tt, 95, 76 and 109 degrees at ss, and 58, 82 and 85 degrees at ff (doc/plots.py, extracted blocks). The worst case is ff at 100 uA, where the loop crosses 0 dB at 0.97 MHz. At 10 mA it crosses near 41 MHz, where the capacitor Cz across Rz keeps the margin. The DC loop gain is at least 60.8 dB, at ff and 100 uA, and 75 dB to 86 dB elsewhere (same runs). Over both ends of VIN the worst margin is 58.5 degrees and the lowest DC loop gain 60.8 dB, both at ff, 1.98 V, 100 uA (rows phase_margin_supply and loop_gain_dc, signoff run signoff/babreg.toml, inputs 413c37b8e78c).
 
 ### Supply rejection
 
@@ -124,13 +124,13 @@ At 1 mA and VREF 0.9 V each code step moves VOUT by 5.59 mV to 5.64 mV at every 
 
 ![VOUT on the 10 us, 50 us and 1 ms VIN ramps](startup.png)
 
-VIN ramps to 1.8 V in 10 us, 50 us and 1 ms with a 15 kohm load (100 uA) and the fuses unblown. On the 10 us ramp VOUT is within 1 % of its final value 3.1 us after VIN reaches 1.7 V. On the slower ramps it is already within 1 % at that point, and the largest overshoot is 83.5 mV, on the 10 us ramp (doc/plots.py, tt, extracted blocks). The divider's string capacitance delays VFB on the fast ramp, which doubled this overshoot from the 42.3 mV of the schematic divider. At ss the settling takes up to 5.5 us, and at ff the overshoot reaches 87.6 mV (signoff run signoff/babreg.toml, inputs 6b63d9f06136).
+VIN ramps to 1.8 V in 10 us, 50 us and 1 ms with a 15 kohm load (100 uA) and the fuses unblown. On the 10 us ramp VOUT is within 1 % of its final value 3.1 us after VIN reaches 1.7 V. On the slower ramps it is already within 1 % at that point, and the largest overshoot is 83.5 mV, on the 10 us ramp (doc/plots.py, tt, extracted blocks). The divider's string capacitance delays VFB on the fast ramp, which doubled this overshoot from the 42.3 mV of the schematic divider. At ss the settling takes up to 5.5 us, and at ff the overshoot reaches 87.5 mV (signoff run signoff/babreg.toml, inputs 413c37b8e78c).
 
 ### Wake-up
 
 ![VOUT after PD falls at the three corners](wakeup.png)
 
-PD falls after VOUT has discharged, with 100 uA and then 10 mA of resistive load (doc/plots.py, extracted blocks, each corner at its own VIN). At 100 uA VOUT stays within 1 % of its settled value 5.4 us, 7.9 us and 3.8 us after PD falls at tt, ss and ff, and at 10 mA after 3.9 us, 4.3 us and 3.3 us. The largest overshoot is 119 mV, at tt. The divider's string capacitance delays VFB and VFB1 behind the rising VOUT, so the enhancer's boost lets go later than on the schematic divider, which read 93 mV here. Over both ends of VIN the overshoot reaches 133.4 mV at tt, 1.98 V (row wakeup_overshoot, signoff run signoff/babreg.toml, inputs 6b63d9f06136). At 100 uA the loop rings for a few microseconds after the pull-up lets go, and that settling is the largest part of the wake-up at every corner (Wake-up budget).
+PD falls after VOUT has discharged, with 100 uA and then 10 mA of resistive load (doc/plots.py, extracted blocks, each corner at its own VIN). At 100 uA VOUT stays within 1 % of its settled value 5.4 us, 7.9 us and 3.8 us after PD falls at tt, ss and ff, and at 10 mA after 3.9 us, 4.3 us and 3.3 us. The largest overshoot is 119 mV, at tt. The divider's string capacitance delays VFB and VFB1 behind the rising VOUT, so the enhancer's boost lets go later than on the schematic divider, which read 93 mV here. Over both ends of VIN the overshoot reaches 133.4 mV at tt, 1.98 V (row wakeup_overshoot, signoff run signoff/babreg.toml, inputs 413c37b8e78c). At 100 uA the loop rings for a few microseconds after the pull-up lets go, and that settling is the largest part of the wake-up at every corner (Wake-up budget).
 
 ### Trim search
 
@@ -147,7 +147,7 @@ The same run from power-up. VIN ramps in 50 us, the search runs, TRIM_EN drops a
 Take PD high to switch the rail off. PD is buffered once inside the macro, and the buffered signal and its complement hold the bias loop at zero current with its start-up branch disabled, pull the pass gate to VIN, tie every bias and mirror line of the error amplifier and the enhancer to its off rail, and turn on an NMOS switch (about 300 ohm) from VOUT to VSS beside the pass device. The trim search is reset at once, and FUSE_CODE keeps driving the divider. What remains is leakage, most of it the pass device's, which the discharge switch carries to VSS. The reference divider keeps drawing its 7.5 uA from VREF, so switch the reference off yourself where that matters.
 
 <!-- power-down:start -->
-Worst value at each corner and VIN, drawn core, pass device and divider as their capacitance extractions, with the other blocks as schematics and the trim logic as the flow's routed netlist of the PDK's cells. Run: signoff run signoff/babreg.toml, inputs 6b63d9f06136. Written by doc/results.py.
+Worst value at each corner and VIN, drawn core, pass device and divider as their capacitance extractions, with the other blocks as schematics and the trim logic as the flow's routed netlist of the PDK's cells. Run: signoff run signoff/babreg.toml, inputs 413c37b8e78c. Written by doc/results.py.
 
 | Figure | tt, 1.7 V | tt, 1.98 V | ss, 1.7 V | ss, 1.98 V | ff, 1.7 V | ff, 1.98 V | Unit |
 |---|---|---|---|---|---|---|---|
@@ -238,9 +238,9 @@ Without a parameter file the model holds the typical corner. The benches build a
 | ss | 132.6 | 131.1 | 1.1 | 194.0 | 194.2 |
 | ff | 141.1 | 129.4 | 8.3 | 239.8 | 238.9 |
 
-Each line is from the model_step bench of an earlier run, before the repair of the amplifier's bias cascode (`signoff run signoff/babreg.toml`, inputs a02cbd51d638). In the run of the results tables above, on the three drawn blocks (inputs 6b63d9f06136), the model's error is 4.0 %, 1.3 % and 7.3 % and its enhancer ratio 1.68, 1.52 and 1.86 at tt, ss and ff. The model reads the enhancer's worth as 1.66, 1.48 and 1.85 times the undershoot at tt, ss and ff, against 1.58, 1.46 and 1.70 on the transistors. The bench's own transistor run, with a 2 ns ceiling on the time step, reads up to 1.1 mV below the load_step row of the table. The model is a few percent optimistic at every corner, so do not use it to judge an undershoot margin.
+Each line is from the model_step bench of an earlier run, before the repair of the amplifier's bias cascode (`signoff run signoff/babreg.toml`, inputs a02cbd51d638). In the run of the results tables above, on the three drawn blocks (inputs 413c37b8e78c), the model's error is 4.0 %, 1.3 % and 7.3 % and its enhancer ratio 1.68, 1.52 and 1.86 at tt, ss and ff. The model reads the enhancer's worth as 1.66, 1.48 and 1.85 times the undershoot at tt, ss and ff, against 1.58, 1.46 and 1.70 on the transistors. The bench's own transistor run, with a 2 ns ceiling on the time step, reads up to 1.1 mV below the load_step row of the table. The model is a few percent optimistic at every corner, so do not use it to judge an undershoot margin.
 
-Over mismatch, each sample's code sweep at 1 mA with VREF 4 % low, nominal and 4 % high, and its comparator offset, come from the transistors, and the trim logic searches them through the model. Over 20 samples at each corner the trimmed VOUT is at most 0.25 % from 1.5 V at tt, 0.32 % at ss and 0.45 % at ff, at the worst of the three references, against up to 4.6 % at each corner before trim (trim_model bench of signoff run signoff/babreg.toml, inputs 6b63d9f06136). The samples draw different mismatch from those of earlier runs, because the drawn divider adds 41 dummy units and the pass device is two devices.
+Over mismatch, each sample's code sweep at 1 mA with VREF 4 % low, nominal and 4 % high, and its comparator offset, come from the transistors, and the trim logic searches them through the model. Over 20 samples at each corner the trimmed VOUT is at most 0.25 % from 1.5 V at tt, 0.32 % at ss and 0.45 % at ff, at the worst of the three references, against up to 4.6 % at each corner before trim (trim_model bench of signoff run signoff/babreg.toml, inputs 413c37b8e78c). The samples draw different mismatch from those of earlier runs, because the drawn divider adds 41 dummy units and the pass device is two devices.
 
 ## Integration notes
 
@@ -254,7 +254,7 @@ VREF feeds a 120 kohm res_high_po string (six 20 kohm units by their drawn size,
 
 ### Supply and pins
 
-VIN supplies the regulator, the comparator and the trim logic, and the testbenches drive it through 0.2 ohm. At 100 uA of load the macro draws 45.9 uA to 56.8 uA over 10 mismatch samples at tt (signoff run signoff/babreg.toml, inputs 6b63d9f06136). The quiescent bench runs the analog part with the unfused code on its pins, so the figure leaves out the trim logic's cells, which with TRIM_CLK stopped draw only their leakage. No bench measures that leakage yet. With PD high it draws leakage only, given under Power-down.
+VIN supplies the regulator, the comparator and the trim logic, and the testbenches drive it through 0.2 ohm. At 100 uA of load the macro draws 45.9 uA to 56.8 uA over 10 mismatch samples at tt (signoff run signoff/babreg.toml, inputs 413c37b8e78c). The quiescent bench runs the analog part with the unfused code on its pins, so the figure leaves out the trim logic's cells, which with TRIM_CLK stopped draw only their leakage. No bench measures that leakage yet. With PD high it draws leakage only, given under Power-down.
 
 The digital pins work at VIN levels. In the testbenches TRIM_CLK, TRIM_EN and RST_N are driven through 50 ohm with 5 ns clock edges, and VTRIM through 1 kohm with 2 pF of pad capacitance. In normal operation tie TRIM_EN and TRIM_CLK low and RST_N high, as the whole-circuit testbench does after its fuse handover, drive FUSE_CODE from the fuses, and drive PD from the SoC or tie it low. A floating VTRIM or digital input has not been simulated.
 
