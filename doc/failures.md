@@ -102,6 +102,8 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 
 **CI over its CPU budget.** A clean-clone CI run summed 13,442 CPU seconds, above the 10,000 that 120 minutes on a 2-core machine allow, and a run here with other work on the machine summed 14,746. Its run folders put trim_model and its comparator fault, load_step, load_step_offset, the comparator bench and regulation at the top. The trim logic as cells then cost about six times the co-simulation in the trim bench (163 s against about 27 s a run). The cuts: the sparse solver KLU in every transient bench of the whole macro (load_step at tt 112 s to 79 s a run, the undershoot moving by 3 uV, and 324 s to 136 s for the trim bench); the analog part alone in load_step, iq and startup, whose logic only holds the unfused code; trim_model in one ngspice process per sample, about 1.5 times cheaper (a DC sweep of the code fell back to gmin stepping at every code and cost more than the transient); the comparator fault judged on the first five samples at tt (row trim_mismatch_typical) instead of all 60 runs; the comparator bench with marks every 0.5 ns through the first 8 ns of each strobe edge and 50 ns steps elsewhere, in place of 2 ns steps throughout (593 s against about 1,100 s for its 30 samples, every offset the same as before); and the trim bench's reset released at 10 us, so that it stops at 85 us. A clean-clone CI run at commit a6d384b summed 7,150 CPU seconds and took 18.0 minutes on 8 cores, and doc/results.md lists each bench's run time.
 
+**CPU sum over its budget again.** With the pass device and divider drawn, two clean-clone CI runs of the same design summed 9,861 and 10,763 CPU seconds on the 8-core machine. Identical benches varied by up to twice between the runs (load_step_offset 758 s to 1,690 s), while paired runs of one load step with the extracted divider and with its schematic differed by less than the 15 % by which repeated identical runs differ here. Most of the rise is therefore the machine's run-to-run variation on top of a budget that was already tight, and the budget stands open in signoff/pending until the benches are cut or a run held to two cores shows it.
+
 **Rz at a tenth of its length is no fault.** A planted fault with the nulling resistor at 0.4 um instead of 4 um left at least 55 degrees of phase margin at every load and corner on the schematic, so the loop does not depend on Rz as closely as its first sizing assumed. The planted compensation fault is a Miller capacitor unit typed as 9.5 um for 29.5 um, which the phase_margin row catches.
 
 
