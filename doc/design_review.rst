@@ -145,7 +145,7 @@ The plan of babreg was reviewed before design by reading the requirements and th
    * - D3
      - The pass device's gate wiring, which loads GATE at the 10 mA crossover, is an estimate, and the divider's 504 units and switch trees are a schematic.
      - risks phase margin and undershoot once drawn
-     - The pass device and the divider are drawn, each by its own script with a configuration of kind analog, and every macro bench simulates their extractions (layout/reduce.py folds the pass device's identical fingers and reduces the divider's coupling, doc/failures.md). GATE carries 164 fF of drawn wiring against the estimated 50 fF. On the three drawn blocks the worst phase margin is 58.5 degrees (ff, 100 uA, 1.98 V) against 59.1 before, and at 10 mA it rose by 2.3 to 2.5 degrees at 1.98 V. The undershoot moved by 0.8 to 0.9 mV and the overshoot by 1.0 to 1.4 mV. The divider's string capacitance delays VFB and VFB1 behind a fast VOUT ramp, so the wake-up overshoot rose by 11 to 31 mV, to 133.4 mV at tt, 1.98 V against 150 mV, and the start-up overshoot on the 10 us VIN ramp at tt from 42.3 mV to 83.5 mV. The tap ratios hold to 7.3e-5 of their design at every corner (signoff run signoff/babreg.toml, inputs 413c37b8e78c, and the blocks' own configurations).
+     - The pass device and the divider are drawn, each by its own script with a configuration of kind analog, and every macro bench simulates their extractions (layout/reduce.py folds the pass device's identical fingers and reduces the divider's coupling, doc/failures.md). GATE carries 164 fF of drawn wiring against the estimated 50 fF. On the three drawn blocks the worst phase margin is 58.5 degrees (ff, 100 uA, 1.98 V) against 59.1 before, and at 10 mA it rose by 2.3 to 2.5 degrees at 1.98 V. The undershoot moved by 0.8 to 0.9 mV and the overshoot by 1.0 to 1.4 mV. The divider's string capacitance delays VFB and VFB1 behind a fast VOUT ramp, so the wake-up overshoot rose by 11 to 31 mV, to 133.4 mV at tt, 1.98 V against 150 mV, and the start-up overshoot on the 10 us VIN ramp at tt from 42.3 mV to 83.5 mV. The tap ratios hold to 7.3e-5 of their design at every corner (signoff run signoff/babreg.toml, inputs 413c37b8e78c, and the blocks' own configurations). On a copy with one tap step (XR250) drawn at three times its length, tap_ratio reads 1.8e-3 at tt and misses, and at one and a half times it reads 4.5e-4 (`signoff sim signoff/babreg_divider.toml divider_ratio --corner tt --schematic`).
      - ``signoff run`` of signoff/babreg_pass.toml (pass_drive) and signoff/babreg_divider.toml (tap_ratio, and the planted tap slip caught by LVS); every row of signoff/babreg.toml on the extractions
    * - P1
      - With VR1 at 0.75 V and bank B left at 1.5 times bank A's ratio, VFB1 would sit 225 mV above VR2 and rail the enhancer's amplifier.

@@ -110,7 +110,7 @@ Run every test and the sign-off, as CI does:
 make test
 ```
 
-`make layout` draws the three blocks into build/layout and extracts the pass device and divider for simulation, and `make rtl` writes the routed trim logic into build/rtl, and `make test` does both first. Two clean-clone runs of `.ci/run`, at commit cd4eaa1 and at 93ed944, which changes only documents, took 24.3 and 28.8 minutes on 8 cores and summed 9,861 and 10,763 CPU seconds (users 9,742 and 10,631). The 10,000 that 120 minutes on a 2-core machine allow is therefore not held with margin, and it stands open in signoff/pending. The sum varies with the machine's load. The same benches summed 8,064 s of run time in a sign-off run in a working tree an hour before the first of those runs, and the comparator bench, which the drawn blocks do not touch, took 534 s, 669 s and 552 s in the three runs. doc/results.md lists each bench's run time in the first clean-clone run. `make records` makes the runs of the trim logic on transistors that CI does not make and writes doc/records.md. The results tables are written by `python3 doc/results.py` from the last sign-off run, the plots by `python3 doc/plots.py`, which needs matplotlib (`pip install matplotlib`), and doc/layout.png by `make plot`. `make crossings` runs each block's shortest bench at the crossings of the operating range and writes doc/crossings.md.
+`make layout` draws the three blocks into build/layout and extracts the pass device and divider for simulation, and `make rtl` writes the routed trim logic into build/rtl, and `make test` does both first. Three clean-clone runs of `.ci/run`, at commit cd4eaa1 and at 93ed944 and dffd815, which change only documents and the pending list, took 24.3, 28.8 and 23.7 minutes on 8 cores and summed 9,861, 10,763 and 9,698 CPU seconds (users 9,742, 10,631 and 9,575). The 10,000 that 120 minutes on a 2-core machine allow is therefore not held with margin, and it stands open in signoff/pending. The sum varies with the machine's load. The same benches summed 8,064 s of run time in a sign-off run in a working tree an hour before the first of those runs, and the comparator bench, which the drawn blocks do not touch, took 534 s in that run and 669 s and 552 s in the first two clean-clone runs. doc/results.md lists each bench's run time in the first clean-clone run. `make records` makes the runs of the trim logic on transistors that CI does not make and writes doc/records.md. The results tables are written by `python3 doc/results.py` from the last sign-off run, the plots by `python3 doc/plots.py`, which needs matplotlib (`pip install matplotlib`), and doc/layout.png by `make plot`. `make crossings` runs each block's shortest bench at the crossings of the operating range and writes doc/crossings.md.
 
 ## Testbenches
 

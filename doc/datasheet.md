@@ -262,7 +262,7 @@ The digital pins work at VIN levels. In the testbenches TRIM_CLK, TRIM_EN and RS
 
 ![Drawn blocks](layout.png)
 
-The figure shows, from left to right, the core, the feedback divider and the pass device, each as its own script in layout/ draws it. `make plot` prints each outline from the layout.
+The figure shows, from left to right, the core, the feedback divider and the pass device, each as its own script in layout/ draws it. The outlines in the table are those that `make plot` (doc/layout_plot.py) printed from the layouts of commit d157dff, whose scripts draw the same shapes at commit dffd815.
 
 | Block | Width | Height | Area | Layers |
 |---|---|---|---|---|
@@ -272,7 +272,7 @@ The figure shows, from left to right, the core, the feedback divider and the pas
 
 The core's twelve ports (VOUT, VIN, VSS, GATE, VR1, VFB, VR2, VFB1, IB_EA, IB_SRE, PD and PDB) are labelled on metal3 along its bottom edge. PD and PDB are the buffered power-down signal and its complement, which the macro's top level drives. The compensation capacitors Cc and Cz and the enhancer's high-pass capacitor sit in the column on its left.
 
-The pass device is one row of 200 fingers of 5 um with a gate contact at both ends of every finger, fed by a balanced tree from GATE at the block's left edge, which faces the core. VIN and VOUT run along the top and bottom edges on metal4 over the full width. Their straps drop about 1.5 mV from VIN to VOUT at 10 mA and 85 C by the script's estimate (1.8 mV with high sheet resistance). VSS and PD, for the power-down discharge switch, are on metal2 at the right edge. GATE carries 164 fF of wiring in the extraction, about three times the 50 fF estimate that the loop figures stood on before the block was drawn.
+The pass device is one row of 200 fingers of 5 um with a gate contact at both ends of every finger, fed by a balanced tree from GATE at the block's left edge, which faces the core. VIN and VOUT run along the top and bottom edges on metal4 over the full width. Their straps drop about 1.5 mV from VIN to VOUT at 10 mA and 85 C by the script's estimate (1.8 mV with high sheet resistance). VSS and PD, for the power-down discharge switch, are on metal2 at the right edge. GATE carries 161 fF of wiring in the extraction that the benches simulate (build/layout/babreg_pass/babreg_pass.spice, written by make layout at commit dffd815), about three times the 50 fF estimate that the loop figures stood on before the block was drawn.
 
 The divider's 498 res_high_po units of 2.85 um width lie in 11 rows of 47 on one pitch, run as a serpentine, with a dummy at each end of every row. Bank A's 32 taps sit in one row and bank B's in the next, each tap line running straight down to its switch tree. VIN, VSS and D4 to D0 are on the bottom edge, VFB and VFB1 on the right edge and VOUT on the top edge.
 
