@@ -3,7 +3,7 @@ babreg bias currents into the core's own loads
 * supply, ramped once and then held
 Vin vin 0 pwl(0 0 10u {vdd})
 
-Xdut vin 0 ib_ea ib_sre 0 vin babreg_bias
+Xdut vin 0 ib_ea ib_sre vin 0 vin babreg_bias
 
 * error amplifier bias stack on IB_EA, as in the core
 Vea_meter ea_load ib_ea 0

@@ -9,7 +9,7 @@ Rpd pd_source pd 50
 Vpdb pdb_source 0 pwl(0 {vdd} 60u {vdd} 60.01u 0 80u 0 80.01u {vdd})
 Rpdb pdb_source pdb 50
 
-Xdut vin 0 ib_ea ib_sre pd pdb babreg_bias
+Xdut vin 0 ib_ea ib_sre vin pd pdb babreg_bias
 
 * error amplifier bias stack on IB_EA, as in the core
 Vea_meter ea_load ib_ea 0

@@ -15,8 +15,8 @@ Rref vref_source vref 100
 Iload vout 0 {iload}
 
 * regulator at the nominal code
-Xbias vin 0 ib_ea ib_sre 0 vin babreg_bias
-Xrefdiv vref 0 vr1 vr2 babreg_refdiv
+Xbias vin 0 ib_ea ib_sre vin 0 vin babreg_bias
+Xrefdiv vref 0 vr1 vr2 vpg babreg_refdiv
 Xea vin 0 vfb vr1 gate ib_ea 0 vin babreg_ea
 Xsre vin 0 vout gate vr2 vfb1 ib_sre 0 vin babreg_sre
 Xpass vin 0 gate vout 0 babreg_pass

@@ -17,7 +17,7 @@ Cpad vtrim 0 2p
 * macro at the nominal code, comparator idle
 * The trim logic only holds the unfused code here, so the analog part is run
 * with its code pins tied at that code and its own buffers driving the divider.
-Xdut vin 0 vout vref vtrim 0 0 vin vin vin vin 0 cmp pd_logic babreg_analog
+Xdut vin 0 vout vref vtrim 0 0 vin vin vin vin 0 cmp pd_logic pgood babreg_analog
 
 * rail decoupling, 100 pF of MIM
 Xrail1 vout 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65

@@ -15,8 +15,8 @@ Vtrim vtrim 0 {vtarget*1.001875}
 * macro at the nominal code, built from its blocks
 * Voffset stands for 4 sigma of amplifier and error-amplifier offset as
 * the enhancer amplifier sees it, in either sign.
-Xbias vin 0 ib_ea ib_sre 0 vin babreg_bias
-Xrefdiv vref 0 vr1 vr2 babreg_refdiv
+Xbias vin 0 ib_ea ib_sre vin 0 vin babreg_bias
+Xrefdiv vref 0 vr1 vr2 vpg babreg_refdiv
 Xcore vin 0 gate vout vr1 vfb vr2 vfb1_offset ib_ea ib_sre 0 vin babreg_core
 Xpass vin 0 gate vout 0 babreg_pass
 Xdivider vin 0 vout vfb vfb1 d4 d3 d2 d1 d0 babreg_divider

@@ -46,7 +46,7 @@ Vmark_clk6 mark_clk6 0 pulse(0 1 2.5063u 0.2n 0.2n 0.2n 2.5u)
 Rmark_clk6 mark_clk6 0 1k
 
 Xdut vin 0 vout vref vtrim pd clk trim_en rst_n fuse fuse fuse fuse fuse
-+ code4 code3 code2 code1 code0 done babreg
++ code4 code3 code2 code1 code0 done pgood babreg
 
 * rail decoupling, 100 pF of MIM
 Xrail1 vout 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65

@@ -10,7 +10,7 @@ Rref vref_source vref 100 noisy=0
 Vtrim vtrim 0 {vtarget*1.001875}
 
 * macro at the nominal code, comparator idle
-Xdut vin 0 vout vref vtrim 0 0 vin vin vin vin 0 cmp pd_logic babreg_analog
+Xdut vin 0 vout vref vtrim 0 0 vin vin vin vin 0 cmp pd_logic pgood babreg_analog
 
 * rail decoupling, 100 pF of MIM
 Xrail1 vout 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65

@@ -10,7 +10,7 @@ Rref vref_source vref 100
 Vtrim vtrim 0 {vtarget*1.001875}
 
 * macro at the nominal code, comparator idle
-Xdut vin 0 vout vref vtrim 0 0 vin vin vin vin 0 cmp pd_logic babreg_analog
+Xdut vin 0 vout vref vtrim 0 0 vin vin vin vin 0 cmp pd_logic pgood babreg_analog
 
 Iload vout 0 1m
 

@@ -49,7 +49,7 @@ Vpd pd_source 0 pwl(0 0 190u 0 190.01u {vdd} 220u {vdd} 220.01u 0)
 Rpd pd_source pd 50
 
 Xdut vin 0 vout vref vtrim pd clk trim_en rst_n fuse4 fuse3 fuse2 fuse1 fuse0
-+ code4 code3 code2 code1 code0 done babreg
++ code4 code3 code2 code1 code0 done pgood babreg
 
 * rail decoupling, 100 pF of MIM
 Xrail1 vout 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65

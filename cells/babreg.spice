@@ -1,9 +1,9 @@
 * babreg top level
 
 * analog top with its logic drivers
-.subckt babreg_analog VIN VSS VOUT VREF VTRIM PD L_D4 L_D3 L_D2 L_D1 L_D0 L_STROBE L_CMP L_PD
-Xbias VIN VSS ib_ea ib_sre pd_on pd_off babreg_bias
-Xrefdiv VREF VSS vr1 vr2 babreg_refdiv
+.subckt babreg_analog VIN VSS VOUT VREF VTRIM PD L_D4 L_D3 L_D2 L_D1 L_D0 L_STROBE L_CMP L_PD PGOOD
+Xbias VIN VSS ib_ea ib_sre ib_pg pd_on pd_off babreg_bias
+Xrefdiv VREF VSS vr1 vr2 vpg babreg_refdiv
 Xcore VIN VSS gate VOUT vr1 vfb vr2 vfb1 ib_ea ib_sre pd_on pd_off babreg_core
 Xpass VIN VSS gate VOUT pd_on babreg_pass
 Xdivider VIN VSS VOUT vfb vfb1 d4 d3 d2 d1 d0 babreg_divider
@@ -24,6 +24,10 @@ Xdrive_strobe L_STROBE VSS VSS VIN VIN strobe sky130_fd_sc_hd__buf_2
 
 * comparator decision to the logic
 Xdrive_cmp cmp VSS VSS VIN VIN L_CMP sky130_fd_sc_hd__buf_1
+
+* output current limit and power-good
+Xilim VIN VSS gate VOUT VREF pd_on pd_off babreg_ilim
+Xpgood VIN VSS vfb vpg vr1 ib_pg pd_on pd_off PGOOD babreg_pgood
 .ends
 
 * macro with the trim logic
@@ -32,8 +36,8 @@ Xdrive_cmp cmp VSS VSS VIN VIN L_CMP sky130_fd_sc_hd__buf_1
 * order of rtl/babreg_trim.sv. The sign-off configuration includes it.
 .subckt babreg VIN VSS VOUT VREF VTRIM PD TRIM_CLK TRIM_EN RST_N
 + FUSE_CODE4 FUSE_CODE3 FUSE_CODE2 FUSE_CODE1 FUSE_CODE0
-+ TRIM_CODE4 TRIM_CODE3 TRIM_CODE2 TRIM_CODE1 TRIM_CODE0 TRIM_DONE
-Xanalog VIN VSS VOUT VREF VTRIM PD l_d4 l_d3 l_d2 l_d1 l_d0 l_strobe l_cmp l_pd babreg_analog
++ TRIM_CODE4 TRIM_CODE3 TRIM_CODE2 TRIM_CODE1 TRIM_CODE0 TRIM_DONE PGOOD
+Xanalog VIN VSS VOUT VREF VTRIM PD l_d4 l_d3 l_d2 l_d1 l_d0 l_strobe l_cmp l_pd PGOOD babreg_analog
 
 * trim logic
 Xlogic VIN VSS TRIM_CLK RST_N TRIM_EN l_pd FUSE_CODE4 FUSE_CODE3 FUSE_CODE2 FUSE_CODE1 FUSE_CODE0 l_cmp

@@ -1,11 +1,11 @@
 * two-pole loop with a known answer
 * Divider half, error stage 100 uS into 1 Mohm and 10 pF, output stage
 * 10 mS into 1 kohm, loaded by the 10 kohm divider, and the rail's 100 pF.
-.subckt babreg_bias VIN VSS IB_EA IB_SRE PD PDB
+.subckt babreg_bias VIN VSS IB_EA IB_SRE IB_PG PD PDB
 Rea IB_EA VSS 1Meg
 Rsre IB_SRE VSS 1Meg
 .ends
-.subckt babreg_refdiv VREF VSS VR1 VR2
+.subckt babreg_refdiv VREF VSS VR1 VR2 VPG
 Rtop VREF VR1 1k
 Rbottom VR1 VSS 2k
 Rvr2 VREF VR2 1

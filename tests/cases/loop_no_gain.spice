@@ -1,11 +1,11 @@
 * loop whose gain never reaches unity
 * The output stage gives 10 uS, so no crossover exists and no margin may be
 * printed.
-.subckt babreg_bias VIN VSS IB_EA IB_SRE PD PDB
+.subckt babreg_bias VIN VSS IB_EA IB_SRE IB_PG PD PDB
 Rea IB_EA VSS 1Meg
 Rsre IB_SRE VSS 1Meg
 .ends
-.subckt babreg_refdiv VREF VSS VR1 VR2
+.subckt babreg_refdiv VREF VSS VR1 VR2 VPG
 Rtop VREF VR1 1k
 Rbottom VR1 VSS 2k
 Rvr2 VREF VR2 1

@@ -1,11 +1,11 @@
 * loop with a resonant gate load that crosses 0 dB three times
 * As the two-pole loop, with a tank of 30 kohm, 1 pF and tank_l in series
 * with the gate's 1 Mohm and 10 pF.
-.subckt babreg_bias VIN VSS IB_EA IB_SRE PD PDB
+.subckt babreg_bias VIN VSS IB_EA IB_SRE IB_PG PD PDB
 Rea IB_EA VSS 1Meg
 Rsre IB_SRE VSS 1Meg
 .ends
-.subckt babreg_refdiv VREF VSS VR1 VR2
+.subckt babreg_refdiv VREF VSS VR1 VR2 VPG
 Rtop VREF VR1 1k
 Rbottom VR1 VSS 2k
 Rvr2 VREF VR2 1

@@ -1,0 +1,4 @@
+* babreg output current limit
+
+.subckt babreg_ilim VIN VSS GATE VOUT VREF PD PDB
+.ends babreg_ilim
