@@ -34,7 +34,7 @@ Xrail4 vout 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
 Rlight vout 0 15k
 Vheavy heavy 0 pwl(0 0 80u 0 80.01u 1)
 Sheavy vout load_heavy heavy 0 load_switch
-Rheavy load_heavy 0 151.5
+Rheavy load_heavy 0 150 $ with the switch and Rlight, 150 ohm
 .model load_switch sw vt=0.5 vh=0 ron=1.5 roff=1e12
 
 .control
