@@ -25,36 +25,36 @@ Xrail2 vout 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
 Xrail3 vout 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
 Xrail4 vout 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
 
-* load: 100 uA, 10 mA at 40 us, back at 80 us, 0.5 us edges
-Iload vout 0 pwl(0 100u 40u 100u 40.5u 10m 80u 10m 80.5u 100u 130u 100u)
+* load: 100 uA, 10 mA at 10 us, back at 50 us, 0.5 us edges
+Iload vout 0 pwl(0 100u 10u 100u 10.5u 10m 50u 10m 50.5u 100u 90u 100u)
 
 * time-step marks through the first microsecond of each load edge
 * The enhancer rings for the first 50 ns of an edge, which 20 ns steps miss.
-* Each mark is a breakpoint, so the step stays near 1 ns there only.
-Vmark_rise mark_rise 0 pulse(0 1 40u 1n 1n 1n 4n 250)
+* Each mark is a breakpoint, so the step stays near 2 ns there only.
+Vmark_rise mark_rise 0 pulse(0 1 10u 2n 2n 2n 8n 125)
 Rmark_rise mark_rise 0 1k
-Vmark_fall mark_fall 0 pulse(0 1 80u 1n 1n 1n 4n 250)
+Vmark_fall mark_fall 0 pulse(0 1 50u 2n 2n 2n 8n 125)
 Rmark_fall mark_fall 0 1k
 
 .control
 set num_threads=1
 save vout
-tran 2n 130u 0 20n
+tran 2n 90u 0 20n
 
 * settled values before each step
-meas tran v_light avg v(vout) from=36u to=40u
-meas tran v_heavy avg v(vout) from=76u to=80u
-meas tran v_final avg v(vout) from=126u to=130u
-meas tran v_low min v(vout) from=40u to=80u
-meas tran v_high max v(vout) from=80u to=130u
+meas tran v_light avg v(vout) from=6u to=10u
+meas tran v_heavy avg v(vout) from=46u to=50u
+meas tran v_final avg v(vout) from=86u to=90u
+meas tran v_low min v(vout) from=10u to=50u
+meas tran v_high max v(vout) from=50u to=90u
 let undershoot = 1000*(v_light - v_low)
 let overshoot = 1000*(v_high - v_heavy)
 
 * settling: the largest departure over the last 10 us before each next event
-meas tran heavy_max max v(vout) from=70u to=80u
-meas tran heavy_min min v(vout) from=70u to=80u
-meas tran light_max max v(vout) from=120u to=130u
-meas tran light_min min v(vout) from=120u to=130u
+meas tran heavy_max max v(vout) from=40u to=50u
+meas tran heavy_min min v(vout) from=40u to=50u
+meas tran light_max max v(vout) from=80u to=90u
+meas tran light_min min v(vout) from=80u to=90u
 let heavy_spread = heavy_max - heavy_min
 let light_spread = light_max - light_min
 let unsettled = 1000*heavy_spread

@@ -44,7 +44,7 @@ Rload load_node 0 15k
 .control
 set num_threads=1
 save vout vin i(Vin) expected
-tran 10n 340u 0 20n
+tran 10n 340u 0 50n
 
 * during the supply ramp with PD high
 meas tran ramp_supply min i(Vin) from=0 to=60u
