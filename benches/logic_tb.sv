@@ -90,11 +90,13 @@ module logic_tb;
         .vref    (lane_vref),
         .vtrim   (TARGET),
         .iload   (1e-3),
+        .gload   (0.0),
         .div_code(div_code[i]),
         .strobe  (strobe[i]),
         .pd      (1'b0),
         .vout    (model_vout),
-        .cmp     (cmp)
+        .cmp     (cmp),
+        .pgood   ()
     );
 
     initial trip[i] = TARGET + OFFSET;
@@ -205,11 +207,13 @@ module logic_tb;
         .vref    (lane_vref),
         .vtrim   (TARGET),
         .iload   (1e-3),
+        .gload   (0.0),
         .div_code(pd_div_code[k]),
         .strobe  (pd_strobe[k]),
         .pd      (pd[k]),
         .vout    (model_vout),
-        .cmp     (cmp)
+        .cmp     (cmp),
+        .pgood   ()
     );
 
     always @* pd_vout[k] = model_vout;

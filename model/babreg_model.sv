@@ -10,11 +10,13 @@ module babreg_model #(
     input  real        vref,
     input  real        vtrim,
     input  real        iload,      // A
+    input  real        gload,      // S, resistive load beside iload (a short is 1 S)
     input  logic [4:0] div_code,   // divider code from the trim logic (not the fuse encoding)
     input  logic       strobe,     // comparator strobe, decision taken on the rising edge
     input  logic       pd,         // power-down, high discharges VOUT
     output real        vout,
-    output logic       cmp         // held between strobes, as the cell's set-reset latch holds it
+    output logic       cmp,        // held between strobes, as the cell's set-reset latch holds it
+    output logic       pgood       // power-good, VOUT above pg_rise of its target once VREF is present
 );
 
   localparam real PI = 3.14159265358979;
@@ -24,6 +26,7 @@ module babreg_model #(
   localparam int  MAX_VSD = 64;
   localparam int  MAX_CGATE = 32;
   localparam int  MAX_BOOST = 32;
+  localparam int  MAX_LIMIT = 64;
 
   // Typical values, tt, 27 C, VIN 1.7 V, extracted core with the other blocks as
   // schematics, from the block decks of benches/model_step:
@@ -87,6 +90,22 @@ module babreg_model #(
   real dis_imax     = 0.0008557;  // A, discharge switch saturated
   real up_hold      = 0.05;       // V of VOUT below its target that holds the pull-up branch off
 
+  // current limit
+  // The held current against VOUT comes from the macro with VOUT forced, swept
+  // in DC. The limit pulls GATE up by lim_gain of the pass current above it,
+  // the sense ratio times the gain of its mirrors onto GATE.
+  real lim_gain     = 0.01;       // A of GATE pull-up per A of excess pass current, design value
+  real lim_hold0    = 0.02;       // A, held current with no table
+
+  // power-good
+  // PGOOD rises once VFB has stayed above pg_rise of VR1 for pg_delay with VR1
+  // above pg_ref_min, and falls once VFB has stayed below pg_fall of VR1 for
+  // pg_delay. Power-down clears it at once.
+  real pg_rise      = 0.92;       // VFB over VR1 that sets the comparator
+  real pg_fall      = 0.90;       // VFB over VR1 that clears it
+  real pg_delay     = 1.5e-06;    // s, comparator decision to PGOOD
+  real pg_ref_min   = 0.5;        // V, VR1 that counts as VREF present
+
   // reference and divider
   real fb_tau       = 2.036e-07;  // s, VOUT to VFB through the string and the pair's gates
   real fb1_tau      = 1.394e-07;  // s, VOUT to VFB1
@@ -105,6 +124,9 @@ module babreg_model #(
   int  boost_n = 0;
   real boost_step;
   real boost_table[0:MAX_BOOST-1];
+  int  lim_n = 0;
+  real lim_vout0, lim_vout_step;
+  real lim_table[0:MAX_LIMIT-1];
 
   // per-step factors of the first-order lags
   real lag_pole1, lag_pole2, decay_hp, lag_boost, lag_down, lag_up, decay_down, decay_up, lag_fb, lag_fb1;
@@ -115,6 +137,8 @@ module babreg_model #(
   realtime wake_at = 0.0;
   real vfb, vfb1, vg, vcc, vh, dvout, i_pole1, i_pole2, i_down, i_up, x_down, x_up, gain_down;
   real vsg, vsd, ipass, gm_pass, gds_pass;
+  bit  pg_state = 1'b0;
+  realtime pg_since = 0.0;
 
   // one table entry, which must be a finite number
   task read_value(input int fd, input string list, input int index, output real value);
@@ -144,6 +168,11 @@ module babreg_model #(
         if ($fscanf(fd, "%d %f", boost_n, boost_step) != 2) $fatal(1, "babreg_model: boost table header unread");
         if (boost_n > MAX_BOOST) $fatal(1, "babreg_model: boost table too large");
         for (k = 0; k < boost_n; k++) read_value(fd, name, k, boost_table[k]);
+      end else if (name == "lim_table") begin
+        if ($fscanf(fd, "%d %f %f", lim_n, lim_vout0, lim_vout_step) != 3)
+          $fatal(1, "babreg_model: limit table header unread");
+        if (lim_n > MAX_LIMIT) $fatal(1, "babreg_model: limit table too large");
+        for (k = 0; k < lim_n; k++) read_value(fd, name, k, lim_table[k]);
       end else if (name == "div_ratio") begin
         if ($fscanf(fd, "%d", count) != 1) $fatal(1, "babreg_model: div_ratio count unread");
         if (count != 32) $fatal(1, "babreg_model: div_ratio needs 32 codes");
@@ -189,6 +218,12 @@ module babreg_model #(
         else if (name == "dis_res") dis_res = value;
         else if (name == "dis_imax") dis_imax = value;
         else if (name == "up_hold") up_hold = value;
+        else if (name == "lim_gain") lim_gain = value;
+        else if (name == "lim_hold0") lim_hold0 = value;
+        else if (name == "pg_rise") pg_rise = value;
+        else if (name == "pg_fall") pg_fall = value;
+        else if (name == "pg_delay") pg_delay = value;
+        else if (name == "pg_ref_min") pg_ref_min = value;
         else $fatal(1, "babreg_model: unknown parameter %s", name);
       end
     end
@@ -293,6 +328,18 @@ module babreg_model #(
     return interpolate(position, boost_table[k], boost_table[k+1]);
   endfunction
 
+  // held current of the limit at this VOUT
+  function real limit_current(input real v);
+    real position;
+    int k;
+    if (lim_n < 2) return lim_hold0;
+    position = (v - lim_vout0) / lim_vout_step;
+    if (position <= 0.0) return lim_table[0];
+    if (position >= lim_n - 1) return lim_table[lim_n-1];
+    k = int'($floor(position));
+    return interpolate(position, lim_table[k], lim_table[k+1]);
+  endfunction
+
   // An unknown code, as before the logic's reset, keeps the last known one.
   always @(div_code) if (!$isunknown(div_code)) last_code = div_code;
 
@@ -308,7 +355,7 @@ module babreg_model #(
     vd = 0.0;
     for (k = 0; k < 4; k++) begin
       vout = (ref_ratio * vref + vd) / ratio();
-      target = iload + vout / div_res;
+      target = iload + vout * gload + vout / div_res;
       low = 0.0;
       high = vin;
       repeat (60) begin
@@ -386,11 +433,12 @@ module babreg_model #(
     gz = 1.0 / (comp_res + DT / comp_cap);
     e0 = vg - vout - vcc;
     i_gate = i_ea + i_sre;
-    i_out = ipass - iload - vout / div_res;
+    if (ipass > limit_current(vout)) i_gate += lim_gain * (ipass - limit_current(vout));
+    i_out = ipass - iload - vout * gload - vout / div_res;
     a11 = c_gate / DT + gz;
     a12 = -gz;
     a21 = gm_pass - gz;
-    a22 = c_out / DT + gds_pass + gz;
+    a22 = c_out / DT + gds_pass + gload + gz;
     det = a11 * a22 - a12 * a21;
     dg = ((i_gate - gz * e0) * a22 - a12 * (i_out + gz * e0)) / det;
     dv = (a11 * (i_out + gz * e0) - a21 * (i_gate - gz * e0)) / det;
@@ -437,7 +485,7 @@ module babreg_model #(
     i_dis = dis_imax * $tanh(vout / (dis_res * dis_imax));
     g_dis = (1.0 - (i_dis / dis_imax) * (i_dis / dis_imax)) / dis_res;
     c_out = rail_cap + out_cap;
-    dv = DT * (ipass - iload - vout / div_res - i_dis) / (c_out + DT * (g_dis + gds_pass + 1.0 / div_res));
+    dv = DT * (ipass - iload - vout * gload - vout / div_res - i_dis) / (c_out + DT * (g_dis + gds_pass + gload + 1.0 / div_res));
     if (vout + dv < 0.0) dv = -vout;
     vout += dv;
     dvout = dv;
@@ -483,6 +531,7 @@ module babreg_model #(
 
     // start at rest once the inputs are driven, then step
     cmp = 1'b0;
+    pgood = 1'b0;
     vout = 0.0;
     #(STEP_NS);
     if (pd === 1'b1) settle_powered_down();
@@ -490,8 +539,30 @@ module babreg_model #(
     forever #(STEP_NS) begin
       if (pd === 1'b1) power_down();
       else advance();
+      power_good();
     end
   end
+
+  // power-good: a decision that must hold for pg_delay, cleared by power-down
+  task power_good();
+    bit above, below, decision;
+    real vr1;
+    vr1 = ref_ratio * vref;
+    above = (vfb > pg_rise * vr1) && (vr1 > pg_ref_min);
+    below = (vfb < pg_fall * vr1) || (vr1 <= pg_ref_min);
+    decision = above ? 1'b1 : (below ? 1'b0 : pg_state);
+    if (pd === 1'b1) begin
+      pg_state = 1'b0;
+      pg_since = $realtime;
+      pgood = 1'b0;
+    end else begin
+      if (decision != pg_state) begin
+        pg_state = decision;
+        pg_since = $realtime;
+      end
+      if ($realtime - pg_since >= pg_delay * 1e9) pgood = pg_state;
+    end
+  endtask
 
   // comparator with its offset
   always @(posedge strobe) cmp <= (vout > vtrim + CMP_OFFSET);
