@@ -15,12 +15,14 @@ Rref vref_source vref 100
 Iload vout 0 {iload}
 
 * regulator at the nominal code
-Xbias vin 0 ib_ea ib_sre vin 0 vin babreg_bias
+Xbias vin 0 ib_ea ib_sre ib_pg 0 vin babreg_bias
 Xrefdiv vref 0 vr1 vr2 vpg babreg_refdiv
 Xea vin 0 vfb vr1 gate ib_ea 0 vin babreg_ea
 Xsre vin 0 vout gate vr2 vfb1 ib_sre 0 vin babreg_sre
 Xpass vin 0 gate vout 0 babreg_pass
 Xdivider vin 0 vout vfb vfb1 0 vin vin vin vin babreg_divider
+Xilim vin 0 gate vout vref 0 vin babreg_ilim
+Xpgood vin 0 vfb vpg vr1 ib_pg 0 vin pgood babreg_pgood
 
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ Vtrim vtrim 0 {vtarget*1.001875}
 * macro at the nominal code, built from its blocks
 * Voffset stands for 4 sigma of amplifier and error-amplifier offset as
 * the enhancer amplifier sees it, in either sign.
-Xbias vin 0 ib_ea ib_sre vin 0 vin babreg_bias
+Xbias vin 0 ib_ea ib_sre ib_pg 0 vin babreg_bias
 Xrefdiv vref 0 vr1 vr2 vpg babreg_refdiv
 Xcore vin 0 gate vout vr1 vfb vr2 vfb1_offset ib_ea ib_sre 0 vin babreg_core
 Xpass vin 0 gate vout 0 babreg_pass
@@ -28,6 +28,8 @@ Xdrive2 vin 0 0 vin vin d2 sky130_fd_sc_hd__buf_2
 Xdrive1 vin 0 0 vin vin d1 sky130_fd_sc_hd__buf_2
 Xdrive0 vin 0 0 vin vin d0 sky130_fd_sc_hd__buf_2
 Xdrive_strobe 0 0 0 vin vin strobe sky130_fd_sc_hd__buf_2
+Xilim vin 0 gate vout vref 0 vin babreg_ilim
+Xpgood vin 0 vfb vpg vr1 ib_pg 0 vin pgood babreg_pgood
 
 * rail decoupling, 100 pF of MIM
 Xrail1 vout 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65

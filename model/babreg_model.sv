@@ -98,13 +98,17 @@ module babreg_model #(
   real lim_hold0    = 0.02;       // A, held current with no table
 
   // power-good
-  // PGOOD rises once VFB has stayed above pg_rise of VR1 for pg_delay with VR1
-  // above pg_ref_min, and falls once VFB has stayed below pg_fall of VR1 for
-  // pg_delay. Power-down clears it at once.
-  real pg_rise      = 0.92;       // VFB over VR1 that sets the comparator
-  real pg_fall      = 0.90;       // VFB over VR1 that clears it
-  real pg_delay     = 1.5e-06;    // s, comparator decision to PGOOD
-  real pg_ref_min   = 0.5;        // V, VR1 that counts as VREF present
+  // PGOOD rises once VFB has stood above pg_rise of VR1 for pg_delay, with the
+  // reference settled, and falls once VFB has stood below pg_fall of VR1 for
+  // pg_delay. The reference counts as settled while VR1 through the block's RC
+  // stands pg_settle_margin above the threshold, which a reference still
+  // ramping or absent never does. Power-down clears PGOOD at once and sets the
+  // slow copy of VR1 to VR1.
+  real pg_rise          = 0.92;      // VFB over VR1 that sets the comparator
+  real pg_fall          = 0.90;      // VFB over VR1 that clears it
+  real pg_delay         = 1.5e-06;   // s, comparator decision to PGOOD
+  real pg_settle_tau    = 2e-06;     // s, RC of the slow copy of VR1
+  real pg_settle_margin = 0.022;     // V, slow copy above the threshold
 
   // reference and divider
   real fb_tau       = 2.036e-07;  // s, VOUT to VFB through the string and the pair's gates
@@ -138,6 +142,7 @@ module babreg_model #(
   real vfb, vfb1, vg, vcc, vh, dvout, i_pole1, i_pole2, i_down, i_up, x_down, x_up, gain_down;
   real vsg, vsd, ipass, gm_pass, gds_pass;
   bit  pg_state = 1'b0;
+  real vr1_slow = 0.0;
   realtime pg_since = 0.0;
 
   // one table entry, which must be a finite number
@@ -223,7 +228,8 @@ module babreg_model #(
         else if (name == "pg_rise") pg_rise = value;
         else if (name == "pg_fall") pg_fall = value;
         else if (name == "pg_delay") pg_delay = value;
-        else if (name == "pg_ref_min") pg_ref_min = value;
+        else if (name == "pg_settle_tau") pg_settle_tau = value;
+        else if (name == "pg_settle_margin") pg_settle_margin = value;
         else $fatal(1, "babreg_model: unknown parameter %s", name);
       end
     end
@@ -368,6 +374,7 @@ module babreg_model #(
     end
     vfb = ratio() * vout;
     vfb1 = bank_b_gain * vfb;
+    vr1_slow = ref_ratio * vref;
     rest_drives();
     i_pole1 = ea_drive(vd);
     i_pole2 = i_pole1;
@@ -500,6 +507,7 @@ module babreg_model #(
     vcc = vin;
     vfb = 0.0;
     vfb1 = 0.0;
+    vr1_slow = ref_ratio * vref;
     vh = 0.0;
     dvout = 0.0;
     rest_drives();
@@ -545,11 +553,14 @@ module babreg_model #(
 
   // power-good: a decision that must hold for pg_delay, cleared by power-down
   task power_good();
-    bit above, below, decision;
+    bit settled, above, below, decision;
     real vr1;
     vr1 = ref_ratio * vref;
-    above = (vfb > pg_rise * vr1) && (vr1 > pg_ref_min);
-    below = (vfb < pg_fall * vr1) || (vr1 <= pg_ref_min);
+    if (pd === 1'b1) vr1_slow = vr1;
+    else vr1_slow += (vr1 - vr1_slow) * (1.0 - $exp(-DT / pg_settle_tau));
+    settled = (vr1_slow > pg_rise * vr1 + pg_settle_margin);
+    above = (vfb > pg_rise * vr1) && settled;
+    below = (vfb < pg_fall * vr1) || !settled;
     decision = above ? 1'b1 : (below ? 1'b0 : pg_state);
     if (pd === 1'b1) begin
       pg_state = 1'b0;
