@@ -38,7 +38,7 @@ Rmark_fall mark_fall 0 1k
 
 .control
 set num_threads=1
-save vout
+save vout vin pgood
 tran 2n 90u 0 20n
 
 * settled values before each step
@@ -62,10 +62,16 @@ if light_spread > heavy_spread
   let unsettled = 1000*light_spread
 end
 
+* lowest PGOOD through both load edges, as a share of VIN
+meas tran pgood_low min v(pgood) from=5u to=90u
+meas tran supply avg v(vin) from=5u to=90u
+let pg_steps = 100*pgood_low/supply
+
 echo "undershoot_mv = $&undershoot"
 echo "overshoot_mv = $&overshoot"
 echo "settle_spread_mv = $&unsettled"
 echo "vout_light_v = $&v_light"
 echo "vout_heavy_v = $&v_heavy"
+echo "pg_steps_pct = $&pg_steps"
 .endc
 .end

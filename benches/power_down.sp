@@ -43,7 +43,7 @@ Rload load_node 0 15k
 
 .control
 set num_threads=1
-save vout vin i(Vin) expected
+save vout vin i(Vin) expected pgood
 tran 10n 340u 0 50n
 
 * during the supply ramp with PD high
@@ -100,6 +100,27 @@ if abs(final - expected_level) gt 0.05*expected_level
   let recovery = 45
 end
 
+* power-good through the 200 ns pulse: PGOOD must stay low from the pulse
+* until the rail is back above 92 %, the first 100 ns left to PD's own buffers
+let pulse_low = (v(vout) lt 0.92*settled) * (time ge 200u) * (time le 240u)
+let pulse_back = vecmax(pulse_low*time)
+let pulse_window = (time ge 200.1u) * (time le pulse_back)
+let pulse_high = (v(pgood) gt 0.5*v(vin)) * pulse_window
+let pulse_last = vecmax(pulse_high*time)
+let pg_pulse = 0
+if pulse_last gt 0
+  let pg_pulse = 1e6*(pulse_last - 200.1u)
+end
+
+* highest PGOOD while PD is high, as a share of the final supply, each
+* window from 100 ns after the rising edge of PD to its falling edge
+let pd_windows = (time le 60u) + (time ge 100.1u)*(time le 160u) + (time ge 200.1u)*(time le 200.2u)
+let pd_windows = pd_windows + (time ge 240.1u)*(time le 245u) + (time ge 250.1u)*(time le 255u)
+let pd_windows = pd_windows + (time ge 260.1u)*(time le 265u) + (time ge 270.1u)*(time le 275u)
+let pd_windows = pd_windows + (time ge 280.1u)*(time le 285u) + (time ge 290.1u)*(time le 295u)
+meas tran supply_final avg v(vin) from=330u to=340u
+let pg_power_down = 100*vecmax(pd_windows*v(pgood))/supply_final
+
 echo "pd_current_ua = $&pd_ua"
 echo "pd_vout_mv = $&pd_mv"
 echo "pd_discharge_us = $&discharge"
@@ -109,5 +130,7 @@ echo "pd_ramp_peak_mv = $&ramp_peak_mv"
 echo "pd_recovery_us = $&recovery"
 echo "pd_pulse_recovery_us = $&pulse_recovery"
 echo "pd_toggle_recovery_us = $&toggle_recovery"
+echo "pg_pulse_us = $&pg_pulse"
+echo "pg_power_down_pct = $&pg_power_down"
 .endc
 .end

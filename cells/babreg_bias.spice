@@ -34,6 +34,6 @@ XMHP PG PDB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42
 XMEA IB_EA NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XM1, 2 uA
 XMEA2 IB_EA NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second copy, 4 uA halves the mirrors' thermal noise power
 XMSRE IB_SRE NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XM1, 2 uA
-XMPG IB_PG NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter width, 0.5 uA for the power-good comparator
+XMPG IB_PG NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of XM1, 0.25 uA keeps the power-good block within 1.5 uA at ff
 
 .ends babreg_bias
