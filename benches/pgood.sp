@@ -9,8 +9,9 @@ Vref vref 0 {vref}
 Xbias vin 0 vin vin ib_pg 0 vin babreg_bias
 Xrefdiv vref 0 vr1 vr2 vpg babreg_refdiv
 
-* VFB as a fraction of VR1: regulated until 50 us, down to 85 % by 150 us, back by 250 us
-Vscale scale 0 pwl(0 1 50u 1 150u 0.85 250u 1)
+* VFB as a fraction of VR1: regulated until 50 us, down to 85 % by 150 us, back by 250 us,
+* then a step to 85 % at 255 us for the deglitch time
+Vscale scale 0 pwl(0 1 50u 1 150u 0.85 250u 1 255u 1 255.001u 0.85)
 Bfb vfb 0 v = v(vr1)*v(scale)
 
 Xdut vin_block 0 vfb vpg vr1 ib_pg 0 vin_block pgood babreg_pgood
@@ -25,7 +26,7 @@ Xdetector vin 0 vr1_swept vpg_fixed vr1_swept ib_detector 0 vin pgood_detector b
 .control
 set num_threads=1
 save vin vref vr1 vr2 scale pgood i(Vblock) xdut.gbad step xdetector.rbad xdetector.vr1s
-tran 20n 250u 0 200n
+tran 20n 265u 0 200n
 
 * supply and reference once running
 meas tran supply avg v(vin) from=40u to=50u
@@ -55,6 +56,10 @@ meas tran rise_scale find v(scale) at=rise_time
 let fall_pct = 100*fall_scale
 let rise_pct = 100*rise_scale
 
+* deglitch: time from the step below the fall threshold to PGOOD low
+meas tran pg_fell when v(pgood)=supply/2 fall=1 from=255u
+let deglitch = 1e6*(pg_fell - 255.001u)
+
 * detector offset, and what is left of the 8 % window with VREF 4 % low
 meas tran settle_time when v(xdetector.rbad)=supply/2 fall=1 from=50u
 meas tran settle_vr1s find v(xdetector.vr1s) at=settle_time
@@ -65,6 +70,7 @@ echo "pg_current_ua = $&current"
 echo "pg_regulated_pct = $&good_pct"
 echo "refdiv_tap_ratio = $&tap_error"
 echo "pg_rise_threshold_pct = $&rise_pct"
+echo "pg_deglitch_us = $&deglitch"
 echo "pg_fall_threshold_pct = $&fall_pct"
 echo "pg_detector_offset_mv = $&detector_offset"
 echo "pg_detector_margin_mv = $&detector_margin"

@@ -100,13 +100,14 @@ module babreg_model #(
   // power-good
   // PGOOD rises once VFB has stood above pg_rise of VR1 for pg_delay, with the
   // reference settled, and falls once VFB has stood below pg_fall of VR1 for
-  // pg_delay. The reference counts as settled while VR1 through the block's RC
+  // pg_delay_fall. The reference counts as settled while VR1 through the block's RC
   // stands pg_settle_margin above the threshold, which a reference still
   // ramping or absent never does. Power-down clears PGOOD at once and sets the
   // slow copy of VR1 to VR1.
   real pg_rise          = 0.92;      // VFB over VR1 that sets the comparator
   real pg_fall          = 0.90;      // VFB over VR1 that clears it
-  real pg_delay         = 1.5e-06;   // s, comparator decision to PGOOD
+  real pg_delay         = 1.5e-06;   // s, comparator decision to PGOOD rising
+  real pg_delay_fall    = 1.5e-06;   // s, comparator decision to PGOOD falling
   real pg_settle_tau    = 2e-06;     // s, RC of the slow copy of VR1
   real pg_settle_margin = 0.022;     // V, slow copy above the threshold
 
@@ -228,6 +229,7 @@ module babreg_model #(
         else if (name == "pg_rise") pg_rise = value;
         else if (name == "pg_fall") pg_fall = value;
         else if (name == "pg_delay") pg_delay = value;
+        else if (name == "pg_delay_fall") pg_delay_fall = value;
         else if (name == "pg_settle_tau") pg_settle_tau = value;
         else if (name == "pg_settle_margin") pg_settle_margin = value;
         else $fatal(1, "babreg_model: unknown parameter %s", name);
@@ -571,7 +573,7 @@ module babreg_model #(
         pg_state = decision;
         pg_since = $realtime;
       end
-      if ($realtime - pg_since >= pg_delay * 1e9) pgood = pg_state;
+      if ($realtime - pg_since >= (pg_state ? pg_delay : pg_delay_fall) * 1e9) pgood = pg_state;
     end
   endtask
 
