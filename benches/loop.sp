@@ -13,11 +13,12 @@ Rtrim vtarget_source vtrim 1k
 * macro at the nominal code, opened at VOUT
 * Every path that senses VOUT (divider, Cc, enhancer high-pass, comparator)
 * hangs on the sense side, so the probe sees the whole loop.
-Xbias vin 0 ib_ea ib_sre vin 0 vin babreg_bias
+Xbias vin 0 ib_ea ib_sre ib_pg 0 vin babreg_bias
 Xrefdiv vref 0 vr1 vr2 vpg babreg_refdiv
 Xcore vin 0 gate sense vr1 vfb vr2 vfb1 ib_ea ib_sre 0 vin babreg_core
 Xpass vin 0 gate drive 0 babreg_pass
 Xilim vin 0 gate drive vref 0 vin babreg_ilim
+Xpgood vin 0 vfb vpg vr1 ib_pg 0 vin pgood babreg_pgood
 Xdivider vin 0 sense vfb vfb1 d4 d3 d2 d1 d0 babreg_divider
 Xcmp vin 0 sense vtrim strobe cmp babreg_cmp
 Xdrive4 0 0 0 vin vin d4 sky130_fd_sc_hd__buf_2

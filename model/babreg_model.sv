@@ -92,9 +92,12 @@ module babreg_model #(
 
   // current limit
   // The held current against VOUT comes from the macro with VOUT forced, swept
-  // in DC. The limit pulls GATE up by lim_gain of the pass current above it,
-  // the sense ratio times the gain of its mirrors onto GATE.
-  real lim_gain     = 0.01;       // A of GATE pull-up per A of excess pass current, design value
+  // in DC, which holds the amplifier's full pull-down against the limit. The
+  // limit pulls GATE up by lim_gain of the pass current above it. Its design
+  // value is the pair's full tail (1/1300 of the load) times the 8 to 1 of its
+  // mirrors onto GATE, reached over the 100 mV of pair input that 3.2 mA of pass
+  // current gives across the trip resistor.
+  real lim_gain     = 0.045;      // A of GATE pull-up per A of excess pass current, design value
   real lim_hold0    = 0.02;       // A, held current with no table
 
   // power-good

@@ -4,6 +4,7 @@
 .subckt babreg_bias VIN VSS IB_EA IB_SRE IB_PG PD PDB
 Rea IB_EA VSS 1Meg
 Rsre IB_SRE VSS 1Meg
+Rpg IB_PG VSS 1Meg
 .ends
 .subckt babreg_refdiv VREF VSS VR1 VR2 VPG
 Rtop VREF VR1 1k
@@ -29,4 +30,9 @@ Rout VOUT 0 1k
 .ends
 .subckt babreg_cmp VIN VSS INP INN STROBE OUT
 Rout OUT VSS 1Meg
+.ends
+.subckt babreg_ilim VIN VSS GATE VOUT VREF PD PDB
+.ends
+.subckt babreg_pgood VIN VSS VFB VPG VR1 IB PD PDB PGOOD
+Rpgood PGOOD VSS 1Meg
 .ends
