@@ -88,15 +88,15 @@ Rmark_clk6 mark_clk6 0 1k
 
 * time-step marks through the first microsecond of each load edge
 * The enhancer rings for the first 50 ns of an edge, which 100 ns steps miss.
-* Each mark is a breakpoint, so the step stays near 1 ns there only.
-Vmark_rise mark_rise 0 pulse(0 1 250u 1n 1n 1n 4n 250)
+* Each mark is a breakpoint, so the step stays near 2 ns there only.
+Vmark_rise mark_rise 0 pulse(0 1 250u 2n 2n 2n 8n 125)
 Rmark_rise mark_rise 0 1k
-Vmark_fall mark_fall 0 pulse(0 1 270u 1n 1n 1n 4n 250)
+Vmark_fall mark_fall 0 pulse(0 1 270u 2n 2n 2n 8n 125)
 Rmark_fall mark_fall 0 1k
 
 .control
 set num_threads=1
-save vout vref vtrim done code4 code3 code2 code1 code0 trim_en pd
+save vout vref vtrim done code4 code3 code2 code1 code0 trim_en pd pgood vin
 tran 10n 320u 0 100n
 
 * search result, read before the handover
@@ -131,6 +131,15 @@ let undershoot = 1000*(vout_light - vout_low)
 let error = 100*abs(vout_final - 1.5)/1.5
 let off_mv = 1000*vout_off
 
+* power-good through the wake-up, and its level before the load step
+* A PGOOD that never rises after PD falls reads the whole 30 us to the step.
+meas tran supply avg v(vin) from=240u to=250u
+let pg_up = (v(pgood) gt 0.5*supply) * (time ge 220u) * (time le 250u)
+let pg_rise = vecmin(pg_up*time + (1 - pg_up)*250u)
+let pg_wake_us = 1e6*(pg_rise - 220u)
+meas tran pg_before min v(pgood) from=245u to=250u
+let pg_before_pct = 100*pg_before/supply
+
 echo "done_us = $&done_us"
 echo "trim_code = $&code"
 echo "expected_code = $&expected"
@@ -140,5 +149,7 @@ echo "handover_mv = $&handover_mv"
 echo "undershoot_mv = $&undershoot"
 echo "vout_error_pct = $&error"
 echo "powered_down_mv = $&off_mv"
+echo "pg_wake_us = $&pg_wake_us"
+echo "pg_before_step_pct = $&pg_before_pct"
 .endc
 .end

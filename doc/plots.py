@@ -23,7 +23,8 @@ from run_tests import CORNERS, KIT_INIT, corner_header  # noqa: E402
 EXTRACTED = ROOT / "build" / "extracted" / "babreg_core.spice"
 LOGIC = ROOT / "build" / "rtl" / "babreg_trim.spice"
 DRAWN = {name: ROOT / "build" / "layout" / name / f"{name}.spice" for name in ("babreg_pass", "babreg_divider")}
-CELLS = ["babreg_core", "babreg_pass", "babreg_divider", "babreg_refdiv", "babreg_bias", "babreg_cmp", "babreg_trim"]
+CELLS = ["babreg_core", "babreg_pass", "babreg_divider", "babreg_refdiv", "babreg_bias", "babreg_cmp", "babreg_ilim",
+         "babreg_pgood", "babreg_trim"]
 DOC = ROOT / "doc"
 DPI = 90
 PARALLEL = 3
@@ -101,10 +102,10 @@ def simulate(name, bench, corner, params, vectors, folder, saves=(), edit=None):
 
 def drive_code(body):
     """Drive the divider code pins of the regulation bench from one swept source."""
-    fixed = "vtrim 0 0 vin vin vin vin 0 cmp pd_logic babreg_analog"
+    fixed = "vtrim 0 0 vin vin vin vin 0 cmp pd_logic pgood babreg_analog"
     if fixed not in body or ".control" not in body:
         raise RuntimeError("regulation bench no longer has the nominal code on its pins")
-    body = body.replace(fixed, "vtrim 0 d4 d3 d2 d1 d0 0 cmp pd_logic babreg_analog")
+    body = body.replace(fixed, "vtrim 0 d4 d3 d2 d1 d0 0 cmp pd_logic pgood babreg_analog")
 
     # code bits at VIN levels through 1 kohm, as the divider bench drives them
     drivers = ["* divider code from one source, bits at VIN levels", "Vcode code 0 0"]
@@ -121,14 +122,16 @@ def jobs():
     """Every run that the plots need: name, bench, corner, parameters, vectors, saves, edit."""
     runs = []
     for corner in CORNERS:
-        runs.append((f"load_step_{corner}", "load_step.sp", corner, {"vdd": 1.7}, ["v(vout)"], (), None))
+        runs.append((f"load_step_{corner}", "load_step.sp", corner, {"vdd": 1.7}, ["v(vout)", "v(pgood)"], (), None))
         for load in LOADS:
             runs.append((f"loop_{corner}_{load}", "loop.sp", corner, {"iload": load},
                          ["loop_db", "loop_deg"], (), None))
         runs.append((f"psrr_{corner}", "psrr.sp", corner, {"vdd": 1.8}, ["rejection"], (), None))
         runs.append((f"noise_{corner}", "noise.sp", corner, {}, ["noise1.onoise_spectrum"], (), None))
         runs.append((f"code_{corner}", "regulation.sp", corner, {}, ["v(vout)"], (), drive_code))
-        runs.append((f"wakeup_{corner}", "wakeup.sp", corner, {}, ["v(vout)", "v(pd)", "i(Vin)"], ("pd",), None))
+        runs.append((f"wakeup_{corner}", "wakeup.sp", corner, {}, ["v(vout)", "v(pd)", "i(Vin)", "v(pgood)"], ("pd",),
+                     None))
+        runs.append((f"short_{corner}", "short.sp", corner, {}, ["v(vout)", "i(Vin)", "v(pgood)"], (), None))
     runs.append(("startup_tt", "startup.sp", "tt", {}, ["v(vout)", "v(vin_source)"], (), None))
     runs.append(("whole_tt", "whole.sp", "tt", {},
                  ["v(vout)", "v(done)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)",
@@ -158,9 +161,9 @@ def plot_load_step(results):
         text = f"{corner}: -{figures['undershoot_mv']:.0f} / +{figures['overshoot_mv']:.0f} mV"
         for column in range(2):
             axes[0, column].plot(time, columns[:, 1], lw=1, color=COLOURS[corner], label=text)
-    time = np.linspace(0, 130, 13001)
-    load = np.interp(time, [0, 40, 40.5, 80, 80.5, 130], [0.1, 0.1, 10, 10, 0.1, 0.1])
-    for column, start in enumerate((39, 79)):
+    time = np.linspace(0, 90, 9001)
+    load = np.interp(time, [0, 10, 10.5, 50, 50.5, 90], [0.1, 0.1, 10, 10, 0.1, 0.1])
+    for column, start in enumerate((9, 49)):
         axes[1, column].plot(time, load, lw=1, color="black")
         axes[1, column].set_xlim(start, start + 5)
         axes[1, column].set_xlabel("time (us)")
@@ -325,6 +328,51 @@ def plot_wakeup(results):
     save(figure, "wakeup.png")
 
 
+def plot_short(results):
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2))
+    for corner in CORNERS:
+        columns, figures = results[f"short_{corner}"]
+        time = columns[:, 0] * 1e6
+        picked = time <= 60
+        text = (f"{corner}: {figures['short_current_ma']:.1f} mA held, "
+                f"back within 1 % {figures['release_settle_us']:.1f} us after")
+        top.plot(time[picked], -1000 * columns[picked, 3], lw=1, color=COLOURS[corner], label=text)
+        bottom.plot(time[picked], columns[picked, 1], lw=1, color=COLOURS[corner])
+    for axis in (top, bottom):
+        axis.axvspan(5, 35, color="grey", alpha=0.15, lw=0)
+        axis.grid(lw=0.3)
+    top.set_ylabel("VIN current (mA)")
+    top.set_ylim(0, 80)
+    top.legend(fontsize=7, loc="upper right")
+    bottom.set_ylabel("VOUT (V)")
+    bottom.set_xlabel("time (us)")
+    top.set_title(f"VOUT shorted through 1 ohm from 5 us to 35 us, 100 uA, extracted blocks\n{corner_line()}",
+                  fontsize=8)
+    save(figure, "short.png")
+
+
+def plot_power_good(results):
+    figure, axes = plt.subplots(2, 3, sharex="col", figsize=(8.4, 3.8), gridspec_kw={"height_ratios": [2, 1]})
+    views = [("wake-up, 100 uA", "wakeup", 18, 28, 1, 7), ("load step, VIN 1.7 V", "load_step", 9, 14, 1, 3),
+             ("1 ohm short", "short", 3, 10, 1, 5)]
+    for column, (title, run, start, stop, vout, pgood) in enumerate(views):
+        for corner in CORNERS:
+            columns, _ = results[f"{run}_{corner}"]
+            time = columns[:, 0] * 1e6
+            picked = (time >= start) & (time <= stop)
+            axes[0, column].plot(time[picked], columns[picked, vout], lw=1, color=COLOURS[corner], label=corner)
+            axes[1, column].plot(time[picked], columns[picked, pgood], lw=1, color=COLOURS[corner])
+        axes[0, column].set_title(title, fontsize=8)
+        axes[1, column].set_xlabel("time (us)")
+        for row in range(2):
+            axes[row, column].grid(lw=0.3)
+    axes[0, 0].set_ylabel("VOUT (V)")
+    axes[1, 0].set_ylabel("PGOOD (V)")
+    axes[0, 0].legend(fontsize=7, loc="lower right")
+    figure.suptitle(f"PGOOD with VOUT, extracted blocks, {corner_line()}", fontsize=9)
+    save(figure, "power_good.png")
+
+
 def plot_trim(results):
     columns, figures = results["whole_tt"]
     time = columns[:, 0] * 1e6
@@ -392,6 +440,8 @@ def main():
     plot_startup(results)
     plot_whole(results)
     plot_wakeup(results)
+    plot_short(results)
+    plot_power_good(results)
     plot_trim(results)
 
     # figures quoted in the datasheet's captions

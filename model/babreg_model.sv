@@ -98,7 +98,7 @@ module babreg_model #(
   // mirrors onto GATE, reached over the 100 mV of pair input that 3.2 mA of pass
   // current gives across the trip resistor.
   real lim_gain     = 0.045;      // A of GATE pull-up per A of excess pass current, design value
-  real lim_hold0    = 0.02;       // A, held current with no table
+  real lim_hold0    = 0.02279;    // A, held current at 0 V of VOUT with no table
 
   // power-good
   // PGOOD rises once VFB has stood above pg_rise of VR1 for pg_delay, with the
@@ -107,12 +107,12 @@ module babreg_model #(
   // stands pg_settle_margin above the threshold, which a reference still
   // ramping or absent never does. Power-down clears PGOOD at once and sets the
   // slow copy of VR1 to VR1.
-  real pg_rise          = 0.92;      // VFB over VR1 that sets the comparator
-  real pg_fall          = 0.90;      // VFB over VR1 that clears it
-  real pg_delay         = 1.5e-06;   // s, comparator decision to PGOOD rising
-  real pg_delay_fall    = 1.5e-06;   // s, comparator decision to PGOOD falling
-  real pg_settle_tau    = 2e-06;     // s, RC of the slow copy of VR1
-  real pg_settle_margin = 0.022;     // V, slow copy above the threshold
+  real pg_rise          = 0.9207;    // VFB over VR1 that sets the comparator
+  real pg_fall          = 0.8946;    // VFB over VR1 that clears it
+  real pg_delay         = 1.055e-06; // s, comparator decision to PGOOD rising
+  real pg_delay_fall    = 1.39e-06;  // s, comparator decision to PGOOD falling
+  real pg_settle_tau    = 2e-06;     // s, RC of the slow copy of VR1, design value (1 Mohm, 2 pF)
+  real pg_settle_margin = 0.02311;   // V, slow copy above the threshold
 
   // reference and divider
   real fb_tau       = 2.036e-07;  // s, VOUT to VFB through the string and the pair's gates

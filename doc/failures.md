@@ -88,6 +88,36 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 
 **Coupling capacitors that doubled the macro's run time.** Magic's extraction of the divider holds 4,920 coupling capacitors between its 539 resistors, its switch trees and its code lines. They doubled the run time of every macro bench (load step at tt, VIN 1.7 V: 98 s of CPU against 48 s on the schematic) with the number of simulated time points unchanged, so the cost is in loading and factoring the larger matrix. A first reduction kept only the capacitors that touch VOUT, VFB, VFB1, VIN or VSS and took every other one to VSS at both ends. It was fast, but it counted the coupling between neighbouring units of the string twice, which slowed the string, and the wake-up overshoot at tt, VIN 1.98 V rose to 191.6 mV against 133 mV with every capacitor kept, failing wakeup_overshoot. layout/reduce.py now treats each kind of net by how it moves. The string's nodes move in proportion to VOUT, so a capacitor between two of them is replaced by the two grounded and VOUT-referred capacitors that draw the same currents, the code lines hold still and their coupling goes to VSS, and the coupling of the switch trees' inner nodes, which follow their taps through the switches that are on, is kept. That leaves 1,803 capacitors. At tt, VIN 1.98 V the wake-up peaks at 1.6321 V and 1.6008 V (light and heavy load) against 1.6317 V and 1.6000 V with every capacitor kept, and the load step at 1.7 V reads 138.04 mV of undershoot and 138.20 mV of overshoot against 138.10 mV and 138.19 mV, for 57 s of CPU against 45 s with the divider's schematic (each run `signoff sim ... --samples 0`, the kept-capacitor one through a copy of signoff/babreg.toml without the divider's extracted key).
 
+## Current limit
+
+**The plan's reference resistor did not fit the sense ratio.** The plan made the limit's reference from VREF across a res_high_po of 31.6 kohm to 38.7 kohm. With a sense device at about 1/400 of the pass device, VREF across 35 kohm is 26 uA, a trip near 10 mA, against the 20 mA or more that keeps every load step of the specification clear of the limit. The block turns this round: the sensed current flows through XRS (about 12 kohm, res_high_po) and its voltage is compared with VREF, which puts the trip at 31 mA to 36 mA over the corners (bench limit).
+
+**Standard PMOS pair and level shift.** A pfet_01v8 at w=2 l=0.5 needs about 1.0 V of source-gate voltage at 1 uA. With the trip node near VREF the pair's tail sat 20 mV below VIN and starved, and the pull-up reached only 5 uA at 60 mA. A 1 ohm short held 150 mA at tt, 122 mA at ss and 65 mA at ff (`signoff sim signoff/babreg.toml short --corner X`, limit and power-good as schematics). The pair and the level shift are pfet_01v8_lvt (0.44 V at 1 uA, tt).
+
+**Soft edge of the pair.** At ff the pull-up began near 20 mA, about 6 uA there, and each uA on GATE costs the amplifier about 10 mV of VOUT, so the headroom row read 22.5 mA at ff, 1.98 V and 20 mA at tt, 1.7 V. A dead-zone source copied from the tail moved with its drain voltage and cut the largest pull-up to 25 uA. XMN6 now takes the sense side's share off the reference side's, so the pull-up starts exactly at the pair's balance.
+
+**Pair headroom at ss, 1.7 V.** With a w=8 pair the tail sat at 1.58 V. The 20 ohm load was not held at ss (66.8 mA at 1.33 V), and the ripple into 20 ohm at tt was 14.5 %. A w=20 pair leaves the worst ripple at 0.9 %.
+
+**Weak foldback.** With the clamp XMF at w=4 and standard NMOS diodes the held short current was 26.7 mA to 30.7 mA against a trip of 31 mA to 36 mA, and the 0.5 V diodes pushed the pair into triode with the reference near 0.3 V. XMF at w=20 and lvt diodes give 23.4 mA to 27.0 mA.
+
+## Power-good
+
+**The plan's VREF-present check could not meet the ramped reference.** VFB and VPG both scale with VREF, so while VREF ramps from 0 over 20 us after PD falls the rail follows it and the comparator reads good at any point of the ramp. A check that VR1 is above a threshold set by the bias would need that threshold between about 0.64 V and 0.70 V of VR1 at every corner, after the RC's delay and the ramp's slope are allowed for, since VR1 is 0.72 V with VREF 4 % low, and a threshold made from a transistor's Vth spreads far more. PGOOD is instead gated by a detector of a reference that has stopped moving: VR1 through a 1 Mohm, 2 pF RC (VR1S) must stand about 22 mV above VPG. On a ramp from 0 its lag stays outside that window until the ramp ends (wake-ups of benches/wakeup.sp with VREF ramped, every corner), and the 22 mV holds PGOOD low while VREF is absent. PD sets VR1S to VR1, which changes nothing while VREF stays.
+
+**Comparator tail out of saturation.** With a pfet_01v8 pair the tail sat at 1.70 V on a 1.8 V supply, because the pair needs about 1 V of gate drive at these currents. The hysteresis came out at 3.4 % and did not follow the width of its device. The pair is pfet_01v8_lvt.
+
+**Bias port left off.** The first netlist left IB off the PMOS diode, so the block drew 81 pA and never decided. The diode now sits on IB.
+
+**Rise time read from a ringing rail.** pg_wake read 3.64 us at tt against 2 us. It was timed from VOUT's first pass of 92 %, while the light-load wake-up rings back below 90 % after its overshoot (at tt, 1.7 V it dips to 1.13 V about 0.4 us after first reaching 1.49 V), and the RC was 1.2 us with the Schmitt trigger's upper threshold near 0.75 VIN. The row is now timed from the last pass of 92 % before PGOOD rises, and the RC is 0.8 us: 1.75 us at ss, 1.7 V.
+
+**Detector offset too large.** A 2 to 1 detector pair gave a 45 mV offset and left about 12 mV of the 8 % window with VREF 4 % low. With 3 to 2 units it is 21 mV to 25 mV.
+
+**Detector that latched settled.** With hysteresis that evened the two sides' widths, 2 of 10 mismatch samples started settled with no input. The hysteresis device is half a unit, so about 11 mV of offset remains once settled.
+
+**Threshold spread.** The rise threshold had 0.7 % sigma over mismatch. Doubling the pair to 16 um2 a side brought it to 0.55 %, because the lvt devices match poorly, and the pair was kept at that size rather than load VFB further (27 fF at 1 MHz).
+
+**PGOOD lifted during the supply ramp.** pg_power_down read 11.4 % at ff, 1.7 V: PGOOD reached 0.19 V with VIN at 0.4 V while VIN ramped with PD high. XMSH holds the Schmitt trigger's output high in power-down, and the figure is 1.2 %, at about 50 nA of leakage at ff, 85 C.
+
 ## Testbenches and tools
 
 **Start-up row that could not fail.** The start-up bench took its 1 % band around its own late average and opened it only when the ramp ended, so a rail that settled at a wrong level read 0 us. The band is now around 1.5 V, timed from VIN crossing 1.7 V, over 10 us, 50 us and 1 ms ramps. With VREF at 0.6 V the rail settles at 1.0 V and the bench reads 256 us (`signoff sim signoff/babreg.toml startup --corner tt --at vref=0.6`).
@@ -99,6 +129,10 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 **A reduction that refused the planted tap slip.** The first version of layout/reduce.py found each string node's ratio by walking the string from VSS and stopped where it branched. The planted fault that lands TA15's tap line on TA14's joint shorts two string nodes, so its build stopped in the reduction, and signoff counted the fault as not caught, since a build that fails is no catch (first clean-clone CI run of this layout). The ratios now come from a nodal solution of the resistor network, which holds for any network, and the fault's build runs through to the LVS that catches it. The two methods agree to 7e-6 on the intact divider.
 
 **Code lines driven by jumping sources.** trim_model drove the divider's code pins straight from B-sources whose floor() output jumps between codes. On the schematic the pins met only gate charge, but the extraction puts linear capacitance on each code line, and at every jump ngspice stopped with "Timestep too small; trouble with node bcode0#branch" and retried, so one sample at ss ran for more than 18 minutes of CPU before it was stopped. The bench now drives the code lines through the kit's buf_2, as the macro does, and a sample at ss takes about 26 s again.
+
+**Regulation bench in gmin stepping.** Every point of the regulation bench's DC sweeps needed ngspice's gmin stepping, about 1.4 s each, so a run took 82 s to 119 s for 46 operating points. The comparator's NAND latch rests with both inputs high while STROBE is low, and Newton's method cannot leave its metastable point; `.nodeset` on the latch and larger iteration limits did not help, and with the comparator taken out of a copy the sweep converged directly. The sweeps now take five supply points each, 1.7 V to 1.98 V, and the worst departure is at an end of the range (0.00773 % at tt with 15 points and with 5, in 32 s against 69 s on a copy of a CI run's deck).
+
+**Load-step marks every nanosecond.** The marks through the first microsecond of each load edge put a breakpoint every nanosecond, and those 2 us held about 9,000 of a run's 13,000 time points. With a breakpoint every 2 ns and the steps at 10 us and 50 us of a 90 us run, a copy of a CI run's deck at ff, 1.98 V read 138.07 mV of undershoot and 160.53 mV of overshoot, against 138.22 mV and 160.54 mV with 1 ns marks on the same schedule, in 22 s against 60 s. The load-step, short and whole-circuit benches now mark every 2 ns. Shortening the run from 130 us to 90 us alone saved little, and the settling windows still end 40 us after each edge. The power-down bench runs with a 50 ns ceiling on its step (27 s against 44 s, pd_pulse_recovery_us 2.00 us against 2.08 us). The same ceiling in the wake-up bench missed its overshoot peak (110.5 mV against 133.4 mV at tt, 1.98 V), so that bench keeps 20 ns.
 
 **CI over its CPU budget.** A clean-clone CI run summed 13,442 CPU seconds, above the 10,000 that 120 minutes on a 2-core machine allow, and a run here with other work on the machine summed 14,746. Its run folders put trim_model and its comparator fault, load_step, load_step_offset, the comparator bench and regulation at the top. The trim logic as cells then cost about six times the co-simulation in the trim bench (163 s against about 27 s a run). The cuts: the sparse solver KLU in every transient bench of the whole macro (load_step at tt 112 s to 79 s a run, the undershoot moving by 3 uV, and 324 s to 136 s for the trim bench); the analog part alone in load_step, iq and startup, whose logic only holds the unfused code; trim_model in one ngspice process per sample, about 1.5 times cheaper (a DC sweep of the code fell back to gmin stepping at every code and cost more than the transient); the comparator fault judged on the first five samples at tt (row trim_mismatch_typical) instead of all 60 runs; the comparator bench with marks every 0.5 ns through the first 8 ns of each strobe edge and 50 ns steps elsewhere, in place of 2 ns steps throughout (593 s against about 1,100 s for its 30 samples, every offset the same as before); and the trim bench's reset released at 10 us, so that it stops at 85 us. A clean-clone CI run at commit a6d384b summed 7,150 CPU seconds and took 18.0 minutes on 8 cores, and doc/results.md lists each bench's run time.
 
