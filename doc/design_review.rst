@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of babreg was reviewed before design by reading the requirements and the plan, working concrete cases through it by hand (R1 to R11). A second reading of the plan raised four more cases (S1 to S4). Each row gives the failing case as it was found, its severity, the fix or the reason for none, and the bench or run that covers it now. Rows marked open stand in ``signoff/pending``. The design as built was read again after the first circuit landed (C1 to C9), and each of those rows names the bench that now covers its fix. Figures of the R rows that no sign-off bench printed at the time come from the first bring-up. The block benches in benches/ (bias, bias_restart, core_gain, ea_swing, sre, pass, divider, comparator) now print them at every corner. The design was reviewed once more after every row was met on the drawn core (D1 to D4), with the plan for the power-down mode and the repairs (P1 to P5); the rows below hold the findings that have been built, D3 among them with the drawing of the pass device and divider. The plan for the protection blocks and for the trim logic as the PDK's cells was reviewed too (E1 to E5). T1 is the trim run that did not trim, and E1 to E3 are built with the logic as cells; E4 and E5 belong to the current limit and power-good blocks, which follow.
+The plan of babreg was reviewed before design by reading the requirements and the plan, working concrete cases through it by hand (R1 to R11). A second reading of the plan raised four more cases (S1 to S4). Each row gives the failing case as it was found, its severity, the fix or the reason for none, and the bench or run that covers it now. Rows marked open stand in ``signoff/pending``. The design as built was read again after the first circuit landed (C1 to C9), and each of those rows names the bench that now covers its fix. Figures of the R rows that no sign-off bench printed at the time come from the first bring-up. The block benches in benches/ (bias, bias_restart, core_gain, ea_swing, sre, pass, divider, comparator) now print them at every corner. The design was reviewed once more after every row was met on the drawn core (D1 to D4), with the plan for the power-down mode and the repairs (P1 to P5); the rows below hold the findings that have been built, D3 among them with the drawing of the pass device and divider. The plan for the protection blocks and for the trim logic as the PDK's cells was reviewed too (E1 to E5). T1 is the trim run that did not trim, E1 to E3 are built with the logic as cells, and E4 and E5 with the current limit and power-good blocks.
 
 .. list-table::
    :header-rows: 1
@@ -197,4 +197,14 @@ The plan of babreg was reviewed before design by reading the requirements and th
      - blocks landing on a 2-core machine
      - The CPU time of every bench was read first (doc/failures.md). The transient benches of the whole macro use the sparse solver KLU, load_step, iq and startup run the analog part alone because their logic only holds the unfused code, the trim bench releases its reset at 10 us and stops at 85 us, trim_model runs each sample in one process, the comparator bench takes short steps only around its strobe edges, and the comparator fault is judged on five samples at tt. The run time of every bench is in doc/results.md.
      - CPU sum of a clean-clone CI run, in README
+   * - E4
+     - Current limit: with the sensed 10 mA at most half the trip, the trip is at least 20 mA, and with the short held to 40 mA the window is 2 to 1, while the constant-gm bias spreads 1.93 to 1 over the corners. A 1 ohm short holds VOUT below 40 mV, where no cascode can hold the sense drain at VOUT, and the sense ratio drifts by 1.18 to 1.27 times there, so the held current at ff would reach about 49 mA.
+     - blocks short_current
+     - The trip is set against VREF, not the bias: the sensed current flows into a res_high_po (about 12 kohm) whose voltage a PMOS pair compares with VREF. The plan's VREF across 31.6 kohm to 38.7 kohm would have given a trip near 10 mA with a 1/400 sense device (doc/failures.md). A level shift and a cascode hold the sense drain at VOUT, and foldback below about 0.5 V of VOUT pulls the reference down, so the held current sits well below the trip. The excess is mirrored onto GATE as a pull-up.
+     - ``short`` bench at every corner and VIN 1.7 V and 1.98 V: rows short_current, limit_ripple (1 ohm and 20 ohm, the 20 ohm load in limit at every corner), short_release, short_release_overshoot and limit_headroom; ``limit`` bench, row limit_trip; ``wakeup`` bench into 150 ohm (wakeup_heavy_us, row wakeup); planted fault ilim_sense_wide
+   * - E5
+     - Power-good compares VFB with a tap of VREF, so both scale with VREF. With VREF ramping after PD falls, a rail at a third of its value reads good. After a 200 ns PD pulse VOUT empties in about 0.2 us while a 2 us RC still holds PGOOD high.
+     - risks pg_wake
+     - PD clears the RC at once, and the RC is 0.8 us with the Schmitt trigger's threshold. A check of VR1 against a threshold from the bias could not serve: after the RC and the ramp's slope it would need a threshold within 0.64 V to 0.70 V of VR1 at every corner. PGOOD is instead held low while a copy of VR1 through a 2 us RC lags VR1 by more than 8 % less 22 mV, which a reference that is still ramping from 0 (or absent) always does.
+     - ``wakeup`` bench at every corner and VIN 1.7 V and 1.98 V, with a third wake-up whose VREF ramps from 0 over 20 us after PD falls: rows pg_wake and pg_wake_early; ``power_down`` bench's 200 ns PD pulse: rows pg_pulse and pg_power_down; ``load_step``: pg_steps; ``short``: pg_short; ``pgood`` bench: pg_deglitch, pg_current, refdiv_tap; planted fault pgood_no_deglitch
 

@@ -26,6 +26,29 @@ PD_ROWS = [
     ("pd_recovery", "Regulation after a 200 ns pulse and 100 kHz toggling", "us"),
 ]
 
+PROTECTION_START = "<!-- protection:start -->"
+PROTECTION_END = "<!-- protection:end -->"
+PROTECTION_ROWS = [
+    ("short_current", "VIN current held in a 1 ohm short", "at most 40", "mA"),
+    ("limit_ripple", "Held current, peak to peak over its mean, 1 ohm and 20 ohm", "at most 10", "pct"),
+    ("short_release", "VOUT within 1 % after the short ends", "at most 20", "us"),
+    ("short_release_overshoot", "VOUT overshoot after the short ends", "at most 250", "mV"),
+    ("limit_headroom", "Load on a ramp with VOUT within 5 %", "at least 15", "mA"),
+    ("pg_short", "PGOOD low after the short starts", "at most 10", "us"),
+    ("pg_wake", "PGOOD rise after VOUT passes 92 % on a wake-up", "at most 2", "us"),
+    ("pg_wake_early", "VOUT below 90 % while PGOOD is high, three wake-ups", "at most 0", "mV"),
+    ("pg_pulse", "PGOOD high after a 200 ns PD pulse before VOUT is back", "at most 0", "us"),
+    ("pg_power_down", "Highest PGOOD while PD is high", "at most 10", "pct of VIN"),
+    ("pg_steps", "Lowest PGOOD through the load step", "at least 90", "pct of VIN"),
+]
+PROTECTION_CORNER_ROWS = [
+    ("limit_trip", "Limit trip with VOUT 5 % low, each corner at its own VIN", "at least 20", "mA"),
+    ("pg_deglitch", "PGOOD delay after VFB steps to 85 % of VR1", "at least 0.5", "us"),
+    ("pg_current", "Power-good block's VIN current", "at most 1.5", "uA"),
+    ("refdiv_tap", "VR1 and VR2 against their ratios with the 92 % tap", "at most 0.001", "V/V"),
+    ("model_short", "Model's held short current against the transistors'", "at most 20", "pct"),
+]
+
 ROWS = [
     ("undershoot", "Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V", "at most 250", "extracted blocks"),
     ("undershoot_stretch", "Undershoot (stretch), VIN 1.7 V", "at most 150", "extracted blocks"),
@@ -65,7 +88,14 @@ ROWS = [
      "amplifier schematic"),
     ("ea_output_margin", "Amplifier output side above saturation, 100 uA", "at least 0", "amplifier schematic"),
     ("gain_margin", "Loop gain margin, 100 uA to 10 mA", "at least 10", "extracted blocks"),
+    ("short_current", "VIN current held in a 1 ohm short, VIN 1.7 V and 1.98 V", "at most 40", "extracted blocks"),
+    ("limit_headroom", "Load with VOUT within 5 % on a ramp, VIN 1.7 V and 1.98 V", "at least 15", "extracted blocks"),
+    ("limit_trip", "Current limit trip with VOUT 5 % low", "at least 20", "extracted blocks"),
+    ("pg_wake", "PGOOD rise after VOUT passes 92 % on a wake-up, VIN 1.7 V and 1.98 V", "at most 2",
+     "extracted blocks"),
+    ("pg_current", "Power-good block's VIN current", "at most 1.5", "schematic"),
     ("model_undershoot", "Model undershoot against the transistors'", "at most 20", "model and extracted blocks"),
+    ("model_short", "Model held short current against the transistors'", "at most 20", "model and extracted blocks"),
     ("model_enhancer", "Model undershoot without the enhancer over with it", "at least 1.2", "model"),
     ("logic_bench", "Trim logic testbench around the model, failed checks", "at most 0", "RTL and model"),
     ("logic_reset", "Trim logic outputs unknown in reset", "at most 0", "RTL"),
@@ -81,7 +111,7 @@ ENHANCER_ROWS = ("m10_rest", "m8_rest", "enhancer_pulldown_margin", "enhancer_pu
                  "enhancer_pulldown_mismatch", "enhancer_pullup_mismatch")
 # rows whose benches hold no part of the core
 SCHEMATIC_ROWS = ("bias_restart", "bias_restart_cold", "bias_after_ramp", "bias_ea", "bias_sre", "startup_branch",
-                  "comparator_offset")
+                  "comparator_offset", "pg_current", "pg_deglitch", "refdiv_tap")
 # rows whose benches hold one drawn block alone
 BLOCK_ROWS = {"pass_drive": "extracted pass device", "divider_switch": "extracted divider"}
 # rows of the model, the logic and the flow, whose source is their own
@@ -154,6 +184,32 @@ def power_down_table(figures, caption):
     return lines
 
 
+def protection_tables(figures, caption):
+    """Markdown tables of the current limit's and power-good's rows, at each corner and VIN."""
+    places = [("tt", "1.7"), ("tt", "1.98"), ("ss", "1.7"), ("ss", "1.98"), ("ff", "1.7"), ("ff", "1.98")]
+    lines = [caption, "", "| Figure | Limit | " + " | ".join(f"{corner}, {vdd} V" for corner, vdd in places) + " | Unit |",
+             "|---|---|" + "---|" * len(places) + "---|"]
+    for row, label, bound, unit in PROTECTION_ROWS:
+        records = figures.get(row, [])
+        shown = []
+        for corner, vdd in places:
+            picked = [float(r["value"]) for r in records
+                      if r["where"].split()[0] == corner and f"vdd={vdd}" in r["where"]]
+            worst = min if bound.startswith("at least") else max
+            shown.append(f"{worst(picked):.4g}" if picked else "not run")
+        lines.append(f"| {label} | {bound} | " + " | ".join(shown) + f" | {unit} |")
+    corners = ("tt", "ss", "ff")
+    lines += ["", "| Figure | Limit | " + " | ".join(corners) + " | Unit |",
+              "|---|---|" + "---|" * len(corners) + "---|"]
+    for row, label, bound, unit in PROTECTION_CORNER_ROWS:
+        shown = []
+        for corner in corners:
+            value = worst_at(figures.get(row, []), corner, bound)
+            shown.append("not run" if value is None else f"{value:.4g}")
+        lines.append(f"| {label} | {bound} | " + " | ".join(shown) + f" | {unit} |")
+    return lines
+
+
 def run_seconds(folder):
     """Seconds from the first to the last file written in a run folder."""
     deck, log = folder / "run.sp", folder / "run.log"
@@ -215,6 +271,11 @@ def main():
     fill(DATASHEET, power_down_table(
         figures, f"Worst value at each corner and VIN, {SOURCE}. Run: {run_name}. Written by doc/results.py."),
         PD_START, PD_END)
+
+    print("writing the current-limit and power-good tables into doc/datasheet.md", flush=True)
+    fill(DATASHEET, protection_tables(
+        figures, f"Worst value at each corner and VIN, {SOURCE}. Run: {run_name}. Written by doc/results.py."),
+        PROTECTION_START, PROTECTION_END)
 
     print("writing doc/results.md", flush=True)
     out = [

@@ -1,6 +1,6 @@
 # babreg
 
-babreg is a capless 1.5 V low-dropout regulator hard macro on SKY130 for the digital and clock rails of handheld SoCs. It runs from VIN of 1.7 V to 1.98 V, delivers 100 uA to 10 mA, and needs only the 100 pF of MIM decoupling that the rail already has. A power-down pin switches the rail off and discharges it, and on its falling edge VOUT is back within 1 % within 8 us at every corner (7.89 us at ss, VIN 1.7 V, in the run of the results table below). A slew-rate enhancer watches VOUT through a high-pass and pushes a burst of current into the pass gate on a load step, so the error amplifier never slews the gate alone. A StrongARM comparator and a successive-approximation search in the trim logic find the divider code against a target that the tester forces on the VTRIM pad, and that code is then fused.
+babreg is a capless 1.5 V low-dropout regulator hard macro on SKY130 for the digital and clock rails of handheld SoCs. It runs from VIN of 1.7 V to 1.98 V, delivers 100 uA to 10 mA, and needs only the 100 pF of MIM decoupling that the rail already has. A power-down pin switches the rail off and discharges it, and on its falling edge VOUT is back within 1 % within 8 us at every corner (7.89 us at ss, VIN 1.7 V, in the run of the results table below). A slew-rate enhancer watches VOUT through a high-pass and pushes a burst of current into the pass gate on a load step, so the error amplifier never slews the gate alone. A StrongARM comparator and a successive-approximation search in the trim logic find the divider code against a target that the tester forces on the VTRIM pad, and that code is then fused. A current limit with foldback holds a shorted rail to at most 40 mA, and PGOOD tells the SoC when the rail is up.
 
 ```
 VREF -> refdiv --VR1--> error amplifier --------+--> GATE --> pass pfet_01v8 --+--> VOUT (100 pF MIM)
@@ -14,8 +14,10 @@ VTRIM --RC--> StrongARM <--RC---------------------------------------------------
                 | CMP  ^ STROBE                      |
 TRIM_CLK, TRIM_EN,  v  |                             |
 RST_N, FUSE_CODE --> trim logic (SAR) ---------------+--> TRIM_CODE[4:0], TRIM_DONE
-bias (constant gm, start-up) --> error amplifier, enhancer
-PD --> bias held at zero, amplifier and enhancer off, GATE to VIN, VOUT discharged, search reset
+bias (constant gm, start-up) --> error amplifier, enhancer, power-good
+current limit: sense pfet on GATE, drain held at VOUT --> trip against VREF, foldback on VOUT --> pull-up on GATE
+power-good: VFB against VPG (92 % tap of refdiv), VR1 settled --> RC, Schmitt trigger --> PGOOD
+PD --> bias held at zero, amplifier and enhancer off, GATE to VIN, VOUT discharged, search reset, PGOOD low
 ```
 
 | Pin | Direction | Function |
@@ -28,6 +30,7 @@ PD --> bias held at zero, amplifier and enhancer off, GATE to VIN, VOUT discharg
 | TRIM_CLK, TRIM_EN, RST_N | input | Trim clock, search enable and search reset |
 | FUSE_CODE[4:0] | input | Fused code |
 | TRIM_CODE[4:0], TRIM_DONE | output | Search result and its completion |
+| PGOOD | output | Power-good, VIN levels. High while VOUT is above 92 % of its trimmed value and VREF is steady, low in power-down. |
 
 ## Results
 

@@ -18,6 +18,7 @@ babreg is a capless 1.5 V low-dropout regulator hard macro on SKY130 for digital
 | FUSE_CODE[4:0] | input | VIN levels | Fused code k, two's complement |
 | TRIM_CODE[4:0] | output | VIN levels | Result of the search, same encoding, for fusing |
 | TRIM_DONE | output | VIN levels | High once the search has finished |
+| PGOOD | output | VIN levels | Power-good, high while VOUT is above 92 % of its trimmed value and VREF is steady (Power-good) |
 
 ## Operating conditions
 
@@ -142,6 +143,18 @@ With VREF 4 % low the untrimmed VOUT is 1.439 V. The search tries k = -1, -9, -1
 
 The same run from power-up. VIN ramps in 50 us, the search runs, TRIM_EN drops at 160 us to hand the divider to the fuses, PD is high from 190 us to 220 us, and the load then steps between 100 uA and 10 mA. TRIM_DONE falls with the power-down, which resets the search, while the fused code keeps the divider. After the wake-up VOUT is 0.133 % from 1.5 V at 1 mA, and the step from 100 uA to 10 mA undershoots by 135.9 mV (doc/plots.py, tt, extracted blocks, with the trim logic as the PDK's cells).
 
+### Output short
+
+![VIN current and VOUT through a 1 ohm short and its release](short.png)
+
+VOUT is shorted through 1 ohm at 5 us and released at 35 us, at 100 uA and each corner's own VIN. The current peaks at about 60 mA to 72 mA in the first microseconds, while the rail capacitance discharges and before the limit pulls GATE up, and is then held by the foldback (doc/plots.py, extracted blocks).
+
+### Power-good
+
+![PGOOD with VOUT through a wake-up, a load step and a short](power_good.png)
+
+PGOOD with VOUT through a wake-up at 100 uA, the load step from 100 uA to 10 mA at VIN 1.7 V and the start of a 1 ohm short (doc/plots.py, extracted blocks, each corner at its own VIN except the load step).
+
 ## Power-down
 
 Take PD high to switch the rail off. PD is buffered once inside the macro, and the buffered signal and its complement hold the bias loop at zero current with its start-up branch disabled, pull the pass gate to VIN, tie every bias and mirror line of the error amplifier and the enhancer to its off rail, and turn on an NMOS switch (about 300 ohm) from VOUT to VSS beside the pass device. The trim search is reset at once, and FUSE_CODE keeps driving the divider. What remains is leakage, most of it the pass device's, which the discharge switch carries to VSS. The reference divider keeps drawing its 7.5 uA from VREF, so switch the reference off yourself where that matters.
@@ -181,6 +194,25 @@ A PD pulse of 200 ns and PD toggled at 100 kHz for 50 us both leave the macro re
 ### Sequencing
 
 Power the macro with PD high or low, in either order with VIN. Take PD low at least the wake-up time before the domain needs its rail. Trim with PD low (Trim procedure). A search that a power-down interrupts is reset and does not finish on its own.
+
+## Current limit
+
+The current limit keeps a shorted or overloaded rail from drawing more than 40 mA from VIN. A sense pfet_01v8 beside the pass device, at the same length and about 1/400 of its width, shares its source and gate, and a level shift and a cascode hold its drain at VOUT, so it reads the load in triode too. Its current flows into a res_high_po of about 12 kohm, and a PMOS pair compares that node with a reference taken from VREF. The pair's excess is mirrored onto GATE as a pull-up, as the enhancer's own pull-up is, so the limit adds no high-impedance node to the loop. Every current of the block comes from copies of the sense device, so it draws a fixed share of the load (about 1.6 uA at 100 uA) and nothing in power-down.
+
+At regulation the limit trips between 31 mA and 36 mA over the corners, at least twice the rated load, so no load step of the specification reaches it. Below about 0.5 V of VOUT a clamp on VOUT pulls the reference down (foldback), and a 1 ohm short is held at 23 mA to 27 mA. The current that the limit allows rises with VOUT on the way up, so a resistive load of 10 mA at 1.5 V wakes within the wake-up time (wakeup_heavy_us in the power-down table). When the short is removed, VOUT returns within 1 % in a few microseconds, with an overshoot of at most 126 mV at the corners below.
+
+<!-- protection:start -->
+<!-- protection:end -->
+
+The short runs from 5 us to 35 us of benches/short.sp at 100 uA, the release is timed to within 1 % of the settled VOUT, and the headroom is read on a load ramp of 1.6 mA/us after it. The 20 ohm load is held in limit at every corner (VOUT near 0.7 V). The trip is read with VOUT forced 5 % low in benches/limit.sp, and the power-good block's figures come from benches/pgood.sp, its schematic with the bias and the reference divider.
+
+## Power-good
+
+PGOOD goes high once VOUT is above 92 % of its trimmed value and falls once VOUT has stayed below about 89.5 % for about 1.4 us. A comparator with hysteresis compares VFB, which equals VR1 in regulation whatever the code, with a tap VPG of the reference divider at 92 % of VR1, so the threshold follows the trimmed VOUT and VREF. Its decision passes through an RC (0.8 us), which PD clears at once, a Schmitt trigger and a kit inverter to the pin. A short dip of VOUT, such as the undershoot of a load step, leaves PGOOD high.
+
+Both comparator inputs scale with VREF, so a rail that follows a ramping reference would read good at any level of the ramp. A second comparator therefore holds PGOOD low while VREF is still moving: a copy of VR1 through a 2 us RC must stand about 22 mV above VPG. Its lag behind a reference that ramps from 0 in 20 us stays outside that window until the ramp ends, and with VREF absent the 22 mV holds PGOOD low. Power-down sets the copy to VR1, so a wake-up with VREF steady pays no extra delay. A reference that ramps more slowly than about 30 us is not covered, so bring VREF up before you release PD where PGOOD must not rise early.
+
+PGOOD is low in power-down and after PD falls until VOUT has passed 92 %, and it falls within a few microseconds of a short (the table under Current limit). The block draws at most 1.2 uA from VIN and nothing in power-down.
 
 ## Fuse encoding
 
