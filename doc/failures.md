@@ -130,7 +130,7 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 
 **Code lines driven by jumping sources.** trim_model drove the divider's code pins straight from B-sources whose floor() output jumps between codes. On the schematic the pins met only gate charge, but the extraction puts linear capacitance on each code line, and at every jump ngspice stopped with "Timestep too small; trouble with node bcode0#branch" and retried, so one sample at ss ran for more than 18 minutes of CPU before it was stopped. The bench now drives the code lines through the kit's buf_2, as the macro does, and a sample at ss takes about 26 s again.
 
-**The current-limit and power-good benches on broken copies.** Each new bench was run once on a copy that it must fail. With the current-limit cell empty, as before the limit, the short bench read 150.5 mA held in the 1 ohm short at tt, 1.7 V (`signoff sim signoff/babreg.toml short --corner tt --at vdd=1.7`, row short_current at most 40 mA). With the sense device at ten times its width, the planted fault ilim_sense_wide, the limit bench reads a trip of 4.1 mA at tt against 32.5 mA (row limit_trip at least 20 mA). With the power-good cell empty, so that PGOOD never rises, the wakeup bench reads 60 us for pg_wake. With the deglitch capacitor left out, the planted fault pgood_no_deglitch, the pgood bench reads 0.17 us for pg_deglitch at tt against 1.8 us (row at least 0.5 us). The short bench also reports the whole 30 us for pg_short when PGOOD was not high before the short, a guard that no broken copy has exercised yet.
+**The current-limit and power-good benches on broken copies.** Each new bench was run once on a copy that it must fail. With the current-limit cell empty, as before the limit, the short bench read 150.5 mA held in the 1 ohm short at tt, 1.7 V (`signoff sim signoff/babreg.toml short --corner tt --at vdd=1.7`, row short_current at most 40 mA). With the sense device at ten times its width, the planted fault ilim_sense_wide, the limit bench reads a trip of 4.1 mA at tt against 32.5 mA (row limit_trip at least 20 mA). With the power-good cell empty, so that PGOOD never rises, the wakeup bench reads 60 us for pg_wake. With the deglitch capacitor left out, the planted fault pgood_no_deglitch, the pgood bench reads 0.17 us for pg_deglitch at tt against 1.8 us (row at least 0.5 us). With the power-good cell empty the short bench reads the whole 30 us for pg_short (same command), because PGOOD was never high before the short.
 
 **Regulation bench in gmin stepping.** Every point of the regulation bench's DC sweeps needed ngspice's gmin stepping, about 1.4 s each, so a run took 82 s to 119 s for 46 operating points. The comparator's NAND latch rests with both inputs high while STROBE is low, and Newton's method cannot leave its metastable point; `.nodeset` on the latch and larger iteration limits did not help, and with the comparator taken out of a copy the sweep converged directly. The sweeps now take five supply points each, 1.7 V to 1.98 V, and the worst departure is at an end of the range (0.00773 % at tt with 15 points and with 5, in 32 s against 69 s on a copy of a CI run's deck).
 
