@@ -34,6 +34,7 @@ PROTECTION_ROWS = [
     ("short_release", "VOUT within 1 % after the short ends", "at most 20", "us"),
     ("short_release_overshoot", "VOUT overshoot after the short ends", "at most 250", "mV"),
     ("limit_headroom", "Load on a ramp with VOUT within 5 %", "at least 15", "mA"),
+    ("limit_wakeup", "Wake-up into 150 ohm", "at most 20", "us"),
     ("pg_short", "PGOOD low after the short starts", "at most 10", "us"),
     ("pg_wake", "PGOOD rise after VOUT passes 92 % on a wake-up", "at most 2", "us"),
     ("pg_wake_early", "VOUT below 90 % while PGOOD is high, three wake-ups", "at most 0", "mV"),
