@@ -260,7 +260,7 @@ TRIM_EN has its own two-stage synchroniser, and until it has seen two clock edge
 
 ## Behavioural model
 
-For simulation of the SoC's logic you can use model/babreg_model.sv in place of the transistors. It is real-number SystemVerilog for Icarus Verilog (`iverilog -g2012`) with a fixed 1 ns step. It models the error amplifier as a transconductance with its poles, GATE with the compensation and the pass device's gate capacitance, the pass device from a current table, the enhancer's branches driven through its high-pass, the 100 pF rail, the divider ratio of each code and the comparator with its offset. Its ports are VIN, VREF, VTRIM and the load current as reals, the divider code, STROBE and PD as logic, and VOUT and the comparator decision as outputs. With PD high it discharges VOUT, and when PD falls it wakes after the bias cell's restart time at the same corner (doc/model.md). Connect it to rtl/babreg_trim.sv as the logic testbench (benches/logic_tb.sv) does. doc/model.md lists its ports, parameters and parameter file.
+For simulation of the SoC's logic you can use model/babreg_model.sv in place of the transistors. It is real-number SystemVerilog for Icarus Verilog (`iverilog -g2012`) with a fixed 1 ns step. It models the error amplifier as a transconductance with its poles, GATE with the compensation and the pass device's gate capacitance, the pass device from a current table, the enhancer's branches driven through its high-pass, the 100 pF rail, the divider ratio of each code, the comparator with its offset, the current limit as its held current against VOUT, and PGOOD with its thresholds, delays and reference detector. Its ports are VIN, VREF, VTRIM, the load current and a resistive load as reals, the divider code, STROBE and PD as logic, and VOUT, the comparator decision and PGOOD as outputs. With PD high it discharges VOUT, and when PD falls it wakes after the bias cell's restart time at the same corner (doc/model.md). Connect it to rtl/babreg_trim.sv as the logic testbench (benches/logic_tb.sv) does. doc/model.md lists its ports, parameters and parameter file.
 
 Without a parameter file the model holds the typical corner. The benches build a parameter file at each corner from block simulations of the drawn blocks' extractions and the other blocks' schematics, and compare the model's load step with a transistor load step run at the same corner (100 uA to 10 mA in 0.5 us, VIN 1.7 V, 2 ns time step).
 
