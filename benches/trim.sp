@@ -3,7 +3,10 @@ babreg trim search at 1 mA with a reference error
 .include cells/babreg.spice
 
 * the sparse solver, several times faster on the logic's cells
-.option klu
+* Integrate with Gear, as the comparator bench does. With the default
+* trapezoidal rule the comparator decided against a VOUT 0.12 mV above the
+* target at ff with VREF 4 % low, and the search ended one code low.
+.option klu method=gear trtol=1
 
 * supply, reference off by ref_error, tester target half a step high
 Vin vin_source 0 {vdd}
