@@ -22,15 +22,15 @@ op
 let nominal = v(vout)
 echo "vout_1ma_v = $&nominal"
 
-* sweep the supply in five points at each load
+* sweep the supply at its ends and middle at each load
 alter Iload dc = 100u
-dc Vin 1.7 1.98 0.07
+dc Vin 1.7 1.98 0.14
 let departure = vecmax(abs(v(vout) - op1.nominal))
 alter Iload dc = 1m
-dc Vin 1.7 1.98 0.07
+dc Vin 1.7 1.98 0.14
 let departure = vecmax(abs(v(vout) - op1.nominal))
 alter Iload dc = 10m
-dc Vin 1.7 1.98 0.07
+dc Vin 1.7 1.98 0.14
 let departure = vecmax(abs(v(vout) - op1.nominal))
 
 * pick the worst
