@@ -132,6 +132,8 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 
 **The current-limit and power-good benches on broken copies.** Each new bench was run once on a copy that it must fail. With the current-limit cell empty, as before the limit, the short bench read 150.5 mA held in the 1 ohm short at tt, 1.7 V (`signoff sim signoff/babreg.toml short --corner tt --at vdd=1.7`, row short_current at most 40 mA). With the sense device at ten times its width, the planted fault ilim_sense_wide, the limit bench reads a trip of 4.1 mA at tt against 32.5 mA (row limit_trip at least 20 mA). With the power-good cell empty, so that PGOOD never rises, the wakeup bench reads 60 us for pg_wake. With the deglitch capacitor left out, the planted fault pgood_no_deglitch, the pgood bench reads 0.17 us for pg_deglitch at tt against 1.8 us (row at least 0.5 us). With the power-good cell empty the short bench reads the whole 30 us for pg_short (same command), because PGOOD was never high before the short.
 
+**A search decided by the integration rule.** In the first clean-clone sign-off run with the current limit and power-good blocks, the trim bench at ff with VREF 4 % low ended on k = -12 against the expected -11 (row trim_code). At k = -12 VOUT settles at 1.502935 V (DC, ff, 1 mA), 0.12 mV above the 1.502816 V target, and it is within 5 uV of that value 3 us after the code step, before the strobe. The limit's sense devices lower VOUT at ff by about 60 uV (1.374797 V against 1.374859 V with the cell empty, at another code), which took the margin from about 0.17 mV to 0.12 mV. A copy of the run with a 50 ns step limit also ended on -12. With Gear integration and `trtol=1`, as the comparator bench has used since its latch flipped under the default rule, the same deck ends on -11. The trim bench now integrates with Gear.
+
 **Regulation bench in gmin stepping.** Every point of the regulation bench's DC sweeps needed ngspice's gmin stepping, about 1.4 s each, so a run took 82 s to 119 s for 46 operating points. The comparator's NAND latch rests with both inputs high while STROBE is low, and Newton's method cannot leave its metastable point; `.nodeset` on the latch and larger iteration limits did not help, and with the comparator taken out of a copy the sweep converged directly. The sweeps now take five supply points each, 1.7 V to 1.98 V, and the worst departure is at an end of the range (0.00773 % at tt with 15 points and with 5, in 32 s against 69 s on a copy of a CI run's deck).
 
 **Load-step marks every nanosecond.** The marks through the first microsecond of each load edge put a breakpoint every nanosecond, and those 2 us held about 9,000 of a run's 13,000 time points. With a breakpoint every 2 ns and the steps at 10 us and 50 us of a 90 us run, a copy of a CI run's deck at ff, 1.98 V read 138.07 mV of undershoot and 160.53 mV of overshoot, against 138.22 mV and 160.54 mV with 1 ns marks on the same schedule, in 22 s against 60 s. The load-step, short and whole-circuit benches now mark every 2 ns. Shortening the run from 130 us to 90 us alone saved little, and the settling windows still end 40 us after each edge. The power-down bench runs with a 50 ns ceiling on its step (27 s against 44 s, pd_pulse_recovery_us 2.00 us against 2.08 us). The same ceiling in the wake-up bench missed its overshoot peak (110.5 mV against 133.4 mV at tt, 1.98 V), so that bench keeps 20 ns.
