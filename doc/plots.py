@@ -363,6 +363,7 @@ def plot_power_good(results):
             axes[0, column].plot(time[picked], columns[picked, vout], lw=1, color=COLOURS[corner], label=corner)
             axes[1, column].plot(time[picked], columns[picked, pgood], lw=1, color=COLOURS[corner])
         axes[0, column].set_title(title, fontsize=8)
+        axes[1, column].set_ylim(-0.2, 2.2)
         axes[1, column].set_xlabel("time (us)")
         for row in range(2):
             axes[row, column].grid(lw=0.3)

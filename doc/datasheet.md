@@ -101,37 +101,37 @@ The load steps from 100 uA to 10 mA and back in 0.5 us with VIN at 1.7 V. VOUT f
 
 ![Loop gain and phase at 100 uA, 1 mA and 10 mA](loop_gain.png)
 
-The loop is opened at VOUT by Tian's method, so the enhancer's paths are inside the measured loop. At each corner's own VIN the phase margin is 92, 78 and 88 degrees at 100 uA, 1 mA and 10 mA at tt, 95, 76 and 109 degrees at ss, and 58, 82 and 85 degrees at ff (doc/plots.py, extracted blocks). The worst case is ff at 100 uA, where the loop crosses 0 dB at 0.97 MHz. At 10 mA it crosses near 41 MHz, where the capacitor Cz across Rz keeps the margin. The DC loop gain is at least 60.8 dB, at ff and 100 uA, and 75 dB to 86 dB elsewhere (same runs). Over both ends of VIN the worst margin is 58.5 degrees and the lowest DC loop gain 60.8 dB, both at ff, 1.98 V, 100 uA (rows phase_margin_supply and loop_gain_dc, signoff run signoff/babreg.toml, inputs 413c37b8e78c).
+The loop is opened at VOUT by Tian's method, so the enhancer's paths are inside the measured loop. At each corner's own VIN the phase margin is 93, 78 and 88 degrees at 100 uA, 1 mA and 10 mA at tt, 95, 75 and 109 degrees at ss, and 58, 82 and 85 degrees at ff (doc/plots.py, extracted blocks). The worst case is ff at 100 uA, where the loop crosses 0 dB at 0.97 MHz. At 10 mA it crosses near 41 MHz, where the capacitor Cz across Rz keeps the margin. The DC loop gain is at least 60.7 dB, at ff and 100 uA, and 75 dB to 86 dB elsewhere (same runs). Over both ends of VIN the worst margin is 58.5 degrees and the lowest DC loop gain 60.8 dB, both at ff, 1.98 V, 100 uA (rows phase_margin_supply and loop_gain_dc, signoff run signoff/babreg.toml, inputs 413c37b8e78c).
 
 ### Supply rejection
 
 ![PSRR against frequency](psrr.png)
 
-At 10 mA and VIN 1.8 V the rejection is 72.9 dB at tt, 68.9 dB at ss and 72.2 dB at ff at 1 kHz, and 32.6 dB, 28.5 dB and 32.2 dB at 100 kHz (doc/plots.py, extracted blocks). Above about 1 MHz the rejection is near 0 dB, and supply ripple there reaches VOUT unattenuated.
+At 10 mA and VIN 1.8 V the rejection is 72.9 dB at tt, 68.9 dB at ss and 70.4 dB at ff at 1 kHz, and 32.7 dB, 28.5 dB and 32.2 dB at 100 kHz (doc/plots.py, extracted blocks). Above about 1 MHz the rejection is near 0 dB, and supply ripple there reaches VOUT unattenuated.
 
 ### Output noise
 
 ![Output noise density at 1 mA](noise.png)
 
-At 1 mA the output noise from 10 Hz to 100 kHz is 32.6 uVrms at tt, 31.6 uVrms at ss and 34.8 uVrms at ff, with a density of 189 nV/rtHz, 176 nV/rtHz and 211 nV/rtHz at 1 kHz (doc/plots.py, extracted blocks). The figures exclude the reference, whose own noise reaches VOUT with a gain of 1.67 inside the loop bandwidth.
+At 1 mA the output noise from 10 Hz to 100 kHz is 32.6 uVrms at tt, 31.6 uVrms at ss and 34.7 uVrms at ff, with a density of 189 nV/rtHz, 176 nV/rtHz and 211 nV/rtHz at 1 kHz (doc/plots.py, extracted blocks). The figures exclude the reference, whose own noise reaches VOUT with a gain of 1.67 inside the loop bandwidth.
 
 ### Output code
 
 ![VOUT against the divider code](code.png)
 
-At 1 mA and VREF 0.9 V each code step moves VOUT by 5.59 mV to 5.64 mV at every corner. VOUT lies 1.3 mV to 1.5 mV below the fuse formula at tt and ss, and 1.6 mV to 1.9 mV below it at ff (doc/plots.py, extracted blocks). The divider code is driven directly in this run, with no trim logic.
+At 1 mA and VREF 0.9 V each code step moves VOUT by 5.59 mV to 5.64 mV at every corner. VOUT lies 1.3 mV to 1.5 mV below the fuse formula at tt and ss, and 1.7 mV to 2.0 mV below it at ff (doc/plots.py, extracted blocks). The divider code is driven directly in this run, with no trim logic.
 
 ### Power-up
 
 ![VOUT on the 10 us, 50 us and 1 ms VIN ramps](startup.png)
 
-VIN ramps to 1.8 V in 10 us, 50 us and 1 ms with a 15 kohm load (100 uA) and the fuses unblown. On the 10 us ramp VOUT is within 1 % of its final value 3.1 us after VIN reaches 1.7 V. On the slower ramps it is already within 1 % at that point, and the largest overshoot is 83.5 mV, on the 10 us ramp (doc/plots.py, tt, extracted blocks). The divider's string capacitance delays VFB on the fast ramp, which doubled this overshoot from the 42.3 mV of the schematic divider. At ss the settling takes up to 5.5 us, and at ff the overshoot reaches 87.5 mV (signoff run signoff/babreg.toml, inputs 413c37b8e78c).
+VIN ramps to 1.8 V in 10 us, 50 us and 1 ms with a 15 kohm load (100 uA) and the fuses unblown. On the 10 us ramp VOUT is within 1 % of its final value 3.1 us after VIN reaches 1.7 V. On the slower ramps it is already within 1 % at that point, and the largest overshoot is 73.9 mV, on the 10 us ramp (doc/plots.py, tt, extracted blocks). The divider's string capacitance delays VFB on the fast ramp, which doubled this overshoot from the 42.3 mV of the schematic divider. The figure is sensitive to the extraction: an earlier run of the same plots, on blocks extracted again from the same scripts, read 97.8 mV, and two such extractions differ in the order of their capacitors and in a few couplings below 1 fF. At ss the settling takes up to 5.5 us, and at ff the overshoot reaches 87.5 mV (signoff run signoff/babreg.toml, inputs 413c37b8e78c).
 
 ### Wake-up
 
 ![VOUT after PD falls at the three corners](wakeup.png)
 
-PD falls after VOUT has discharged, with 100 uA and then 10 mA of resistive load (doc/plots.py, extracted blocks, each corner at its own VIN). At 100 uA VOUT stays within 1 % of its settled value 5.4 us, 7.9 us and 3.8 us after PD falls at tt, ss and ff, and at 10 mA after 3.9 us, 4.3 us and 3.3 us. The largest overshoot is 119 mV, at tt. The divider's string capacitance delays VFB and VFB1 behind the rising VOUT, so the enhancer's boost lets go later than on the schematic divider, which read 93 mV here. Over both ends of VIN the overshoot reaches 133.4 mV at tt, 1.98 V (row wakeup_overshoot, signoff run signoff/babreg.toml, inputs 413c37b8e78c). At 100 uA the loop rings for a few microseconds after the pull-up lets go, and that settling is the largest part of the wake-up at every corner (Wake-up budget).
+PD falls after VOUT has discharged, with 100 uA and then 10 mA of resistive load (doc/plots.py, extracted blocks, each corner at its own VIN). At 100 uA VOUT stays within 1 % of its settled value 5.4 us, 7.9 us and 3.8 us after PD falls at tt, ss and ff, and at 10 mA after 3.9 us, 4.3 us and 3.3 us. The largest overshoot is 110 mV, at tt. The divider's string capacitance delays VFB and VFB1 behind the rising VOUT, so the enhancer's boost lets go later than on the schematic divider, which read 93 mV here. Over both ends of VIN the overshoot reaches 133.4 mV at tt, 1.98 V (row wakeup_overshoot, signoff run signoff/babreg.toml, inputs 413c37b8e78c). At 100 uA the loop rings for a few microseconds after the pull-up lets go, and that settling is the largest part of the wake-up at every corner (Wake-up budget).
 
 ### Trim search
 
@@ -141,7 +141,7 @@ With VREF 4 % low the untrimmed VOUT is 1.439 V. The search tries k = -1, -9, -1
 
 ![Power-up, trim search, fuse handover and load step](whole.png)
 
-The same run from power-up. VIN ramps in 50 us, the search runs, TRIM_EN drops at 160 us to hand the divider to the fuses, PD is high from 190 us to 220 us, and the load then steps between 100 uA and 10 mA. TRIM_DONE falls with the power-down, which resets the search, while the fused code keeps the divider. After the wake-up VOUT is 0.133 % from 1.5 V at 1 mA, and the step from 100 uA to 10 mA undershoots by 135.9 mV (doc/plots.py, tt, extracted blocks, with the trim logic as the PDK's cells).
+The same run from power-up. VIN ramps in 50 us, the search runs, TRIM_EN drops at 160 us to hand the divider to the fuses, PD is high from 190 us to 220 us, and the load then steps between 100 uA and 10 mA. TRIM_DONE falls with the power-down, which resets the search, while the fused code keeps the divider. After the wake-up VOUT is 0.133 % from 1.5 V at 1 mA, and the step from 100 uA to 10 mA undershoots by 135.7 mV (doc/plots.py, tt, extracted blocks, with the trim logic as the PDK's cells).
 
 ### Output short
 
