@@ -201,10 +201,10 @@ The plan of babreg was reviewed before design by reading the requirements and th
      - Current limit: with the sensed 10 mA at most half the trip, the trip is at least 20 mA, and with the short held to 40 mA the window is 2 to 1, while the constant-gm bias spreads 1.93 to 1 over the corners. A 1 ohm short holds VOUT below 40 mV, where no cascode can hold the sense drain at VOUT, and the sense ratio drifts by 1.18 to 1.27 times there, so the held current at ff would reach about 49 mA.
      - blocks short_current
      - The trip is set against VREF, not the bias: the sensed current flows into a res_high_po (about 12 kohm) whose voltage a PMOS pair compares with VREF. The plan's VREF across 31.6 kohm to 38.7 kohm would have given a trip near 10 mA with a 1/400 sense device (doc/failures.md). A level shift and a cascode hold the sense drain at VOUT, and foldback below about 0.5 V of VOUT pulls the reference down, so the held current sits well below the trip. The excess is mirrored onto GATE as a pull-up.
-     - ``short`` bench at every corner and VIN 1.7 V and 1.98 V: rows short_current, limit_ripple (1 ohm and 20 ohm, the 20 ohm load in limit at every corner), short_release, short_release_overshoot and limit_headroom; ``limit`` bench, row limit_trip; ``wakeup`` bench into 150 ohm, row limit_wakeup; planted fault ilim_sense_wide
+     - ``short`` bench at every corner and VIN 1.7 V and 1.98 V: rows short_current, limit_ripple (1 ohm and 20 ohm, the 20 ohm load in limit at every corner), short_release, short_release_overshoot and limit_headroom; ``limit`` bench, row limit_trip; ``wakeup`` bench into 150 ohm, row limit_wakeup; planted fault ilim_sense_wide. In signoff run signoff/babreg.toml, inputs 52b884d4e873, the short holds 23.4 mA to 27.1 mA, the trip is 30.9 mA to 35.5 mA and the headroom at least 28.3 mA.
    * - E5
      - Power-good compares VFB with a tap of VREF, so both scale with VREF. With VREF ramping after PD falls, a rail at a third of its value reads good. After a 200 ns PD pulse VOUT empties in about 0.2 us while a 2 us RC still holds PGOOD high.
      - risks pg_wake
      - PD clears the RC at once, and the RC is 0.8 us with the Schmitt trigger's threshold. A check of VR1 against a threshold from the bias could not serve: after the RC and the ramp's slope it would need a threshold within 0.64 V to 0.70 V of VR1 at every corner. PGOOD is instead held low while a copy of VR1 through a 2 us RC lags VR1 by more than 8 % less 22 mV, which a reference that is still ramping from 0 (or absent) always does.
-     - ``wakeup`` bench at every corner and VIN 1.7 V and 1.98 V, with a third wake-up whose VREF ramps from 0 over 20 us after PD falls: rows pg_wake and pg_wake_early; ``power_down`` bench's 200 ns PD pulse: rows pg_pulse and pg_power_down; ``load_step``: pg_steps; ``short``: pg_short; ``pgood`` bench: pg_deglitch, pg_current, refdiv_tap; planted fault pgood_no_deglitch
+     - ``wakeup`` bench at every corner and VIN 1.7 V and 1.98 V, with a third wake-up whose VREF ramps from 0 over 20 us after PD falls: rows pg_wake and pg_wake_early; ``power_down`` bench's 200 ns PD pulse: rows pg_pulse and pg_power_down; ``load_step``: pg_steps; ``short``: pg_short; ``pgood`` bench: pg_deglitch, pg_current, refdiv_tap; planted fault pgood_no_deglitch. In the same run PGOOD is never high below 90 % in any of the three wake-ups at any corner, and rises at most 1.73 us after VOUT passes 92 %.
 

@@ -37,44 +37,50 @@ babreg is a capless 1.5 V low-dropout regulator hard macro on SKY130 for digital
 Every electrical figure in this datasheet comes from ngspice, with the drawn core (error amplifier, compensation and slew-rate enhancer), pass device and feedback divider simulated as their capacitance extractions and the other blocks as schematics with junction areas. The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low), each with VREF at 0.9 V. The load step runs at VIN 1.7 V at every corner and the overshoot also at 1.98 V. The PSRR runs at 1.8 V at every corner.
 
 <!-- results:start -->
-Worst value at each corner, drawn core, pass device and divider as their capacitance extractions, with the other blocks as schematics and the trim logic as the flow's routed netlist of the PDK's cells. Run: signoff run signoff/babreg.toml, inputs 413c37b8e78c. Written by doc/results.py.
+Worst value at each corner, drawn core, pass device and divider as their capacitance extractions, with the other blocks as schematics and the trim logic as the flow's routed netlist of the PDK's cells. Run: signoff run signoff/babreg.toml, inputs 52b884d4e873. Written by doc/results.py.
 
 | Row | Limit | tt | ss | ff | Unit | Source |
 |---|---|---|---|---|---|---|
-| Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V | at most 250 | 138 | 133.6 | 142.2 | mV | extracted blocks |
-| Undershoot (stretch), VIN 1.7 V | at most 150 | 138 | 133.6 | 142.2 | mV | extracted blocks |
-| Overshoot, 10 mA to 100 uA in 0.5 us | at most 250 | 138.2 | 123.9 | 160.5 | mV | extracted blocks |
-| Phase margin at 100 uA, 1 mA, 10 mA | at least 45 | 77.76 | 75.52 | 58.45 | deg | extracted blocks |
-| Phase margin at 100 uA, 1 mA, 10 mA, VIN 1.7 V and 1.98 V | at least 45 | 77.08 | 73.97 | 58.45 | deg | extracted blocks |
-| Loop gain at 10 Hz, 100 uA to 10 mA, VIN 1.7 V and 1.98 V | at least 60 | 74.48 | 75.63 | 60.83 | dB | extracted blocks |
-| Output noise, 10 Hz to 100 kHz, 1 mA | at most 80 | 32.58 | 31.61 | not run | uVrms | extracted blocks |
-| Output noise at the ff corner, 10 Hz to 100 kHz, 1 mA | at most 80 | not run | not run | 34.75 | uVrms | extracted blocks |
-| Output noise (stretch), 10 Hz to 100 kHz, 1 mA | at most 40 | 32.58 | 31.61 | not run | uVrms | extracted blocks |
-| VOUT error after trim, reference -4 % and +4 % | at most 1 | 0.1327 | 0.1287 | 0.1597 | pct | extracted blocks |
-| VOUT error after trim over 20 mismatch samples, reference within 4 % | at most 1 | 0.2475 | 0.318 | 0.4467 | pct | model search on transistor code sweeps |
-| VOUT error before trim over 20 mismatch samples (stretch, reported) | reported | 4.56 | 4.566 | 4.63 | pct | transistor code sweeps |
+| Undershoot, 100 uA to 10 mA in 0.5 us, VIN 1.7 V | at most 250 | 138 | 133.5 | 142 | mV | extracted blocks |
+| Undershoot (stretch), VIN 1.7 V | at most 150 | 138 | 133.5 | 142 | mV | extracted blocks |
+| Overshoot, 10 mA to 100 uA in 0.5 us | at most 250 | 138.2 | 123.9 | 160.6 | mV | extracted blocks |
+| Phase margin at 100 uA, 1 mA, 10 mA | at least 45 | 77.74 | 75.48 | 58.16 | deg | extracted blocks |
+| Phase margin at 100 uA, 1 mA, 10 mA, VIN 1.7 V and 1.98 V | at least 45 | 77.05 | 73.93 | 58.16 | deg | extracted blocks |
+| Loop gain at 10 Hz, 100 uA to 10 mA, VIN 1.7 V and 1.98 V | at least 60 | 74.36 | 75.59 | 60.66 | dB | extracted blocks |
+| Output noise, 10 Hz to 100 kHz, 1 mA | at most 80 | 32.58 | 31.6 | not run | uVrms | extracted blocks |
+| Output noise at the ff corner, 10 Hz to 100 kHz, 1 mA | at most 80 | not run | not run | 34.74 | uVrms | extracted blocks |
+| Output noise (stretch), 10 Hz to 100 kHz, 1 mA | at most 40 | 32.58 | 31.6 | not run | uVrms | extracted blocks |
+| VOUT error after trim, reference -4 % and +4 % | at most 1 | 0.1328 | 0.1287 | 0.1646 | pct | extracted blocks |
+| VOUT error after trim over 20 mismatch samples, reference within 4 % | at most 1 | 0.2982 | 0.3027 | 0.5007 | pct | model search on transistor code sweeps |
+| VOUT error before trim over 20 mismatch samples (stretch, reported) | reported | 4.534 | 4.526 | 4.6 | pct | transistor code sweeps |
 | Comparator offset sigma, 30 samples | at most 2.5 | 1.36 | not run | not run | mV | schematic |
-| PSRR at 1 kHz, 10 mA, VIN 1.8 V | at least 40 | 72.88 | 68.9 | 72.2 | dB | extracted blocks |
-| Quiescent current at 100 uA, 10 samples | at most 80 | 56.84 | not run | not run | uA | extracted blocks |
-| Whole circuit, VOUT error after trim at 1 mA | at most 1 | 0.1327 | not run | not run | pct | extracted blocks |
-| Line and load regulation | at most 1 | 0.007733 | 0.006941 | 0.02067 | pct | extracted blocks |
-| Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps | at most 100 | 3.11 | 5.548 | 1.559 | us | extracted blocks |
-| Start-up overshoot, worst ramp | at most 150 | 83.46 | 80.15 | 87.54 | mV | extracted blocks |
-| Bias restart after power-down, VIN steady | at most 5 | 0.5883 | 0.7522 | 0.4464 | us | schematic |
+| PSRR at 1 kHz, 10 mA, VIN 1.8 V | at least 40 | 72.87 | 68.89 | 70.42 | dB | extracted blocks |
+| Quiescent current at 100 uA, 10 samples | at most 80 | 59.92 | not run | not run | uA | extracted blocks |
+| Whole circuit, VOUT error after trim at 1 mA | at most 1 | 0.1328 | not run | not run | pct | extracted blocks |
+| Line and load regulation | at most 1 | 0.007793 | 0.006955 | 0.02218 | pct | extracted blocks |
+| Start-up settling from VIN at 1.7 V, 10 us, 50 us and 1 ms ramps | at most 100 | 3.291 | 5.604 | 1.202 | us | extracted blocks |
+| Start-up overshoot, worst ramp | at most 150 | 74.2 | 79.83 | 87.36 | mV | extracted blocks |
+| Bias restart after power-down, VIN steady | at most 5 | 0.5836 | 0.7354 | 0.4623 | us | schematic |
 | Bias settling after a 10 us VIN ramp, VIN 1.7 V and 1.98 V | at most 5 | 0 | 0 | 0 | us | schematic |
-| Wake-up from power-down to within 1 %, 100 uA and 10 mA, VIN 1.7 V and 1.98 V | at most 20 | 5.607 | 7.89 | 4.146 | us | extracted blocks |
-| Wake-up overshoot | at most 150 | 133.4 | 72.66 | 74.67 | mV | extracted blocks |
-| Peak VIN current while waking | at most 30 | 10.73 | 10.79 | 10.55 | mA | extracted blocks |
-| Power-down current, no load | at most 1 | 0.08591 | not run | not run | uA | extracted blocks |
-| Power-down current at ff, 85 C, VIN 1.98 V | at most 40 | not run | not run | 31.42 | uA | extracted blocks |
-| VOUT in power-down | at most 50 | 0.047 | 0.000784 | 12.02 | mV | extracted blocks |
-| VOUT below 150 mV after PD rises, no load | at most 20 | 0.2408 | 0.2601 | 0.3221 | us | extracted blocks |
-| Regulation after a 200 ns PD pulse and 100 kHz PD toggling | at most 20 | 3.407 | 3.708 | 2.933 | us | extracted blocks |
+| Wake-up from power-down to within 1 %, 100 uA and 10 mA, VIN 1.7 V and 1.98 V | at most 20 | 5.591 | 7.874 | 4.121 | us | extracted blocks |
+| Wake-up overshoot | at most 150 | 138.2 | 80.62 | 74.23 | mV | extracted blocks |
+| Peak VIN current while waking | at most 30 | 10.94 | 10.64 | 10.71 | mA | extracted blocks |
+| Power-down current, no load | at most 1 | 0.08616 | not run | not run | uA | extracted blocks |
+| Power-down current at ff, 85 C, VIN 1.98 V | at most 40 | not run | not run | 31.5 | uA | extracted blocks |
+| VOUT in power-down | at most 50 | 0.047 | 0.0007853 | 12.02 | mV | extracted blocks |
+| VOUT below 150 mV after PD rises, no load | at most 20 | 0.2421 | 0.2606 | 0.3241 | us | extracted blocks |
+| Regulation after a 200 ns PD pulse and 100 kHz PD toggling | at most 20 | 3.434 | 3.625 | 2.925 | us | extracted blocks |
 | Error amplifier DC gain at 10 mA | at least 1500 | 4721 | 4782 | 2838 | V/V | extracted blocks |
-| Amplifier pair above saturation, 100 uA, VREF nominal and 4 % low | at least 50 | 288.4 | 476.1 | 67.55 | mV | amplifier schematic |
-| Amplifier output side above saturation, 100 uA | at least 0 | 60.42 | 59.01 | 47.46 | mV | amplifier schematic |
-| Loop gain margin, 100 uA to 10 mA | at least 10 | 30.66 | 31.49 | 31.16 | dB | extracted blocks |
-| Model undershoot against the transistors' | at most 20 | 3.97 | 1.305 | 7.335 | pct | model and extracted blocks |
+| Amplifier pair above saturation, 100 uA, VREF nominal and 4 % low | at least 50 | 288.4 | 476.1 | 67.51 | mV | amplifier schematic |
+| Amplifier output side above saturation, 100 uA | at least 0 | 60.42 | 59.01 | 47.66 | mV | amplifier schematic |
+| Loop gain margin, 100 uA to 10 mA | at least 10 | 30.69 | 31.52 | 31.19 | dB | extracted blocks |
+| VIN current held in a 1 ohm short, VIN 1.7 V and 1.98 V | at most 40 | 24.09 | 27.05 | 26.34 | mA | extracted blocks |
+| Load with VOUT within 5 % on a ramp, VIN 1.7 V and 1.98 V | at least 15 | 31.26 | 28.34 | 35.32 | mA | extracted blocks |
+| Current limit trip with VOUT 5 % low | at least 20 | 31.61 | 30.87 | 35.46 | mA | extracted blocks |
+| PGOOD rise after VOUT passes 92 % on a wake-up, VIN 1.7 V and 1.98 V | at most 2 | 1.478 | 1.734 | 1.216 | us | extracted blocks |
+| Power-good block's VIN current | at most 1.5 | 0.7655 | 0.5343 | 1.2 | uA | schematic |
+| Model undershoot against the transistors' | at most 20 | 4.008 | 1.36 | 7.333 | pct | model and extracted blocks |
+| Model held short current against the transistors' | at most 20 | 0.211 | 0.2626 | 0.888 | pct | model and extracted blocks |
 | Model undershoot without the enhancer over with it | at least 1.2 | 1.677 | 1.523 | 1.864 |  | model |
 | Trim logic testbench around the model, failed checks | at most 0 | 0 | not run | not run |  | RTL and model |
 | Trim logic outputs unknown in reset | at most 0 | 0 | not run | not run |  | RTL |
@@ -101,7 +107,7 @@ The load steps from 100 uA to 10 mA and back in 0.5 us with VIN at 1.7 V. VOUT f
 
 ![Loop gain and phase at 100 uA, 1 mA and 10 mA](loop_gain.png)
 
-The loop is opened at VOUT by Tian's method, so the enhancer's paths are inside the measured loop. At each corner's own VIN the phase margin is 93, 78 and 88 degrees at 100 uA, 1 mA and 10 mA at tt, 95, 75 and 109 degrees at ss, and 58, 82 and 85 degrees at ff (doc/plots.py, extracted blocks). The worst case is ff at 100 uA, where the loop crosses 0 dB at 0.97 MHz. At 10 mA it crosses near 41 MHz, where the capacitor Cz across Rz keeps the margin. The DC loop gain is at least 60.7 dB, at ff and 100 uA, and 75 dB to 86 dB elsewhere (same runs). Over both ends of VIN the worst margin is 58.5 degrees and the lowest DC loop gain 60.8 dB, both at ff, 1.98 V, 100 uA (rows phase_margin_supply and loop_gain_dc, signoff run signoff/babreg.toml, inputs 413c37b8e78c).
+The loop is opened at VOUT by Tian's method, so the enhancer's paths are inside the measured loop. At each corner's own VIN the phase margin is 93, 78 and 88 degrees at 100 uA, 1 mA and 10 mA at tt, 95, 75 and 109 degrees at ss, and 58, 82 and 85 degrees at ff (doc/plots.py, extracted blocks). The worst case is ff at 100 uA, where the loop crosses 0 dB at 0.97 MHz. At 10 mA it crosses near 41 MHz, where the capacitor Cz across Rz keeps the margin. The DC loop gain is at least 60.7 dB, at ff and 100 uA, and 75 dB to 86 dB elsewhere (same runs). Over both ends of VIN the worst margin is 58.2 degrees and the lowest DC loop gain 60.7 dB, both at ff, 1.98 V, 100 uA (rows phase_margin_supply and loop_gain_dc, signoff run signoff/babreg.toml, inputs 52b884d4e873).
 
 ### Supply rejection
 
@@ -125,13 +131,13 @@ At 1 mA and VREF 0.9 V each code step moves VOUT by 5.59 mV to 5.64 mV at every 
 
 ![VOUT on the 10 us, 50 us and 1 ms VIN ramps](startup.png)
 
-VIN ramps to 1.8 V in 10 us, 50 us and 1 ms with a 15 kohm load (100 uA) and the fuses unblown. On the 10 us ramp VOUT is within 1 % of its final value 3.1 us after VIN reaches 1.7 V. On the slower ramps it is already within 1 % at that point, and the largest overshoot is 73.9 mV, on the 10 us ramp (doc/plots.py, tt, extracted blocks). The divider's string capacitance delays VFB on the fast ramp, which doubled this overshoot from the 42.3 mV of the schematic divider. The figure is sensitive to the extraction: an earlier run of the same plots, on blocks extracted again from the same scripts, read 97.8 mV, and two such extractions differ in the order of their capacitors and in a few couplings below 1 fF. At ss the settling takes up to 5.5 us, and at ff the overshoot reaches 87.5 mV (signoff run signoff/babreg.toml, inputs 413c37b8e78c).
+VIN ramps to 1.8 V in 10 us, 50 us and 1 ms with a 15 kohm load (100 uA) and the fuses unblown. On the 10 us ramp VOUT is within 1 % of its final value 3.1 us after VIN reaches 1.7 V. On the slower ramps it is already within 1 % at that point, and the largest overshoot is 73.9 mV, on the 10 us ramp (doc/plots.py, tt, extracted blocks). The divider's string capacitance delays VFB on the fast ramp, which doubled this overshoot from the 42.3 mV of the schematic divider. The figure is sensitive to the extraction: an earlier run of the same plots, on blocks extracted again from the same scripts, read 97.8 mV, and two such extractions differ in the order of their capacitors and in a few couplings below 1 fF. At ss the settling takes up to 5.6 us, and at ff the overshoot reaches 87.4 mV (signoff run signoff/babreg.toml, inputs 52b884d4e873).
 
 ### Wake-up
 
 ![VOUT after PD falls at the three corners](wakeup.png)
 
-PD falls after VOUT has discharged, with 100 uA and then 10 mA of resistive load (doc/plots.py, extracted blocks, each corner at its own VIN). At 100 uA VOUT stays within 1 % of its settled value 5.4 us, 7.9 us and 3.8 us after PD falls at tt, ss and ff, and at 10 mA after 3.9 us, 4.3 us and 3.3 us. The largest overshoot is 110 mV, at tt. The divider's string capacitance delays VFB and VFB1 behind the rising VOUT, so the enhancer's boost lets go later than on the schematic divider, which read 93 mV here. Over both ends of VIN the overshoot reaches 133.4 mV at tt, 1.98 V (row wakeup_overshoot, signoff run signoff/babreg.toml, inputs 413c37b8e78c). At 100 uA the loop rings for a few microseconds after the pull-up lets go, and that settling is the largest part of the wake-up at every corner (Wake-up budget).
+PD falls after VOUT has discharged, with 100 uA and then 10 mA of resistive load (doc/plots.py, extracted blocks, each corner at its own VIN). At 100 uA VOUT stays within 1 % of its settled value 5.4 us, 7.9 us and 3.8 us after PD falls at tt, ss and ff, and at 10 mA after 3.9 us, 4.3 us and 3.3 us. The largest overshoot is 110 mV, at tt. The divider's string capacitance delays VFB and VFB1 behind the rising VOUT, so the enhancer's boost lets go later than on the schematic divider, which read 93 mV here. Over both ends of VIN the overshoot reaches 138.2 mV at tt, 1.98 V (row wakeup_overshoot, signoff run signoff/babreg.toml, inputs 52b884d4e873), 133.4 mV before the current limit and the power-good block were added. At 100 uA the loop rings for a few microseconds after the pull-up lets go, and that settling is the largest part of the wake-up at every corner (Wake-up budget).
 
 ### Trim search
 
@@ -147,7 +153,7 @@ The same run from power-up. VIN ramps in 50 us, the search runs, TRIM_EN drops a
 
 ![VIN current and VOUT through a 1 ohm short and its release](short.png)
 
-VOUT is shorted through 1 ohm at 5 us and released at 35 us, at 100 uA and each corner's own VIN. The current peaks at about 60 mA to 72 mA in the first microseconds, while the rail capacitance discharges and before the limit pulls GATE up, and is then held by the foldback (doc/plots.py, extracted blocks).
+VOUT is shorted through 1 ohm at 5 us and released at 35 us, at 100 uA and each corner's own VIN. The current peaks at 62 mA, 72 mA and 60 mA at tt, ss and ff in the first microseconds, while the rail capacitance discharges and before the limit pulls GATE up, and is then held by the foldback (doc/plots.py, extracted blocks).
 
 ### Power-good
 
@@ -160,17 +166,17 @@ PGOOD with VOUT through a wake-up at 100 uA, the load step from 100 uA to 10 mA 
 Take PD high to switch the rail off. PD is buffered once inside the macro, and the buffered signal and its complement hold the bias loop at zero current with its start-up branch disabled, pull the pass gate to VIN, tie every bias and mirror line of the error amplifier and the enhancer to its off rail, and turn on an NMOS switch (about 300 ohm) from VOUT to VSS beside the pass device. The trim search is reset at once, and FUSE_CODE keeps driving the divider. What remains is leakage, most of it the pass device's, which the discharge switch carries to VSS. The reference divider keeps drawing its 7.5 uA from VREF, so switch the reference off yourself where that matters.
 
 <!-- power-down:start -->
-Worst value at each corner and VIN, drawn core, pass device and divider as their capacitance extractions, with the other blocks as schematics and the trim logic as the flow's routed netlist of the PDK's cells. Run: signoff run signoff/babreg.toml, inputs 413c37b8e78c. Written by doc/results.py.
+Worst value at each corner and VIN, drawn core, pass device and divider as their capacitance extractions, with the other blocks as schematics and the trim logic as the flow's routed netlist of the PDK's cells. Run: signoff run signoff/babreg.toml, inputs 52b884d4e873. Written by doc/results.py.
 
 | Figure | tt, 1.7 V | tt, 1.98 V | ss, 1.7 V | ss, 1.98 V | ff, 1.7 V | ff, 1.98 V | Unit |
 |---|---|---|---|---|---|---|---|
-| Power-down current | 0.06762 | 0.1303 | 0.001337 | 0.001933 | 18.04 | 31.42 | uA |
-| VOUT in power-down | 0.02806 | 0.047 | 0.0007252 | 0.000784 | 7.801 | 12.02 | mV |
-| VOUT below 150 mV after PD rises | 0.2408 | 0.1898 | 0.2601 | 0.1974 | 0.3221 | 0.2841 | us |
-| Wake-up, worst of 100 uA and 10 mA | 5.607 | 5.163 | 7.89 | 7.117 | 4.146 | 3.831 | us |
-| Wake-up overshoot | 94.86 | 133.4 | 31.64 | 72.66 | 57.32 | 74.67 | mV |
-| Peak VIN current while waking | 10.33 | 10.73 | 10.17 | 10.79 | 10.24 | 10.55 | mA |
-| Regulation after a 200 ns pulse and 100 kHz toggling | 3.407 | 2.957 | 3.708 | 3.16 | 2.933 | 2.62 | us |
+| Power-down current | 0.06784 | 0.1306 | 0.00142 | 0.002039 | 18.09 | 31.5 | uA |
+| VOUT in power-down | 0.02806 | 0.047 | 0.0007262 | 0.0007853 | 7.801 | 12.02 | mV |
+| VOUT below 150 mV after PD rises | 0.2421 | 0.1933 | 0.2606 | 0.1976 | 0.3241 | 0.2866 | us |
+| Wake-up, worst of 100 uA and 10 mA | 5.591 | 5.157 | 7.874 | 7.096 | 4.121 | 3.817 | us |
+| Wake-up overshoot | 108.6 | 138.2 | 35.25 | 80.62 | 62.75 | 74.23 | mV |
+| Peak VIN current while waking | 10.49 | 10.94 | 10.31 | 10.64 | 10.42 | 10.71 | mA |
+| Regulation after a 200 ns pulse and 100 kHz toggling | 3.434 | 2.929 | 3.625 | 3.128 | 2.925 | 2.613 | us |
 <!-- power-down:end -->
 
 The power-down current is taken with no load once the rail has discharged, and the wake-up with resistive loads of 100 uA and 10 mA at 1.5 V, because a domain that is switched off draws nothing from a discharged rail. An ideal current source as the load would pull VOUT below VSS in power-down. The limits are 1 uA at tt and 40 uA at ff, 85 C, 1.98 V for the current, 50 mV for VOUT, 20 us for the wake-up and 150 mV for its overshoot.
@@ -197,18 +203,42 @@ Power the macro with PD high or low, in either order with VIN. Take PD low at le
 
 ## Current limit
 
-The current limit keeps a shorted or overloaded rail from drawing more than 40 mA from VIN. A sense pfet_01v8 beside the pass device, at the same length and about 1/400 of its width, shares its source and gate, and a level shift and a cascode hold its drain at VOUT, so it reads the load in triode too. Its current flows into a res_high_po of about 12 kohm, and a PMOS pair compares that node with a reference taken from VREF. The pair's excess is mirrored onto GATE as a pull-up, as the enhancer's own pull-up is, so the limit adds no high-impedance node to the loop. Every current of the block comes from copies of the sense device, so it draws a fixed share of the load (about 1.6 uA at 100 uA) and nothing in power-down.
+The current limit keeps a shorted or overloaded rail from drawing more than 40 mA from VIN. A sense pfet_01v8 beside the pass device, at the same length and about 1/400 of its width, shares its source and gate, and a level shift and a cascode hold its drain at VOUT, so it reads the load in triode too. Its current flows into a res_high_po of about 12 kohm, and a PMOS pair compares that node with a reference taken from VREF. The pair's excess is mirrored onto GATE as a pull-up, as the enhancer's own pull-up is, so the limit adds no high-impedance node to the loop. Every current of the block comes from copies of the sense device, so it draws a fixed share of the load and nothing in power-down.
 
-At regulation the limit trips between 31 mA and 36 mA over the corners, at least twice the rated load, so no load step of the specification reaches it. Below about 0.5 V of VOUT a clamp on VOUT pulls the reference down (foldback), and a 1 ohm short is held at 23 mA to 27 mA. The current that the limit allows rises with VOUT on the way up, so a resistive load of 10 mA at 1.5 V wakes within the wake-up time (wakeup_heavy_us in the power-down table). When the short is removed, VOUT returns within 1 % in a few microseconds, with an overshoot of at most 126 mV at the corners below.
+At regulation the limit trips between 30.9 mA and 35.5 mA over the corners, at least twice the rated load, so no load step of the specification reaches it. Below about 0.5 V of VOUT a clamp on VOUT pulls the reference down (foldback), and a 1 ohm short is held at 23.4 mA to 27.1 mA. The current that the limit allows rises with VOUT on the way up, so a resistive load of 10 mA at 1.5 V wakes within the wake-up time (wakeup_heavy_us in the power-down table). When the short is removed, VOUT returns within 1 % in at most 6.5 us, with an overshoot of at most 116 mV (table below).
 
 <!-- protection:start -->
+Worst value at each corner and VIN, drawn core, pass device and divider as their capacitance extractions, with the other blocks as schematics and the trim logic as the flow's routed netlist of the PDK's cells. Run: signoff run signoff/babreg.toml, inputs 52b884d4e873. Written by doc/results.py.
+
+| Figure | Limit | tt, 1.7 V | tt, 1.98 V | ss, 1.7 V | ss, 1.98 V | ff, 1.7 V | ff, 1.98 V | Unit |
+|---|---|---|---|---|---|---|---|---|
+| VIN current held in a 1 ohm short | at most 40 | 23.41 | 24.09 | 27.01 | 27.05 | 24.31 | 26.34 | mA |
+| Held current, peak to peak over its mean, 1 ohm and 20 ohm | at most 10 | 0.1374 | 0.1441 | 0.4729 | 0.05454 | 0.7777 | 0.8902 | pct |
+| VOUT within 1 % after the short ends | at most 20 | 4.586 | 4.355 | 6.48 | 6.065 | 3.572 | 3.474 | us |
+| VOUT overshoot after the short ends | at most 250 | 83.43 | 116.3 | 27.07 | 61.17 | 45.22 | 59.76 | mV |
+| Load on a ramp with VOUT within 5 % | at least 15 | 32.82 | 31.26 | 31.64 | 28.34 | 35.32 | 35.83 | mA |
+| Wake-up into 150 ohm | at most 20 | 4.111 | 3.638 | 4.239 | 3.564 | 3.673 | 3.337 | us |
+| PGOOD low after the short starts | at most 10 | 1.401 | 1.312 | 1.804 | 1.68 | 1.004 | 0.9957 | us |
+| PGOOD rise after VOUT passes 92 % on a wake-up | at most 2 | 1.478 | 0.5 | 1.734 | 1.534 | 1.216 | 1.184 | us |
+| VOUT below 90 % while PGOOD is high, three wake-ups | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | mV |
+| PGOOD high after a 200 ns PD pulse before VOUT is back | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | us |
+| Highest PGOOD while PD is high | at most 10 | 2.703 | 2.378 | 4.523 | 3.912 | 1.217 | 1.076 | pct of VIN |
+| Lowest PGOOD through the load step | at least 90 | 99.94 | 99.95 | 99.94 | 99.95 | 99.94 | 99.95 | pct of VIN |
+
+| Figure | Limit | tt | ss | ff | Unit |
+|---|---|---|---|---|---|
+| Limit trip with VOUT 5 % low, each corner at its own VIN | at least 20 | 31.61 | 30.87 | 35.46 | mA |
+| PGOOD delay after VFB steps to 85 % of VR1 | at least 0.5 | 1.319 | 1.836 | 1.027 | us |
+| Power-good block's VIN current | at most 1.5 | 0.7655 | 0.5343 | 1.2 | uA |
+| VR1 and VR2 against their ratios with the 92 % tap | at most 0.001 | 1.11e-16 | 1.11e-16 | 1.11e-16 | V/V |
+| Model's held short current against the transistors' | at most 20 | 0.211 | 0.2626 | 0.888 | pct |
 <!-- protection:end -->
 
 The short runs from 5 us to 35 us of benches/short.sp at 100 uA, the release is timed to within 1 % of the settled VOUT, and the headroom is read on a load ramp of 1.6 mA/us after it. The 20 ohm load is held in limit at every corner (VOUT near 0.7 V). The trip is read with VOUT forced 5 % low in benches/limit.sp, and the power-good block's figures come from benches/pgood.sp, its schematic with the bias and the reference divider.
 
 ## Power-good
 
-PGOOD goes high once VOUT is above 92 % of its trimmed value and falls once VOUT has stayed below about 89.5 % for about 1.4 us. A comparator with hysteresis compares VFB, which equals VR1 in regulation whatever the code, with a tap VPG of the reference divider at 92 % of VR1, so the threshold follows the trimmed VOUT and VREF. Its decision passes through an RC (0.8 us), which PD clears at once, a Schmitt trigger and a kit inverter to the pin. A short dip of VOUT, such as the undershoot of a load step, leaves PGOOD high.
+PGOOD goes high once VOUT is above 92 % of its trimmed value and falls once VOUT has stayed below about 89.5 % for 1.0 us to 1.8 us (row pg_deglitch). A comparator with hysteresis compares VFB, which equals VR1 in regulation whatever the code, with a tap VPG of the reference divider at 92 % of VR1, so the threshold follows the trimmed VOUT and VREF. Its decision passes through an RC (0.8 us), which PD clears at once, a Schmitt trigger and a kit inverter to the pin. A short dip of VOUT, such as the undershoot of a load step, leaves PGOOD high.
 
 Both comparator inputs scale with VREF, so a rail that follows a ramping reference would read good at any level of the ramp. A second comparator therefore holds PGOOD low while VREF is still moving: a copy of VR1 through a 2 us RC must stand about 22 mV above VPG. Its lag behind a reference that ramps from 0 in 20 us stays outside that window until the ramp ends, and with VREF absent the 22 mV holds PGOOD low. Power-down sets the copy to VR1, so a wake-up with VREF steady pays no extra delay. A reference that ramps more slowly than about 30 us is not covered, so bring VREF up before you release PD where PGOOD must not rise early.
 
@@ -270,9 +300,9 @@ Without a parameter file the model holds the typical corner. The benches build a
 | ss | 132.6 | 131.1 | 1.1 | 194.0 | 194.2 |
 | ff | 141.1 | 129.4 | 8.3 | 239.8 | 238.9 |
 
-Each line is from the model_step bench of an earlier run, before the repair of the amplifier's bias cascode (`signoff run signoff/babreg.toml`, inputs a02cbd51d638). In the run of the results tables above, on the three drawn blocks (inputs 413c37b8e78c), the model's error is 4.0 %, 1.3 % and 7.3 % and its enhancer ratio 1.68, 1.52 and 1.86 at tt, ss and ff. The model reads the enhancer's worth as 1.66, 1.48 and 1.85 times the undershoot at tt, ss and ff, against 1.58, 1.46 and 1.70 on the transistors. The bench's own transistor run, with a 2 ns ceiling on the time step, reads up to 1.1 mV below the load_step row of the table. The model is a few percent optimistic at every corner, so do not use it to judge an undershoot margin.
+Each line is from the model_step bench of an earlier run, before the repair of the amplifier's bias cascode (`signoff run signoff/babreg.toml`, inputs a02cbd51d638). In the run of the results tables above (inputs 52b884d4e873) the model's error is 4.0 %, 1.4 % and 7.3 % at tt, ss and ff, and it reads the enhancer's worth as 1.68, 1.52 and 1.86 times the undershoot, against 1.60, 1.49 and 1.73 on the transistors. Its held current in a 1 ohm short is 23.3 mA, 26.8 mA and 24.3 mA against the transistors' 23.3 mA, 26.9 mA and 24.1 mA (row model_short, same run). The bench's own transistor run, with a 2 ns ceiling on the time step, reads up to 1.1 mV below the load_step row of the table. The model is a few percent optimistic at every corner, so do not use it to judge an undershoot margin.
 
-Over mismatch, each sample's code sweep at 1 mA with VREF 4 % low, nominal and 4 % high, and its comparator offset, come from the transistors, and the trim logic searches them through the model. Over 20 samples at each corner the trimmed VOUT is at most 0.25 % from 1.5 V at tt, 0.32 % at ss and 0.45 % at ff, at the worst of the three references, against up to 4.6 % at each corner before trim (trim_model bench of signoff run signoff/babreg.toml, inputs 413c37b8e78c). The samples draw different mismatch from those of earlier runs, because the drawn divider adds 41 dummy units and the pass device is two devices.
+Over mismatch, each sample's code sweep at 1 mA with VREF 4 % low, nominal and 4 % high, and its comparator offset, come from the transistors, and the trim logic searches them through the model. Over 20 samples at each corner the trimmed VOUT is at most 0.30 % from 1.5 V at tt, 0.30 % at ss and 0.50 % at ff, at the worst of the three references, against up to 4.6 % at each corner before trim (trim_model bench of signoff run signoff/babreg.toml, inputs 52b884d4e873). The samples draw different mismatch from those of earlier runs, because the reference divider now has 30 units and the current limit and power-good blocks are in the deck.
 
 ## Integration notes
 
@@ -286,7 +316,7 @@ VREF feeds a 120 kohm res_high_po string (six 20 kohm units by their drawn size,
 
 ### Supply and pins
 
-VIN supplies the regulator, the comparator and the trim logic, and the testbenches drive it through 0.2 ohm. At 100 uA of load the macro draws 45.9 uA to 56.8 uA over 10 mismatch samples at tt (signoff run signoff/babreg.toml, inputs 413c37b8e78c). The quiescent bench runs the analog part with the unfused code on its pins, so the figure leaves out the trim logic's cells, which with TRIM_CLK stopped draw only their leakage. No bench measures that leakage yet. With PD high it draws leakage only, given under Power-down.
+VIN supplies the regulator, the comparator and the trim logic, and the testbenches drive it through 0.2 ohm. At 100 uA of load the macro draws 48.5 uA to 59.9 uA over 10 mismatch samples at tt (signoff run signoff/babreg.toml, inputs 52b884d4e873), of which the current limit takes about 1.6 uA and the power-good block 0.8 uA. The quiescent bench runs the analog part with the unfused code on its pins, so the figure leaves out the trim logic's cells, which with TRIM_CLK stopped draw only their leakage. No bench measures that leakage yet. With PD high it draws leakage only, given under Power-down.
 
 The digital pins work at VIN levels. In the testbenches TRIM_CLK, TRIM_EN and RST_N are driven through 50 ohm with 5 ns clock edges, and VTRIM through 1 kohm with 2 pF of pad capacitance. In normal operation tie TRIM_EN and TRIM_CLK low and RST_N high, as the whole-circuit testbench does after its fuse handover, drive FUSE_CODE from the fuses, and drive PD from the SoC or tie it low. A floating VTRIM or digital input has not been simulated.
 

@@ -95,6 +95,8 @@ Over 20 mismatch samples at each corner the trimmed VOUT is at most 0.33 % from 
 
 The model_step rows were checked to miss on a broken model (`signoff sim signoff/babreg.toml model_step --corner tt` on a copy). With the pull-down branch left out of GATE's current, the model reads 201.9 mV against the transistors' 146.4 mV, an error of 37.9 %, and an enhancer ratio of 1.00, so both rows miss. With the enhancer's output currents scaled to 0.3, the model still reads 149.7 mV (error 2.2 %, ratio 1.35), so both rows are met. The undershoot is set more by when the branches conduct than by how much current they carry, and the comparison does not hold the enhancer's current scale to better than a factor of about three.
 
+In signoff run signoff/babreg.toml, inputs 52b884d4e873, the model holds 23.32 mA, 26.82 mA and 24.32 mA in the 1 ohm short at tt, ss and ff against the transistors' 23.27 mA, 26.89 mA and 24.11 mA (errors 0.21 %, 0.26 % and 0.89 %).
+
 The model_short row was checked the same way on the tt run's parameter file (`signoff sim signoff/babreg.toml model_step --corner tt`, limit and power-good blocks as schematics). The model holds 23.32 mA in the short against the transistors' 23.27 mA. With `lim_gain` at 0.002 the amplifier's full pull-down outweighs the limit's pull-up until the excess is several mA, and the model holds 30.93 mA, an error of 32.9 %, which misses the row.
 
 Run either at one corner with `signoff sim signoff/babreg.toml model_step --corner tt` or `signoff sim signoff/babreg.toml trim_model --corner tt --samples 3`.
