@@ -205,7 +205,7 @@ Power the macro with PD high or low, in either order with VIN. Take PD low at le
 
 The current limit keeps a shorted or overloaded rail from drawing more than 40 mA from VIN. A sense pfet_01v8 beside the pass device, at the same length and about 1/400 of its width, shares its source and gate, and a level shift and a cascode hold its drain at VOUT, so it reads the load in triode too. Its current flows into a res_high_po of about 12 kohm, and a PMOS pair compares that node with a reference taken from VREF. The pair's excess is mirrored onto GATE as a pull-up, as the enhancer's own pull-up is, so the limit adds no high-impedance node to the loop. Every current of the block comes from copies of the sense device, so it draws a fixed share of the load and nothing in power-down.
 
-At regulation the limit trips between 30.9 mA and 35.5 mA over the corners, at least twice the rated load, so no load step of the specification reaches it. Below about 0.5 V of VOUT a clamp on VOUT pulls the reference down (foldback), and a 1 ohm short is held at 23.4 mA to 27.1 mA. The current that the limit allows rises with VOUT on the way up, so a resistive load of 10 mA at 1.5 V wakes within the wake-up time (wakeup_heavy_us in the power-down table). When the short is removed, VOUT returns within 1 % in at most 6.5 us, with an overshoot of at most 116 mV (table below).
+At regulation the limit trips between 30.9 mA and 35.5 mA over the corners, at least twice the rated load, so no load step of the specification reaches it. Below about 0.5 V of VOUT a clamp on VOUT pulls the reference down (foldback), and a 1 ohm short is held at 23.4 mA to 27.1 mA. The current that the limit allows rises with VOUT on the way up, so a resistive load of 10 mA at 1.5 V wakes within the wake-up time (wake-up into 150 ohm in the table below). When the short is removed, VOUT returns within 1 % in at most 6.5 us, with an overshoot of at most 116 mV (table below).
 
 <!-- protection:start -->
 Worst value at each corner and VIN, drawn core, pass device and divider as their capacitance extractions, with the other blocks as schematics and the trim logic as the flow's routed netlist of the PDK's cells. Run: signoff run signoff/babreg.toml, inputs 52b884d4e873. Written by doc/results.py.
@@ -234,7 +234,7 @@ Worst value at each corner and VIN, drawn core, pass device and divider as their
 | Model's held short current against the transistors' | at most 20 | 0.211 | 0.2626 | 0.888 | pct |
 <!-- protection:end -->
 
-The short runs from 5 us to 35 us of benches/short.sp at 100 uA, the release is timed to within 1 % of the settled VOUT, and the headroom is read on a load ramp of 1.6 mA/us after it. The 20 ohm load is held in limit at every corner (VOUT near 0.7 V). The trip is read with VOUT forced 5 % low in benches/limit.sp, and the power-good block's figures come from benches/pgood.sp, its schematic with the bias and the reference divider.
+The short runs from 5 us to 35 us of benches/short.sp at 100 uA, the release is timed to within 1 % of the settled VOUT, and the headroom is read on a load ramp of 1.6 mA/us after it. The 20 ohm load is held in limit at every corner (VOUT near 0.7 V). The trip is read with VOUT forced 5 % low in benches/limit.sp, and the power-good block's own delay, current and tap ratios come from benches/pgood.sp, its schematic with the bias and the reference divider.
 
 ## Power-good
 
