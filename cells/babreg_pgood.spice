@@ -84,9 +84,9 @@ Xout schmitt VSS VSS VIN VIN PGOOD sky130_fd_sc_hd__inv_2 $ drives the pin
 
 * estimated wire loads
 * The plain capacitors below stand in for the routing until the block is drawn.
-Cwire_vfb VFB VSS 3f
-Cwire_vpg VPG VSS 3f
-Cwire_vr1 VR1 VSS 3f
-Cwire_delay delay VSS 2f
-Cwire_pgood PGOOD VSS 5f
+Cwire_vfb VFB VSS 3f $ VFB from the divider's bank A tap
+Cwire_vpg VPG VSS 3f $ VPG from the reference divider
+Cwire_vr1 VR1 VSS 3f $ VR1 into the detector's RC
+Cwire_delay delay VSS 2f $ short run from the RC to the Schmitt trigger
+Cwire_pgood PGOOD VSS 5f $ PGOOD to the macro's pin
 .ends babreg_pgood

@@ -1,6 +1,6 @@
 # babreg
 
-babreg is a capless 1.5 V low-dropout regulator hard macro on SKY130 for the digital and clock rails of handheld SoCs. It runs from VIN of 1.7 V to 1.98 V, delivers 100 uA to 10 mA, and needs only the 100 pF of MIM decoupling that the rail already has. A power-down pin switches the rail off and discharges it, and on its falling edge VOUT is back within 1 % within 8 us at every corner (7.87 us at ss, VIN 1.7 V, in the run of the results table below). A slew-rate enhancer watches VOUT through a high-pass and pushes a burst of current into the pass gate on a load step, so the error amplifier never slews the gate alone. A StrongARM comparator and a successive-approximation search in the trim logic find the divider code against a target that the tester forces on the VTRIM pad, and that code is then fused. A current limit with foldback holds a 1 ohm short to 27.1 mA at most (40 mA allowed), and PGOOD tells the SoC when the rail is up.
+babreg is a capless 1.5 V low-dropout regulator hard macro on SKY130 for the digital and clock rails of handheld SoCs. It runs from VIN of 1.7 V to 1.98 V, delivers 100 uA to 10 mA, and needs only the 100 pF of MIM decoupling that the rail already has. A power-down pin switches the rail off and discharges it, and on its falling edge VOUT is back within 1 % within 8 us at every corner (7.87 us at ss, VIN 1.7 V, in the run of the results table below). A slew-rate enhancer watches VOUT through a high-pass and pushes a burst of current into the pass gate on a load step, so the error amplifier never slews the gate alone. A StrongARM comparator and a successive-approximation search in the trim logic find the divider code against a target that the tester forces on the VTRIM pad, and that code is then fused. A current limit with foldback holds a 1 ohm short to 27.1 mA at most (40 mA allowed, in the run of the results table below), and PGOOD tells the SoC when the rail is up.
 
 ```
 VREF -> refdiv --VR1--> error amplifier --------+--> GATE --> pass pfet_01v8 --+--> VOUT (100 pF MIM)

@@ -205,7 +205,7 @@ Power the macro with PD high or low, in either order with VIN. Take PD low at le
 
 The current limit keeps a shorted or overloaded rail from drawing more than 40 mA from VIN. A sense pfet_01v8 beside the pass device, at the same length and about 1/400 of its width, shares its source and gate, and a level shift and a cascode hold its drain at VOUT, so it reads the load in triode too. Its current flows into a res_high_po of about 12 kohm, and a PMOS pair compares that node with a reference taken from VREF. The pair's excess is mirrored onto GATE as a pull-up, as the enhancer's own pull-up is, so the limit adds no high-impedance node to the loop. Every current of the block comes from copies of the sense device, so it draws a fixed share of the load and nothing in power-down.
 
-At regulation the limit trips between 30.9 mA and 35.5 mA over the corners, at least twice the rated load, so no load step of the specification reaches it. Below about 0.5 V of VOUT a clamp on VOUT pulls the reference down (foldback), and a 1 ohm short is held at 23.4 mA to 27.1 mA. The current that the limit allows rises with VOUT on the way up, so a resistive load of 10 mA at 1.5 V wakes within the wake-up time (wake-up into 150 ohm in the table below). When the short is removed, VOUT returns within 1 % in at most 6.5 us, with an overshoot of at most 116 mV (table below).
+At regulation the limit trips between 30.9 mA and 35.5 mA over the corners, at least twice the rated load, so no load step of the specification reaches it. Below about 0.5 V of VOUT a clamp on VOUT pulls the reference down (foldback), and a 1 ohm short is held at 23.4 mA to 27.1 mA. The current that the limit allows rises with VOUT on the way up, so a resistive load of 10 mA at 1.5 V wakes within the wake-up time (wake-up into 150 ohm in the table below). When the short is removed, VOUT returns within 1 % in at most 6.5 us, with an overshoot of at most 116 mV. These figures are from the table below (signoff run signoff/babreg.toml, inputs 52b884d4e873).
 
 <!-- protection:start -->
 Worst value at each corner and VIN, drawn core, pass device and divider as their capacitance extractions, with the other blocks as schematics and the trim logic as the flow's routed netlist of the PDK's cells. Run: signoff run signoff/babreg.toml, inputs 52b884d4e873. Written by doc/results.py.
@@ -238,11 +238,11 @@ The short runs from 5 us to 35 us of benches/short.sp at 100 uA, the release is 
 
 ## Power-good
 
-PGOOD goes high once VOUT is above 92 % of its trimmed value and falls once VOUT has stayed below about 89.5 % for 1.0 us to 1.8 us (row pg_deglitch). A comparator with hysteresis compares VFB, which equals VR1 in regulation whatever the code, with a tap VPG of the reference divider at 92 % of VR1, so the threshold follows the trimmed VOUT and VREF. Its decision passes through an RC (0.8 us), which PD clears at once, a Schmitt trigger and a kit inverter to the pin. A short dip of VOUT, such as the undershoot of a load step, leaves PGOOD high.
+PGOOD goes high once VOUT is above 92 % of its trimmed value and falls once VOUT has stayed below about 89.5 % for 1.0 us to 1.8 us (row pg_deglitch, signoff run signoff/babreg.toml, inputs 52b884d4e873). The thresholds are 92.07 % and 89.46 % of VR1 at tt (model_step bench of the same run). A comparator with hysteresis compares VFB, which equals VR1 in regulation whatever the code, with a tap VPG of the reference divider at 92 % of VR1, so the threshold follows the trimmed VOUT and VREF. Its decision passes through an RC (0.8 us), which PD clears at once, a Schmitt trigger and a kit inverter to the pin. A short dip of VOUT, such as the undershoot of a load step, leaves PGOOD high.
 
-Both comparator inputs scale with VREF, so a rail that follows a ramping reference would read good at any level of the ramp. A second comparator therefore holds PGOOD low while VREF is still moving: a copy of VR1 through a 2 us RC must stand about 22 mV above VPG. Its lag behind a reference that ramps from 0 in 20 us stays outside that window until the ramp ends, and with VREF absent the 22 mV holds PGOOD low. Power-down sets the copy to VR1, so a wake-up with VREF steady pays no extra delay. A reference that ramps more slowly than about 30 us is not covered, so bring VREF up before you release PD where PGOOD must not rise early.
+Both comparator inputs scale with VREF, so a rail that follows a ramping reference would read good at any level of the ramp. A second comparator therefore holds PGOOD low while VREF is still moving: a copy of VR1 through a 2 us RC must stand about 22 mV above VPG. Its lag behind a reference that ramps from 0 in 20 us stays outside that window until the ramp ends (row pg_wake_early, same run), and with VREF absent the 22 mV holds PGOOD low. Power-down sets the copy to VR1, so a wake-up with VREF steady pays no extra delay. By estimate the window holds for ramps up to about 30 us; only the 20 us ramp is simulated, and a slower ramp is not covered, so bring VREF up before you release PD where PGOOD must not rise early.
 
-PGOOD is low in power-down and after PD falls until VOUT has passed 92 %, and it falls within a few microseconds of a short (the table under Current limit). The block draws at most 1.2 uA from VIN and nothing in power-down.
+PGOOD is low in power-down and after PD falls until VOUT has passed 92 %, and it falls within a few microseconds of a short (the table under Current limit). The block draws at most 1.2 uA from VIN (signoff run signoff/babreg.toml, inputs 52b884d4e873) and nothing in power-down.
 
 ## Fuse encoding
 

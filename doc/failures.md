@@ -118,6 +118,14 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 
 **PGOOD lifted during the supply ramp.** pg_power_down read 11.4 % at ff, 1.7 V: PGOOD reached 0.19 V with VIN at 0.4 V while VIN ramped with PD high. XMSH holds the Schmitt trigger's output high in power-down, and the figure is 1.2 %, at about 50 nA of leakage at ff, 85 C.
 
+## Behavioural model
+
+**Limit pull-up with the wrong sign.** The first limit in model/babreg_model.sv subtracted the excess pass current from GATE's current, which pulls GATE down. In a 1 ohm short the model then held 0.58 mA instead of its table's 20 mA (a test bench outside the project, default parameters). The limit now adds lim_gain times the excess, and the same bench holds 20.9 mA.
+
+**PGOOD that never rose at rest.** The model's power-good first ran in an always block on VOUT and VFB, so once the rail was steady nothing woke it and PGOOD stayed low 5 us after the start. It now runs at every 1 ns step beside the loop, and the slow copy of VR1 starts at VR1, as it does in a power-down with VREF steady.
+
+**Limit gain too low.** With a limit gain of 0.01 the model added the amplifier's 15 uA of pull-down over that gain, 1.5 mA, to the table's held current. model_step at tt read 24.82 mA against the transistors' 23.27 mA (6.6 %). The design value of the block's gain, 0.045, gives 23.32 mA.
+
 ## Testbenches and tools
 
 **Start-up row that could not fail.** The start-up bench took its 1 % band around its own late average and opened it only when the ramp ended, so a rail that settled at a wrong level read 0 us. The band is now around 1.5 V, timed from VIN crossing 1.7 V, over 10 us, 50 us and 1 ms ramps. With VREF at 0.6 V the rail settles at 1.0 V and the bench reads 256 us (`signoff sim signoff/babreg.toml startup --corner tt --at vref=0.6`).
@@ -130,7 +138,7 @@ Each entry is a failure met while bringing babreg up, with its cause and the fix
 
 **Code lines driven by jumping sources.** trim_model drove the divider's code pins straight from B-sources whose floor() output jumps between codes. On the schematic the pins met only gate charge, but the extraction puts linear capacitance on each code line, and at every jump ngspice stopped with "Timestep too small; trouble with node bcode0#branch" and retried, so one sample at ss ran for more than 18 minutes of CPU before it was stopped. The bench now drives the code lines through the kit's buf_2, as the macro does, and a sample at ss takes about 26 s again.
 
-**The current-limit and power-good benches on broken copies.** Each new bench was run once on a copy that it must fail. With the current-limit cell empty, as before the limit, the short bench read 150.5 mA held in the 1 ohm short at tt, 1.7 V (`signoff sim signoff/babreg.toml short --corner tt --at vdd=1.7`, row short_current at most 40 mA). With the sense device at ten times its width, the planted fault ilim_sense_wide, the limit bench reads a trip of 4.1 mA at tt against 32.5 mA (row limit_trip at least 20 mA). With the power-good cell empty, so that PGOOD never rises, the wakeup bench reads 60 us for pg_wake. With the deglitch capacitor left out, the planted fault pgood_no_deglitch, the pgood bench reads 0.17 us for pg_deglitch at tt against 1.8 us (row at least 0.5 us). With the power-good cell empty the short bench reads the whole 30 us for pg_short (same command), because PGOOD was never high before the short.
+**The current-limit and power-good benches on broken copies.** Each new bench was run once on a copy that it must fail. With the current-limit cell empty, as before the limit, the short bench read 150.5 mA held in the 1 ohm short at tt, 1.7 V (`signoff sim signoff/babreg.toml short --corner tt --at vdd=1.7`, row short_current at most 40 mA). With the sense device at ten times its width, the planted fault ilim_sense_wide, the limit bench reads a trip of 4.1 mA at tt against 32.5 mA (row limit_trip at least 20 mA). With the power-good cell empty, so that PGOOD never rises, the wakeup bench reads 60 us for pg_wake. With the deglitch capacitor left out, the planted fault pgood_no_deglitch, the pgood bench reads 0.17 us for pg_deglitch at tt against 1.8 us (row at least 0.5 us). With the power-good cell empty the short bench reads the whole 30 us for pg_short (same command), because PGOOD was never high before the short. With the same empty cell the load_step bench reads pg_steps 0 % of VIN at tt, 1.7 V (`signoff sim signoff/babreg.toml load_step --corner tt --at vdd=1.7 --samples 0`, row at least 90 %). With PGOOD stuck high (the output inverter's input tied to VSS), the power_down bench reads pg_power_down 100 % and pg_pulse 0.67 us at tt, 1.7 V (rows at most 10 % and 0 us).
 
 **A search decided by the integration rule.** In the first clean-clone sign-off run with the current limit and power-good blocks, the trim bench at ff with VREF 4 % low ended on k = -12 against the expected -11 (row trim_code). At k = -12 VOUT settles at 1.502935 V (DC, ff, 1 mA), 0.12 mV above the 1.502816 V target, and it is within 5 uV of that value 3 us after the code step, before the strobe. The limit's sense devices lower VOUT at ff by about 60 uV (1.374797 V against 1.374859 V with the cell empty, at another code), which took the margin from about 0.17 mV to 0.12 mV. A copy of the run with a 50 ns step limit also ended on -12. With Gear integration and `trtol=1`, as the comparator bench has used since its latch flipped under the default rule, the same deck ends on -11. The trim bench now integrates with Gear.
 
