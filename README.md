@@ -89,7 +89,7 @@ Typical corner (tt, 27 C), drawn core, pass device and divider as their capacita
 | Trim logic hold slack, slow and fast, 5 % derate | at least 0 | 0.1499 | ns | routed trim logic |
 <!-- results:end -->
 
-Both stretch goals are met at every sign-off corner in the run of the table above: 150 mV of undershoot (138.0 mV at tt, 133.5 mV at ss and 142.0 mV at ff) and 40 uVrms of noise (32.6 uVrms at tt and 31.6 uVrms at ss), after the attempts recorded in doc/attempts/undershoot_stretch.md and doc/attempts/noise_stretch.md. At the range crossings (doc/crossings.md, from `make crossings`, last run before the power-down mode was added) the undershoot reads 150.6 mV and 151.0 mV with ff devices at 85 C and res and cap high, and the loop's DC gain 58.5 dB at ff, 85 C, VIN 1.98 V, 100 uA with VREF 4 % low, against the 60 dB of the project's loop_gain_dc row, which is met at every sign-off corner (60.7 dB at its lowest, ff, 1.98 V, 100 uA). With the repaired bias cascode that crossing reads 58.56 dB; one attempt to meet it is recorded in doc/attempts/loop_gain_dc_crossing.md. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+Both stretch goals are met at every sign-off corner in the run of the table above: 150 mV of undershoot (138.0 mV at tt, 133.5 mV at ss and 142.0 mV at ff) and 40 uVrms of noise (32.6 uVrms at tt and 31.6 uVrms at ss), after the attempts recorded in doc/attempts/undershoot_stretch.md and doc/attempts/noise_stretch.md. At the range crossings (doc/crossings.md, from `make crossings`, last run before the power-down mode was added) the undershoot reads 150.6 mV and 151.0 mV with ff devices at 85 C and res and cap high, against the 150 mV stretch goal. It is also missed with ss devices at 85 C, res and cap high and VIN 1.7 V, a crossing that the project's crossing runs do not include, so no figure is given for it. The loop's DC gain reads 58.5 dB at ff, 85 C, VIN 1.98 V, 100 uA with VREF 4 % low, against the 60 dB of the project's loop_gain_dc row, which is met at every sign-off corner (60.7 dB at its lowest, ff, 1.98 V, 100 uA). With the repaired bias cascode that crossing reads 58.56 dB; one attempt to meet it is recorded in doc/attempts/loop_gain_dc_crossing.md. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 

@@ -113,7 +113,7 @@ The loop is opened at VOUT by Tian's method, so the enhancer's paths are inside 
 
 ![PSRR against frequency](psrr.png)
 
-At 10 mA and VIN 1.8 V the rejection is 72.9 dB at tt, 68.9 dB at ss and 70.4 dB at ff at 1 kHz, and 32.7 dB, 28.5 dB and 32.2 dB at 100 kHz (doc/plots.py, extracted blocks). Above about 1 MHz the rejection is near 0 dB, and supply ripple there reaches VOUT unattenuated.
+At 10 mA and VIN 1.8 V the rejection is 72.9 dB at tt, 68.9 dB at ss and 70.4 dB at ff at 1 kHz, and 32.7 dB, 28.5 dB and 32.2 dB at 100 kHz (doc/plots.py, extracted blocks). Near 1 MHz the rejection dips a few dB below 0 dB, so supply ripple there reaches VOUT slightly amplified (plot above). Above that it passes nearly unattenuated.
 
 ### Output noise
 
